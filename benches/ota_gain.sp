@@ -1,0 +1,25 @@
+OTA open-loop DC gain
+* The servo integrates the differential output error into the input, so the DC operating
+* point holds the outputs together whatever the offset, and opens far below 1 Hz.
+.param vcmi=1.1 vcmo=1.6 ibias=5u
+VDD vdd 0 {vdd}
+VIB vref 0 {vdd}
+IB vref ib {ibias}
+XDUT vdd 0 inp inn outp outn outp outn cmo ib ota
+VCMO cmo 0 {vcmo}
+
+* offset servo
+GS 0 s value={1e-6*(0-v(outp,outn))}
+CS s 0 1
+RS s 0 1e9
+VAC a 0 0 ac 1
+EP inp cmi value={(v(s)+v(a))/2}
+EN inn cmi value={-(v(s)+v(a))/2}
+VCMI cmi 0 {vcmi}
+
+.control
+ac lin 1 1 1
+let dc_gain_db = vdb(outp,outn)
+print dc_gain_db
+.endc
+.end

@@ -1,0 +1,1 @@
+"""LEASH: sizing, drawing and sign-off of the column readout's first integrator and pixel column."""
