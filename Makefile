@@ -2,19 +2,26 @@
 CONFIG ?= survey
 BUILD := build/$(CONFIG)
 VENV ?= .venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all sizes netlist gds venv test signoff clean
+.PHONY: all sizes netlist gds venv test clean
 
-all: gds
+all: netlist gds
+
+# project venv with the pinned packages
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 sizes: $(BUILD)/sizes.json
 netlist: $(BUILD)/netlist/ota.spice
 gds: $(BUILD)/gds/ota.gds
 
-$(BUILD)/sizes.json: leash/sizing.py leash/ota.py leash/grid.py
+$(BUILD)/sizes.json: $(VENV)/.installed leash/sizing.py leash/ota.py leash/grid.py
 	$(PYTHON) -m leash size --config $(CONFIG)
 
 $(BUILD)/netlist/ota.spice: $(BUILD)/sizes.json leash/netlist.py
@@ -23,6 +30,12 @@ $(BUILD)/netlist/ota.spice: $(BUILD)/sizes.json leash/netlist.py
 $(BUILD)/gds/ota.gds: $(BUILD)/sizes.json $(wildcard leash/layout/*.py)
 	@mkdir -p $(@D)
 	klayout -zz -r leash/layout/ota.py -rd sizes=$(BUILD)/sizes.json -rd out=$@
+
+# pytest, then the whole sign-off; OPEN passes, FAIL stops
+test: all
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
+	@status=0; signoff run signoff/integrator_survey.toml || status=$$?; \
+	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
 
 clean:
 	rm -rf build
