@@ -95,11 +95,11 @@ def first_cut_survey(estimate=SURVEY):
         "MC8": (unit_w, unit_l, 1),
         "MB0": (unit_w * IBIAS_UA / UNIT_UA, unit_l, round(IBIAS_UA / UNIT_UA)),
         "MB1": (unit_w, unit_l, 1),
-        # VBPC: a narrow diode runs at about 15 times the loads' current density,
+        # VBPC: a narrow diode runs at about 3 times the loads' current density,
         # so the loads keep about 0.35 V across them
         "MB2": (0.6, 2.0, 1),
         "MB3": (0.6, 2.0, 1),
-        # VBNC: two stacked diodes put the pair's drain about 0.4 V above its source
+        # VBNC: two stacked diodes put the pair's drain about 0.45 V above its source
         "MB4": (4.0, 2.0, 1),
         "MB5": (4.0, 2.0, 1),
     }

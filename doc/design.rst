@@ -1,0 +1,126 @@
+Design of the readout
+=====================
+
+The first integrator of the column modulator is built around a fully differential telescopic
+OTA. This document describes the OTA as it is built now, and the rules that the parts still to
+come must keep.
+
+Telescopic OTA
+--------------
+
+The signal path is an NMOS input pair (M1, M2) under NMOS cascodes (M3, M4), loaded by PMOS
+cascodes (M5, M6) on PMOS current sources (M7, M8), with an NMOS tail (M9). The inverting
+output OUTN sits on M1's side, so OUTP - OUTN follows INP - INN.
+
+The output common mode is held by a continuous-time CMFB amplifier of two NMOS pairs. MC1 and
+MC2 compare SENP with VCMO, MC3 and MC4 compare SENN with VCMO, and the VCMO halves' drains meet
+at the diode MC8, whose gate drives the load gates of M7 and M8. When the outputs rise, less
+current reaches MC8, its gate rises, and the loads give less current. SENP and SENN are ports of
+their own, so that a bench can cut the common-mode loop apart from the differential one; every
+bench here joins them to OUTP and OUTN.
+
+Bias comes from IBIAS, sunk by the diode MB0, whose gate is the IBIAS port itself. MB0's
+mirrors feed the tail, both CMFB tails and the PMOS cascode bias. The PMOS cascode gate VBPC is
+the gate of a narrow diode (MB2) that runs at about three times the loads' current density,
+which leaves about 0.35 V across the loads. MB3 mirrors MB2 into two stacked NMOS diodes (MB4 on
+MB5) that set the NMOS cascode gate VBNC, so that the pair's drains sit about 0.45 V above its
+source.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - INP, INN
+     - input
+     - differential input, common mode about 1.1 V
+   * - OUTP, OUTN
+     - output
+     - differential output
+   * - SENP, SENN
+     - input
+     - CMFB sense, joined to OUTP and OUTN outside the cell
+   * - VCMO
+     - input
+     - output common-mode reference, 1.6 V in the benches
+   * - IBIAS
+     - input
+     - 5 µA reference current, sunk by the cell
+
+First-cut sizing
+----------------
+
+``leash.sizing.first_cut_survey`` sizes the OTA by hand from the survey estimate. With
+Cs = Cf = 0.40 pF, Cp = 0.13 pF and C_L = 0.08 pF, β = 0.43 and C_L,eff = C_L + Cf (1 - β)
+= 0.31 pF. The settling window of 40 ns, an error of 0.05 % and an initial error of k = 1.6
+steps give τ ≤ 40 ns / ln(1.6 / 0.0005) = 4.96 ns, of which the OTA gets 95 %, so
+gm1 = C_L,eff / (β τ_OTA) = 152 µS.
+
+The input pair gets 50 µm² per device for flicker noise, drawn as 25 µm / 2 µm in four fingers.
+Its current comes in whole mirror units of 2.5 µA. The function takes the smallest number of
+units whose gm, from the EKV interpolation gm/ID = 2 / (n U_T (1 + sqrt(1 + 4 IC))) with
+n = 1.3 and a specific current of 0.226 µA per square, reaches the target: twelve units, 15 µA
+a side, 156 µS. The tail, the two CMFB tails (2.5 µA each) and the two bias branches (2.5 µA
+each) draw 40 µA from VDD, 45 µA with IBIAS.
+
+The result goes to build/survey/sizes.json with each device's nets, which the netlist and the
+layout read. Every size is on the 5 nm grid and inside the model and PCell ranges
+(``leash.grid``).
+
+Layout
+------
+
+The layout is drawn by leash/layout/ota.py in KLayout from the SG13_dev PCells. The input pair
+is a common-centroid array, ABBA over BAAB, with a dummy finger at both ends of each row. The
+NMOS devices sit in one closed ptap ring and the PMOS devices in an ntap ring inside their
+NWell. Every port is labelled once on metal in the top cell.
+
+Benches
+-------
+
+The OTA benches hold the operating point with an offset servo: a transconductor integrates the
+differential output error onto 1 F and drives the input pair's differential voltage. At DC the
+servo's loop gain is about 10^3 times the OTA's, so every mismatch sample sits at its own
+balance; at 1 Hz the servo's contribution is under 0.2 % of the input.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Figure
+   * - gain
+     - benches/ota_gain.sp
+     - dc_gain_db, differential gain at 1 Hz
+   * - swing
+     - benches/ota_swing.sp
+     - linear_swing_vppd, the differential output span where the gain at 1 Hz stays at or
+       above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV)
+   * - supply
+     - benches/ota_supply.sp
+     - iq_ua, the current from VDD plus IBIAS
+   * - input_range
+     - benches/ota_input_range.sp
+     - icmr_low_v and icmr_high_v, the input common-mode span around 1.1 V where the gain stays
+       at or above 60 dB, in 0.1 V steps (no specification row)
+
+Rules for the parts not built yet
+---------------------------------
+
+These rules come from the second review of the plan (doc/design_review.rst) and bind the parts
+when they are built.
+
+- Integrator: the INP/INN common-mode range is specified from the pixel column's corner
+  results, and the reference common mode, or a level shift, is chosen so that the summing
+  nodes stay inside the OTA's input range (0.3 V to 1.4 V today). The gain and settling benches
+  run at both ends of the input range.
+- Pixel column: each pixel has a row-select transistor and its port. The follower is sized and
+  benched through it, with at least one unselected pixel at the reset level on the same line.
+- Probe bench: the loop is probed in the PH2, PH1-hold (with and without the second stage's
+  load) and reset states, and the rows report the lowest differential and common-mode margins.
+- Noise bench: the variance is taken of the differential sampled voltage, with independent
+  trrandom sources on the two sides; the hand check and the report predict 2n kT/(Cs OSR).

@@ -1,0 +1,58 @@
+# LEASH
+
+LEASH sizes, draws and signs off the column-parallel readout that several IHP SG13G2 sensor
+chips share. From one spec file it produces the first integrator of a second-order, 17-level
+switched-capacitor delta-sigma modulator, retargeted from "An 11 mW 79 dB DR ΔΣ modulator for
+ADSL applications" to sg13_hv devices at 3.3 V, and a pixel column, each at the survey (10 MHz)
+and slow-scan (2.5 MHz) configurations.
+
+What is built today is the integrator's central cell, the fully differential telescopic OTA with
+its CMFB amplifier and bias, at the survey configuration. A first-cut hand sizing writes
+build/survey/sizes.json, from which LEASH writes the SPICE netlist and draws the layout with the
+kit's own PCells. Open items are listed in signoff/pending.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | makes the project venv, sizes the OTA, writes its netlist and draws its layout under build/ |
+| `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, then prints signoff/pending |
+
+`bash .ci/run` installs the Debian packages it needs and runs both, recording the time of each
+step.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | benches and the operating-point check |
+| KLayout 0.30, with the IHP SG13G2 PDK under $PDK_ROOT | layout from the SG13_dev PCells, label check |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| `signoff` | the project's sign-off |
+| Python 3.11 or newer | the leash package, in a venv with numpy, scipy, spicelib and pytest (requirements.txt) |
+
+Every package the project uses is served by PyPI or Debian, so none is replaced.
+
+## Sign-off
+
+`signoff run signoff/integrator_survey.toml` judges what `make` built: DRC, LVS and extraction
+of the layout, and every specification row at three corners and over mismatch on the extracted
+netlist. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in signoff/pending with its reason; the block is not signed off then.
+
+The limits in signoff/*.limits.toml and the first part of signoff/pending are copies of the
+locked specification and are never edited here.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| leash/ | the package: topology, sizing, kit grid, netlist, layout scripts, checks |
+| specs/ | the spec file (not written yet) |
+| benches/ | ngspice decks of the OTA |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| views/ | committed views (none yet) |
+| doc/ | design description, design review table, CI cost |
+| tests/ | pytest suites; tests/cases holds own inputs, tests/fixtures files taken from elsewhere, tests/faults the planted faults |
