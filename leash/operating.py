@@ -18,16 +18,26 @@ RS s 0 1e9
 EP inp cmi value={{v(s)/2}}
 EN inn cmi value={{-v(s)/2}}
 VCMI cmi 0 {{vcmi}}
-.save i(vdd) i(vib) @n.xdut.xm1.nsg13_hv_nmos[gm] @n.xdut.xm1.nsg13_hv_nmos[ids]
+.save i(vdd) i(vib) @n.xdut.xm1.nsg13_hv_nmos[gm] {saved}
 .op
 .end
 """
 
 
+# every current from VDD ends in one of these
+SINKS = ["M9", "MC5", "MC6", "MB1", "MB5"]
+
+
+def ids(device):
+    return f"@n.xdut.x{device.lower()}.nsg13_hv_nmos[ids]"
+
+
 def ota_operating_point(netlist, sizes, corner, folder):
-    """gm and drain current of M1 and the quiescent current (VDD plus IBIAS)."""
+    """gm and drain current of M1, the quiescent current (VDD plus IBIAS), and the same current
+    summed from the sinks' drain currents."""
+    saved = " ".join(ids(device) for device in ["M1"] + SINKS)
     deck = BENCH.format(header=spice.header(corner), netlist=Path(netlist).resolve(),
-                        ibias=sizes["ibias_ua"])
+                        ibias=sizes["ibias_ua"], saved=saved)
     raw = spice.run(deck, folder)
 
     def value(name):
@@ -38,6 +48,7 @@ def ota_operating_point(netlist, sizes, corner, folder):
 
     return {
         "gm1_us": value("@n.xdut.xm1.nsg13_hv_nmos[gm]") * 1e6,
-        "id1_ua": value("i(@n.xdut.xm1.nsg13_hv_nmos[ids])") * 1e6,
+        "id1_ua": value(f"i({ids('M1')})") * 1e6,
         "iq_ua": -(value("i(vdd)") + value("i(vib)")) * 1e6,
+        "sinks_ua": sum(value(f"i({ids(device)})") for device in SINKS) * 1e6 + sizes["ibias_ua"],
     }

@@ -1,0 +1,58 @@
+import re
+
+import pytest
+
+from leash import netlist, sizing, spice
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / "ota.spice"
+    netlist.write_netlist(path, sizing.first_cut_survey())
+    return path
+
+
+def span_at_limit(points, limit=60.0):
+    """Span of differential output around zero where the gain stays at or above the limit."""
+    points = sorted(points)
+    centre = min(range(len(points)), key=lambda i: abs(points[i][0]))
+    if points[centre][1] < limit:
+        return 0.0
+    ends = []
+    for direction in (-1, 1):
+        i = centre
+        while 0 <= i + direction < len(points) and points[i + direction][1] >= limit:
+            i += direction
+        (v_in, g_in), edge = points[i], i + direction
+        if 0 <= edge < len(points):
+            v_out, g_out = points[edge]
+            v_in += (v_out - v_in) * (g_in - limit) / (g_in - g_out)
+        ends.append(v_in)
+    return ends[1] - ends[0]
+
+
+def test_span_at_limit_by_hand():
+    points = [(-0.2, 50.0), (-0.1, 70.0), (0.0, 80.0), (0.1, 65.0), (0.2, 55.0)]
+    # low end 0.05 past -0.1, high end 0.05 past 0.1
+    assert span_at_limit(points) == pytest.approx(0.3)
+    assert span_at_limit(list(reversed(points))) == pytest.approx(0.3)
+    assert span_at_limit([(-0.1, 70.0), (0.0, 59.9), (0.1, 70.0)]) == 0.0
+
+
+def test_swing_bench_against_fine_sweep(schematic, tmp_path):
+    figure = spice.bench(ROOT / "benches/ota_swing.sp", "typ", schematic, tmp_path / "bench")
+    deck = spice.bench_deck(ROOT / "tests/cases/swing_fine.sp", "typ", schematic)
+    printed = spice.run_text(deck, tmp_path / "fine")
+    points = [(float(t), float(g)) for t, g in re.findall(r"^sweep (\S+) (\S+)$", printed, re.M)]
+    assert len(points) == 321
+    fine = span_at_limit(points)
+    assert figure["linear_swing_vppd"] == pytest.approx(fine, abs=0.02)
+
+
+def test_supply_bench_against_device_currents(schematic, tmp_path):
+    # the sinks' drain currents plus IBIAS, summed device by device
+    from leash import operating
+    figure = spice.bench(ROOT / "benches/ota_supply.sp", "typ", schematic, tmp_path / "bench")
+    point = operating.ota_operating_point(schematic, sizing.first_cut_survey(), "typ", tmp_path / "op")
+    assert figure["iq_ua"] == pytest.approx(point["sinks_ua"], rel=1e-3)
