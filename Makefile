@@ -27,7 +27,7 @@ $(BUILD)/sizes.json: $(VENV)/.installed leash/sizing.py leash/ota.py leash/grid.
 $(BUILD)/netlist/ota.spice: $(BUILD)/sizes.json leash/netlist.py
 	$(PYTHON) -m leash netlist --config $(CONFIG)
 
-$(BUILD)/gds/ota.gds: $(BUILD)/sizes.json $(wildcard leash/layout/*.py)
+$(BUILD)/gds/ota.gds: $(BUILD)/sizes.json leash/ota.py $(wildcard leash/layout/*.py)
 	@mkdir -p $(@D)
 	klayout -zz -r leash/layout/ota.py -rd sizes=$(BUILD)/sizes.json -rd out=$@
 
