@@ -60,7 +60,8 @@ same clone.
      - 6 s
      - 0.5
 
-The parts were timed alone, so they add up to a little more than the whole step. The swing
+The parts were timed alone and add up to 11.7 core-minutes, more than the 8.9 of the whole
+step; each was timed once, so the spread between runs is not known. The swing
 bench dominates: each of its runs solves about 37 operating points, and on the extracted netlist
 (67 devices after Magic splits the fingers) one run takes about 21 s on one core, against 3 s on
 the schematic.
