@@ -124,3 +124,39 @@ when they are built.
   load) and reset states, and the rows report the lowest differential and common-mode margins.
 - Noise bench: the variance is taken of the differential sampled voltage, with independent
   trrandom sources on the two sides; the hand check and the report predict 2n kT/(Cs OSR).
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
+a clean clone at commit 70184dd, on Magic's extracted netlist with capacitance only. Each row
+holds at the typical, slow and fast corners and over 20 mismatch samples at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, corners
+     - Worst, 20 samples
+     - Margin
+   * - DC gain
+     - at least 60 dB
+     - 79.7 dB (slow)
+     - 79.7 dB
+     - 19.7 dB
+   * - Linear output swing
+     - at least 1.2 Vppd
+     - 1.89 Vppd (slow)
+     - 1.75 Vppd
+     - 0.55 V
+   * - Quiescent current
+     - at most 60 µA
+     - 43.9 µA (fast)
+     - 46.1 µA
+     - 13.9 µA
+
+The layout measures 23.4 µm by 79.6 µm (1862 µm²) and passes the kit's DRC deck and LVS. In the
+extracted netlist one input-pair dummy carries the guard ring's diffusion as its source area
+(as = 75.9 pm², ps = 568 µm). All its terminals are on VSS, so it changes nothing,
+but its area figures are not the dummy's own.
