@@ -158,5 +158,5 @@ holds at the typical, slow and fast corners and over 20 mismatch samples at the 
 
 The layout measures 23.4 µm by 79.6 µm (1862 µm²) and passes the kit's DRC deck and LVS. In the
 extracted netlist one input-pair dummy carries the guard ring's diffusion as its source area
-(as = 75.9 pm², ps = 568 µm). All its terminals are on VSS, so it changes nothing,
+(as = 75.9 µm², ps = 568 µm). All its terminals are on VSS, so it changes nothing,
 but its area figures are not the dummy's own.
