@@ -54,8 +54,8 @@ source.
 First-cut sizing
 ----------------
 
-``leash.sizing.first_cut_survey`` sizes the OTA by hand from the survey estimate. With
-Cs = Cf = 0.40 pF, Cp = 0.13 pF and C_L = 0.08 pF, β = 0.43 and C_L,eff = C_L + Cf (1 - β)
+``leash.sizing.first_cut_survey`` sizes the OTA with a hand calculation from the survey
+estimate. With Cs = Cf = 0.40 pF, Cp = 0.13 pF and C_L = 0.08 pF, β = 0.43 and C_L,eff = C_L + Cf (1 - β)
 = 0.31 pF. The settling window of 40 ns, an error of 0.05 % and an initial error of k = 1.6
 steps give τ ≤ 40 ns / ln(1.6 / 0.0005) = 4.96 ns, of which the OTA gets 95 %, so
 gm1 = C_L,eff / (β τ_OTA) = 152 µS.

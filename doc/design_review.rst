@@ -25,8 +25,8 @@ signoff/pending.
      - Size to tau ≤ window / ln(k / error) with k from the capacitors, hold the PH2 charge-path
        switches to 5 % of tau at the slow corner, and size gm from the rest. The OTA's first cut
        uses k = 1.6 and the 5 % share.
-     - tests/test_sizing.py::test_hand_figures checks tau by hand for the survey capacitors. The
-       settling row needs the integrator: not built yet.
+     - tests/test_sizing.py::test_hand_figures recomputes tau from its equation for the survey
+       capacitors. The settling row needs the integrator: not built yet.
    * - DR-2
      - The phase-margin probe had nowhere to cut either loop: the OTA output, Cf and the CMFB
        sense were one net, and the common-mode loop lay inside the OTA.
