@@ -29,6 +29,10 @@ same clone.
      - 156 s
      - 9.5
 
+A second run of .ci/run on a clean clone at commit f532208, which changed only documents, took
+41 s and 0.7 core-minutes for the venv, 4 s and 0.1 for the build, and 170 s and 13.1 for
+make test, so the same work varies by about half between runs on this machine.
+
 .. list-table:: Parts of make test
    :header-rows: 1
 
