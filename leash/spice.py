@@ -3,15 +3,12 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from spicelib import RawRead
 
-CORNERS = {
-    "typ": {"process": "tt", "vdd": 3.3, "temp": 27, "cap": "typ"},
-    "slow": {"process": "ss", "vdd": 3.0, "temp": 85, "cap": "wcs"},
-    "fast": {"process": "ff", "vdd": 3.6, "temp": -40, "cap": "bcs"},
-}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "integrator_survey.limits.toml"
 
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
@@ -30,15 +27,25 @@ def kit_models():
     return path
 
 
-def header(corner):
-    """Model, temperature and supply lines of one corner."""
-    if corner not in CORNERS:
-        raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
-    c = CORNERS[corner]
+def corners(limits=LIMITS):
+    """The corners of the locked limits, by name."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+        return {corner["name"]: corner for corner in table["corner"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SimulationError(f"{limits}: cannot read its corners ({error})") from None
+
+
+def header(corner, limits=LIMITS):
+    """Model, temperature and supply lines of one corner of the locked limits."""
+    table = corners(limits)
+    if corner not in table:
+        raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(table)}")
+    c = table[corner]
     models = kit_models() / "models"
     return "\n".join([
         f".lib {models}/cornerMOShv.lib mos_{c['process']}",
-        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {models}/cornerCAP.lib cap_{c.get('cap', 'typ')}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]) + "\n"

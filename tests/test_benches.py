@@ -54,5 +54,5 @@ def test_supply_bench_against_device_currents(schematic, tmp_path):
     # the sinks' drain currents plus IBIAS, summed device by device
     from leash import operating
     figure = spice.bench(ROOT / "benches/ota_supply.sp", "typ", schematic, tmp_path / "bench")
-    point = operating.ota_operating_point(schematic, sizing.first_cut_survey(), "typ", tmp_path / "op")
+    point = operating.ota_operating_point(schematic, "typ", tmp_path / "op")
     assert figure["iq_ua"] == pytest.approx(point["sinks_ua"], rel=1e-3)

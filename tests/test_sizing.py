@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from leash import compare, netlist, operating, sizing
+from leash import compare, netlist, operating, sizing, spice
 
 
 def test_hand_figures():
@@ -25,7 +25,7 @@ def test_prediction_against_operating_point(tmp_path):
     sizes = sizing.first_cut_survey()
     path = tmp_path / "ota.spice"
     netlist.write_netlist(path, sizes)
-    simulated = operating.ota_operating_point(path, sizes, "typ", tmp_path / "op")
+    simulated = operating.ota_operating_point(path, "typ", tmp_path / "op")
     predicted = sizes["predicted"]
     assert compare.within(predicted["gm1_us"], simulated["gm1_us"], 0.10), (predicted, simulated)
     assert compare.within(predicted["iq_ua"], simulated["iq_ua"], 0.10), (predicted, simulated)
@@ -49,14 +49,27 @@ def test_garbled_figure_fails(predicted, simulated):
 
 
 def test_operating_point_of_broken_netlist_fails(tmp_path):
-    sizes = sizing.first_cut_survey()
     path = tmp_path / "ota.spice"
     path.write_text(".subckt ota VDD VSS\n.ends ota\n")
-    with pytest.raises(Exception):
-        operating.ota_operating_point(path, sizes, "typ", tmp_path / "op")
+    with pytest.raises(spice.SimulationError):
+        operating.ota_operating_point(path, "typ", tmp_path / "op")
 
 
-def test_unknown_corner_fails(tmp_path):
-    from leash import spice
+def test_unknown_corner_fails():
     with pytest.raises(spice.SimulationError, match="unknown corner"):
         spice.header("nominal")
+
+
+def test_corners_come_from_the_locked_limits():
+    assert "mos_ss" in spice.header("slow") and "cap_wcs" in spice.header("slow")
+    assert ".temp 85" in spice.header("slow") and ".param vdd=3.0" in spice.header("slow")
+    assert "mos_tt" in spice.header("typ") and "cap_typ" in spice.header("typ")
+
+
+@pytest.mark.parametrize("text", [None, "[[corner]\nname = 'typ'\n", "kind = 'analog'\n"])
+def test_missing_or_garbled_limits_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    with pytest.raises(spice.SimulationError, match="cannot read its corners"):
+        spice.header("typ", limits)
