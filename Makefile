@@ -1,14 +1,15 @@
-# LEASH build: sizes, netlists and layouts of the survey configuration.
+# LEASH build: invariants, behavioural loop, and the sizes, netlists and layouts of the survey configuration.
 CONFIG ?= survey
 BUILD := build/$(CONFIG)
+SPEC := specs/readout.toml
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all sizes netlist gds venv test clean
+.PHONY: all check loop sizes netlist gds venv test clean
 
-all: netlist gds
+all: check loop netlist gds
 
 # project venv with the pinned packages
 venv: $(VENV)/.installed
@@ -17,11 +18,22 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# the spec file's invariants, before anything is sized
+check: build/check.txt
+build/check.txt: $(SPEC) leash/spec.py leash/check.py leash/clock.py leash/grid.py
+	@mkdir -p $(@D)
+	python3 -m leash check $(SPEC) > $@.part && mv $@.part $@
+	@cat $@
+
+loop: build/survey/loop.md build/slow_scan/loop.md
+build/%/loop.md: build/check.txt $(VENV)/.installed leash/loop.py leash/sizing.py signoff/integrator_survey.limits.toml
+	$(PYTHON) -m leash loop $(SPEC) --config $*
+
 sizes: $(BUILD)/sizes.json
 netlist: $(BUILD)/netlist/ota.spice
 gds: $(BUILD)/gds/ota.gds
 
-$(BUILD)/sizes.json: $(VENV)/.installed leash/sizing.py leash/ota.py leash/grid.py
+$(BUILD)/sizes.json: build/check.txt $(VENV)/.installed leash/sizing.py leash/ota.py leash/grid.py
 	$(PYTHON) -m leash size --config $(CONFIG)
 
 $(BUILD)/netlist/ota.spice: $(BUILD)/sizes.json leash/netlist.py

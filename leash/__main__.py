@@ -1,12 +1,16 @@
 import argparse
 import sys
 
-from leash import grid, netlist, sizing
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m leash")
     commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("check", help="runs the spec file's invariants")
+    check.add_argument("spec")
+    loop = commands.add_parser("loop", help="behavioural loop, writes build/CONFIG/loop.md and its plot")
+    loop.add_argument("spec")
+    loop.add_argument("--config", required=True, choices=["survey", "slow_scan"])
+    loop.add_argument("--out", default=None)
     size = commands.add_parser("size", help="first-cut sizing, writes build/CONFIG/sizes.json")
     size.add_argument("--config", default="survey", choices=["survey"])
     size.add_argument("--out", default=None)
@@ -14,17 +18,27 @@ def main(argv=None):
     net.add_argument("--config", default="survey", choices=["survey"])
     args = parser.parse_args(argv)
 
+    # check needs the standard library only, so that it runs before the venv exists
+    from leash import check as invariants, grid, spec
     try:
-        if args.command == "size":
+        if args.command == "check":
+            invariants.run(args.spec)
+        elif args.command == "loop":
+            from leash import loop as behavioural
+            document = invariants.run(args.spec, out=lambda text: None)
+            behavioural.write_report(document, args.config, args.out or f"build/{args.config}")
+        elif args.command == "size":
+            from leash import sizing
             sizes = sizing.first_cut_survey()
             out = args.out or f"build/{args.config}/sizes.json"
             sizing.write_sizes(out, sizes)
             for key, value in sizes["predicted"].items():
                 print(f"{key} = {value}")
         elif args.command == "netlist":
+            from leash import netlist, sizing
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")
             netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
-    except grid.GridError as error:
+    except (grid.GridError, spec.SpecError, invariants.InvariantError) as error:
         print(f"leash: {error}", file=sys.stderr)
         return 1
     return 0

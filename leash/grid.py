@@ -1,8 +1,15 @@
-"""Kit grid and size ranges of the sg13_hv devices."""
+"""Kit grid and size ranges of the sg13_hv devices and cap_cmim."""
+
+import math
 
 GRID_NM = 5
 MIN_L_UM = {"nmos": 0.45, "pmos": 0.40}
 MIN_FINGER_W_UM = 0.30
+MIN_MIM_SIDE_UM = 1.14
+
+# cap_cmim of the kit's typical corner: area and perimeter terms (cornerCAP.lib, capacitors_mod.lib)
+MIM_AREA_FF_PER_UM2 = 1.5
+MIM_PERIMETER_FF_PER_UM = 0.04
 
 
 class GridError(ValueError):
@@ -46,3 +53,26 @@ def check_sizes(sizes):
             check_device(name, device["kind"], device["w_um"], device["l_um"], device["ng"])
         except (KeyError, TypeError) as missing:
             raise GridError(f"{name}: missing or garbled entry {missing}") from None
+
+
+def check_mim(name, w_um, l_um):
+    """Raise GridError naming a cap_cmim whose side is off the grid or under the minimum."""
+    for key, value in (("w", w_um), ("l", l_um)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise GridError(f"{name}: {key} = {value!r}, expected a number in um")
+        if not on_grid(value):
+            raise GridError(f"{name}: {key} = {value} um is off the {GRID_NM} nm grid")
+        if value < MIN_MIM_SIDE_UM - 1e-9:
+            raise GridError(f"{name}: {key} = {value} um is under the cap_cmim minimum of {MIN_MIM_SIDE_UM} um")
+
+
+def mim_capacitance_ff(w_um, l_um):
+    return MIM_AREA_FF_PER_UM2 * w_um * l_um + MIM_PERIMETER_FF_PER_UM * 2 * (w_um + l_um)
+
+
+def square_mim_side(capacitance_ff):
+    """Side of the smallest square cap_cmim on the grid that holds at least the capacitance."""
+    a, b, c = MIM_AREA_FF_PER_UM2, 4 * MIM_PERIMETER_FF_PER_UM, -capacitance_ff
+    side = (-b + (b * b - 4 * a * c) ** 0.5) / (2 * a)
+    steps = math.ceil(side * 1000.0 / GRID_NM - 1e-6)
+    return steps * GRID_NM / 1000.0
