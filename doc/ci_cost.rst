@@ -6,9 +6,10 @@ plus system time of the step's processes, as /usr/bin/time reports it, so the fi
 depend on how many cores the machine has. .ci/run prints both figures for each of its steps.
 
 The figures below come from one run of ``bash .ci/run`` with an empty HOME on a clean clone of
-main at commit 70184dd, on this 8-core machine, and from each check and bench run alone with
-``signoff run signoff/integrator_survey.toml --only CHECK`` and ``signoff sim ... BENCH`` in the
-same clone.
+main at commit 1184059, on this 8-core machine, with the OTA extracted with R and C. The parts
+of make test were then timed in the same clone, pytest and ``signoff run
+signoff/integrator_survey.toml --only spec`` side by side, so their wall times are longer than
+alone.
 
 .. list-table:: Steps of .ci/run
    :header-rows: 1
@@ -17,21 +18,17 @@ same clone.
      - Wall time
      - Core-minutes
    * - make venv (pip install of requirements.txt)
+     - 43 s
+     - 0.7
+   * - make all (invariants, loop at both configurations, sizes, netlist, layout)
      - 31 s
      - 0.5
-   * - make all (sizes, netlist, layout)
-     - 4 s
-     - 0.1
    * - make test (pytest and signoff run)
-     - 121 s
-     - 8.9
+     - 306 s
+     - 24.0
    * - total
-     - 156 s
-     - 9.5
-
-A second run of .ci/run on a clean clone at commit f532208, which changed only documents, took
-41 s and 0.7 core-minutes for the venv, 4 s and 0.1 for the build, and 170 s and 13.1 for
-make test, so the same work varies by about half between runs on this machine.
+     - 380 s
+     - 25.2
 
 .. list-table:: Parts of make test
    :header-rows: 1
@@ -39,33 +36,27 @@ make test, so the same work varies by about half between runs on this machine.
    * - Part
      - Wall time
      - Core-minutes
-   * - pytest (50 tests)
-     - 50 s
-     - 1.2
-   * - drc
-     - 11 s
-     - 0.4
-   * - lvs and pex
-     - 2 s
-     - under 0.1
-   * - faults (the layout short)
-     - 8 s
-     - 0.2
-   * - spec, all rows
-     - 82 s
-     - 9.9
-   * - of which bench gain, 23 runs
-     - 5 s
-     - 0.4
-   * - of which bench swing, 23 runs
-     - 81 s
-     - 9.8
-   * - of which bench supply, 23 runs
-     - 6 s
-     - 0.5
+   * - pytest (144 tests), in the CI run
+     - 117 s
+     - not measured apart
+   * - pytest, timed apart
+     - 251 s
+     - 4.5
+   * - of which the swing bench against its fine sweep, timed apart
+     - 177 s
+     - not measured apart
+   * - drc, lvs and pex, in the CI run
+     - 20 s
+     - not measured apart
+   * - faults (the layout short and the c1 coefficient), in the CI run
+     - 10 s
+     - not measured apart
+   * - spec, all rows, timed apart
+     - 183 s
+     - 19.7
 
-The parts were timed alone and add up to 11.7 core-minutes, more than the 8.9 of the whole
-step; each was timed once, so the spread between runs is not known. The swing
-bench dominates: each of its runs solves about 37 operating points, and on the extracted netlist
-(67 devices after Magic splits the fingers) one run takes about 21 s on one core, against 3 s on
-the schematic.
+The spec rows cost twice what they did with capacitance only (9.9 core-minutes at commit
+70184dd). Most of it is the swing bench, whose 23 runs each solve about 37 operating points on
+the extracted netlist, now with its 553 wiring resistors. The total stays far under the budget,
+so the bench is left as it is. The behavioural loop costs about 12 s of one core for each
+configuration, and its tests about 40 s.

@@ -2,8 +2,99 @@ Design of the readout
 =====================
 
 The first integrator of the column modulator is built around a fully differential telescopic
-OTA. This document describes the OTA as it is built now, and the rules that the parts still to
-come must keep.
+OTA. This document describes the loop and the OTA as they are built now, and the rules that the
+parts still to come must keep.
+
+Loop and clock
+--------------
+
+The modulator keeps the second-order hybrid loop of "An 11 mW 79 dB DR ΔΣ modulator for ADSL
+applications" (section 2) with its coefficients, a1 = a2 = b1 = c2 = 1 and b2 = c1 = 1.6, at
+OSR 32 with a 17-level quantizer. With c2 = 1, c1 = b2 and b1 = 1 the signal transfer function
+is 1, and the NTF denominator is z² - 0.4 z + 0.4, so its poles lie at 0.2 ± j0.6.
+
+Everything LEASH sizes starts from specs/readout.toml. ``python -m leash check
+specs/readout.toml`` reads it (``leash.spec``), refuses a missing, unknown or mistyped key, and
+then runs the four invariants (``leash.check``) before anything is sized:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Invariant
+     - Rule
+     - Result for the committed spec file
+   * - STF equals 1
+     - c2 = 1, c1 = b2, b1 = 1, each within 1e-9
+     - holds
+   * - Clock budget
+     - PH1 = T/2 - Tdly2 - Tdly, PH2 = T/2 - Tdly2 + Tdly with Tdly = borrow (T/2 - Tdly2);
+       both positive; the settling window plus the comparators' fifth of PH2 inside PH2
+     - survey 43.12 ns and 54.88 ns, slow-scan 175.12 ns and 222.88 ns
+   * - Noise
+     - 5kT/(Cs OSR) ≤ ktc_share × budget² at the hottest corner
+     - Cs ≥ 0.3577 pF per side at the slow corner (85 °C)
+   * - Kit grid
+     - sizes on the 5 nm grid and inside the model and PCell ranges (``leash.grid``); the check
+       draws the unit capacitor of the smallest Cs and the photodiode as square cap_cmim
+     - 3.81 µm and 2.53 µm squares
+
+Note that at survey the window fits only from a borrow of 1/49 up: at zero borrow PH2 is 49 ns,
+and 40 ns plus its fifth is 49.8 ns. The reference's 12 % borrow leaves 3.9 ns to spare.
+
+Behavioural loop
+----------------
+
+``python -m leash loop specs/readout.toml --config survey`` (and ``slow_scan``) runs the loop
+equations in numpy and writes build/CONFIG/loop.md and loop_psd.png. Each run has 65536 points
+after 512 of warm-up, a coherent sine in bin 257 and a periodic Hann window, and counts the band
+from 20 Hz to fs/(2 OSR). One pass of the time loop carries every amplitude and every variant as
+a vector of lanes, so a report takes about 12 s on one core.
+
+The ideal loop peaks at 87.1 dB SQNR at -0.5 dBFS, beside the reference's 88 dB, which is never
+used as a pass mark. At the overload level of 0.9 the first integrator swings to 0.150 of full
+scale and the second to 0.165, and the first integrator's largest step in one cycle is 1.74 LSB,
+under the 2 LSB step of the settling bench.
+
+The non-ideal runs give only the first integrator circuit effects: finite OTA gain as a leaky
+integrator, linear settling from an initial error of k steps (with slewing where the initial
+slope exceeds the tail current over C_L,eff) for the time that PH2 leaves after the comparators,
+two events of differential kT/C noise per cycle at 85 °C, and unit-capacitor mismatch from the
+kit's cap_cmim model (1 %·µm over the unit's side) with a fixed seed. For now the OTA is the first-cut survey estimate (β = 0.430,
+C_L,eff = 0.308 pF, gm = 156 µS, 30 µA tail), with its DC gain at the gain row's 60 dB. That
+gives τ = 4.83 ns with 5 % for the PH2 switches and k = 1.56 from the capacitors.
+
+.. list-table:: SNDR at 0.9 of full scale, survey (run at commit 1184059)
+   :header-rows: 1
+
+   * - Non-ideality
+     - SNDR
+   * - none
+     - 87.1 dB
+   * - finite DC gain (60 dB)
+     - 87.5 dB
+   * - settling and slewing
+     - 87.1 dB
+   * - kT/C noise
+     - 82.2 dB
+   * - unit mismatch
+     - 75.5 dB
+   * - all four
+     - 75.0 dB
+
+Mismatch of the 16 units dominates. D[15:0] takes the units in thermometer order, so the DAC's
+static error reaches the output unshaped as harmonics. DWA, which would shape it, belongs to the
+next release. With this OTA the borrow hardly moves the SNDR: the error of a 2 LSB step falls
+from 0.046 % at zero borrow to 0.017 % at 0.12 and 0.011 % at 0.18, and settling alone costs
+nothing measurable at any of them. The borrow matters for the settling row and for the clock
+invariant, which fails at zero borrow, more than for the loop's SNDR. Slow-scan, with four times
+the time, settles fully at every borrow.
+
+Two second checks stand behind these figures. The pure second-order loop (b2 = c1 = 2) gives
+81.8 dB at -6 dBFS against 82.2 dB from 6.02 N + 1.76 - 12.9 + 50 log10(OSR), and the spectrum
+routine reads a sine with added white noise within 0.5 dB of the hand value
+(tests/test_loop.py). The kT/C lane agrees with the quantization noise plus 2n kT/(Cs OSR) within
+0.5 dB, and the mismatch lane agrees with the ideal output less the DAC's static error at each
+code within 1.5 dB.
 
 Telescopic OTA
 --------------
@@ -129,8 +220,9 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit 70184dd, on Magic's extracted netlist with capacitance only. Each row
-holds at the typical, slow and fast corners and over 20 mismatch samples at the typical corner.
+a clean clone at commit 1184059, on Magic's extracted netlist with R and C (parasitics = "rc",
+553 resistors and 189 fF of wiring capacitance). Each row holds at the typical, slow and fast
+corners and over 20 mismatch samples at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +235,8 @@ holds at the typical, slow and fast corners and over 20 mismatch samples at the 
    * - DC gain
      - at least 60 dB
      - 79.7 dB (slow)
-     - 79.7 dB
-     - 19.7 dB
+     - 79.6 dB
+     - 19.6 dB
    * - Linear output swing
      - at least 1.2 Vppd
      - 1.89 Vppd (slow)
@@ -160,3 +252,6 @@ The layout measures 23.4 µm by 79.6 µm (1862 µm²) and passes the kit's DRC d
 extracted netlist one input-pair dummy carries the guard ring's diffusion as its source area
 (as = 75.9 µm², ps = 568 µm). All its terminals are on VSS, so it changes nothing,
 but its area figures are not the dummy's own.
+
+The capacitance-only extraction (.ci/run at commit 70184dd) gave the same worst corner figures,
+and 79.7 dB, 1.75 Vppd and 46.1 µA as the worst of the 20 samples.

@@ -26,7 +26,9 @@ signoff/pending.
        switches to 5 % of tau at the slow corner, and size gm from the rest. The OTA's first cut
        uses k = 1.6 and the 5 % share.
      - tests/test_sizing.py::test_hand_figures recomputes tau from its equation for the survey
-       capacitors. The settling row needs the integrator: not built yet.
+       capacitors. tests/test_loop.py::test_initial_error_by_hand recomputes k from the survey
+       estimate's capacitors (1.56), as the behavioural loop uses it. The settling row needs the
+       integrator: not built yet.
    * - DR-2
      - The phase-margin probe had nowhere to cut either loop: the OTA output, Cf and the CMFB
        sense were one net, and the common-mode loop lay inside the OTA.
@@ -82,7 +84,9 @@ signoff/pending.
        factor of 2.
      - medium
      - The report predicts the bench's own terms; 5kT/Cs only sizes Cs.
-     - Not built yet (report).
+     - 5kT/(Cs OSR) appears only in the noise invariant (leash/check.py). The behavioural loop
+       adds 2n kT/Cs per cycle, checked against 2n kT/(Cs OSR) by
+       tests/test_loop.py::test_ktc_noise_alone_against_hand. The report: not built yet.
    * - DR-9
      - Halving the input pair's W lowers the gain by only 1.2 to 2.1 dB and raises tau by 1.21
        to 1.24 times, so with ordinary margins neither fault entry can catch.
@@ -101,7 +105,8 @@ signoff/pending.
        0.2 ± j0.6.
      - low
      - Corrected in the plan.
-     - Not built yet (loop test of the poles).
+     - tests/test_loop.py::test_ntf_poles_of_the_reference computes 0.2 ± j0.6 from the spec
+       file's coefficients, and build/CONFIG/loop.md prints them.
 
 Cases of the second review
 --------------------------

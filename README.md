@@ -6,7 +6,8 @@ switched-capacitor delta-sigma modulator, retargeted from "An 11 mW 79 dB DR Î”Î
 ADSL applications" to sg13_hv devices at 3.3 V, and a pixel column, each at the survey (10 MHz)
 and slow-scan (2.5 MHz) configurations.
 
-What is built today is the integrator's central cell, the fully differential telescopic OTA with
+What is built today is the spec file with its invariant check, the behavioural loop at both
+configurations, and the integrator's central cell, the fully differential telescopic OTA with
 its CMFB amplifier and bias, at the survey configuration. A first-cut hand sizing writes
 build/survey/sizes.json, from which LEASH writes the SPICE netlist and draws the layout with the
 kit's own PCells. Open items are listed in signoff/pending.
@@ -17,7 +18,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | makes the project venv, sizes the OTA, writes its netlist and draws its layout under build/ |
+| `make` | makes the project venv, checks the spec file's invariants, runs the behavioural loop at both configurations, sizes the OTA, writes its netlist and draws its layout under build/ |
 | `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, then prints signoff/pending |
 
 `bash .ci/run` installs the Debian packages it needs and runs both, recording the time of each
@@ -31,7 +32,7 @@ step.
 | KLayout 0.30, with the IHP SG13G2 PDK under $PDK_ROOT | layout from the SG13_dev PCells, label check |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
-| Python 3.11 or newer | the leash package, in a venv with numpy, scipy, spicelib and pytest (requirements.txt) |
+| Python 3.11 or newer | the leash package, in a venv with numpy, scipy, spicelib, matplotlib and pytest (requirements.txt); `leash check` needs the standard library only |
 
 Every package the project uses is served by PyPI or Debian, so none is replaced.
 
@@ -49,8 +50,8 @@ locked specification and are never edited here.
 
 | Folder | Contents |
 |---|---|
-| leash/ | the package: topology, sizing, kit grid, netlist, layout scripts, checks |
-| specs/ | the spec file (not written yet) |
+| leash/ | the package: spec reader, invariants, clock budget, behavioural loop, topology, sizing, kit grid, netlist, layout scripts, checks |
+| specs/ | readout.toml, the spec file of both blocks and both configurations |
 | benches/ | ngspice decks of the OTA |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | views/ | committed views (none yet) |
