@@ -26,7 +26,11 @@ def main(argv=None):
         elif args.command == "loop":
             from leash import loop as behavioural
             document = invariants.run(args.spec, out=lambda text: None)
-            behavioural.write_report(document, args.config, args.out or f"build/{args.config}")
+            try:
+                behavioural.write_report(document, args.config, args.out or f"build/{args.config}")
+            except behavioural.LoopError as error:
+                print(f"leash: {error}", file=sys.stderr)
+                return 1
         elif args.command == "size":
             from leash import sizing
             sizes = sizing.first_cut_survey()

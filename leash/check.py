@@ -48,11 +48,15 @@ def noise_power_v2(cs_f, temp_c, osr):
     return NOISE_TERMS * BOLTZMANN * (temp_c + KELVIN) / (cs_f * osr)
 
 
+def allowed_power_v2(document):
+    return document["noise"]["ktc_share"] * (document["noise"]["budget_uvrms"] * 1e-6) ** 2
+
+
 def min_cs(document):
     """Smallest Cs per side with 5kT/(Cs OSR) within ktc_share of the budget's power at the hottest corner."""
     corner = spec.hottest(document["corners"])
-    allowed = document["noise"]["ktc_share"] * (document["noise"]["budget_uvrms"] * 1e-6) ** 2
-    cs = NOISE_TERMS * BOLTZMANN * (corner["temp"] + KELVIN) / (document["loop"]["osr"] * allowed)
+    kt = BOLTZMANN * (corner["temp"] + KELVIN)
+    cs = NOISE_TERMS * kt / (document["loop"]["osr"] * allowed_power_v2(document))
     return cs, corner
 
 
@@ -61,7 +65,7 @@ def noise(document, cs_f):
     corner = spec.hottest(document["corners"])
     osr = document["loop"]["osr"]
     power = noise_power_v2(cs_f, corner["temp"], osr)
-    allowed = document["noise"]["ktc_share"] * (document["noise"]["budget_uvrms"] * 1e-6) ** 2
+    allowed = allowed_power_v2(document)
     if power > allowed:
         raise InvariantError(f"noise.budget_uvrms: Cs = {cs_f * 1e12:.4f} pF per side gives 5kT/(Cs OSR) = "
                              f"{power ** 0.5 * 1e6:.2f} uVrms at {corner['name']} ({corner['temp']:g} C), "
