@@ -7,9 +7,9 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all check loop sizes netlist gds venv test clean
+.PHONY: all check tables loop sizes netlist gds venv test clean
 
-all: check loop netlist gds
+all: check tables loop netlist gds
 
 # project venv with the pinned packages
 venv: $(VENV)/.installed
@@ -24,6 +24,12 @@ build/check.txt: $(SPEC) leash/spec.py leash/check.py leash/clock.py leash/grid.
 	@mkdir -p $(@D)
 	python3 -m leash check $(SPEC) > $@.part && mv $@.part $@
 	@cat $@
+
+# gm/ID tables at every corner of the spec file
+tables: build/gmid/tables.done
+build/gmid/tables.done: build/check.txt $(VENV)/.installed leash/gmid.py leash/spice.py
+	$(PYTHON) -m leash tables $(SPEC)
+	touch $@
 
 loop: build/survey/loop.md build/slow_scan/loop.md
 build/%/loop.md: build/check.txt $(VENV)/.installed leash/loop.py leash/sizing.py signoff/integrator_survey.limits.toml

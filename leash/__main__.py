@@ -11,6 +11,9 @@ def main(argv=None):
     loop.add_argument("spec")
     loop.add_argument("--config", required=True, choices=["survey", "slow_scan"])
     loop.add_argument("--out", default=None)
+    tables = commands.add_parser("tables", help="gm/ID tables at every corner, writes build/gmid/CORNER.npz")
+    tables.add_argument("spec")
+    tables.add_argument("--out", default="build/gmid")
     size = commands.add_parser("size", help="first-cut sizing, writes build/CONFIG/sizes.json")
     size.add_argument("--config", default="survey", choices=["survey"])
     size.add_argument("--out", default=None)
@@ -31,6 +34,9 @@ def main(argv=None):
             except behavioural.LoopError as error:
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
+        elif args.command == "tables":
+            from leash import gmid
+            gmid.build(spec.read(args.spec), args.out)
         elif args.command == "size":
             from leash import sizing
             sizes = sizing.first_cut_survey()

@@ -2,13 +2,15 @@
 
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
 from spicelib import RawRead
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "integrator_survey.limits.toml"
+
+# one thread per ngspice run
+os.environ["OMP_NUM_THREADS"] = "1"
 
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
@@ -51,21 +53,50 @@ def header(corner, limits=LIMITS):
     ]) + "\n"
 
 
-def run_text(deck, folder, raw=False):
-    """Run a deck in its own folder with one thread; returns what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def start_file(folder):
+    """The kit's OSDI models for a run in this folder."""
     osdi = kit_models() / "osdi"
-    (folder / ".spiceinit").write_text("".join(f"osdi '{osdi}/{name}.osdi'\n" for name in OSDI))
+    (Path(folder) / ".spiceinit").write_text("".join(f"osdi '{osdi}/{name}.osdi'\n" for name in OSDI))
+
+
+def run_text(deck, folder, raw=False):
+    """Run a deck through spicelib in its own folder with one thread; returns what ngspice printed.
+    The raw file is run.raw when raw is set."""
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start_file(folder)
     (folder / "run.sp").write_text(deck)
-    command = ["ngspice", "-b"] + (["-r", "run.raw"] if raw else []) + ["run.sp"]
-    result = subprocess.run(command, cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0 or "rror" in output:
+    NGspiceSimulator.set_compatibility_mode(None)
+    code = NGspiceSimulator.run(folder / "run.sp", cwd=folder, exe_log=True)
+    log = folder / "run.log"
+    output = (log.read_text() if log.is_file() else "") + (folder / "run.exe.log").read_text()
+    if not raw:
+        (folder / "run.raw").unlink(missing_ok=True)
+    if code != 0 or "rror" in output:
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return output
+
+
+def read_raw(path):
+    """Traces of a real binary raw file with one plot, by name; spicelib's reader needs too much
+    memory for the table sweeps."""
+    import numpy as np
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+        head, body = data.split(b"Binary:\n", 1)
+        lines = head.decode("ascii").splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        if any(line.startswith("Flags:") and "complex" in line for line in lines):
+            raise ValueError("complex data")
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    except (OSError, ValueError, StopIteration, IndexError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: not a real binary raw file ({error})") from None
+    return {name: values[:, i] for i, name in enumerate(names)}
 
 
 def run(deck, folder):
