@@ -19,6 +19,17 @@ def main(argv=None):
     size.add_argument("--out", default=None)
     net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice from sizes.json")
     net.add_argument("--config", default="survey", choices=["survey"])
+    reporting = commands.add_parser("report", help="predicted against simulated figures of the OTA, "
+                                    "writes build/CONFIG/report.md")
+    reporting.add_argument("--config", required=True, choices=["survey", "slow_scan"])
+    reporting.add_argument("--extracted", action="store_true",
+                           help="the extracted figures of signoff run must exist and be current")
+    reporting.add_argument("--spec", default="specs/readout.toml")
+    reporting.add_argument("--build", default="build")
+    reporting.add_argument("--corner", action="append", help="only this corner; may be repeated")
+    reporting.add_argument("--bench", action="append", help="only this bench (op, gain, supply, swing, "
+                           "noise); may be repeated")
+    reporting.add_argument("--jobs", type=int, default=None, help="simulations at a time, nproc by default")
     args = parser.parse_args(argv)
 
     # check needs the standard library only, so that it runs before the venv exists
@@ -48,6 +59,19 @@ def main(argv=None):
             from leash import netlist, sizing
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")
             netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
+        elif args.command == "report":
+            from leash import gmid, report, sizing, spice
+            try:
+                if args.jobs is not None and args.jobs < 1:
+                    raise report.ReportError(f"--jobs {args.jobs}: expected at least 1")
+                failed = report.run(args.config, args.spec, args.build, args.corner, args.bench, args.jobs,
+                                    args.extracted, "python -m leash " + " ".join(argv or sys.argv[1:]))
+            except (report.ReportError, gmid.GmidError, sizing.SizingError, spice.SimulationError) as error:
+                print(f"leash: {error}", file=sys.stderr)
+                return 1
+            if failed:
+                print(f"leash: {failed} comparisons are outside their tolerance", file=sys.stderr)
+                return 1
     except (grid.GridError, spec.SpecError, invariants.InvariantError) as error:
         print(f"leash: {error}", file=sys.stderr)
         return 1

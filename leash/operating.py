@@ -16,13 +16,17 @@ def ids(device):
     return f"@n.xdut.x{device.lower()}.nsg13_hv_nmos[ids]"
 
 
-def ota_operating_point(netlist, corner, folder):
-    """gm and drain current of M1, the quiescent current (VDD plus IBIAS), and the same current
-    summed from the sinks' drain currents."""
+# report names of the nets whose voltages the sizing predicts
+NODES = {"v_tail": "tail", "v_x1": "x1", "v_vbnc": "vbnc", "v_vbpc": "vbpc", "v_cmfb": "cmfb"}
+
+
+def _run(netlist, corner, folder, nodes=()):
+    """The supply bench's operating point; returns a reader of one value by trace name."""
     deck = spice.bench_deck(SUPPLY_BENCH, corner, netlist)
     if ".control" not in deck:
         raise spice.SimulationError(f"{SUPPLY_BENCH} has no control block")
-    saved = " ".join(["i(vdd)", "i(vib)", "@n.xdut.xm1.nsg13_hv_nmos[gm]"] + [ids(d) for d in ["M1"] + SINKS])
+    saved = " ".join(["i(vdd)", "i(vib)", "@n.xdut.xm1.nsg13_hv_nmos[gm]"] + [ids(d) for d in ["M1"] + SINKS]
+                     + [f"v(xdut.{net})" for net in nodes])
     deck = deck[:deck.index(".control")] + f".save {saved}\n.op\n.end\n"
     raw = spice.run(deck, folder)
 
@@ -32,9 +36,28 @@ def ota_operating_point(netlist, corner, folder):
         except (IndexError, KeyError):
             raise spice.SimulationError(f"{name} is missing from the operating point in {folder}") from None
 
+    return value
+
+
+def _figures(value):
     return {
         "gm1_us": value("@n.xdut.xm1.nsg13_hv_nmos[gm]") * 1e6,
         "id1_ua": value(f"i({ids('M1')})") * 1e6,
         "iq_ua": -(value("i(vdd)") + value("i(vib)")) * 1e6,
         "sinks_ua": (sum(value(f"i({ids(device)})") for device in SINKS) - value("i(vib)")) * 1e6,
     }
+
+
+def ota_operating_point(netlist, corner, folder):
+    """gm and drain current of M1, the quiescent current (VDD plus IBIAS), and the same current
+    summed from the sinks' drain currents."""
+    return _figures(_run(netlist, corner, folder))
+
+
+def ota_bias(netlist, corner, folder):
+    """The figures of ota_operating_point and the voltages of the nets in NODES, in volts."""
+    value = _run(netlist, corner, folder, NODES.values())
+    figures = _figures(value)
+    for key, net in NODES.items():
+        figures[key] = value(f"v(xdut.{net})")
+    return figures

@@ -26,6 +26,9 @@ SECTIONS = {
     "integrator": {"unit_count": WHOLE, "second_stage_cs_ratio": NUMBER},
     "pixel": {"pd_cap_ff": NUMBER, "column_rows": WHOLE, "column_cap_per_row_ff": NUMBER,
               "signal_swing_v": NUMBER, "read_window_us": NUMBER},
+    # tolerances of the report's predicted figures against simulated ones
+    "report": {"gm1_relative": NUMBER, "current_relative": NUMBER, "swing_relative": NUMBER,
+               "noise_relative": NUMBER, "voltage_v": NUMBER, "gain_db": NUMBER},
 }
 CONFIGURATION = {"clock_hz": NUMBER, "borrow": NUMBER, "tdly2_ns": NUMBER,
                  "settle_window_ns": NUMBER, "settle_step_lsb": WHOLE}
@@ -35,7 +38,8 @@ CORNER = {"name": TEXT, "process": TEXT, "temp": NUMBER, "vdd": NUMBER, "res": T
 POSITIVE = {"a1", "a2", "b1", "b2", "c1", "c2", "osr", "overload", "full_scale_vppd", "vdd",
             "budget_uvrms", "ktc_share", "unit_count", "second_stage_cs_ratio", "pd_cap_ff",
             "column_rows", "column_cap_per_row_ff", "signal_swing_v", "read_window_us",
-            "clock_hz", "tdly2_ns", "settle_window_ns", "settle_step_lsb"}
+            "clock_hz", "tdly2_ns", "settle_window_ns", "settle_step_lsb", "gm1_relative",
+            "current_relative", "swing_relative", "noise_relative", "voltage_v", "gain_db"}
 
 
 class SpecError(ValueError):
@@ -99,6 +103,9 @@ def read(path):
                             f"expected one of {', '.join(sorted(KITS[kit]))}")
     if not spec["supply"]["devices"]:
         raise SpecError(f"{path}: supply.devices: expected at least one device, found none")
+    for key, value in spec["report"].items():
+        if key.endswith("_relative") and value >= 1:
+            raise SpecError(f"{path}: report.{key}: expected a fraction below 1, found {value}")
     if spec["noise"]["ktc_share"] > 1:
         raise SpecError(f"{path}: noise.ktc_share: expected at most 1, found {spec['noise']['ktc_share']}")
 

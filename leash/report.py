@@ -1,0 +1,451 @@
+"""The sizing's predicted figures of the telescopic OTA held against simulation of its schematic
+netlist at each corner, and against the extracted figures that `signoff run` left.
+
+Tolerances come from the spec file's [report] table. A figure that the sizing predicts but no
+bench measures yet is listed without a verdict and never fails.
+"""
+
+import csv
+import hashlib
+import json
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from leash import operating, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = {
+    "op": None,
+    "gain": ROOT / "benches" / "ota_gain.sp",
+    "supply": ROOT / "benches" / "ota_supply.sp",
+    "swing": ROOT / "benches" / "ota_swing.sp",
+    "noise": ROOT / "benches" / "ota_noise.sp",
+}
+NOISE_LOW_HZ = 20.0             # the noise bench's own lower edge
+
+
+@dataclass(frozen=True)
+class Figure:
+    key: str            # predicted key
+    bench: str
+    printed: str        # what the bench prints, or the operating point's key
+    tolerance: str      # key of the spec file's [report] table
+
+
+FIGURES = [
+    Figure("gm1_us", "op", "gm1_us", "gm1_relative"),
+    Figure("id1_ua", "op", "id1_ua", "current_relative"),
+    Figure("iq_ua", "supply", "iq_ua", "current_relative"),
+    Figure("v_tail", "op", "v_tail", "voltage_v"),
+    Figure("v_x1", "op", "v_x1", "voltage_v"),
+    Figure("v_vbnc", "op", "v_vbnc", "voltage_v"),
+    Figure("v_vbpc", "op", "v_vbpc", "voltage_v"),
+    Figure("v_cmfb", "op", "v_cmfb", "voltage_v"),
+    Figure("dc_gain_db", "gain", "dc_gain_db", "gain_db"),
+    Figure("swing_vppd", "swing", "linear_swing_vppd", "swing_relative"),
+    Figure("ota_noise_uvrms", "noise", "ota_noise_uvrms", "noise_relative"),
+]
+# integrator figures, which need the first integrator's benches
+NO_BENCH = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
+            "halved_dc_gain_db", "halved_error_pct", "halved_tau_ns"]
+
+# rows of the sign-off report: predicted key, unit in values.csv
+EXTRACTED = {"dc_gain": ("dc_gain_db", "dB"), "quiescent_current": ("iq_ua", "uA"),
+             "output_swing": ("swing_vppd", "Vpp")}
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+class ReportError(ValueError):
+    pass
+
+
+# tolerances
+
+@dataclass(frozen=True)
+class Tolerance:
+    value: float
+    relative: bool
+    unit: str = ""
+
+    def holds(self, predicted, measured):
+        for name, number in (("predicted", predicted), ("measured", measured)):
+            if not isinstance(number, (int, float)) or isinstance(number, bool) or not math.isfinite(number):
+                raise ReportError(f"{name} value {number!r} is not a finite number")
+        if self.relative:
+            if measured == 0:
+                raise ReportError("a relative tolerance against a measured value of zero")
+            return abs(predicted - measured) <= self.value * abs(measured)
+        return abs(predicted - measured) <= self.value
+
+    def text(self):
+        if self.relative:
+            return f"±{self.value * 100:g} %"
+        return f"±{self.value:g} {self.unit}"
+
+
+def tolerances(document):
+    """Tolerance of each figure, from the spec file's [report] table."""
+    table = document["report"]
+    units = {"voltage_v": "V", "gain_db": "dB"}
+    out = {}
+    for figure in FIGURES:
+        relative = figure.tolerance.endswith("_relative")
+        out[figure.key] = Tolerance(table[figure.tolerance], relative, units.get(figure.tolerance, ""))
+    return out
+
+
+# predictions
+
+def predictions(sizes, tables, document, config, corners):
+    """Predicted figures at each corner, from that corner's table."""
+    from leash import sizing
+    out = {}
+    for corner in corners:
+        if corner not in tables:
+            raise ReportError(f"no gm/ID table of corner {corner}")
+        try:
+            figures = sizing.predict(sizes, tables[corner], document, config)
+        except (KeyError, StopIteration) as error:
+            raise ReportError(f"the sizing cannot predict the figures of sizes.json at {corner} "
+                              f"({type(error).__name__}: {error})") from None
+        for key, value in figures.items():
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ReportError(f"the prediction of {key} at {corner} is {value!r}, not a finite number")
+        out[corner] = figures
+    return out
+
+
+# schematic benches
+
+def band_edge_hz(document, config):
+    if document["signal"]["band_low_hz"] != NOISE_LOW_HZ:
+        raise ReportError(f"signal.band_low_hz is {document['signal']['band_low_hz']:g}, but the noise bench "
+                          f"integrates from {NOISE_LOW_HZ:g} Hz")
+    return document["configuration"][config]["clock_hz"] / (2 * document["loop"]["osr"])
+
+
+def noise_deck(fband_hz, folder):
+    """The noise bench with its band edge set; returns the path of the rewritten deck."""
+    text = BENCHES["noise"].read_text()
+    pattern = re.compile(r"^\.param fband=\S+$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise ReportError(f"{BENCHES['noise']}: expected one line '.param fband=...'")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ota_noise.sp"
+    path.write_text(pattern.sub(f".param fband={fband_hz:.9g}", text))
+    return path
+
+
+def run_bench(bench, corner, netlist, folder, fband_hz):
+    if bench == "op":
+        return operating.ota_bias(netlist, corner, folder)
+    deck = noise_deck(fband_hz, folder) if bench == "noise" else BENCHES[bench]
+    return spice.bench(deck, corner, netlist, folder)
+
+
+def simulate(netlist, corners, benches, folder, fband_hz, jobs, log=print):
+    """Every bench at every corner in a pool of at most jobs workers, one folder per run under
+    folder/CORNER/BENCH; returns {corner: {bench: figures}}. A failed run is an error."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ReportError(f"{netlist}: no such netlist")
+    tasks = [(corner, bench) for corner in corners for bench in benches]
+    results = {corner: {} for corner in corners}
+    failures = []
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        futures = {pool.submit(run_bench, bench, corner, netlist, Path(folder) / corner / bench, fband_hz):
+                   (corner, bench) for corner, bench in tasks}
+        for done, future in enumerate(as_completed(futures), 1):
+            corner, bench = futures[future]
+            try:
+                results[corner][bench] = future.result()
+                log(f"report: {corner} {bench} done ({done} of {len(tasks)})")
+            except (spice.SimulationError, OSError) as error:
+                failures.append(f"{corner} {bench}: {error}")
+                log(f"report: {corner} {bench} failed ({done} of {len(tasks)})")
+    if failures:
+        raise ReportError("schematic runs failed: " + "; ".join(sorted(failures)))
+    return results
+
+
+def schematic_figures(results):
+    """Bench results as figures by predicted key, {corner: {key: value}}."""
+    out = {}
+    for corner, benches in results.items():
+        out[corner] = {}
+        for figure in FIGURES:
+            if figure.bench not in benches:
+                continue
+            printed = benches[figure.bench]
+            if figure.printed not in printed:
+                raise ReportError(f"the {figure.bench} bench printed no {figure.printed} at {corner}")
+            out[corner][figure.key] = printed[figure.printed]
+    return out
+
+
+# extracted figures
+
+@dataclass
+class Extracted:
+    status: str                     # "read", "not run", "stale" or "no sign-off configuration"
+    values: dict                    # {corner: {key: value}}
+    source: str = ""
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def read_signoff_report(path):
+    """The spec rows of signoff's report.json by name, and its inputs; garbled is an error."""
+    try:
+        report = json.loads(Path(path).read_text())
+        items = report["checks"]["spec"]["items"]
+        inputs = report["inputs"]
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not valid JSON ({error})") from None
+    except (KeyError, TypeError):
+        raise ReportError(f"{path}: no checks.spec.items or inputs section") from None
+    if not isinstance(items, list) or not isinstance(inputs, dict):
+        raise ReportError(f"{path}: checks.spec.items is not a list or inputs is not a table")
+    rows = {}
+    for item in items:
+        if not (isinstance(item, dict) and all(isinstance(item.get(k), str) for k in ("name", "status", "text"))):
+            raise ReportError(f"{path}: a spec item without name, status and text: {item!r}")
+        rows[item["name"]] = item
+    for name in EXTRACTED:
+        if name not in rows:
+            raise ReportError(f"{path}: checks.spec.items has no row {name}")
+    return rows, inputs
+
+
+def read_values(path, corners):
+    """Layout values of the mapped rows at each corner, {row: {corner: value}}; garbled is an error."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no such file") from None
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise ReportError(f"{path}: header {header!r}, expected {','.join(VALUES_HEADER)}")
+    values = {row: {} for row in EXTRACTED}
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(VALUES_HEADER):
+            raise ReportError(f"{path}: line {number}: expected {len(VALUES_HEADER)} fields, found {fields!r}")
+        row, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise ReportError(f"{path}: line {number}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{path}: line {number}: value {text!r} is not finite")
+        if row not in EXTRACTED or where not in corners or netlist != "layout":
+            continue
+        if unit != EXTRACTED[row][1]:
+            raise ReportError(f"{path}: line {number}: {row} in {unit!r}, expected {EXTRACTED[row][1]}")
+        if where in values[row]:
+            raise ReportError(f"{path}: line {number}: a second layout value of {row} at {where}")
+        values[row][where] = value
+    return values
+
+
+WORST = re.compile(r"^(\S+) (\S+) \((at least|at most) [^)]*\) at (\S+);")
+
+
+def pick_worst(values, least):
+    """The corner with the least (or greatest) value and that value; ties go to the first name."""
+    if not values:
+        raise ReportError("no values to pick the worst from")
+    names = sorted(values)
+    pick = (min if least else max)(names, key=lambda name: values[name])
+    return pick, values[pick]
+
+
+def check_worst(report_path, item, values):
+    """The worst value that report.json states for a row must be the worst of values.csv."""
+    match = WORST.match(item["text"])
+    if not values:
+        if match:
+            raise ReportError(f"{report_path}: row {item['name']} states a measured value, but values.csv "
+                              f"holds none at the corners")
+        return
+    if not match:
+        raise ReportError(f"{report_path}: row {item['name']}: unparsed text {item['text']!r}")
+    try:
+        stated = float(match.group(1))
+    except ValueError:
+        raise ReportError(f"{report_path}: row {item['name']}: {match.group(1)!r} is not a number") from None
+    corner, value = pick_worst(values, least=match.group(3) == "at least")
+    if match.group(4) != corner and values.get(match.group(4)) != value:
+        raise ReportError(f"{report_path}: row {item['name']} has its worst at {match.group(4)}, values.csv "
+                          f"at {corner}")
+    if not math.isclose(stated, value, rel_tol=1e-5, abs_tol=1e-9):
+        raise ReportError(f"{report_path}: row {item['name']} states {stated:g}, values.csv's worst is {value:g}")
+
+
+def extracted(config, build, corners, required=False, root=ROOT):
+    """The extracted figures of the configuration's sign-off run, or why there are none. Paths in
+    report.json's inputs are relative to root, where signoff runs."""
+    name = f"integrator_{config}"
+    configuration = Path(root) / "signoff" / f"{name}.toml"
+    report_path = Path(build) / "signoff" / name / "report.json"
+    if not configuration.is_file():
+        if required:
+            raise ReportError(f"{configuration}: no such sign-off configuration, so no extracted figures")
+        return Extracted("no sign-off configuration", {})
+    if not report_path.is_file():
+        if required:
+            raise ReportError(f"{report_path}: no such file; signoff run has not run on {name}")
+        return Extracted("not run", {})
+    rows, inputs = read_signoff_report(report_path)
+    values = read_values(report_path.parent / "spec" / "values.csv", corners)
+    for row in EXTRACTED:
+        check_worst(report_path, rows[row], values[row])
+
+    # figures of another netlist, layout or bench are not comparable
+    netlist = os.path.relpath(Path(build) / config / "netlist" / "ota.spice", root)
+    if netlist not in inputs:
+        raise ReportError(f"{report_path}: inputs does not list the schematic netlist {netlist}")
+    stale = []
+    for key, recorded in sorted(inputs.items()):
+        if not key.startswith(("build/", "benches/")):
+            continue
+        path = Path(root) / key
+        if not path.is_file() or digest(path) != recorded:
+            stale.append(key)
+    if stale:
+        if required:
+            raise ReportError(f"{report_path}: signoff ran on other versions of {', '.join(stale)}")
+        return Extracted("stale", {}, f"{report_path}, changed since: {', '.join(stale)}")
+
+    figures = {corner: {} for corner in corners}
+    for row, (key, _) in EXTRACTED.items():
+        for corner in corners:
+            if corner in values[row]:
+                figures[corner][key] = values[row][corner]
+            elif required:
+                raise ReportError(f"{report_path}: no layout value of {row} at {corner}")
+    return Extracted("read", figures, str(report_path))
+
+
+# the table
+
+@dataclass
+class Row:
+    figure: str
+    corner: str
+    predicted: float
+    schematic: object       # float or None
+    extracted: object       # float, or a word saying why there is none
+    tolerance: str
+    verdict: str
+    failed: bool
+
+
+def number(value):
+    return f"{value:.4g}" if isinstance(value, float) or isinstance(value, int) else str(value)
+
+
+def compare(predicted, schematic, extracted_figures, limits, corners):
+    """One row per predicted figure and corner: figures with a bench first, then those without."""
+    extracted_keys = [key for key, _ in EXTRACTED.values()]
+    rows = []
+    for figure in FIGURES:
+        for corner in corners:
+            if figure.key not in predicted[corner] or figure.key not in schematic.get(corner, {}):
+                continue
+            tolerance = limits[figure.key]
+            p, s = predicted[corner][figure.key], schematic[corner][figure.key]
+            failures = [] if tolerance.holds(p, s) else ["schematic"]
+            if figure.key not in extracted_keys:
+                e = "no sign-off row"
+            elif extracted_figures.status != "read":
+                e = extracted_figures.status
+            else:
+                e = extracted_figures.values.get(corner, {}).get(figure.key, "no value")
+                if e != "no value" and not tolerance.holds(p, e):
+                    failures.append("extracted")
+            verdict = "FAIL " + " and ".join(failures) if failures else "pass"
+            rows.append(Row(figure.key, corner, p, s, e, tolerance.text(), verdict, bool(failures)))
+    for key in NO_BENCH:
+        for corner in corners:
+            if key in predicted[corner]:
+                rows.append(Row(key, corner, predicted[corner][key], "no bench yet", "no bench yet", "",
+                                "no bench yet", False))
+    return rows
+
+
+def table(rows):
+    lines = ["| Figure | Corner | Predicted | Schematic | Extracted | Tolerance | Verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.figure} | {row.corner} | {number(row.predicted)} | {number(row.schematic)} | "
+                     f"{number(row.extracted)} | {row.tolerance} | {row.verdict} |")
+    return "\n".join(lines)
+
+
+def write(path, config, rows, corners, benches, extracted_figures, command):
+    failed = sum(row.failed for row in rows)
+    compared = sum(row.verdict != "no bench yet" for row in rows)
+    source = {"read": f"Extracted figures come from {extracted_figures.source}.",
+              "not run": "signoff run has left no report for this configuration, so no extracted figure is compared.",
+              "stale": f"The sign-off report is stale ({extracted_figures.source}), so no extracted figure is compared.",
+              "no sign-off configuration": "This configuration has no sign-off configuration, so no extracted figure exists."}
+    text = "\n".join([
+        f"# Predicted against simulated figures of the OTA, {config}",
+        "",
+        f"Written by `{command}`. Corners: {', '.join(corners)}. Schematic benches: {', '.join(benches)}. "
+        + source[extracted_figures.status],
+        "",
+        table(rows),
+        "",
+        f"{failed} of {compared} comparisons are outside their tolerance." if failed
+        else f"All {compared} comparisons are within their tolerance.",
+        "",
+    ])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text
+
+
+def run(config, spec_path="specs/readout.toml", build="build", corners=None, benches=None,
+        jobs=None, required=False, command=None, log=None):
+    """The report of one configuration; prints and writes it, returns the number of failed rows."""
+    from leash import gmid, sizing, spec
+    log = log or (lambda text: print(text, file=sys.stderr, flush=True))
+    build = Path(build)
+    document = spec.read(spec_path)
+    names = [corner["name"] for corner in document["corners"]]
+    corners = corners or names
+    for corner in corners:
+        if corner not in names:
+            raise ReportError(f"unknown corner {corner!r}, expected one of {', '.join(names)}")
+    benches = benches or list(BENCHES)
+    for bench in benches:
+        if bench not in BENCHES:
+            raise ReportError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
+    limits = tolerances(document)
+    fband_hz = band_edge_hz(document, config)
+
+    # signoff's worst value is over all its corners, so all are read
+    extracted_figures = extracted(config, build, names, required)
+    sizes = sizing.read_sizes(build / config / "sizes.json")
+    tables = gmid.load(build / "gmid", corners)
+    predicted = predictions(sizes, tables, document, config, corners)
+    netlist = build / config / "netlist" / "ota.spice"
+
+    results = simulate(netlist, corners, benches, build / config / "report", fband_hz,
+                       jobs or os.cpu_count() or 1, log)
+    rows = compare(predicted, schematic_figures(results), extracted_figures, limits, corners)
+    command = command or f"python -m leash report --config {config}"
+    print(write(build / config / "report.md", config, rows, corners, benches, extracted_figures, command))
+    return sum(row.failed for row in rows)
