@@ -11,6 +11,8 @@ import math
 import re
 import sys
 import time
+import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -150,9 +152,10 @@ class Table:
         try:
             with np.load(self.path) as data:
                 self.data = {key: data[key] for key in data.files}
-        except (OSError, ValueError) as error:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
             raise GmidError(f"{self.path}: not a table ({error})") from None
-        needed = ["vgs", "vds", "vsb", "cmim_area_ff_um2", "cmim_perimeter_ff_um", "corner_name"]
+        needed = ["vgs", "vds", "vsb", "cmim_area_ff_um2", "cmim_perimeter_ff_um", "corner_name",
+                  "corner_temp"]
         needed += [f"{kind}_{q}" for kind in KINDS for q in QUANTITIES + ("l",)]
         missing = [key for key in needed if key not in self.data]
         if missing:
@@ -220,7 +223,8 @@ class Table:
             if quantity == "vgs":
                 values.append(at)
             elif quantity == "gm_id":
-                values.append(np.interp(at, self.vgs, curve["gm"]) / np.interp(at, self.vgs, curve["ids"]))
+                # the same ratio curve that vgs_at inverts, so a gm/ID fed back gives the same VGS
+                values.append(float(np.interp(at, self.vgs, curve["gm"] / np.maximum(curve["ids"], 1e-30))))
             elif quantity in QUANTITIES:
                 values.append(float(np.interp(at, self.vgs, curve[quantity])))
             else:
