@@ -1,15 +1,14 @@
-# LEASH build: invariants, behavioural loop, and the sizes, netlists and layouts of the survey configuration.
-CONFIG ?= survey
-BUILD := build/$(CONFIG)
+# LEASH build: invariants, gm/ID tables, OTA sizing at both configurations, behavioural loop, netlists,
+# the survey layout and the predicted-versus-simulated report.
 SPEC := specs/readout.toml
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all check tables loop sizes netlist gds venv test clean
+.PHONY: all check tables loop sizes netlist gds report venv test clean
 
-all: check tables loop netlist gds
+all: check tables loop netlist gds report
 
 # project venv with the pinned packages
 venv: $(VENV)/.installed
@@ -32,28 +31,40 @@ build/gmid/tables.done: build/check.txt $(VENV)/.installed leash/gmid.py leash/s
 	touch $@
 
 loop: build/survey/loop.md build/slow_scan/loop.md
-build/%/loop.md: build/check.txt $(VENV)/.installed leash/loop.py leash/sizing.py signoff/integrator_survey.limits.toml
-	$(PYTHON) -m leash loop $(SPEC) --config $*
+build/%/loop.md: build/%/sizes.json leash/loop.py signoff/integrator_survey.limits.toml
+	$(PYTHON) -m leash loop $(SPEC) --config $* --sizes build/$*/sizes.json
 
-sizes: $(BUILD)/sizes.json
-netlist: $(BUILD)/netlist/ota.spice
-gds: $(BUILD)/gds/ota.gds
+sizes: build/survey/sizes.json build/slow_scan/sizes.json
+netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice
+gds: build/survey/gds/ota.gds
 
-$(BUILD)/sizes.json: build/check.txt $(VENV)/.installed leash/sizing.py leash/ota.py leash/grid.py
-	$(PYTHON) -m leash size --config $(CONFIG)
+SIZING := build/gmid/tables.done leash/sizing.py leash/ota.py leash/grid.py leash/gmid.py leash/loop.py
+build/survey/sizes.json: $(SIZING)
+	$(PYTHON) -m leash size $(SPEC) --config survey
 
-$(BUILD)/netlist/ota.spice: $(BUILD)/sizes.json leash/netlist.py
-	$(PYTHON) -m leash netlist --config $(CONFIG)
+# slow-scan keeps survey's pair area at least
+build/slow_scan/sizes.json: build/survey/sizes.json $(SIZING)
+	$(PYTHON) -m leash size $(SPEC) --config slow_scan --floor build/survey/sizes.json
 
-$(BUILD)/gds/ota.gds: $(BUILD)/sizes.json leash/ota.py $(wildcard leash/layout/*.py)
+build/%/netlist/ota.spice: build/%/sizes.json leash/netlist.py
+	$(PYTHON) -m leash netlist --config $*
+
+build/%/gds/ota.gds: build/%/sizes.json leash/ota.py $(wildcard leash/layout/*.py)
 	@mkdir -p $(@D)
-	klayout -zz -r leash/layout/ota.py -rd sizes=$(BUILD)/sizes.json -rd out=$@
+	klayout -zz -r leash/layout/ota.py -rd sizes=build/$*/sizes.json -rd out=$@
 
-# pytest, then the whole sign-off; OPEN passes, FAIL stops
+# predicted figures against the schematic (and the extracted netlist, once signoff has run)
+report: build/survey/report.md build/slow_scan/report.md
+build/%/report.md: build/%/netlist/ota.spice leash/report.py leash/sizing.py $(wildcard benches/ota_*.sp) $(SPEC)
+	$(PYTHON) -m leash report --config $*
+
+# pytest, the whole sign-off, then the report against the extracted OTA; OPEN passes, FAIL stops
 test: all
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 	@status=0; signoff run signoff/integrator_survey.toml || status=$$?; \
-	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	if [ $$status -eq 0 ]; then $(PYTHON) -m leash report --config survey --extracted || status=$$?; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

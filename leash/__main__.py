@@ -11,14 +11,20 @@ def main(argv=None):
     loop.add_argument("spec")
     loop.add_argument("--config", required=True, choices=["survey", "slow_scan"])
     loop.add_argument("--out", default=None)
+    loop.add_argument("--sizes", default=None, help="sizes.json of the first integrator; the survey estimate "
+                      "of the design description without it")
     tables = commands.add_parser("tables", help="gm/ID tables at every corner, writes build/gmid/CORNER.npz")
     tables.add_argument("spec")
     tables.add_argument("--out", default="build/gmid")
-    size = commands.add_parser("size", help="first-cut sizing, writes build/CONFIG/sizes.json")
-    size.add_argument("--config", default="survey", choices=["survey"])
+    size = commands.add_parser("size", help="gm/ID sizing of the OTA, writes build/CONFIG/sizes.json")
+    size.add_argument("spec")
+    size.add_argument("--config", required=True, choices=["survey", "slow_scan"])
+    size.add_argument("--tables", default="build/gmid")
+    size.add_argument("--floor", default=None, help="sizes.json whose pair area the sizing keeps (survey's, "
+                      "for slow-scan)")
     size.add_argument("--out", default=None)
     net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice from sizes.json")
-    net.add_argument("--config", default="survey", choices=["survey"])
+    net.add_argument("--config", default="survey", choices=["survey", "slow_scan"])
     reporting = commands.add_parser("report", help="predicted against simulated figures of the OTA, "
                                     "writes build/CONFIG/report.md")
     reporting.add_argument("--config", required=True, choices=["survey", "slow_scan"])
@@ -41,20 +47,27 @@ def main(argv=None):
             from leash import loop as behavioural
             document = invariants.run(args.spec, out=lambda text: None)
             try:
-                behavioural.write_report(document, args.config, args.out or f"build/{args.config}")
+                behavioural.write_report(document, args.config, args.out or f"build/{args.config}", args.sizes)
             except behavioural.LoopError as error:
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
         elif args.command == "tables":
-            from leash import gmid
-            gmid.build(spec.read(args.spec), args.out)
+            from leash import gmid, spice
+            try:
+                gmid.build(spec.read(args.spec), args.out)
+            except (gmid.GmidError, spice.SimulationError) as error:
+                print(f"leash: {error}", file=sys.stderr)
+                return 1
         elif args.command == "size":
-            from leash import sizing
-            sizes = sizing.first_cut_survey()
-            out = args.out or f"build/{args.config}/sizes.json"
-            sizing.write_sizes(out, sizes)
-            for key, value in sizes["predicted"].items():
-                print(f"{key} = {value}")
+            from leash import gmid, sizing
+            document = invariants.run(args.spec, out=lambda text: None)
+            floor = sizing.read_sizes(args.floor) if args.floor else None
+            try:
+                sizes = sizing.size(document, args.config, gmid.load(args.tables), floor=floor)
+            except (gmid.GmidError, sizing.SizingError) as error:
+                print(f"leash: {error}", file=sys.stderr)
+                return 1
+            sizing.write_sizes(args.out or f"build/{args.config}/sizes.json", sizes)
         elif args.command == "netlist":
             from leash import netlist, sizing
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")

@@ -7,6 +7,7 @@ devices of a kind share their gate and drain nodes. Two cap_cmim of equal area a
 perimeter give the capacitance per area and per perimeter. Tables go to build/gmid/CORNER.npz.
 """
 
+import bisect
 import math
 import re
 import sys
@@ -163,35 +164,35 @@ class Table:
         self.corner = str(self.data["corner_name"])
         self.temp = float(self.data["corner_temp"])
         self.vgs, self.vds, self.vsb = self.data["vgs"], self.data["vds"], self.data["vsb"]
+        self._axes = {}
 
     def cmim_ff(self, w_um, l_um):
         return (float(self.data["cmim_area_ff_um2"]) * w_um * l_um
                 + float(self.data["cmim_perimeter_ff_um"]) * 2 * (w_um + l_um))
 
     def _bracket(self, axis, value, what):
+        if what not in self._axes:
+            self._axes[what] = [float(x) for x in axis]
+        axis = self._axes[what]
         if not (axis[0] - 1e-9 <= value <= axis[-1] + 1e-9):
             raise GmidError(f"{self.corner}: {what} = {value:g} outside the table's {axis[0]:g} to {axis[-1]:g}")
-        i = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-        return i, float(np.clip((value - axis[i]) / (axis[i + 1] - axis[i]), 0.0, 1.0))
+        i = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
+        return i, min(max((value - axis[i]) / (axis[i + 1] - axis[i]), 0.0), 1.0)
 
-    def _curves(self, kind, l_um, vds, vsb):
-        """Every quantity against VGS at one length, VDS and VSB, for the two bracketing lengths."""
+    def _points(self, kind, l_um, vds, vsb):
+        """The grid points around (L, VDS, VSB) with their trilinear weights."""
         if kind not in KINDS:
             raise GmidError(f"unknown device kind {kind!r}")
-        lengths = self.data[f"{kind}_l"]
-        il, fl = self._bracket(lengths, l_um, f"{kind} L (um)")
+        il, fl = self._bracket(self.data[f"{kind}_l"], l_um, f"{kind} L (um)")
         iv, fv = self._bracket(self.vds, vds, f"{kind} VDS (V)")
         ib, fb = self._bracket(self.vsb, vsb, f"{kind} VSB (V)")
-        out = []
-        for i in (il, il + 1):
-            curve = {}
-            for q in QUANTITIES:
-                block = self.data[f"{kind}_{q}"][i]
-                low = block[ib, iv] * (1 - fv) + block[ib, iv + 1] * fv
-                high = block[ib + 1, iv] * (1 - fv) + block[ib + 1, iv + 1] * fv
-                curve[q] = low * (1 - fb) + high * fb
-            out.append(curve)
-        return out, fl
+        points = []
+        for i, wl in ((il, 1 - fl), (il + 1, fl)):
+            for j, wb in ((ib, 1 - fb), (ib + 1, fb)):
+                for k, wv in ((iv, 1 - fv), (iv + 1, fv)):
+                    if wl * wb * wv > 0:
+                        points.append(((i, j, k), wl * wb * wv))
+        return points
 
     def vgs_at(self, curve, kind, gm_id=None, id_w=None, vgs=None):
         if vgs is not None:
@@ -213,23 +214,52 @@ class Table:
         return float(np.interp(-gm_id, -branch, self.vgs[peak:]))
 
     def lookup(self, kind, quantity, l_um, vds, vsb=0.0, gm_id=None, id_w=None, vgs=None):
-        """One quantity per um of width (or VGS itself, or gm_id), at gm/ID, ID/W or VGS."""
+        """One quantity per um of width (or VGS itself, or gm_id), at gm/ID, ID/W or VGS.
+
+        The quantity is found on each surrounding grid curve at the same ID/W and then interpolated,
+        which follows the inversion level; a gm/ID is first turned into the ID/W that gives it, so
+        that both kinds of query agree. At a given VGS the current is interpolated on a log scale,
+        because it moves exponentially with VSB in weak inversion."""
         if sum(x is not None for x in (gm_id, id_w, vgs)) != 1:
             raise GmidError("give exactly one of gm_id, id_w and vgs")
-        curves, fl = self._curves(kind, l_um, vds, vsb)
-        values = []
-        for curve in curves:
+        if quantity not in QUANTITIES + ("vgs", "gm_id"):
+            raise GmidError(f"unknown quantity {quantity!r}")
+        if gm_id is not None:
+            id_w = self.id_w_at(kind, l_um, vds, vsb, gm_id)
+        total, logarithmic = 0.0, vgs is not None and quantity == "ids"
+        for (i, j, k), weight in self._points(kind, l_um, vds, vsb):
+            curve = {q: self.data[f"{kind}_{q}"][i, j, k] for q in ("ids", "gm")}
             at = self.vgs_at(curve, kind, gm_id, id_w, vgs)
             if quantity == "vgs":
-                values.append(at)
+                value = at
             elif quantity == "gm_id":
                 # the same ratio curve that vgs_at inverts, so a gm/ID fed back gives the same VGS
-                values.append(float(np.interp(at, self.vgs, curve["gm"] / np.maximum(curve["ids"], 1e-30))))
-            elif quantity in QUANTITIES:
-                values.append(float(np.interp(at, self.vgs, curve[quantity])))
+                value = float(np.interp(at, self.vgs, curve["gm"] / np.maximum(curve["ids"], 1e-30)))
             else:
-                raise GmidError(f"unknown quantity {quantity!r}")
-        return float(values[0] * (1 - fl) + values[1] * fl)
+                value = float(np.interp(at, self.vgs, self.data[f"{kind}_{quantity}"][i, j, k]))
+            total += weight * (math.log(max(value, 1e-30)) if logarithmic else value)
+        return float(math.exp(total) if logarithmic else total)
+
+
+    def id_w_at(self, kind, l_um, vds, vsb, gm_id):
+        """The ID/W whose interpolated gm/ID is gm_id, by bisection on a log scale."""
+        # from the weak-inversion peak of gm/ID up to the top of the VGS sweep
+        points = self._points(kind, l_um, vds, vsb)
+        peaks = []
+        for (i, j, k), _ in points:
+            ids, gm = self.data[f"{kind}_ids"][i, j, k], self.data[f"{kind}_gm"][i, j, k]
+            peaks.append(float(ids[int(np.argmax(np.where(ids > 1e-12, gm / np.maximum(ids, 1e-30), 0.0)))]))
+        low = max(peaks)
+        high = min(float(self.data[f"{kind}_ids"][i, j, k][-1]) for (i, j, k), _ in points)
+        ratio = lambda x: self.lookup(kind, "gm_id", l_um, vds, vsb, id_w=x)
+        top, bottom = ratio(low), ratio(high)
+        if not bottom <= gm_id <= top:
+            raise GmidError(f"{self.corner}: {kind} gm/ID = {gm_id:g} /V outside the table's "
+                            f"{bottom:.3g} to {top:.3g}")
+        for _ in range(50):
+            mid = math.sqrt(low * high)
+            low, high = (mid, high) if ratio(mid) > gm_id else (low, mid)
+        return math.sqrt(low * high)
 
 
 def load(out=OUT, corners=None):

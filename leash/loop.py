@@ -7,6 +7,7 @@ so one pass of the loop serves a whole sweep. Only the first integrator, the one
 is given non-idealities; the second integrator, the adder and the quantizer stay ideal.
 """
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -81,18 +82,37 @@ class Integrator:
         return pole, gain
 
 
-def survey_estimate(limits=spice.LIMITS):
-    """The survey estimate: capacitors and OTA of the first-cut sizing, with the OTA's gain at the
-    gain row's limit until the sizing predicts its own."""
-    predicted = sizing.first_cut_survey()["predicted"]
+# the design description's survey estimate, which the sizing replaces
+SURVEY_ESTIMATE = {"cs_pf": 0.40, "cf_pf": 0.40, "beta": 0.4301, "cl_eff_pf": 0.308, "gm_us": 156.2,
+                   "tail_ua": 30.0, "switch_share": 0.05}
+
+
+def gain_limit(limits):
     try:
         rows = tomllib.loads(Path(limits).read_text())["spec"]
-        gain_db = next(row["min"] for row in rows if row["name"] == "dc_gain")
-    except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as error:
+        return next(row["min"] for row in rows if row["name"] == "dc_gain")
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, StopIteration) as error:
         raise LoopError(f"{limits}: no dc_gain row to take the OTA's gain from ({error})") from None
-    return Integrator(cs_pf=sizing.SURVEY["cs_pf"], cf_pf=sizing.SURVEY["cf_pf"], beta=predicted["beta"],
-                      cl_eff_pf=predicted["cl_eff_pf"], gm_us=predicted["gm1_us"], gain_db=gain_db,
-                      tail_ua=2 * predicted["id1_ua"], switch_share=sizing.SURVEY["switch_share"])
+
+
+def survey_estimate(limits=spice.LIMITS):
+    """The survey estimate, with the OTA's gain at the gain row's limit."""
+    return Integrator(gain_db=gain_limit(limits), **SURVEY_ESTIMATE)
+
+
+def sized(path, limits=spice.LIMITS):
+    """The sized first integrator at the corner that binds its settling, from sizes.json; the OTA's
+    gain stays at the gain row's limit, so that the loop shows the least gain the rows allow."""
+    try:
+        sizes = json.loads(Path(path).read_text())
+        corner = sizes["binding"]["error_pct"]
+        p = sizes["predicted"][corner]
+        return corner, Integrator(cs_pf=p["cs_pf"], cf_pf=p["cs_pf"] * sizes["capacitors"]["cf_units"]
+                                  / sizes["capacitors"]["unit_count"], beta=p["beta"], cl_eff_pf=p["cl_eff_pf"],
+                                  gm_us=p["gm1_us"], gain_db=gain_limit(limits), tail_ua=2 * p["id1_ua"],
+                                  switch_share=sizing.SWITCH_SHARE)
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ZeroDivisionError) as error:
+        raise LoopError(f"{path}: no sized integrator to run the loop with ({error})") from None
 
 
 def ntf_poles(loop):
@@ -241,8 +261,9 @@ def textbook_sqnr_db(levels, osr):
     return 6.02 * bits + 1.76 - 10 * math.log10(math.pi ** 4 / 5) + 50 * math.log10(osr)
 
 
-def write_report(document, name, out):
-    """Ideal and non-ideal runs of one configuration; writes loop.md and loop_psd.png under out."""
+def write_report(document, name, out, sizes=None):
+    """Ideal and non-ideal runs of one configuration; writes loop.md and loop_psd.png under out.
+    The first integrator is the sized one from sizes (a sizes.json), or else the survey estimate."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -256,7 +277,10 @@ def write_report(document, name, out):
     units = document["integrator"]["unit_count"]
     lsb = 2.0 / (loop["levels"] - 1)
     hot = spec.hottest(document["corners"])
-    integrator = survey_estimate()
+    if sizes is None:
+        corner, integrator = None, survey_estimate()
+    else:
+        corner, integrator = sized(sizes)
     budget = check.clock_budget(name, configuration)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -347,8 +371,9 @@ def write_report(document, name, out):
         "",
         "## First integrator with circuit non-idealities",
         "",
-        "The OTA and capacitors are the survey estimate of the first-cut sizing, with the OTA's DC gain "
-        "at the gain row's limit. The same integrator serves both configurations.",
+        (f"The OTA and capacitors are those of {sizes}, at the {corner} corner that binds its settling, "
+         if sizes is not None else "The OTA and capacitors are the survey estimate of the design description, ")
+        + "with the OTA's DC gain at the gain row's limit.",
         "",
         "| Figure | Value |",
         "|---|---|",

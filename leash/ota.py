@@ -38,3 +38,6 @@ DEVICES = {
 }
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# conditions of the OTA benches, which the predictions assume
+BENCH = {"vcmi": 1.1, "vcmo": 1.6, "ibias_ua": 5.0}

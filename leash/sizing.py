@@ -1,136 +1,505 @@
-"""First-cut sizing of the telescopic OTA for the survey configuration.
+"""gm/ID sizing of the first integrator's OTA at one configuration.
 
-A hand calculation from the survey estimate of the design description. The gm/ID sizing
-of a later step replaces first_cut_survey() alone; everything downstream reads the
-sizes.json that write_sizes() produces.
+predict() works out one corner's operating point, small-signal figures, noise and settling of a
+sized OTA from that corner's gm/ID tables, at the conditions of the OTA benches. size() runs the
+sizing steps of the design description over every corner, picks the corner that binds each
+figure, and writes build/CONFIG/sizes.json, the one source of netlist and layout.
 """
 
 import json
 import math
+import tomllib
 from pathlib import Path
 
-from leash import grid, ota
+import numpy as np
 
-# survey estimate
-SURVEY = {
-    "window_ns": 40.0,          # settling window in PH2
-    "error": 0.0005,            # settling error row, 0.05 %
-    "k": 1.6,                   # initial error in steps, Cf kick included
-    "switch_share": 0.05,       # share of tau given to the PH2 switches
-    "cs_pf": 0.40,
-    "cf_pf": 0.40,
-    "cp_pf": 0.13,              # summing node with the large input pair
-    "cl_pf": 0.08,              # CMFB sense and wiring in PH2
-}
+from leash import check, gmid, grid, ota, spice
 
-# weak-to-moderate inversion model of sg13_hv_nmos at the typical corner, from a
-# single-device DC sweep (W/L = 25/2, VDS = 0.5 V): gm/ID = 11.4 at 0.95 uA per square
-SLOPE_N = 1.3
-UT_V = 0.02585
-ISPEC_SQUARE_UA = 0.226
+ROOT = Path(__file__).resolve().parent.parent
 
-IBIAS_UA = 5.0
 UNIT_UA = 2.5                   # current of one mirror unit
-PAIR_AREA_UM2 = 50.0            # per input device, for flicker noise
-PAIR_L_UM = 2.0
-PAIR_UNITS = 4                  # fingers per input device, ABBA over BAAB
+IBIAS_UA = 5.0
+UNIT_W_UM, UNIT_L_UM = 2.0, 2.0  # mirror unit of both kinds
+PAIR_FINGERS = 4                # per input device, ABBA over BAAB
+WIRING_PF = 0.02                # summing-node wiring
+CL_PF = 0.08                    # CMFB sense and wiring on each output in PH2
+SWITCH_SHARE = 0.05             # of tau, for the PH2 charge-path switches
+NOISY_EVENTS = 2                # PH1 sampling and PH2 transfer
+
+# design margins against the rows' limits
+NOISE_MARGIN = 0.9              # predicted noise at most 90 % of the budget
+ERROR_MARGIN = 0.5              # settling error at most half the limit
+GAIN_MARGIN_DB = 10.0           # mismatch, extraction and both input common-mode ends
+SWING_MARGIN = 1.25
+VSD_LOAD = 0.3                  # across the PMOS loads at every corner
+TAIL_HEADROOM = 0.15            # tail's VDS at the benches' input common mode
+POLE_RATIO = 3.0                # non-dominant poles over the highest loop unity-gain frequency
+UGF_STATES = 2.2                # highest of the three loop states' unity-gain frequencies over PH2's
+BINDING = (("inband_uvrms", True), ("error_pct", True), ("dc_gain_db", False), ("swing_vppd", False),
+           ("iq_ua", True), ("pole_ratio", False), ("tail_headroom_v", False))
+
+PAIR_AREAS_UM2 = tuple(round(20 * 1.1 ** i, 1) for i in range(20))
+PAIR_LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0)
+CASCODE_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0)
+BIAS_LENGTHS_UM = (2.0, 3.0, 4.0, 6.0, 8.0)
+CASCODE_GM_ID = 14.0            # cascodes in moderate inversion at the typical corner
+MIM_STEPS = 12                  # unit capacitor sides tried above the noise invariant's
 
 
-def gm_over_id(id_ua, w_um, l_um):
-    """EKV interpolation: gm/ID = 2 / (n UT (1 + sqrt(1 + 4 IC)))."""
-    ic = id_ua / (ISPEC_SQUARE_UA * w_um / l_um)
-    return 2.0 / (SLOPE_N * UT_V * (1.0 + math.sqrt(1.0 + 4.0 * ic)))
+class SizingError(ValueError):
+    pass
 
 
 def snap(value_um):
     return round(value_um * 1000.0 / grid.GRID_NM) * grid.GRID_NM / 1000.0
 
 
-def first_cut_survey(estimate=SURVEY):
-    """Hand sizing; returns the sizes dictionary with its predicted figures."""
-    e = estimate
+def snap_fingers(w_um, ng):
+    """Total width of ng equal fingers, each on the grid."""
+    return snap(w_um / ng) * ng
 
-    # feedback factor and effective load in PH2
-    beta = e["cf_pf"] / (e["cf_pf"] + e["cs_pf"] + e["cp_pf"])
-    cl_eff_pf = e["cl_pf"] + e["cf_pf"] * (1.0 - beta)
 
-    # closed-loop time constant, the switches take their share
-    tau_ns = e["window_ns"] / math.log(e["k"] / e["error"])
-    tau_ota_ns = tau_ns * (1.0 - e["switch_share"])
-    gm1_target_us = cl_eff_pf / (beta * tau_ota_ns) * 1e3
+def limits(config):
+    """The rows of the configuration's locked limits, by name."""
+    path = ROOT / "signoff" / f"integrator_{config}.limits.toml"
+    try:
+        rows = tomllib.loads(path.read_text())["spec"]
+        return {row["name"]: row for row in rows}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"{path}: cannot read its rows ({error})") from None
 
-    # input pair: area from flicker noise, current in whole mirror units
-    w1 = snap(PAIR_AREA_UM2 / PAIR_L_UM)
-    tail_units = 1
-    while True:
-        id1_ua = tail_units * UNIT_UA / 2.0
-        gm1_us = gm_over_id(id1_ua, w1, PAIR_L_UM) * id1_ua
-        if gm1_us >= gm1_target_us:
-            break
-        tail_units += 1
-    load_units = round(id1_ua / UNIT_UA)
 
-    # mirror units: nmos and pmos 2/2 um per 2.5 uA
-    unit_w, unit_l = 2.0, 2.0
-    cmfb_units = 1                      # each CMFB tail
-    sizes = {
-        "M1": (w1, PAIR_L_UM, PAIR_UNITS),
-        "M2": (w1, PAIR_L_UM, PAIR_UNITS),
-        # cascodes at about half the pair's current density, short for headroom
-        "M3": (10.0, 1.0, 2),
-        "M4": (10.0, 1.0, 2),
-        "M5": (unit_w * load_units, 1.0, load_units),
-        "M6": (unit_w * load_units, 1.0, load_units),
-        "M7": (unit_w * load_units, unit_l, load_units),
-        "M8": (unit_w * load_units, unit_l, load_units),
-        "M9": (unit_w * tail_units, unit_l, tail_units),
-        "MC1": (4.0, 1.0, 1),
-        "MC2": (4.0, 1.0, 1),
-        "MC3": (4.0, 1.0, 1),
-        "MC4": (4.0, 1.0, 1),
-        "MC5": (unit_w * cmfb_units, unit_l, cmfb_units),
-        "MC6": (unit_w * cmfb_units, unit_l, cmfb_units),
-        # CMFB loads carry one unit each, so M7 mirrors MC8 by load_units
-        "MC7": (unit_w, unit_l, 1),
-        "MC8": (unit_w, unit_l, 1),
-        "MB0": (unit_w * IBIAS_UA / UNIT_UA, unit_l, round(IBIAS_UA / UNIT_UA)),
-        "MB1": (unit_w, unit_l, 1),
-        # VBPC: a narrow diode runs at about 3 times the loads' current density,
-        # so the loads keep about 0.35 V across them
-        "MB2": (0.6, 2.0, 1),
-        "MB3": (0.6, 2.0, 1),
+def band_hz(document, config):
+    configuration = document["configuration"][config]
+    return document["signal"]["band_low_hz"], configuration["clock_hz"] / (2 * document["loop"]["osr"])
+
+
+# operating point
+
+class Device:
+    """One device of sizes.json on one corner's table; every figure scales with its width."""
+
+    def __init__(self, table, entry):
+        self.table, self.kind = table, entry["kind"]
+        self.w, self.l = entry["w_um"], entry["l_um"]
+
+    def at(self, quantity, current_a, vds, vsb=0.0):
+        """A quantity at the device's own current, which follows its inversion level across VSB."""
+        value = self.table.lookup(self.kind, quantity, self.l, vds, vsb, id_w=current_a / self.w)
+        return value if quantity in ("vgs", "gm_id") else value * self.w
+
+    def current(self, vgs, vds):
+        """Drain current of a mirror output at its gate voltage, source on the rail."""
+        return self.table.lookup(self.kind, "ids", self.l, vds, 0.0, vgs=vgs) * self.w
+
+    def vgs(self, current_a, vds, vsb=0.0):
+        return self.table.lookup(self.kind, "vgs", self.l, vds, vsb, id_w=current_a / self.w)
+
+    def diode(self, current_a, vsb=0.0):
+        """VGS of a diode-connected device carrying current_a."""
+        v = 0.8
+        for _ in range(6):
+            v = self.vgs(current_a, max(v, 0.05), vsb)
+        return v
+
+
+def operating_point(sizes, table, vdd, bench=ota.BENCH):
+    """Node voltages and currents of the OTA at the benches' conditions, from one corner's table."""
+    dev = {name: Device(table, entry) for name, entry in sizes["devices"].items()}
+    vcmi, vcmo, ibias = bench["vcmi"], bench["vcmo"], bench["ibias_ua"] * 1e-6
+
+    # bias branches
+    vgs0 = dev["MB0"].diode(ibias)
+    v = {"IBIAS": vgs0}
+    ib = ibias * dev["MB1"].w / dev["MB0"].w
+    for _ in range(6):
+        vsg2 = dev["MB2"].diode(ib)
+        v["VBPC"] = vdd - vsg2
+        ib = dev["MB1"].current(vgs0, v["VBPC"])
+    ib3 = ib
+    for _ in range(6):
+        v["NB"] = dev["MB5"].diode(ib3)
+        v["VBNC"] = v["NB"] + dev["MB4"].diode(ib3, v["NB"])
+        ib3 = dev["MB3"].current(vsg2, vdd - v["VBNC"])
+
+    # main branch, outputs at VCMO
+    v["TAIL"], v["X1"] = vcmi - 0.6, vcmi - 0.3
+    for _ in range(8):
+        tail = dev["M9"].current(vgs0, max(v["TAIL"], 0.05))
+        id1 = tail / 2
+        v["X1"] = v["VBNC"] - dev["M3"].vgs(id1, vcmo - v["X1"], v["X1"])
+        v["TAIL"] = vcmi - dev["M1"].vgs(id1, v["X1"] - v["TAIL"], v["TAIL"])
+    v["Y1"] = v["VBPC"] + 0.4
+    for _ in range(6):
+        # a Y1 above VDD would mean crushed loads; hold it under the rail so that vsd7 shows it
+        v["Y1"] = min(v["VBPC"] + dev["M5"].vgs(id1, max(v["Y1"] - vcmo, 0.05), max(vdd - v["Y1"], 0.0)), vdd - 0.05)
+    v["CMFB"] = vdd - dev["M7"].vgs(id1, vdd - v["Y1"])
+
+    # CMFB amplifier, each pair balanced
+    ct = vcmo - 0.7
+    for _ in range(6):
+        ic = dev["MC5"].current(vgs0, max(ct, 0.05))
+        ct = vcmo - dev["MC1"].vgs(ic / 2, 0.5, ct)
+    v["CT1"] = ct
+    iq = ibias + tail + 2 * ic + ib + ib3
+    return {"v": v, "tail_a": tail, "id1_a": id1, "ib_a": ib, "ic_a": ic, "iq_a": iq, "dev": dev,
+            "vdd": vdd}
+
+
+def half_output_resistance(op, vout):
+    """Output resistance of one side at output voltage vout: NMOS and PMOS cascodes in parallel."""
+    d, v, i, vdd = op["dev"], op["v"], op["id1_a"], op["vdd"]
+    ro1 = 1 / d["M1"].at("gds", i, v["X1"] - v["TAIL"], v["TAIL"])
+    vds3, vsb3 = vout - v["X1"], v["X1"]
+    ro3 = 1 / d["M3"].at("gds", i, vds3, vsb3)
+    gm3 = d["M3"].at("gm", i, vds3, vsb3) + d["M3"].at("gmb", i, vds3, vsb3)
+    ro7 = 1 / d["M7"].at("gds", i, vdd - v["Y1"])
+    vsd5, vbs5 = v["Y1"] - vout, vdd - v["Y1"]
+    ro5 = 1 / d["M5"].at("gds", i, vsd5, vbs5)
+    gm5 = d["M5"].at("gm", i, vsd5, vbs5) + d["M5"].at("gmb", i, vsd5, vbs5)
+    rn = ro1 + ro3 + gm3 * ro3 * ro1
+    rp = ro7 + ro5 + gm5 * ro5 * ro7
+    return rn * rp / (rn + rp)
+
+
+def gain_db(op, gm1, vout):
+    return 20 * math.log10(gm1 * half_output_resistance(op, vout))
+
+
+def linear_swing(op, gm1, vcmo, limit_db, step=0.025):
+    """Differential span around zero where gm1 times the mean of the two sides' output resistance
+    stays at or above limit_db, each side at its own output voltage. A side's resistance is worked
+    out on a grid of output voltages and interpolated; it is zero where a device leaves the tables."""
+    outputs = np.arange(step, op["vdd"], step)
+    resistance = np.zeros_like(outputs)
+    for n, vout in enumerate(outputs):
+        try:
+            resistance[n] = half_output_resistance(op, vout)
+        except gmid.GmidError:
+            pass
+
+    def gain(vod):
+        r = (np.interp(vcmo + vod / 2, outputs, resistance) + np.interp(vcmo - vod / 2, outputs, resistance)) / 2
+        return 20 * math.log10(gm1 * r) if r > 0 else -math.inf
+
+    if gain(0.0) < limit_db:
+        return 0.0
+    ends = []
+    for sign in (1, -1):
+        vod = 0.0
+        while gain(sign * (vod + step)) >= limit_db and vod < 2 * op["vdd"]:
+            vod += step
+        low, high = vod, vod + step
+        for _ in range(8):
+            mid = (low + high) / 2
+            low, high = (mid, high) if gain(sign * mid) >= limit_db else (low, mid)
+        ends.append(low)
+    return sum(ends)
+
+
+# predicted figures of one corner
+
+def capacitors(sizes, table):
+    caps = sizes["capacitors"]
+    unit = table.cmim_ff(caps["unit_side_um"], caps["unit_side_um"]) * 1e-3
+    return caps["unit_count"] * unit, caps["cf_units"] * unit
+
+
+def initial_error(cs, cf, cp, cl):
+    """k: the Cf kick at the start of PH2 adds to the step, in steps."""
+    summing = cs / (cs + cp + cf * cl / (cf + cl))
+    kick = summing * cf / (cf + cl)
+    return 1.0 + kick * cf / cs
+
+
+def settling(cs, cf, cp, cl, gm1, tail, window_ns, step_v):
+    """Closed-loop tau, k and the error left at the window's end, with slewing at the tail current."""
+    from leash import loop
+    beta = cf / (cf + cs + cp)
+    cl_eff = cl + cf * (1 - beta)
+    tau_ns = cl_eff / (beta * gm1) * 1e-3 / (1 - SWITCH_SHARE)
+    k = initial_error(cs, cf, cp, cl)
+    slew = tail * 1e6 / cl_eff * 1e-3
+    residual = float(loop.settle_residual(np.array([step_v]), tau_ns, window_ns, k, slew)[0])
+    return {"beta": beta, "cl_eff_pf": cl_eff, "tau_ns": tau_ns, "k": k,
+            "error_pct": abs(residual) / step_v * 100}
+
+
+def poles(op, cgg1):
+    """The lower non-dominant pole, rad/s: the NMOS cascode's source (X1) or the PMOS cascode's (Y1)."""
+    d, v, i, vdd = op["dev"], op["v"], op["id1_a"], op["vdd"]
+    vcmo = ota.BENCH["vcmo"]
+    vds1, vsb1, vds3, vsd7, vsd5 = v["X1"] - v["TAIL"], v["TAIL"], vcmo - v["X1"], vdd - v["Y1"], v["Y1"] - vcmo
+    cx = d["M1"].at("cdd", i, vds1, vsb1) + d["M3"].at("cgg", i, vds3, v["X1"]) + WIRING_PF * 1e-12 / 4
+    cy = d["M7"].at("cdd", i, vsd7) + d["M5"].at("cgg", i, vsd5, vdd - v["Y1"]) + WIRING_PF * 1e-12 / 4
+    px = (d["M3"].at("gm", i, vds3, v["X1"]) + d["M3"].at("gmb", i, vds3, v["X1"])) / cx
+    py = (d["M5"].at("gm", i, vsd5, vdd - v["Y1"]) + d["M5"].at("gmb", i, vsd5, vdd - v["Y1"])) / cy
+    return min(px, py)
+
+
+def ota_noise_v2(op, gm1, low_hz, high_hz):
+    """Differential input-referred in-band power: both pair devices and both PMOS loads."""
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    vds1, vsb1, vsd7 = v["X1"] - v["TAIL"], v["TAIL"], op["vdd"] - v["Y1"]
+    pair = gmid.inband(d["M1"].at("sid", i, vds1, vsb1), d["M1"].at("sfl", i, vds1, vsb1), gm1, low_hz, high_hz)
+    load = gmid.inband(d["M7"].at("sid", i, vsd7), d["M7"].at("sfl", i, vsd7), gm1, low_hz, high_hz)
+    return 2 * (pair + load)
+
+
+def predict(sizes, table, document, config, halved=True, swing=True):
+    """One corner's predicted figures, in the units of the rows and benches."""
+    corner = next(c for c in document["corners"] if c["name"] == table.corner)
+    vdd, temp = corner["vdd"], corner["temp"]
+    rows = limits(config)
+    configuration = document["configuration"][config]
+    low_hz, high_hz = band_hz(document, config)
+
+    op = operating_point(sizes, table, vdd)
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    vds1, vsb1 = v["X1"] - v["TAIL"], v["TAIL"]
+    gm1 = d["M1"].at("gm", i, vds1, vsb1)
+    cgg1 = d["M1"].at("cgg", i, vds1, vsb1)
+    vcmo = ota.BENCH["vcmo"]
+    gain_limit = rows["dc_gain"]["min"]
+
+    # integrator around the OTA
+    cs, cf = capacitors(sizes, table)
+    cp = cgg1 * 1e12 + WIRING_PF
+    lsb = document["signal"]["full_scale_vppd"] / (document["loop"]["levels"] - 1)
+    step = configuration["settle_step_lsb"] * lsb * cs / cf
+    settle = settling(cs, cf, cp, CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
+    ota_v2 = ota_noise_v2(op, gm1, low_hz, high_hz)
+    noise_gain = (cs + cf + cp) / cs
+    ktc_v2 = 2 * NOISY_EVENTS * check.BOLTZMANN * (temp + check.KELVIN) / (cs * 1e-12 * document["loop"]["osr"])
+
+    figures = {
+        "gm1_us": gm1 * 1e6,
+        "id1_ua": op["id1_a"] * 1e6,
+        "iq_ua": op["iq_a"] * 1e6,
+        "v_tail": v["TAIL"], "v_x1": v["X1"], "v_vbnc": v["VBNC"], "v_vbpc": v["VBPC"], "v_cmfb": v["CMFB"],
+        "dc_gain_db": gain_db(op, gm1, vcmo),
+        "swing_vppd": linear_swing(op, gm1, vcmo, gain_limit) if swing else math.nan,
+        "vsd7": vdd - v["Y1"],
+        "ota_noise_uvrms": math.sqrt(ota_v2) * 1e6,
+        "noise_gain": noise_gain,
+        "ktc_uvrms": math.sqrt(ktc_v2) * 1e6,
+        "inband_uvrms": math.sqrt(ktc_v2 + noise_gain ** 2 * ota_v2) * 1e6,
+        "cs_pf": cs, "cp_pf": cp,
+        "beta": settle["beta"], "cl_eff_pf": settle["cl_eff_pf"], "k": settle["k"],
+        "tau_ns": settle["tau_ns"], "error_pct": settle["error_pct"],
+        "vds1": vds1,
+        "pole_ratio": poles(op, cgg1) * settle["tau_ns"] * 1e-9 * (1 - SWITCH_SHARE) / UGF_STATES,
+        "tail_headroom_v": v["TAIL"],
+        # with the summing nodes a quarter of the signal swing low, as the column can put them
+        "tail_headroom_low_v": v["TAIL"] - document["pixel"]["signal_swing_v"] / 4,
+    }
+    if halved:
+        figures.update(predict_halved(sizes, table, vdd, cs, cf, configuration, step))
+    return figures
+
+
+def halve_pair(sizes):
+    """The planted input-pair fault: half the width at the same current."""
+    devices = {name: dict(entry) for name, entry in sizes["devices"].items()}
+    for name in ("M1", "M2"):
+        devices[name]["w_um"] = snap_fingers(devices[name]["w_um"] / 2, devices[name]["ng"])
+    return dict(sizes, devices=devices)
+
+
+def predict_halved(sizes, table, vdd, cs, cf, configuration, step):
+    op = operating_point(halve_pair(sizes), table, vdd)
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    vds1, vsb1 = v["X1"] - v["TAIL"], v["TAIL"]
+    gm1 = d["M1"].at("gm", i, vds1, vsb1)
+    cp = d["M1"].at("cgg", i, vds1, vsb1) * 1e12 + WIRING_PF
+    settle = settling(cs, cf, cp, CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
+    return {"halved_dc_gain_db": gain_db(op, gm1, ota.BENCH["vcmo"]),
+            "halved_error_pct": settle["error_pct"], "halved_tau_ns": settle["tau_ns"]}
+
+
+# sizing steps
+
+def device(name, w, l, ng):
+    kind, d, g, s, b, role = ota.DEVICES[name]
+    return {"kind": kind, "w_um": snap_fingers(w, ng), "l_um": snap(l), "ng": ng,
+            "d": d, "g": g, "s": s, "b": b, "role": role}
+
+
+def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config):
+    """sizes.json of one candidate: pair, tail and cascodes from the search, mirrors in units."""
+    load_units = tail_units // 2
+    devices = {
+        "M1": device("M1", pair_w, pair_l, PAIR_FINGERS),
+        "M2": device("M2", pair_w, pair_l, PAIR_FINGERS),
+        "M3": device("M3", cascode_w, cascode_l, 2),
+        "M4": device("M4", cascode_w, cascode_l, 2),
+        "M5": device("M5", UNIT_W_UM * load_units, cascode_l, load_units),
+        "M6": device("M6", UNIT_W_UM * load_units, cascode_l, load_units),
+        "M7": device("M7", UNIT_W_UM * load_units, UNIT_L_UM, load_units),
+        "M8": device("M8", UNIT_W_UM * load_units, UNIT_L_UM, load_units),
+        "M9": device("M9", UNIT_W_UM * tail_units, UNIT_L_UM, tail_units),
+        # CMFB amplifier: one unit per tail, loads of one unit each
+        "MC1": device("MC1", 4.0, 1.0, 1),
+        "MC2": device("MC2", 4.0, 1.0, 1),
+        "MC3": device("MC3", 4.0, 1.0, 1),
+        "MC4": device("MC4", 4.0, 1.0, 1),
+        "MC5": device("MC5", UNIT_W_UM, UNIT_L_UM, 1),
+        "MC6": device("MC6", UNIT_W_UM, UNIT_L_UM, 1),
+        "MC7": device("MC7", UNIT_W_UM, UNIT_L_UM, 1),
+        "MC8": device("MC8", UNIT_W_UM, UNIT_L_UM, 1),
+        # bias: IBIAS diode of two units, one-unit branches
+        "MB0": device("MB0", UNIT_W_UM * IBIAS_UA / UNIT_UA, UNIT_L_UM, round(IBIAS_UA / UNIT_UA)),
+        "MB1": device("MB1", UNIT_W_UM, UNIT_L_UM, 1),
+        # VBPC: a long diode at the loads' current density keeps their VSD above VSD_LOAD
+        "MB2": device("MB2", UNIT_W_UM, bias_l, 1),
+        "MB3": device("MB3", UNIT_W_UM, bias_l, 1),
         # VBNC: two stacked diodes put the pair's drain about 0.45 V above its source
-        "MB4": (4.0, 2.0, 1),
-        "MB5": (4.0, 2.0, 1),
+        "MB4": device("MB4", 4.0, 2.0, 1),
+        "MB5": device("MB5", 4.0, 2.0, 1),
     }
+    return {"config": config, "sizing": "gmid", "ibias_ua": IBIAS_UA, "devices": devices, "capacitors": caps}
 
-    devices = {}
-    for name, (w, l, ng) in sizes.items():
-        kind, d, g, s, b, role = ota.DEVICES[name]
-        devices[name] = {
-            "kind": kind, "w_um": snap(w), "l_um": snap(l), "ng": ng,
-            "d": d, "g": g, "s": s, "b": b, "role": role,
-        }
 
-    # supply current: tail, two CMFB tails, two bias branches, plus IBIAS
-    idd_ua = (tail_units + 2 * cmfb_units + 2) * UNIT_UA
-    result = {
-        "config": "survey",
-        "sizing": "first_cut_survey",
-        "ibias_ua": IBIAS_UA,
-        "devices": devices,
-        "predicted": {
-            "beta": round(beta, 4),
-            "cl_eff_pf": round(cl_eff_pf, 4),
-            "tau_ns": round(tau_ns, 3),
-            "gm1_target_us": round(gm1_target_us, 1),
-            "gm1_us": round(gm1_us, 1),
-            "id1_ua": id1_ua,
-            "iq_ua": idd_ua + IBIAS_UA,
-        },
-    }
-    grid.check_sizes(result)
-    return result
+def first_meeting(candidates, meets):
+    """The first candidate that meets, by bisection over a list along which meeting is monotonic."""
+    low, high = 0, len(candidates) - 1
+    if not meets(candidates[high]):
+        return None
+    while low < high:
+        mid = (low + high) // 2
+        if meets(candidates[mid]):
+            high = mid
+        else:
+            low = mid + 1
+    return candidates[low]
+
+
+def size(document, config, tables, log=print, floor=None, detail=lambda text: None):
+    """Steps 1 to 7 of the OTA sizing at one configuration; returns sizes.json with its predictions.
+    floor is the sizes.json whose pair area this one may not undercut (survey's, for slow-scan)."""
+    rows = limits(config)
+    noise_target = NOISE_MARGIN * rows["input_noise"]["max"]
+    error_target = ERROR_MARGIN * rows["settling_error"]["max"]
+    current_limit = rows["quiescent_current"]["max"]
+    gain_target = rows["dc_gain"]["min"] + GAIN_MARGIN_DB
+    swing_target = rows["output_swing"]["min"] * SWING_MARGIN
+    units = document["integrator"]["unit_count"]
+    cf_units = round(units / document["loop"]["a1"])
+    least_area = 0.0
+    if floor is not None:
+        m1 = floor["devices"]["M1"]
+        least_area = m1["w_um"] * m1["l_um"]
+
+    # step 1: Cs from the noise invariant, 16 square units on the grid
+    cs_min, hottest = check.min_cs(document)
+    first_side = grid.square_mim_side(cs_min * 1e15 / units)
+    log(f"step 1: Cs >= {cs_min * 1e12:.4f} pF per side at {hottest['name']}, unit side from {first_side} um")
+
+    def candidate(side, area, pair_l, tail_units, cascode_l=1.0, bias_l=4.0):
+        caps = {"unit_count": units, "cf_units": cf_units, "unit_side_um": side}
+        pair_w = snap_fingers(max(area, least_area) / pair_l, PAIR_FINGERS)
+        id1 = tail_units * UNIT_UA / 2 * 1e-6
+        cascode_w = snap_fingers(id1 / tables["typ"].lookup("nmos", "ids", cascode_l, 0.5, 0.5, gm_id=CASCODE_GM_ID), 2)
+        return assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config)
+
+    memo = {}
+
+    def evaluate(sizes, swing=False):
+        """Every corner's figures; a bias that leaves the tables counts as failing everything."""
+        key = (json.dumps(sizes, sort_keys=True), swing)
+        if key not in memo:
+            memo[key] = evaluate_once(sizes, swing)
+        return memo[key]
+
+    def evaluate_once(sizes, swing):
+        figures = {}
+        for name, table in sorted(tables.items()):
+            try:
+                figures[name] = predict(sizes, table, document, config, halved=False, swing=swing)
+            except gmid.GmidError:
+                return None
+        return figures
+
+    def worst(figures, key, greatest):
+        pick = (max if greatest else min)(figures, key=lambda name: figures[name][key])
+        return pick, figures[pick][key]
+
+    def meets(sizes, key, greatest, target):
+        figures = evaluate(sizes)
+        return figures is not None and (worst(figures, key, greatest)[1] <= target if greatest
+                                        else worst(figures, key, greatest)[1] >= target)
+
+    tails = list(range(2, 2 * int(current_limit / UNIT_UA / 2) + 1, 2))
+    best = None
+    for step in range(MIM_STEPS):
+        side = round(first_side + 0.25 * step, 3)
+        if best is not None and side > best["side"] + 0.5:
+            break
+        for pair_l in PAIR_LENGTHS_UM:
+            # step 2: the least pair area that fits the noise row at its worst corner
+            area = first_meeting(PAIR_AREAS_UM2, lambda a: meets(candidate(side, a, pair_l, 12), "inband_uvrms", True, noise_target))
+            if area is None:
+                detail(f"side {side} L {pair_l}: no area fits the noise")
+                continue
+
+            # steps 3 to 5: beta with the pair's cgg, tau with slewing; the least tail
+            tail = first_meeting(tails, lambda t: meets(candidate(side, area, pair_l, t), "error_pct", True, error_target))
+            if tail is None:
+                detail(f"side {side} L {pair_l} area {area}: no tail settles")
+                continue
+
+            # steps 6 and 7: shortest cascodes for gain, swing and the non-dominant poles, VBPC diode for
+            # the loads' headroom
+            for cascode_l in CASCODE_LENGTHS_UM:
+                bias_l = first_meeting(BIAS_LENGTHS_UM, lambda b: meets(candidate(side, area, pair_l, tail, cascode_l, b), "vsd7", False, VSD_LOAD))
+                if bias_l is None:
+                    detail(f"side {side} L {pair_l} area {area} tail {tail} cascode {cascode_l}: no VBPC diode")
+                    continue
+                sizes = candidate(side, area, pair_l, tail, cascode_l, bias_l)
+                figures = evaluate(sizes)
+                if figures is None:
+                    continue
+                picks = {key: worst(figures, key, greatest) for key, greatest in BINDING if key != "swing_vppd"}
+                if (picks["dc_gain_db"][1] < gain_target or picks["pole_ratio"][1] < POLE_RATIO
+                        or picks["iq_ua"][1] > current_limit):
+                    detail(f"side {side} L {pair_l} area {area} tail {tail} cascode {cascode_l} bias {bias_l}: "
+                           + ", ".join(f"{k} {c} {v:.4g}" for k, (c, v) in picks.items()))
+                    continue
+                picks = {key: worst(evaluate(sizes, swing=True), key, greatest) for key, greatest in BINDING}
+                detail(f"side {side} L {pair_l} area {area} tail {tail} cascode {cascode_l} bias {bias_l}: "
+                       + ", ".join(f"{k} {c} {v:.4g}" for k, (c, v) in picks.items()))
+                if (picks["dc_gain_db"][1] >= gain_target and picks["swing_vppd"][1] >= swing_target
+                        and picks["iq_ua"][1] <= current_limit and picks["inband_uvrms"][1] <= noise_target
+                        and picks["error_pct"][1] <= error_target and picks["pole_ratio"][1] >= POLE_RATIO
+                        and picks["tail_headroom_v"][1] >= TAIL_HEADROOM):
+                    # a larger Cs must save at least a fifth of a mirror unit
+                    if best is None or picks["iq_ua"][1] < best["figures"]["iq_ua"][1] - UNIT_UA / 5:
+                        best = {"sizes": sizes, "side": side, "pair_l": pair_l, "area": area, "tail": tail,
+                                "cascode_l": cascode_l, "bias_l": bias_l, "figures": picks}
+                    break
+    if best is None:
+        raise SizingError(f"{config}: no OTA meets the noise, settling, gain, swing and current rows together "
+                          f"within {MIM_STEPS} unit capacitor sizes")
+    sizes = best["sizes"]
+    log(f"step 1: unit capacitor {best['side']} um square, Cs = Cf = {units} units")
+    m1 = sizes["devices"]["M1"]
+    log(f"step 2: pair {m1['w_um']}/{m1['l_um']} um, {m1['w_um'] * m1['l_um']:.1f} um2 per device"
+        + (f", no less than survey's {least_area:.1f} um2" if floor is not None else ""))
+    log(f"steps 3-5: tail {best['tail']} units of {UNIT_UA} uA")
+    log(f"step 6: cascodes L = {best['cascode_l']} um; step 7: VBPC diode L = {best['bias_l']} um")
+    for key, (corner, value) in best["figures"].items():
+        log(f"binding corner of {key}: {corner} ({value:.4g})")
+
+    # every corner's predictions, the halved pair beside the clean one
+    predicted = {name: predict(sizes, table, document, config) for name, table in sorted(tables.items())}
+    for name, figures in predicted.items():
+        log(f"{name}: gain {figures['dc_gain_db']:.1f} dB, error {figures['error_pct']:.4f} %; halved pair: "
+            f"gain {figures['halved_dc_gain_db']:.1f} dB, error {figures['halved_error_pct']:.4f} %")
+    sizes["predicted"] = {name: {k: round(v, 6) for k, v in figures.items()} for name, figures in predicted.items()}
+    sizes["binding"] = {key: corner for key, (corner, value) in best["figures"].items()}
+    grid.check_sizes(sizes)
+    grid.check_mim("unit capacitor", best["side"], best["side"])
+    return sizes
 
 
 def write_sizes(path, sizes):
