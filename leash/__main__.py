@@ -83,7 +83,7 @@ def main(argv=None):
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
             if failed:
-                print(f"leash: {failed} comparisons are outside their tolerance", file=sys.stderr)
+                print(f"leash: {report.count(failed)} outside tolerance", file=sys.stderr)
                 return 1
     except (grid.GridError, spec.SpecError, invariants.InvariantError) as error:
         print(f"leash: {error}", file=sys.stderr)

@@ -343,11 +343,15 @@ class Row:
     figure: str
     corner: str
     predicted: float
-    schematic: object       # float or None
+    schematic: object       # float, or "no bench yet"
     extracted: object       # float, or a word saying why there is none
     tolerance: str
     verdict: str
     failed: bool
+
+
+def count(comparisons):
+    return f"{comparisons} comparison{'' if comparisons == 1 else 's'} {'is' if comparisons == 1 else 'are'}"
 
 
 def number(value):
@@ -407,8 +411,8 @@ def write(path, config, rows, corners, benches, extracted_figures, command):
         "",
         table(rows),
         "",
-        f"{failed} of {compared} comparisons are outside their tolerance." if failed
-        else f"All {compared} comparisons are within their tolerance.",
+        f"{failed} of {count(compared)} outside tolerance." if failed
+        else f"All {count(compared)} within tolerance.",
         "",
     ])
     path = Path(path)

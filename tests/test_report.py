@@ -478,3 +478,26 @@ def test_exchanged_tables_fail_on_bias_voltages_and_gm(build, document, limits, 
     for corner in ("slow", "fast"):
         assert ("gm1_us", corner) in bad
         assert {("v_vbpc", corner), ("v_cmfb", corner)} <= bad
+
+
+def test_doubled_noise_term_is_caught(build, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "leash", copy / "leash", ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("benches", "signoff", "specs"):
+        (copy / name).symlink_to(ROOT / name)
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/report_noise_doubled.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    arguments = ["report", "--config", "survey", "--corner", "slow", "--bench", "noise", "--jobs", "1",
+                 "--build", str(build)]
+
+    clean = leash(*arguments)
+    row = next(line for line in (build / "survey/report.md").read_text().splitlines()
+               if line.startswith("| ota_noise_uvrms | slow |"))
+    assert clean.returncode == 0 and row.endswith("| pass |"), (clean.stderr, row)
+
+    planted = leash(*arguments, path=copy)
+    row = next(line for line in (build / "survey/report.md").read_text().splitlines()
+               if line.startswith("| ota_noise_uvrms | slow |"))
+    assert planted.returncode == 1 and row.endswith("| FAIL schematic |"), (planted.stderr, row)
+    assert "1 comparison is outside tolerance" in planted.stderr
