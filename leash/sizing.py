@@ -92,6 +92,9 @@ class Device:
         """Drain current of a mirror output at its gate voltage, source on the rail."""
         return self.table.lookup(self.kind, "ids", self.l, vds, 0.0, vgs=vgs) * self.w
 
+    def current_at(self, vgs, vds, vsb):
+        return self.table.lookup(self.kind, "ids", self.l, vds, vsb, vgs=vgs) * self.w
+
     def vgs(self, current_a, vds, vsb=0.0):
         return self.table.lookup(self.kind, "vgs", self.l, vds, vsb, id_w=current_a / self.w)
 
@@ -141,24 +144,54 @@ def operating_point(sizes, table, vdd, bench=ota.BENCH):
         ic = dev["MC5"].current(vgs0, max(ct, 0.05))
         ct = vcmo - dev["MC1"].vgs(ic / 2, 0.5, ct)
     v["CT1"] = ct
+
+    # beyond this many volts from VCMO a CMFB pair has switched (98 % of its tail on one side), and
+    # the output nearer VCMO stays there while the other takes the rest of a larger swing
+    mc = dev["MC1"]
+    vds_c = v["CMFB"] - ct if "CMFB" in v else 0.8
+    switched = (mc.table.lookup(mc.kind, "vgs", mc.l, vds_c, ct, id_w=0.98 * ic / mc.w)
+                - mc.table.lookup(mc.kind, "vgs", mc.l, vds_c, ct, id_w=0.02 * ic / mc.w))
     iq = ibias + tail + 2 * ic + ib + ib3
     return {"v": v, "tail_a": tail, "id1_a": id1, "ib_a": ib, "ic_a": ic, "iq_a": iq, "dev": dev,
+            "cmfb_switched_v": switched,
             "vdd": vdd}
 
 
-def half_output_resistance(op, vout):
-    """Output resistance of one side at output voltage vout: NMOS and PMOS cascodes in parallel."""
+def solve(f, low, high, steps=30):
+    """The root of a function that falls from low to high; a GmidError when it has none there."""
+    if not low < high or f(low) < 0 or f(high) > 0:
+        raise gmid.GmidError(f"no operating point between {low:.3f} and {high:.3f} V")
+    for _ in range(steps):
+        mid = (low + high) / 2
+        low, high = (mid, high) if f(mid) > 0 else (low, mid)
+    return (low + high) / 2
+
+
+def half_output_resistance(op, vout, follow=False):
+    """Output resistance of one side at output voltage vout: NMOS and PMOS cascodes in parallel.
+    With follow, the cascodes' sources X1 and Y1 move with vout as the cascodes leave saturation,
+    and the side's own gm1 is returned with it (the pair and the loads lose their VDS then)."""
     d, v, i, vdd = op["dev"], op["v"], op["id1_a"], op["vdd"]
-    ro1 = 1 / d["M1"].at("gds", i, v["X1"] - v["TAIL"], v["TAIL"])
-    vds3, vsb3 = vout - v["X1"], v["X1"]
+    x1, y1 = v["X1"], v["Y1"]
+    if follow:
+        # the cascode's source where it carries the side's current, by bisection
+        x1 = solve(lambda x: d["M3"].current_at(v["VBNC"] - x, vout - x, x) - i,
+                   v["TAIL"] + 0.05, min(vout - 0.05, v["VBNC"]))
+        y1 = solve(lambda y: i - d["M5"].current_at(y - v["VBPC"], y - vout, vdd - y),
+                   max(vout + 0.05, v["VBPC"]), vdd - 0.05)
+    vds1, vsb1 = x1 - v["TAIL"], v["TAIL"]
+    ro1 = 1 / d["M1"].at("gds", i, vds1, vsb1)
+    vds3, vsb3 = vout - x1, x1
     ro3 = 1 / d["M3"].at("gds", i, vds3, vsb3)
     gm3 = d["M3"].at("gm", i, vds3, vsb3) + d["M3"].at("gmb", i, vds3, vsb3)
-    ro7 = 1 / d["M7"].at("gds", i, vdd - v["Y1"])
-    vsd5, vbs5 = v["Y1"] - vout, vdd - v["Y1"]
+    ro7 = 1 / d["M7"].at("gds", i, vdd - y1)
+    vsd5, vbs5 = y1 - vout, vdd - y1
     ro5 = 1 / d["M5"].at("gds", i, vsd5, vbs5)
     gm5 = d["M5"].at("gm", i, vsd5, vbs5) + d["M5"].at("gmb", i, vsd5, vbs5)
     rn = ro1 + ro3 + gm3 * ro3 * ro1
     rp = ro7 + ro5 + gm5 * ro5 * ro7
+    if follow:
+        return rn * rp / (rn + rp), d["M1"].at("gm", i, vds1, vsb1)
     return rn * rp / (rn + rp)
 
 
@@ -167,20 +200,26 @@ def gain_db(op, gm1, vout):
 
 
 def linear_swing(op, gm1, vcmo, limit_db, step=0.025):
-    """Differential span around zero where gm1 times the mean of the two sides' output resistance
-    stays at or above limit_db, each side at its own output voltage. A side's resistance is worked
-    out on a grid of output voltages and interpolated; it is zero where a device leaves the tables."""
+    """Differential span around zero where the gain stays at or above limit_db, each side at its own
+    output voltage. A side's gm1 and output resistance are worked out on a grid of output voltages
+    and interpolated; they are zero where a device leaves the tables."""
     outputs = np.arange(step, op["vdd"], step)
-    resistance = np.zeros_like(outputs)
+    resistance, transconductance = np.zeros_like(outputs), np.zeros_like(outputs)
     for n, vout in enumerate(outputs):
         try:
-            resistance[n] = half_output_resistance(op, vout)
+            resistance[n], transconductance[n] = half_output_resistance(op, vout, follow=True)
         except gmid.GmidError:
             pass
 
+    # the CMFB holds the common mode, so the lower side's resistance sets the gain:
+    # A = (gm_a + gm_b) (R_a || R_b)
     def gain(vod):
-        r = (np.interp(vcmo + vod / 2, outputs, resistance) + np.interp(vcmo - vod / 2, outputs, resistance)) / 2
-        return 20 * math.log10(gm1 * r) if r > 0 else -math.inf
+        half = min(abs(vod) / 2, op["cmfb_switched_v"])
+        high, low = vcmo - half + abs(vod), vcmo - half
+        ra, rb = (np.interp(v, outputs, resistance) for v in (high, low))
+        ga, gb = (np.interp(v, outputs, transconductance) for v in (high, low))
+        a = (ga + gb) * ra * rb / (ra + rb) if ra > 0 and rb > 0 else 0.0
+        return 20 * math.log10(a) if a > 0 else -math.inf
 
     if gain(0.0) < limit_db:
         return 0.0
