@@ -5,16 +5,21 @@ import pytest
 from leash import netlist, sizing, spice
 from conftest import ROOT
 
+SIZES = ROOT / "build" / "survey" / "sizes.json"
+
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
+    if not SIZES.is_file():
+        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
     path = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    netlist.write_netlist(path, sizing.first_cut_survey())
+    netlist.write_netlist(path, sizing.read_sizes(SIZES))
     return path
 
 
 def span_at_limit(points, limit=60.0):
-    """Span of differential output around zero where the gain stays at or above the limit."""
+    """Span of differential output around zero where the gain stays at or above the limit; a side
+    whose gain never falls under the limit within the points raises."""
     points = sorted(points)
     centre = min(range(len(points)), key=lambda i: abs(points[i][0]))
     if points[centre][1] < limit:
@@ -25,10 +30,10 @@ def span_at_limit(points, limit=60.0):
         while 0 <= i + direction < len(points) and points[i + direction][1] >= limit:
             i += direction
         (v_in, g_in), edge = points[i], i + direction
-        if 0 <= edge < len(points):
-            v_out, g_out = points[edge]
-            v_in += (v_out - v_in) * (g_in - limit) / (g_in - g_out)
-        ends.append(v_in)
+        if not 0 <= edge < len(points):
+            raise ValueError(f"the gain stays at or above {limit} dB up to the sweep's end at {v_in} V")
+        v_out, g_out = points[edge]
+        ends.append(v_in + (v_out - v_in) * (g_in - limit) / (g_in - g_out))
     return ends[1] - ends[0]
 
 
@@ -38,6 +43,15 @@ def test_span_at_limit_by_hand():
     assert span_at_limit(points) == pytest.approx(0.3)
     assert span_at_limit(list(reversed(points))) == pytest.approx(0.3)
     assert span_at_limit([(-0.1, 70.0), (0.0, 59.9), (0.1, 70.0)]) == 0.0
+
+
+@pytest.mark.parametrize("points", [
+    [(-0.2, 50.0), (-0.1, 70.0), (0.0, 80.0), (0.1, 65.0), (0.2, 60.0)],      # high side at the limit
+    [(-0.2, 60.1), (-0.1, 70.0), (0.0, 80.0), (0.1, 65.0), (0.2, 55.0)],      # low side just above
+])
+def test_span_reaching_the_sweep_end_fails(points):
+    with pytest.raises(ValueError, match="sweep's end"):
+        span_at_limit(points)
 
 
 def test_swing_bench_against_fine_sweep(schematic, tmp_path):

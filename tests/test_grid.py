@@ -6,10 +6,14 @@ import pytest
 from leash import grid, sizing
 from conftest import ROOT
 
+SIZES = ROOT / "build" / "survey" / "sizes.json"
+
 
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.first_cut_survey()
+    if not SIZES.is_file():
+        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
+    return sizing.read_sizes(SIZES)
 
 
 def with_size(sizes, name, **changes):
@@ -18,7 +22,7 @@ def with_size(sizes, name, **changes):
     return changed
 
 
-def test_first_cut_is_on_grid(sizes):
+def test_built_sizes_are_on_grid(sizes):
     grid.check_sizes(sizes)
 
 
@@ -35,7 +39,7 @@ def test_size_off_grid_fails(sizes, name, key, value):
 def test_finger_off_grid_fails(sizes):
     # 25 um over 3 fingers is 8.333 um a finger
     with pytest.raises(grid.GridError, match="finger width"):
-        grid.check_sizes(with_size(sizes, "M1", ng=3))
+        grid.check_sizes(with_size(sizes, "M1", w_um=25.0, ng=3))
 
 
 @pytest.mark.parametrize("name, changes, passes", [

@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -226,6 +227,53 @@ def test_survey_estimate_needs_the_gain_row(tmp_path):
     limits.write_text("kind = 'analog'\n[[spec]]\nname = 'settling_error'\nmax = 0.05\n")
     with pytest.raises(loop.LoopError, match="dc_gain"):
         loop.survey_estimate(limits)
+
+
+# integrator of the sizing
+
+SIZES = ROOT / "build" / "survey" / "sizes.json"
+
+
+def built_sizes():
+    if not SIZES.is_file():
+        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
+    return json.loads(SIZES.read_text())
+
+
+def test_sized_integrator_is_the_binding_corner():
+    sizes = built_sizes()
+    corner, integrator = loop.sized(SIZES)
+    assert corner == sizes["binding"]["error_pct"]
+    predicted = sizes["predicted"][corner]
+    assert isinstance(integrator, loop.Integrator)
+    assert integrator.cs_pf == predicted["cs_pf"]
+    assert integrator.beta == predicted["beta"]
+    assert integrator.gm_us == predicted["gm1_us"]
+
+
+def broken_sizes(path, damage):
+    sizes = built_sizes()
+    if damage == "no_binding":
+        del sizes["binding"]
+    elif damage == "unknown_corner":
+        sizes["binding"]["error_pct"] = "nominal"
+    elif damage == "no_figure":
+        for figures in sizes["predicted"].values():
+            del figures["beta"]
+    path.write_text(json.dumps(sizes))
+    return path
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_binding", "unknown_corner", "no_figure"])
+def test_missing_or_garbled_sizes_fail(tmp_path, damage):
+    if damage == "missing":
+        path = tmp_path / "sizes.json"
+    elif damage == "garbled":
+        path = ROOT / "tests/cases/sizes_garbled.json"
+    else:
+        path = broken_sizes(tmp_path / "sizes.json", damage)
+    with pytest.raises(loop.LoopError, match="no sized integrator"):
+        loop.sized(path)
 
 
 # command

@@ -1,6 +1,18 @@
 import re
 
+import pytest
+
 from leash import netlist, ota, sizing
+from conftest import ROOT
+
+SIZES = ROOT / "build" / "survey" / "sizes.json"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    if not SIZES.is_file():
+        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
+    return sizing.read_sizes(SIZES)
 
 
 def parse(text):
@@ -14,8 +26,7 @@ def parse(text):
     return subckt.group(1), subckt.group(2).split(), devices
 
 
-def test_port_order_and_devices():
-    sizes = sizing.first_cut_survey()
+def test_port_order_and_devices(sizes):
     name, ports, devices = parse(netlist.ota_subckt(sizes))
     assert name == "ota"
     assert ports == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SENP", "SENN", "VCMO", "IBIAS"]
@@ -29,12 +40,21 @@ def test_port_order_and_devices():
         assert int(drawn["ng"]) == device["ng"]
 
 
-def test_only_hv_devices():
-    _, _, devices = parse(netlist.ota_subckt(sizing.first_cut_survey()))
+def test_only_hv_devices(sizes):
+    _, _, devices = parse(netlist.ota_subckt(sizes))
     assert {d["model"] for d in devices.values()} == {"sg13_hv_nmos", "sg13_hv_pmos"}
 
 
-def test_every_port_is_used():
-    _, ports, devices = parse(netlist.ota_subckt(sizing.first_cut_survey()))
+def test_every_port_is_used(sizes):
+    _, ports, devices = parse(netlist.ota_subckt(sizes))
     used = {net for d in devices.values() for net in d["nets"]}
     assert set(ports) <= used
+
+
+@pytest.mark.parametrize("config", ["survey", "slow_scan"])
+def test_built_netlist_is_the_sizes(config):
+    path = ROOT / "build" / config / "netlist" / "ota.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make netlist before the tests")
+    sizes = sizing.read_sizes(ROOT / "build" / config / "sizes.json")
+    assert path.read_text() == netlist.ota_subckt(sizes), f"{path} is older than its sizes.json"

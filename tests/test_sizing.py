@@ -1,34 +1,205 @@
+import copy
 import math
 
 import pytest
 
-from leash import compare, netlist, operating, sizing, spice
+from leash import compare, gmid, grid, netlist, operating, sizing, spice
+from conftest import ROOT
+
+CONFIGS = ("survey", "slow_scan")
+CORNERS = ("typ", "slow", "fast")
+CURRENT_LIMIT_UA = {"survey": 60.0, "slow_scan": 30.0}
 
 
-def test_hand_figures():
-    predicted = sizing.first_cut_survey()["predicted"]
-    # beta = 0.40 / (0.40 + 0.40 + 0.13), C_L,eff = 0.08 + 0.40 (1 - beta)
-    assert predicted["beta"] == pytest.approx(0.4301, abs=1e-4)
-    assert predicted["cl_eff_pf"] == pytest.approx(0.308, abs=1e-3)
-    # tau = 40 ns / ln(1.6 / 0.0005)
-    assert predicted["tau_ns"] == pytest.approx(40 / math.log(3200), abs=1e-3)
-    assert predicted["gm1_us"] >= predicted["gm1_target_us"]
-    assert predicted["iq_ua"] < 60
+def built(config):
+    path = ROOT / "build" / config / "sizes.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make sizes before the tests")
+    return sizing.read_sizes(path)
 
 
-def test_pair_area_for_flicker():
-    m1 = sizing.first_cut_survey()["devices"]["M1"]
-    assert m1["w_um"] * m1["l_um"] == pytest.approx(50, rel=0.01)
+@pytest.fixture(scope="module")
+def sizes():
+    return {config: built(config) for config in CONFIGS}
 
 
-def test_prediction_against_operating_point(tmp_path):
-    sizes = sizing.first_cut_survey()
-    path = tmp_path / "ota.spice"
-    netlist.write_netlist(path, sizes)
-    simulated = operating.ota_operating_point(path, "typ", tmp_path / "op")
-    predicted = sizes["predicted"]
-    assert compare.within(predicted["gm1_us"], simulated["gm1_us"], 0.10), (predicted, simulated)
-    assert compare.within(predicted["iq_ua"], simulated["iq_ua"], 0.10), (predicted, simulated)
+# settling of one capacitor set by hand (DR-1 of the design review)
+
+CS, CF, CP, CL = 0.40, 0.40, 0.13, 0.08      # pF
+GM = 154e-6
+STEP_V = 0.25
+NO_SLEW_TAIL_A = 1e-3                        # 3.2 V/ns against the 0.08 V/ns the step needs
+
+
+def by_hand():
+    beta = CF / (CF + CS + CP)
+    cl_eff = CL + CF * (1 - beta)
+    summing = CS / (CS + CP + CF * CL / (CF + CL))
+    k = 1 + summing * CF / (CF + CL) * CF / CS
+    tau_ns = cl_eff * 1e-12 / (beta * GM) / (1 - 0.05) * 1e9
+    return {"beta": beta, "cl_eff_pf": cl_eff, "k": k, "tau_ns": tau_ns}
+
+
+def test_hand_figures_of_the_capacitor_set():
+    hand = by_hand()
+    # 0.40 / 0.93; 0.08 + 0.40 x 0.5699; 1 + 0.6704 x 0.8333; 0.3080 pF / 66.24 uS / 0.95
+    assert hand["beta"] == pytest.approx(0.43011, abs=1e-5)
+    assert hand["cl_eff_pf"] == pytest.approx(0.30796, abs=1e-5)
+    assert hand["k"] == pytest.approx(1.55866, abs=1e-5)
+    assert hand["tau_ns"] == pytest.approx(4.8941, abs=1e-4)
+
+
+def test_initial_error_against_hand():
+    assert sizing.initial_error(CS, CF, CP, CL) == pytest.approx(by_hand()["k"], rel=1e-3)
+
+
+@pytest.mark.parametrize("figure", ["beta", "cl_eff_pf", "k", "tau_ns"])
+def test_settling_against_hand(figure):
+    settled = sizing.settling(CS, CF, CP, CL, GM, NO_SLEW_TAIL_A, 40.0, STEP_V)
+    assert settled[figure] == pytest.approx(by_hand()[figure], rel=1e-3)
+
+
+def test_error_at_the_window_without_slewing():
+    hand = by_hand()
+    slew_v_per_ns = NO_SLEW_TAIL_A / (hand["cl_eff_pf"] * 1e-12) * 1e-9
+    assert hand["k"] * STEP_V / hand["tau_ns"] < slew_v_per_ns / 10
+    settled = sizing.settling(CS, CF, CP, CL, GM, NO_SLEW_TAIL_A, 40.0, STEP_V)
+    expected = hand["k"] * math.exp(-40.0 / hand["tau_ns"]) * 100
+    assert settled["error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_window_of_the_survey_estimate():
+    # the survey estimate of the LEASH architecture, Sizing: tau <= 40 ns / ln(1.6 / 0.0005) = 4.95 ns
+    hand = by_hand()
+    assert 40 / math.log(1.6 / 0.0005) == pytest.approx(4.95, abs=0.01)
+    assert hand["tau_ns"] <= 4.95
+    window = hand["tau_ns"] * math.log(hand["k"] / 0.0005)
+    assert window <= 40.0 and window == pytest.approx(40.0, rel=0.03), window
+
+
+# worst corner
+
+class FakeTable:
+    def __init__(self, corner, value):
+        self.corner, self.value = corner, value
+
+
+@pytest.mark.parametrize("greatest", [True, False])
+@pytest.mark.parametrize("values", [{"slow": 2.0, "fast": 1.0}, {"slow": 1.0, "fast": 2.0}])
+def test_worst_corner_in_both_orders(values, greatest):
+    expected = (max if greatest else min)(values, key=values.get)
+    for order in (("slow", "fast"), ("fast", "slow")):
+        tables = {name: FakeTable(name, values[name]) for name in order}
+        assert gmid.worst(tables, lambda table: table.value, greatest) == (expected, values[expected])
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+@pytest.mark.parametrize("figure, greatest", sizing.BINDING)
+def test_binding_corner_is_the_worst_prediction(sizes, config, figure, greatest):
+    chosen = sizes[config]
+    predicted = {corner: figures[figure] for corner, figures in chosen["predicted"].items()}
+    binding = chosen["binding"][figure]
+    worst = (max if greatest else min)(predicted.values())
+    assert predicted[binding] == worst, f"{config} {figure}: binding {binding}, predicted {predicted}"
+
+
+# halved-pair fault
+
+def test_halve_pair_halves_only_the_pair(sizes):
+    clean = sizes["survey"]
+    kept = copy.deepcopy(clean)
+    halved = sizing.halve_pair(clean)
+    assert clean == kept
+    assert halved["capacitors"] == clean["capacitors"]
+    for name, device in clean["devices"].items():
+        if name in ("M1", "M2"):
+            changed = halved["devices"][name]
+            assert changed["w_um"] == pytest.approx(device["w_um"] / 2, abs=device["ng"] * grid.GRID_NM * 1e-3)
+            assert changed["w_um"] < device["w_um"]
+            assert {k: v for k, v in changed.items() if k != "w_um"} == {k: v for k, v in device.items() if k != "w_um"}
+        else:
+            assert halved["devices"][name] == device, name
+    grid.check_sizes(halved)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_halved_gain_below_clean_gain(sizes, corner):
+    predicted = sizes["survey"]["predicted"][corner]
+    assert predicted["halved_dc_gain_db"] < predicted["dc_gain_db"], predicted
+
+
+# both configurations
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_every_size_on_the_grid(sizes, config):
+    grid.check_sizes(sizes[config])
+    side = sizes[config]["capacitors"]["unit_side_um"]
+    grid.check_mim("unit capacitor", side, side)
+
+
+def test_slow_scan_pair_area_at_least_survey(sizes):
+    area = {config: sizes[config]["devices"]["M1"]["w_um"] * sizes[config]["devices"]["M1"]["l_um"]
+            for config in CONFIGS}
+    assert area["slow_scan"] >= area["survey"] - 1e-9, area
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_predicted_current_under_the_row(sizes, config):
+    assert sizing.limits(config)["quiescent_current"]["max"] == CURRENT_LIMIT_UA[config]
+    currents = {corner: figures["iq_ua"] for corner, figures in sizes[config]["predicted"].items()}
+    assert sorted(currents) == sorted(CORNERS)
+    assert max(currents.values()) < CURRENT_LIMIT_UA[config], currents
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "[[spec]\nname = 'dc_gain'\n",
+    "kind = 'analog'\n",
+    "spec = 3\n",
+    "[[spec]]\nmin = 60\n",
+])
+def test_missing_or_garbled_limits_stop_the_sizing(tmp_path, monkeypatch, text):
+    (tmp_path / "signoff").mkdir()
+    if text is not None:
+        (tmp_path / "signoff" / "integrator_survey.limits.toml").write_text(text)
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    with pytest.raises(sizing.SizingError, match="cannot read its rows"):
+        sizing.limits("survey")
+
+
+# second simulation: the predictions against the built netlist's operating point
+
+RELATIVE = {"gm1_us": 0.03, "iq_ua": 0.03}
+ABSOLUTE_V = {"v_tail": 0.030, "v_x1": 0.030, "v_vbnc": 0.030, "v_vbpc": 0.030, "v_cmfb": 0.030}
+
+
+@pytest.fixture(scope="module")
+def schematic_bias(sizes, tmp_path_factory):
+    path = ROOT / "build" / "survey" / "netlist" / "ota.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make netlist before the tests")
+    assert path.read_text() == netlist.ota_subckt(sizes["survey"]), f"{path} is older than its sizes.json"
+    runs = {}
+
+    def bias(corner):
+        if corner not in runs:
+            runs[corner] = operating.ota_bias(path, corner, tmp_path_factory.mktemp(f"bias_{corner}"))
+        return runs[corner]
+    return bias
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+@pytest.mark.parametrize("figure", list(RELATIVE) + list(ABSOLUTE_V))
+def test_prediction_against_operating_point(sizes, schematic_bias, corner, figure):
+    predicted = sizes["survey"]["predicted"][corner][figure]
+    simulated = schematic_bias(corner)[figure]
+    if figure in RELATIVE:
+        assert compare.within(predicted, simulated, RELATIVE[figure]), (
+            f"{corner} {figure}: predicted {predicted:.4g}, simulated {simulated:.4g} "
+            f"({predicted / simulated - 1:+.2%})")
+    else:
+        assert abs(predicted - simulated) <= ABSOLUTE_V[figure], \
+            f"{corner} {figure}: predicted {predicted:.4f} V, simulated {simulated:.4f} V"
 
 
 @pytest.mark.parametrize("predicted, simulated, inside", [
