@@ -394,11 +394,11 @@ def sized():
     return sizing.read_sizes(SIZES)
 
 
-def input_device_deck(corner, device, current_a, vds, vsb):
-    """M1 fed by a current source, its gate servoed so that the drain sits at vds."""
+def input_device_deck(corner, device, current_a, vds, vsb, title="sized input device against the gm/ID tables"):
+    """One nmos fed by a current source, its gate servoed so that the drain sits at vds."""
     saved = "@n.xm.nsg13_hv_nmos"
     return "\n".join([
-        "sized input device against the gm/ID tables",
+        title,
         spice.header(corner).rstrip("\n"),
         f"IB 0 d {current_a:.9g}",
         f"VREF ref 0 {vds:.6f}",
@@ -445,19 +445,69 @@ def test_input_device_bias(input_device, corner):
     assert abs(figures["vds"] - bias["vds"]) <= 1e-3, (figures["vds"], bias["vds"])
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("quantity", ["vgs", "gm", "gds", "cgg"])
-def test_sized_input_device_matches_table(tables, sized, input_device, corner, quantity):
-    bias, figures = input_device(corner)
-    m1 = sized["devices"]["M1"]
-    table = tables[corner].lookup("nmos", quantity, m1["l_um"], bias["vds"], bias["vsb"],
-                                  id_w=bias["current_a"] / m1["w_um"])
+# M1's fingers of 12.21 um against the tables' 5 um: gm at fast, gds and cgg at every corner miss 2 %
+FINGER_WIDTH = pytest.mark.xfail(strict=True, reason=(
+    "miss:gmid_finger_width: the tables are drawn from 5 um fingers, and M1's wider fingers differ "
+    "from them by 2 to 5 % in gds and cgg (and 2.4 % in gm at fast)"))
+FINGER_WIDTH_MISSES = {("gm", "fast")} | {(quantity, corner) for quantity in ("gds", "cgg") for corner in CORNERS}
+QUANTITIES_AT_BIAS = ("vgs", "gm", "gds", "cgg")
+
+
+def assert_matches_table(table, figures, quantity, corner, width_um):
+    """VGS within 10 mV; gm, gds and cgg per um, times width_um, within 2 %."""
     if quantity == "vgs":
         assert abs(table - figures["vgs"]) <= 0.010, (
             f"{corner} VGS: simulated {figures['vgs']:.4f} V, table {table:.4f} V "
             f"({(table - figures['vgs']) * 1e3:+.1f} mV)")
     else:
-        table *= m1["w_um"]
+        table *= width_um
         simulated = figures[quantity]
         assert abs(table / simulated - 1) <= 0.02, \
             f"{corner} {quantity}: simulated {simulated:.5g}, table {table:.5g} ({table / simulated - 1:+.2%})"
+
+
+@pytest.mark.parametrize("quantity, corner", [
+    pytest.param(quantity, corner, marks=FINGER_WIDTH if (quantity, corner) in FINGER_WIDTH_MISSES else ())
+    for corner in CORNERS for quantity in QUANTITIES_AT_BIAS])
+def test_sized_input_device_matches_table(tables, sized, input_device, corner, quantity):
+    bias, figures = input_device(corner)
+    m1 = sized["devices"]["M1"]
+    table = tables[corner].lookup("nmos", quantity, m1["l_um"], bias["vds"], bias["vsb"],
+                                  id_w=bias["current_a"] / m1["w_um"])
+    assert_matches_table(table, figures, quantity, corner, m1["w_um"])
+
+
+# second simulation in the tables' own fingers: one device at M1's length, current density and bias
+
+TABLE_DEVICE = {"w_um": 10.0, "ng": 2}
+
+
+@pytest.fixture(scope="module")
+def table_device(sized, tmp_path_factory):
+    runs = {}
+
+    def operating_point(corner):
+        if corner not in runs:
+            predicted = sized["predicted"][corner]
+            m1 = sized["devices"]["M1"]
+            device = dict(TABLE_DEVICE, l_um=m1["l_um"])
+            id_w = predicted["id1_ua"] * 1e-6 / m1["w_um"]
+            bias = {"current_a": id_w * device["w_um"], "vds": predicted["vds1"], "vsb": predicted["v_tail"]}
+            deck = input_device_deck(corner, device, **bias,
+                                     title="one sg13_hv_nmos of 5 um fingers at the sized input device's bias")
+            figures = spice.run_printed(deck, tmp_path_factory.mktemp(f"table_device_{corner}"))
+            missing = [name for name in ("vgs", "vds", "ids", "gm", "gds", "cgg") if name not in figures]
+            assert not missing, f"ngspice printed no {', '.join(missing)}"
+            assert abs(figures["ids"] / bias["current_a"] - 1) <= 1e-3, (figures["ids"], bias["current_a"])
+            assert abs(figures["vds"] - bias["vds"]) <= 1e-3, (figures["vds"], bias["vds"])
+            runs[corner] = dict(bias, id_w=id_w, **device), figures
+        return runs[corner]
+    return operating_point
+
+
+@pytest.mark.parametrize("quantity, corner", [
+    (quantity, corner) for corner in CORNERS for quantity in QUANTITIES_AT_BIAS])
+def test_table_device_at_sized_bias_matches_table(tables, table_device, corner, quantity):
+    bias, figures = table_device(corner)
+    table = tables[corner].lookup("nmos", quantity, bias["l_um"], bias["vds"], bias["vsb"], id_w=bias["id_w"])
+    assert_matches_table(table, figures, quantity, corner, bias["w_um"])
