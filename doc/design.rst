@@ -59,11 +59,14 @@ The non-ideal runs give only the first integrator circuit effects: finite OTA ga
 integrator, linear settling from an initial error of k steps (with slewing where the initial
 slope exceeds the tail current over C_L,eff) for the time that PH2 leaves after the comparators,
 two events of differential kT/C noise per cycle at 85 °C, and unit-capacitor mismatch from the
-kit's cap_cmim model (1 %·µm over the unit's side) with a fixed seed. For now the OTA is the first-cut survey estimate (β = 0.430,
-C_L,eff = 0.308 pF, gm = 156 µS, 30 µA tail), with its DC gain at the gain row's 60 dB. That
-gives τ = 4.83 ns with 5 % for the PH2 switches and k = 1.56 from the capacitors.
+kit's cap_cmim model (1 %·µm over the unit's side) with a fixed seed. The integrator is the
+sized one of build/CONFIG/sizes.json at the corner that binds its settling (slow), with its DC
+gain at the gain row's 60 dB rather than its predicted 71 dB, so that the loop shows the least
+gain the rows allow. At survey that is Cs = Cf = 0.623 pF, β = 0.476, C_L,eff = 0.407 pF,
+gm = 229 µS and a 24 µA tail, which gives τ = 3.92 ns with 5 % for the PH2 switches and
+k = 1.73 from the capacitors.
 
-.. list-table:: SNDR at 0.9 of full scale, survey (run at commit 1184059)
+.. list-table:: SNDR at 0.9 of full scale, survey (``make`` at commit e35a8b5)
    :header-rows: 1
 
    * - Non-ideality
@@ -73,21 +76,22 @@ gives τ = 4.83 ns with 5 % for the PH2 switches and k = 1.56 from the capacitor
    * - finite DC gain (60 dB)
      - 87.5 dB
    * - settling and slewing
-     - 87.1 dB
+     - 86.8 dB
    * - kT/C noise
-     - 82.2 dB
+     - 83.6 dB
    * - unit mismatch
-     - 75.5 dB
+     - 77.2 dB
    * - all four
-     - 75.0 dB
+     - 76.7 dB
 
 Mismatch of the 16 units dominates. D[15:0] takes the units in thermometer order, so the DAC's
 static error reaches the output unshaped as harmonics. DWA, which would shape it, belongs to the
-next release. With this OTA the borrow hardly moves the SNDR: the error of a 2 LSB step falls
-from 0.046 % at zero borrow to 0.017 % at 0.12 and 0.011 % at 0.18, and settling alone costs
-nothing measurable at any of them. The borrow matters for the settling row and for the clock
-invariant, which fails at zero borrow, more than for the loop's SNDR. Slow-scan, with four times
-the time, settles fully at every borrow.
+next release. The larger units of the sized integrator (39 fF rather than 25 fF) match better
+than the estimate's, which is worth about 1.7 dB. With this OTA the borrow hardly moves the SNDR:
+the error of a 2 LSB step falls from 0.010 % at zero borrow to 0.0030 % at 0.12 and 0.0017 % at
+0.18, and settling alone costs nothing measurable at any of them. The borrow matters for the
+settling row and for the clock invariant, which fails at zero borrow, more than for the loop's
+SNDR. Slow-scan, with four times the time, settles fully at every borrow.
 
 Two second checks stand behind these figures. The pure second-order loop (b2 = c1 = 2) gives
 81.8 dB at -6 dBFS against 82.2 dB from 6.02 N + 1.76 - 12.9 + 50 log10(OSR), and the spectrum
@@ -112,8 +116,9 @@ bench here joins them to OUTP and OUTN.
 
 Bias comes from IBIAS, sunk by the diode MB0, whose gate is the IBIAS port itself. MB0's
 mirrors feed the tail, both CMFB tails and the PMOS cascode bias. The PMOS cascode gate VBPC is
-the gate of a narrow diode (MB2) that runs at about three times the loads' current density,
-which leaves about 0.35 V across the loads. MB3 mirrors MB2 into two stacked NMOS diodes (MB4 on
+the gate of a long diode (MB2, 2 µm / 6 µm) at the loads' current density, which leaves at
+least 0.3 V across the loads at every corner. A narrow diode would do the same, but the
+tables, drawn with 5 µm fingers, predict a 0.6 µm device's VSG about 45 mV wrong. MB3 mirrors MB2 into two stacked NMOS diodes (MB4 on
 MB5) that set the NMOS cascode gate VBNC, so that the pair's drains sit about 0.45 V above its
 source.
 
@@ -142,25 +147,121 @@ source.
      - input
      - 5 µA reference current, sunk by the cell
 
-First-cut sizing
-----------------
+gm/ID tables
+------------
 
-``leash.sizing.first_cut_survey`` sizes the OTA with a hand calculation from the survey
-estimate. With Cs = Cf = 0.40 pF, Cp = 0.13 pF and C_L = 0.08 pF, β = 0.43 and C_L,eff = C_L + Cf (1 - β)
-= 0.31 pF. The settling window of 40 ns, an error of 0.05 % and an initial error of k = 1.6
-steps give τ ≤ 40 ns / ln(1.6 / 0.0005) = 4.96 ns, of which the OTA gets 95 %, so
-gm1 = C_L,eff / (β τ_OTA) = 152 µS.
+LEASH sizes from tables that it builds from the kit's models (``leash.gmid``). ``python -m leash
+tables specs/readout.toml`` writes one ngspice deck per corner of the spec file, loading
+cornerMOShv.lib and cornerCAP.lib once with the corner's process and capacitor sections. Each deck
+holds one sg13_hv_nmos and one sg13_hv_pmos of 5 µm in one finger for every length (0.45 µm to
+8 µm, and 0.40 µm for the PMOS) and every VSB from 0 to 3.0 V in 0.5 V steps, and sweeps VGS
+from 0 to 3.6 V in 25 mV steps inside VDS from 0.05 to 3.6 V in 21 steps. The devices share
+their gate and drain nodes, and each bulk sits at -VSB (NMOS) or +VSB (PMOS), so one nested DC
+analysis covers the whole grid. Two cap_cmim of equal area and unequal perimeter give the
+capacitance per area and per perimeter. The runs go through spicelib, one worker per corner,
+and take about 17 s of wall time for all three (build/gmid/CORNER.npz).
 
-The input pair gets 50 µm² per device for flicker noise, drawn as 25 µm / 2 µm in four fingers.
-Its current comes in whole mirror units of 2.5 µA. The function takes the smallest number of
-units whose gm, from the EKV interpolation gm/ID = 2 / (n U_T (1 + sqrt(1 + 4 IC))) with
-n = 1.3 and a specific current of 0.226 µA per square, reaches the target: twelve units, 15 µA
-a side, 156 µS. The tail, the two CMFB tails (2.5 µA each) and the two bias branches (2.5 µA
-each) draw 40 µA from VDD, 45 µA with IBIAS.
+A lookup (``gmid.Table.lookup``) returns any quantity per µm of width at a given length, VDS and
+VSB, against gm/ID, ID/W or VGS. It finds the quantity on each of the eight surrounding grid
+curves at the same ID/W and interpolates between them, which follows the inversion level across
+the coarse VSB steps; a gm/ID is first turned into the ID/W that gives it. A query outside the
+grid is an error that names the quantity and its value. Interpolating at a fixed VGS is much
+worse: the current moves exponentially with VSB between the 0.5 V steps, and a device at an
+off-grid VSB and length misses the simulated current by 3 to 14 % (tests/test_gmid.py, listed as
+``miss:gmid_lookup_at_vgs``). The sizing therefore looks every device up at its own current.
 
-The result goes to build/survey/sizes.json with each device's nets, which the netlist and the
-layout read. Every size is on the 5 nm grid and inside the model and PCell ranges
+Sizing
+------
+
+``python -m leash size specs/readout.toml --config survey`` (and ``slow_scan``) runs the sizing
+steps of the OTA over every corner (``leash.sizing``). ``predict`` works out one corner's
+operating point from its table: the IBIAS diode, the mirror currents at their own drain
+voltages, the cascode bias diodes, the tail and cascode nodes at the benches' input common mode
+of 1.1 V and output common mode of 1.6 V, and then the small-signal figures, the noise and the
+settling of the integrator around the OTA. ``size`` searches the design and keeps, at each step,
+the corner where the figure is worst:
+
+1. Cs per side starts from the noise invariant (0.358 pF at 85 °C), 16 square unit cap_cmim,
+   and grows in 0.25 µm steps of the unit's side. Cf equals Cs.
+2. The pair's gate area is the least, for each pair length from 0.6 µm to 3 µm, whose
+   predicted in-band noise meets 90 % of the noise row. The prediction uses the noise bench's own
+   terms: the OTA's input-referred noise from the tables' sid and sfl (both pair devices and both
+   PMOS loads), times the noise gain (Cs + Cf + Cp)/Cs, added in power to 2n kT/(Cs OSR) with
+   n = 2 at the corner's temperature and capacitor corner.
+3. to 5. β = Cf/(Cf + Cs + Cp) with Cp the pair's cgg and 20 fF of wiring, C_L,eff = C_L + Cf
+   (1 - β) with C_L = 80 fF, k from the capacitors, and τ = C_L,eff/(β gm1) with 5 % of τ given
+   to the PH2 switches. The tail is the least number of 2.5 µA units whose error after the window,
+   linear settling from k steps with slewing at the tail current, is at most half the row's limit.
+6. The cascodes take the shortest length whose gain is at least 10 dB above the row, whose
+   swing is 1.25 times the row's, and whose non-dominant poles (at the cascodes' sources) stay
+   above three times the highest loop unity-gain frequency, taken as 2.2 times PH2's.
+7. The PMOS cascode bias diode is 2 µm wide, and its length is the shortest that leaves 0.3 V
+   across the PMOS loads at every corner. The CMFB amplifier and the other bias branches are one
+   2.5 µA unit each.
+
+Among the designs that meet every step, the one with the least current wins, and a larger Cs must
+save at least a fifth of a unit. Slow-scan keeps at least survey's pair area, because its band
+starts at the same 20 Hz. The search takes about 50 s for survey and 100 s for slow-scan on one
+core. Each step's choice and the binding corner of each figure are printed, and build/CONFIG/
+sizes.json holds every device with its nets, the capacitors, each corner's predicted figures
+and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).
+
+.. list-table:: The sized OTA (``make`` at commit e35a8b5)
+   :header-rows: 1
+
+   * - Figure
+     - Survey
+     - Slow-scan
+   * - Unit capacitor, Cs per side (slow)
+     - 4.81 µm square, 0.623 pF
+     - 5.06 µm square, 0.689 pF
+   * - Input pair
+     - 48.84 µm / 0.6 µm, 4 fingers (29.3 µm²)
+     - 36.64 µm / 0.8 µm, 4 fingers (29.3 µm²)
+   * - Tail, cascodes
+     - 25 µA, L = 0.6 µm
+     - 10 µA, L = 0.6 µm
+   * - Quiescent current, worst (fast)
+     - 39.5 µA
+     - 25.0 µA
+   * - DC gain, worst (fast)
+     - 71.0 dB
+     - 73.7 dB
+   * - In-band noise at the integrator's input, worst (slow)
+     - 53.5 µVrms (kT/C 31.5 µVrms, OTA 20.6 µVrms × 2.10)
+     - 53.6 µVrms (kT/C 30.0 µVrms, OTA 21.3 µVrms × 2.09)
+   * - τ, k and error after the window, worst (slow)
+     - 3.92 ns, 1.73, 0.0082 %
+     - 10.1 ns, 1.75, under 0.0001 %
+   * - Halved pair: gain and error, slow
+     - 70.6 dB, 0.031 %
+     - 73.2 dB, 0.0002 %
+
+The pair came out shorter and smaller than the design description's estimate of 50 µm² at
+2 µm. In weak inversion its cgg is small (Cp = 63 fF at slow), so the noise gain is 2.1 rather
+than 2.33, and a larger Cs (0.62 pF rather than 0.40 pF) buys the kT/C margin for less current
+than a larger pair. The halved pair keeps the gain within 0.7 dB of the clean one, so the gain
+entry of the planted input-pair fault cannot catch it (DR-9); the predicted settling error of
+the halved pair, 0.031 %, also stays under the 0.05 % row.
+
+Note that the tail sits 0.36 V above ground at 1.1 V of input common mode and only 0.11 V when
+the summing nodes sit a quarter of the signal swing lower, which the column can cause (DR-12).
+
+Report
+------
+
+``python -m leash report --config survey`` (and ``slow_scan``) holds the predicted figures
+against the schematic benches at every corner and, once ``signoff run`` has run on the same
+netlist, layout and benches, against the extracted ones (``leash.report``, build/CONFIG/
+report.md). The predictions are made again from the tables, so a changed table shows even when
+sizes.json is not rebuilt. The tolerances are in the spec file's [report] table; a comparison
+outside its tolerance makes the command exit non-zero, and a figure with no bench yet is
+printed without a verdict.
+
+The OTA's noise bench (benches/ota_noise.sp) serves the report only: it is the gain bench with
+a .noise analysis from the differential output to the input, integrated from 20 Hz to the
+configuration's band edge, with the servo noiseless.
 
 Layout
 ------

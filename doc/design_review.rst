@@ -23,12 +23,13 @@ signoff/pending.
        0.095 % to 1.7 % with real ones, against 0.05 %.
      - high
      - Size to tau ≤ window / ln(k / error) with k from the capacitors, hold the PH2 charge-path
-       switches to 5 % of tau at the slow corner, and size gm from the rest. The OTA's first cut
-       uses k = 1.6 and the 5 % share.
-     - tests/test_sizing.py::test_hand_figures recomputes tau from its equation for the survey
-       capacitors. tests/test_loop.py::test_initial_error_by_hand recomputes k from the survey
-       estimate's capacitors (1.56), as the behavioural loop uses it. The settling row needs the
-       integrator: not built yet.
+       switches to 5 % of tau at the slow corner, and size gm from the rest. The gm/ID sizing
+       works k out from each corner's capacitors (1.73 at slow for the sized survey integrator)
+       and sizes the tail for half the row's error, slewing included.
+     - tests/test_sizing.py::test_initial_error_against_hand and test_settling_against_hand
+       recompute k, β, C_L,eff and tau by hand for one capacitor set; test_error_at_the_window_
+       without_slewing holds the error to k·exp(-t/tau). The settling row needs the integrator:
+       not built yet.
    * - DR-2
      - The phase-margin probe had nowhere to cut either loop: the OTA output, Cf and the CMFB
        sense were one net, and the common-mode loop lay inside the OTA.
@@ -53,11 +54,13 @@ signoff/pending.
        flicker noise per device from 20 Hz to 156 kHz at the slow corner, 131 µVrms at the input
        after a noise gain of 2.125, against 60 µVrms. Slow-scan fails the same way.
      - high
-     - Choose the pair's gate area from the flicker and thermal densities, about 50 µm² per
-       device, iterate Cp and β, and never shrink it at slow-scan. The first cut draws
-       25 µm / 2 µm (50 µm²).
-     - tests/test_sizing.py::test_pair_area_for_flicker. The table-based noise prediction and the
-       noise row: not built yet.
+     - Choose the pair's gate area from the flicker and thermal densities, iterate Cp and β, and
+       never shrink it at slow-scan. The gm/ID sizing chose 29.3 µm² per device at 0.6 µm with
+       Cs = 0.62 pF, which predicts 53.5 µVrms at slow (survey).
+     - tests/test_gmid.py::test_inband_noise_matches_table holds one device's .noise against the
+       tables' prediction (+3.1 %); the report holds the OTA's predicted noise against its .noise
+       bench at every corner (8 to 14 % high); tests/test_sizing.py::test_slow_scan_pair_area_at_
+       least_survey. The noise row needs the integrator: not built yet.
    * - DR-5
      - CI time: 33 settling transients a configuration and two 1024-point modulator runs exceed
        both 20 minutes on 8 cores and 60 minutes on 2.
@@ -70,7 +73,8 @@ signoff/pending.
        VSB up to 2.9 V and the fast corner drives 3.6 V.
      - high
      - VGS and VDS to 3.6 V, VSB from 0 to 3.0 V, and a lookup outside the grid is an error.
-     - Not built yet (gm/ID tables).
+     - tests/test_gmid.py queries just inside and just past each edge of L, VDS, VSB, VGS, ID/W
+       and gm/ID for both kinds.
    * - DR-7
      - kT/C from a transient on the extracted switches is zero, because ngspice has no device
        noise in a transient.
@@ -84,16 +88,22 @@ signoff/pending.
        factor of 2.
      - medium
      - The report predicts the bench's own terms; 5kT/Cs only sizes Cs.
-     - 5kT/(Cs OSR) appears only in the noise invariant (leash/check.py). The behavioural loop
-       adds 2n kT/Cs per cycle, checked against 2n kT/(Cs OSR) by
-       tests/test_loop.py::test_ktc_noise_alone_against_hand. The report: not built yet.
+     - 5kT/(Cs OSR) appears only in the noise invariant (leash/check.py); the sizing and the
+       report predict 2n kT/(Cs OSR) plus the noise gain times the OTA's .noise.
+       tests/test_report.py::test_doubled_noise_term_is_caught applies a patch that doubles the
+       pair's noise term and sees the report fail. The behavioural loop's kT/C lane is checked by
+       tests/test_loop.py::test_ktc_noise_alone_against_hand.
    * - DR-9
      - Halving the input pair's W lowers the gain by only 1.2 to 2.1 dB and raises tau by 1.21
        to 1.24 times, so with ordinary margins neither fault entry can catch.
      - medium
      - The report predicts the halved-pair figures at each corner; the design is never weakened
        to catch the fault, and a miss is listed with its figures.
-     - Not built yet (the two fault entries and the report).
+     - The sizing predicts the halved pair's gain and error at each corner. The gain entry of
+       the fault (input_pair_halved_gain) does not catch: the halved pair measured 70.9, 70.8
+       and 70.7 dB at typ, slow and fast on the extracted netlist against 70.9, 70.6 and
+       70.4 dB predicted and a 60 dB row, so it stands in signoff/pending. The settling entry
+       comes with the settling bench; its predicted error at slow is 0.031 %, under the 0.05 % row.
    * - DR-10
      - An NMOS reset leaves the pixel node at 2.09 V at the slow corner, which pushes the
        follower into its least linear range.

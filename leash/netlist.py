@@ -6,7 +6,8 @@ from leash import ota
 
 
 def um(value):
-    return f"{value:.4g}u"
+    # the 5 nm grid needs three decimals in um
+    return f"{value:.3f}u"
 
 
 def ota_subckt(sizes):

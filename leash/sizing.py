@@ -460,8 +460,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         return figures
 
     def worst(figures, key, greatest):
-        pick = (max if greatest else min)(figures, key=lambda name: figures[name][key])
-        return pick, figures[pick][key]
+        return gmid.worst(figures, lambda corner: corner[key], greatest)
 
     def meets(sizes, key, greatest, target):
         figures = evaluate(sizes)

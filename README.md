@@ -6,11 +6,13 @@ switched-capacitor delta-sigma modulator, retargeted from "An 11 mW 79 dB DR Î”Î
 ADSL applications" to sg13_hv devices at 3.3 V, and a pixel column, each at the survey (10 MHz)
 and slow-scan (2.5 MHz) configurations.
 
-What is built today is the spec file with its invariant check, the behavioural loop at both
-configurations, and the integrator's central cell, the fully differential telescopic OTA with
-its CMFB amplifier and bias, at the survey configuration. A first-cut hand sizing writes
-build/survey/sizes.json, from which LEASH writes the SPICE netlist and draws the layout with the
-kit's own PCells. Open items are listed in signoff/pending.
+What is built today is the spec file with its invariant check, gm/ID tables of the kit's
+sg13_hv devices at every corner, the behavioural loop at both configurations, and the
+integrator's central cell, the fully differential telescopic OTA with its CMFB amplifier and
+bias. The OTA is sized from the tables at both configurations (build/CONFIG/sizes.json), from
+which LEASH writes the SPICE netlists and draws the survey layout with the kit's own PCells, and
+a report holds the sizing's predictions against simulation. Open items are listed in
+signoff/pending.
 
 ## Commands
 
@@ -18,8 +20,8 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | makes the project venv, checks the spec file's invariants, runs the behavioural loop at both configurations, sizes the OTA, writes its netlist and draws its layout under build/ |
-| `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, then prints signoff/pending |
+| `make` | makes the project venv, checks the spec file's invariants, builds the gm/ID tables, sizes the OTA at both configurations, runs the behavioural loop, writes the netlists, draws the survey layout and writes the predicted-versus-simulated report under build/ |
+| `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, prints signoff/pending, then holds the report against the extracted OTA |
 
 `bash .ci/run` installs the Debian packages it needs and runs both, recording the time of each
 step.
@@ -28,7 +30,7 @@ step.
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 | benches and the operating-point check |
+| ngspice 45 | gm/ID tables, benches and the report, run through spicelib |
 | KLayout 0.30, with the IHP SG13G2 PDK under $PDK_ROOT | layout from the SG13_dev PCells, label check |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
@@ -50,7 +52,7 @@ locked specification and are never edited here.
 
 | Folder | Contents |
 |---|---|
-| leash/ | the package: spec reader, invariants, clock budget, behavioural loop, topology, sizing, kit grid, netlist, layout scripts, checks |
+| leash/ | the package: spec reader, invariants, clock budget, gm/ID tables, behavioural loop, topology, sizing, kit grid, netlist, layout scripts, report |
 | specs/ | readout.toml, the spec file of both blocks and both configurations |
 | benches/ | ngspice decks of the OTA |
 | signoff/ | sign-off configuration, locked limits, pending list |
