@@ -3,17 +3,12 @@ import re
 import pytest
 
 from leash import netlist, sizing, spice
-from conftest import ROOT
-
-SIZES = ROOT / "build" / "survey" / "sizes.json"
-
+from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    if not SIZES.is_file():
-        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
     path = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    netlist.write_netlist(path, sizing.read_sizes(SIZES))
+    netlist.write_netlist(path, sizing.read_sizes(built_sizes()))
     return path
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, built_sizes
 from leash import gmid, sizing, spice
 
 CORNERS = ("typ", "slow", "fast")
@@ -383,15 +383,12 @@ def test_inband_noise_matches_table(tables, tmp_path):
 
 # second simulation as the sizing uses the tables: the sized input device at its predicted bias
 
-SIZES = ROOT / "build" / "survey" / "sizes.json"
 SERVO_GAIN = 1e4                 # holds the drain within 0.1 mV of its VDS
 
 
 @pytest.fixture(scope="module")
 def sized():
-    if not SIZES.is_file():
-        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
-    return sizing.read_sizes(SIZES)
+    return sizing.read_sizes(built_sizes())
 
 
 def input_device_deck(corner, device, current_a, vds, vsb, title="sized input device against the gm/ID tables"):

@@ -4,16 +4,11 @@ import json
 import pytest
 
 from leash import grid, sizing
-from conftest import ROOT
-
-SIZES = ROOT / "build" / "survey" / "sizes.json"
-
+from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def sizes():
-    if not SIZES.is_file():
-        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
-    return sizing.read_sizes(SIZES)
+    return sizing.read_sizes(built_sizes())
 
 
 def with_size(sizes, name, **changes):

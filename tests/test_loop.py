@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from leash import check, clock, loop, spec
-from conftest import ROOT
+from conftest import ROOT, built_sizes
 
 SPEC = ROOT / "specs/readout.toml"
 FS = 10e6
@@ -234,14 +234,12 @@ def test_survey_estimate_needs_the_gain_row(tmp_path):
 SIZES = ROOT / "build" / "survey" / "sizes.json"
 
 
-def built_sizes():
-    if not SIZES.is_file():
-        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
-    return json.loads(SIZES.read_text())
+def survey_sizes():
+    return json.loads(built_sizes().read_text())
 
 
 def test_sized_integrator_is_the_binding_corner():
-    sizes = built_sizes()
+    sizes = survey_sizes()
     corner, integrator = loop.sized(SIZES)
     assert corner == sizes["binding"]["error_pct"]
     predicted = sizes["predicted"][corner]
@@ -252,7 +250,7 @@ def test_sized_integrator_is_the_binding_corner():
 
 
 def broken_sizes(path, damage):
-    sizes = built_sizes()
+    sizes = survey_sizes()
     if damage == "no_binding":
         del sizes["binding"]
     elif damage == "unknown_corner":

@@ -3,16 +3,11 @@ import re
 import pytest
 
 from leash import netlist, ota, sizing
-from conftest import ROOT
-
-SIZES = ROOT / "build" / "survey" / "sizes.json"
-
+from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def sizes():
-    if not SIZES.is_file():
-        pytest.fail(f"{SIZES} is missing; run make sizes before the tests")
-    return sizing.read_sizes(SIZES)
+    return sizing.read_sizes(built_sizes())
 
 
 def parse(text):

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from leash import compare, gmid, grid, netlist, operating, sizing, spice
-from conftest import ROOT
+from conftest import ROOT, built_sizes
 
 CONFIGS = ("survey", "slow_scan")
 CORNERS = ("typ", "slow", "fast")
@@ -12,10 +12,7 @@ CURRENT_LIMIT_UA = {"survey": 60.0, "slow_scan": 30.0}
 
 
 def built(config):
-    path = ROOT / "build" / config / "sizes.json"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; run make sizes before the tests")
-    return sizing.read_sizes(path)
+    return sizing.read_sizes(built_sizes(config))
 
 
 @pytest.fixture(scope="module")
