@@ -524,6 +524,14 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
     log(f"step 2: pair {m1['w_um']}/{m1['l_um']} um, {m1['w_um'] * m1['l_um']:.1f} um2 per device"
         + (f", no less than survey's {least_area:.1f} um2" if floor is not None else ""))
     log(f"steps 3-5: tail {best['tail']} units of {UNIT_UA} uA")
+    window = document["configuration"][config]["settle_window_ns"]
+    for name, table in sorted(tables.items()):
+        f = predict(sizes, table, document, config, halved=False, swing=False)
+        bound = window / math.log(f["k"] / (error_target / 100))
+        log(f"  {name}: beta {f['beta']:.3f}, k {f['k']:.3f}, tau {f['tau_ns']:.3f} ns against "
+            f"{window:g} ns / ln(k / {error_target:g} %) = {bound:.3f} ns, pair gm/ID "
+            f"{f['gm1_us'] / f['id1_ua']:.1f} /V, non-dominant poles {f['pole_ratio']:.1f} times the "
+            f"highest unity-gain frequency")
     log(f"step 6: cascodes L = {best['cascode_l']} um; step 7: VBPC diode L = {best['bias_l']} um")
     for key, (corner, value) in best["figures"].items():
         log(f"binding corner of {key}: {corner} ({value:.4g})")
