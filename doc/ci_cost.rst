@@ -6,10 +6,9 @@ plus system time of the step's processes, as /usr/bin/time reports it, so the fi
 depend on how many cores the machine has. .ci/run prints both figures for each of its steps.
 
 The figures below come from one run of ``bash .ci/run`` with an empty HOME on a clean clone of
-main at commit 1184059, on this 8-core machine, with the OTA extracted with R and C. The parts
-of make test were then timed in the same clone, pytest and ``signoff run
-signoff/integrator_survey.toml --only spec`` side by side, so their wall times are longer than
-alone.
+main at commit c856dd3, on this 8-core machine, with the OTA extracted with R and C. The parts
+of make all were then timed alone in the same clone, and the parts of make test are taken from
+the run's own log.
 
 .. list-table:: Steps of .ci/run
    :header-rows: 1
@@ -18,45 +17,49 @@ alone.
      - Wall time
      - Core-minutes
    * - make venv (pip install of requirements.txt)
-     - 43 s
-     - 0.7
-   * - make all (invariants, loop at both configurations, sizes, netlist, layout)
-     - 31 s
-     - 0.5
-   * - make test (pytest and signoff run)
-     - 306 s
-     - 24.0
+     - 38 s
+     - 0.6
+   * - make all (invariants, gm/ID tables, sizing at both configurations, loop, netlists,
+       layout, report at both configurations)
+     - 561 s
+     - 11.9
+   * - make test (pytest, signoff run, report against the extracted OTA)
+     - 457 s
+     - 27.4
    * - total
-     - 380 s
-     - 25.2
+     - 1056 s
+     - 39.9
 
-.. list-table:: Parts of make test
+.. list-table:: Parts of make all and make test
    :header-rows: 1
 
    * - Part
      - Wall time
      - Core-minutes
-   * - pytest (144 tests), in the CI run
-     - 117 s
-     - not measured apart
-   * - pytest, timed apart
-     - 251 s
-     - 4.5
-   * - of which the swing bench against its fine sweep, timed apart
-     - 177 s
+   * - gm/ID tables, three corners side by side, timed alone
+     - 16 s
+     - 1.3
+   * - sizing at survey, timed alone
+     - 126 s
+     - 2.1
+   * - report at survey and at slow-scan (15 schematic runs each), timed alone
+     - 12 s and 10 s
+     - 0.8 and 0.6
+   * - pytest (415 tests and 28 expected failures), in the CI run
+     - 135 s
      - not measured apart
    * - drc, lvs and pex, in the CI run
-     - 20 s
+     - 16 s
      - not measured apart
-   * - faults (the layout short and the c1 coefficient), in the CI run
-     - 10 s
+   * - spec, all rows, in the CI run
+     - 163 s
      - not measured apart
-   * - spec, all rows, timed apart
-     - 183 s
-     - 19.7
+   * - faults (layout short, c1 coefficient, gm/ID corner swap with its tables rebuilt, halved
+       input pair with its sizing, layout, extraction and gain row), in the CI run
+     - 144 s
+     - not measured apart
 
-The spec rows cost twice what they did with capacitance only (9.9 core-minutes at commit
-70184dd). Most of it is the swing bench, whose 23 runs each solve about 37 operating points on
-the extracted netlist, now with its 553 wiring resistors. The total stays far under the budget,
-so the bench is left as it is. The behavioural loop costs about 12 s of one core for each
-configuration, and its tests about 40 s.
+Most of make all's time was the sizing, one core for each configuration, and most of the
+sizing's time was the swing prediction. After that run the swing prediction was made lazy and
+symmetric, which brought the survey sizing from 126 s to 52 s and make all from 561 s to 201 s
+of wall time in the working tree.

@@ -321,9 +321,10 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit 1184059, on Magic's extracted netlist with R and C (parasitics = "rc",
-553 resistors and 189 fF of wiring capacitance). Each row holds at the typical, slow and fast
-corners and over 20 mismatch samples at the typical corner.
+a clean clone at commit c856dd3, on Magic's extracted netlist with R and C (parasitics = "rc",
+595 resistors, 477 capacitors and 189 fF of wiring capacitance). Each row holds at the typical,
+slow and fast corners and over 20 mismatch samples at the typical corner. Later commits left the
+devices and the layout as they were.
 
 .. list-table::
    :header-rows: 1
@@ -335,24 +336,30 @@ corners and over 20 mismatch samples at the typical corner.
      - Margin
    * - DC gain
      - at least 60 dB
-     - 79.7 dB (slow)
-     - 79.6 dB
-     - 19.6 dB
+     - 71.3 dB (fast)
+     - 71.4 dB
+     - 11.3 dB
    * - Linear output swing
      - at least 1.2 Vppd
-     - 1.89 Vppd (slow)
-     - 1.75 Vppd
-     - 0.55 V
+     - 2.04 Vppd (slow)
+     - 1.66 Vppd
+     - 0.46 V
    * - Quiescent current
      - at most 60 µA
-     - 43.9 µA (fast)
-     - 46.1 µA
-     - 13.9 µA
+     - 39.4 µA (fast)
+     - 40.3 µA
+     - 19.7 µA
 
-The layout measures 23.4 µm by 79.6 µm (1862 µm²) and passes the kit's DRC deck and LVS. In the
-extracted netlist one input-pair dummy carries the guard ring's diffusion as its source area
-(as = 75.9 µm², ps = 568 µm). All its terminals are on VSS, so it changes nothing,
-but its area figures are not the dummy's own.
+The layout measures 19.4 µm by 95.2 µm (1847 µm²) and passes the kit's DRC deck and LVS.
 
-The capacitance-only extraction (.ci/run at commit 70184dd) gave the same worst corner figures,
-and 79.7 dB, 1.75 Vppd and 46.1 µA as the worst of the 20 samples.
+In the same run the report (``leash report --config survey --extracted``) held all 33
+comparisons within tolerance. The prediction agrees with the extracted netlist to 0.2 dB in
+gain and 0.2 % in current at every corner. The swing is predicted 3 to 6 % low at every corner,
+and the OTA's noise 8 to 9 % high against its .noise bench at survey and 14 to 15 % high at
+slow-scan, close to the 15 % tolerance. The node voltages lie within 10 mV at
+survey. At slow-scan the cascode source X1 is predicted 31 mV low at the fast corner, where
+M3's fingers are 1.9 µm against the tables' 5 µm.
+
+Of the planted faults, the gm/ID corner swap made the report fail on gm1 and the bias voltages
+at the slow and fast corners (8 of 14 comparisons outside tolerance), and the input-pair fault's
+gain entry did not catch, as predicted (DR-9 of the design review).

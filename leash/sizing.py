@@ -157,7 +157,7 @@ def operating_point(sizes, table, vdd, bench=ota.BENCH):
             "vdd": vdd}
 
 
-def solve(f, low, high, steps=30):
+def solve(f, low, high, steps=16):
     """The root of a function that falls from low to high; a GmidError when it has none there."""
     if not low < high or f(low) < 0 or f(high) > 0:
         raise gmid.GmidError(f"no operating point between {low:.3f} and {high:.3f} V")
@@ -199,41 +199,45 @@ def gain_db(op, gm1, vout):
     return 20 * math.log10(gm1 * half_output_resistance(op, vout))
 
 
-def linear_swing(op, gm1, vcmo, limit_db, step=0.025):
+def linear_swing(op, gm1, vcmo, limit_db, step=0.05):
     """Differential span around zero where the gain stays at or above limit_db, each side at its own
-    output voltage. A side's gm1 and output resistance are worked out on a grid of output voltages
-    and interpolated; they are zero where a device leaves the tables."""
-    outputs = np.arange(step, op["vdd"], step)
-    resistance, transconductance = np.zeros_like(outputs), np.zeros_like(outputs)
-    for n, vout in enumerate(outputs):
-        try:
-            resistance[n], transconductance[n] = half_output_resistance(op, vout, follow=True)
-        except gmid.GmidError:
-            pass
+    output voltage. A side's gm1 and output resistance are worked out on a grid of output voltages,
+    only where the search reaches, and interpolated; they are zero where a device leaves the tables."""
+    grid_points = {}
 
-    # the CMFB holds the common mode, so the lower side's resistance sets the gain:
-    # A = (gm_a + gm_b) (R_a || R_b)
+    def side(n):
+        if n not in grid_points:
+            try:
+                grid_points[n] = half_output_resistance(op, n * step, follow=True) if n > 0 else (0.0, 0.0)
+            except gmid.GmidError:
+                grid_points[n] = (0.0, 0.0)
+        return grid_points[n]
+
+    def at(vout):
+        n = int(vout // step)
+        f = vout / step - n
+        (r0, g0), (r1, g1) = side(n), side(n + 1)
+        return r0 + (r1 - r0) * f, g0 + (g1 - g0) * f
+
+    # the CMFB holds the common mode, so the lower side's resistance sets the gain,
+    # A = (gm_a + gm_b) (R_a || R_b); its pairs put the lower output at VCMO - half either way,
+    # so the span is symmetric
     def gain(vod):
-        half = min(abs(vod) / 2, op["cmfb_switched_v"])
-        high, low = vcmo - half + abs(vod), vcmo - half
-        ra, rb = (np.interp(v, outputs, resistance) for v in (high, low))
-        ga, gb = (np.interp(v, outputs, transconductance) for v in (high, low))
+        half = min(vod / 2, op["cmfb_switched_v"])
+        (ra, ga), (rb, gb) = at(vcmo - half + vod), at(vcmo - half)
         a = (ga + gb) * ra * rb / (ra + rb) if ra > 0 and rb > 0 else 0.0
         return 20 * math.log10(a) if a > 0 else -math.inf
 
     if gain(0.0) < limit_db:
         return 0.0
-    ends = []
-    for sign in (1, -1):
-        vod = 0.0
-        while gain(sign * (vod + step)) >= limit_db and vod < 2 * op["vdd"]:
-            vod += step
-        low, high = vod, vod + step
-        for _ in range(8):
-            mid = (low + high) / 2
-            low, high = (mid, high) if gain(sign * mid) >= limit_db else (low, mid)
-        ends.append(low)
-    return sum(ends)
+    vod = 0.0
+    while gain(vod + step) >= limit_db and vod < op["vdd"]:
+        vod += step
+    low, high = vod, vod + step
+    for _ in range(8):
+        mid = (low + high) / 2
+        low, high = (mid, high) if gain(mid) >= limit_db else (low, mid)
+    return 2 * low
 
 
 # predicted figures of one corner
