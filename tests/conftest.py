@@ -12,3 +12,12 @@ def built_sizes(config="survey"):
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make sizes before the tests")
     return path
+
+
+def edited_spec(tmp_path, old, new):
+    """The committed spec file with one piece of text replaced, written to tmp_path."""
+    text = (ROOT / "specs" / "readout.toml").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "readout.toml"
+    path.write_text(text.replace(old, new))
+    return path

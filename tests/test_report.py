@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from leash import report, spec
-from conftest import ROOT
+from conftest import ROOT, edited_spec
 
 SPEC = ROOT / "specs/readout.toml"
 CASES = ROOT / "tests/cases"
@@ -91,14 +91,6 @@ def test_tolerances_catch_a_factor_of_two(limits):
 
 # the [report] table of the spec file
 
-def edited(tmp_path, old, new):
-    text = SPEC.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "readout.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 @pytest.mark.parametrize("old, new, message", [
     ("gm1_relative = 0.08\n", "", "report.gm1_relative: missing"),
     ("voltage_v = 0.04", "voltage_v = \"40m\"", "report.voltage_v: expected a number"),
@@ -109,7 +101,7 @@ def edited(tmp_path, old, new):
 ])
 def test_garbled_report_table_fails(tmp_path, old, new, message):
     with pytest.raises(spec.SpecError) as caught:
-        spec.read(edited(tmp_path, old, new))
+        spec.read(edited_spec(tmp_path, old, new))
     assert message in str(caught.value)
 
 

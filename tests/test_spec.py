@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from leash import check, grid, spec
-from conftest import ROOT
+from conftest import ROOT, edited_spec
 
 SPEC = ROOT / "specs/readout.toml"
 
@@ -15,15 +15,6 @@ SPEC = ROOT / "specs/readout.toml"
 @pytest.fixture
 def document():
     return spec.read(SPEC)
-
-
-def edited(tmp_path, old, new):
-    """The committed spec with one piece of text replaced, written to tmp_path."""
-    text = SPEC.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "readout.toml"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def message_of(error, call, *arguments):
@@ -189,7 +180,7 @@ def test_small_pixel_capacitor_fails_kit_grid(document):
     ('name = "fast"', 'name = "slow"', "corner[2].name", "appears twice"),
 ])
 def test_bad_spec_fails(tmp_path, old, new, key, says):
-    path = edited(tmp_path, old, new)
+    path = edited_spec(tmp_path, old, new)
     message = message_of(spec.SpecError, spec.read, path)
     assert message.startswith(f"{path}: {key}: ")
     assert says in message
@@ -220,6 +211,6 @@ def test_command_line_passes():
 
 
 def test_command_line_fails_on_c1(tmp_path):
-    result = leash_check(edited(tmp_path, "c1 = 1.6\n", "c1 = 1.7\n"))
+    result = leash_check(edited_spec(tmp_path, "c1 = 1.6\n", "c1 = 1.7\n"))
     assert result.returncode == 1
     assert result.stderr.startswith("leash: loop.c1 = 1.7 and b2 = 1.6")
