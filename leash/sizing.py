@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leash import check, gmid, grid, ota, spice
+from leash import check, gmid, grid, ota
 
 ROOT = Path(__file__).resolve().parent.parent
 
