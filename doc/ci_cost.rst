@@ -61,5 +61,28 @@ the run's own log.
 
 Most of make all's time was the sizing, one core for each configuration, and most of the
 sizing's time was the swing prediction. After that run the swing prediction was made lazy and
-symmetric, which brought the survey sizing from 126 s to 52 s and make all from 561 s to 201 s
-of wall time in the working tree.
+symmetric, which brought the survey sizing from 126 s to 52 s. A second run of ``bash .ci/run``
+on a clean clone at commit 2f4000b gave the figures below; the halved-pair fault, which sizes
+the OTA again in its copy, fell from 144 s to 57 s of the faults step with it.
+
+.. list-table:: Steps of .ci/run at commit 2f4000b
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - Core-minutes
+   * - make venv
+     - 37 s
+     - 0.6
+   * - make all
+     - 212 s
+     - 6.7
+   * - make test (pytest 141 s, spec 184 s and faults 57 s of it)
+     - 399 s
+     - 29.7
+   * - total
+     - 648 s
+     - 37.0
+
+The spec rows on the extracted OTA remain the largest part, mostly the swing bench with its 595
+wiring resistors. The whole stays under a third of the 120 core-minute budget.
