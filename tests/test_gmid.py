@@ -73,37 +73,27 @@ def on_grid(table, kind):
     return (i, j, k), (lengths[i], float(table.vds[k]), float(table.vsb[j]))
 
 
-@pytest.mark.parametrize("kind", KINDS)
-@pytest.mark.parametrize("side", ["low", "high"])
-def test_id_w_edge(typ, kind, side):
-    (i, j, k), (l_um, vds, vsb) = on_grid(typ, kind)
-    ids, _ = curve(typ, kind, i, j, k)
-    edge = ids[0] if side == "low" else ids[-1]
-    outward = -1.0 if side == "low" else 1.0
-    inside, outside = edge * (1 - outward * 1e-3), edge * (1 + outward * 1e-3)
-
-    vgs = typ.lookup(kind, "vgs", l_um, vds, vsb, id_w=inside)
-    assert typ.vgs[0] <= vgs <= typ.vgs[-1]
-    with pytest.raises(gmid.GmidError) as error:
-        typ.lookup(kind, "vgs", l_um, vds, vsb, id_w=outside)
-    message = str(error.value)
-    assert f"{kind} ID/W" in message and f"{outside:g}" in message, message
+def current_edges(table, kind, i, j, k, query):
+    """Range of ID/W or gm/ID on one grid curve, lowest first."""
+    ids, gm = curve(table, kind, i, j, k)
+    return (ids[0], ids[-1]) if query == "id_w" else gm_id_range(ids, gm)
 
 
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("side", ["low", "high"])
-def test_gm_id_edge(typ, kind, side):
+@pytest.mark.parametrize("query, name", [("id_w", "ID/W"), ("gm_id", "gm/ID")])
+def test_current_edge(typ, kind, side, query, name):
     (i, j, k), (l_um, vds, vsb) = on_grid(typ, kind)
-    low, high = gm_id_range(*curve(typ, kind, i, j, k))
+    low, high = current_edges(typ, kind, i, j, k, query)
     edge, outward = (low, -1.0) if side == "low" else (high, 1.0)
     inside, outside = edge * (1 - outward * 1e-3), edge * (1 + outward * 1e-3)
 
-    vgs = typ.lookup(kind, "vgs", l_um, vds, vsb, gm_id=inside)
+    vgs = typ.lookup(kind, "vgs", l_um, vds, vsb, **{query: inside})
     assert typ.vgs[0] <= vgs <= typ.vgs[-1]
     with pytest.raises(gmid.GmidError) as error:
-        typ.lookup(kind, "vgs", l_um, vds, vsb, gm_id=outside)
+        typ.lookup(kind, "vgs", l_um, vds, vsb, **{query: outside})
     message = str(error.value)
-    assert f"{kind} gm/ID" in message and f"{outside:g}" in message, message
+    assert f"{kind} {name}" in message and f"{outside:g}" in message, message
 
 
 # lookup sanity
