@@ -1,4 +1,4 @@
-# LEASH build: invariants, gm/ID tables, OTA sizing at both configurations, behavioural loop, netlists,
+# LEASH build: invariants, gm/ID tables, sizing of the OTA and the integrator's switches at both configurations, behavioural loop, netlists,
 # the survey layout and the predicted-versus-simulated report.
 SPEC := specs/readout.toml
 VENV ?= .venv
@@ -35,10 +35,12 @@ build/%/loop.md: build/%/sizes.json leash/loop.py signoff/integrator_survey.limi
 	$(PYTHON) -m leash loop $(SPEC) --config $* --sizes build/$*/sizes.json
 
 sizes: build/survey/sizes.json build/slow_scan/sizes.json
-netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice
+netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
+         build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice
 gds: build/survey/gds/ota.gds
 
-SIZING := build/gmid/tables.done leash/sizing.py leash/ota.py leash/grid.py leash/gmid.py leash/loop.py
+SIZING := build/gmid/tables.done leash/sizing.py leash/integrator.py leash/ota.py leash/grid.py leash/gmid.py \
+          leash/loop.py
 build/survey/sizes.json: $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config survey
 
@@ -46,7 +48,8 @@ build/survey/sizes.json: $(SIZING)
 build/slow_scan/sizes.json: build/survey/sizes.json $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config slow_scan --floor build/survey/sizes.json
 
-build/%/netlist/ota.spice: build/%/sizes.json leash/netlist.py
+# one run writes both netlists
+build/%/netlist/ota.spice build/%/netlist/integrator.spice: build/%/sizes.json leash/netlist.py leash/integrator.py
 	$(PYTHON) -m leash netlist --config $*
 
 build/%/gds/ota.gds: build/%/sizes.json leash/ota.py $(wildcard leash/layout/*.py)

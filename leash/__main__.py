@@ -16,14 +16,16 @@ def main(argv=None):
     tables = commands.add_parser("tables", help="gm/ID tables at every corner, writes build/gmid/CORNER.npz")
     tables.add_argument("spec")
     tables.add_argument("--out", default="build/gmid")
-    size = commands.add_parser("size", help="gm/ID sizing of the OTA, writes build/CONFIG/sizes.json")
+    size = commands.add_parser("size", help="gm/ID sizing of the OTA and the integrator's switches, "
+                                "writes build/CONFIG/sizes.json")
     size.add_argument("spec")
     size.add_argument("--config", required=True, choices=["survey", "slow_scan"])
     size.add_argument("--tables", default="build/gmid")
     size.add_argument("--floor", default=None, help="sizes.json whose pair area the sizing keeps (survey's, "
                       "for slow-scan)")
     size.add_argument("--out", default=None)
-    net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice from sizes.json")
+    net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice and integrator.spice "
+                                 "from sizes.json")
     net.add_argument("--config", default="survey", choices=["survey", "slow_scan"])
     reporting = commands.add_parser("report", help="predicted against simulated figures of the OTA, "
                                     "writes build/CONFIG/report.md")
@@ -59,12 +61,15 @@ def main(argv=None):
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
         elif args.command == "size":
-            from leash import gmid, sizing
+            from leash import gmid, integrator, sizing
             document = invariants.run(args.spec, out=lambda text: None)
             floor = sizing.read_sizes(args.floor) if args.floor else None
             try:
-                sizes = sizing.size(document, args.config, gmid.load(args.tables), floor=floor)
-            except (gmid.GmidError, sizing.SizingError) as error:
+                tables = gmid.load(args.tables)
+                sizes = sizing.size(document, args.config, tables, floor=floor)
+                sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
+                sizes["integrator"]["predicted"] = integrator.predict(sizes, tables, document, args.config)
+            except (gmid.GmidError, sizing.SizingError, integrator.IntegratorError) as error:
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
             sizing.write_sizes(args.out or f"build/{args.config}/sizes.json", sizes)
@@ -72,6 +77,7 @@ def main(argv=None):
             from leash import netlist, sizing
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")
             netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
+            netlist.write_integrator(f"build/{args.config}/netlist/integrator.spice", sizes)
         elif args.command == "report":
             from leash import gmid, report, sizing, spice
             try:

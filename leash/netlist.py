@@ -1,8 +1,8 @@
-"""SPICE netlist of the OTA from sizes.json."""
+"""SPICE netlists of the OTA and the first integrator from sizes.json."""
 
 from pathlib import Path
 
-from leash import ota
+from leash import grid, integrator, ota
 
 
 def um(value):
@@ -27,3 +27,12 @@ def write_netlist(path, sizes):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(ota_subckt(sizes))
+
+
+def write_integrator(path, sizes):
+    if "integrator" not in sizes:
+        raise grid.GridError("sizes: no 'integrator' part; run the sizing again")
+    grid.check_sizes(sizes["integrator"])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(integrator.subckt(sizes))

@@ -122,9 +122,12 @@ def run_printed(deck, folder):
 
 
 def bench_deck(path, corner, netlist):
-    """A bench deck as signoff runs it: its title, the corner's header and the cell's netlist."""
+    """A bench deck as signoff runs it: its title, the corner's header and the cells' netlists
+    (one path or a list)."""
     lines = Path(path).read_text().splitlines(keepends=True)
-    return lines[0] + header(corner) + f".include {Path(netlist).resolve()}\n" + "".join(lines[1:])
+    netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    includes = "".join(f".include {Path(n).resolve()}\n" for n in netlists)
+    return lines[0] + header(corner) + includes + "".join(lines[1:])
 
 
 def bench(path, corner, netlist, folder):

@@ -21,3 +21,15 @@ def edited_spec(tmp_path, old, new):
     path = tmp_path / "readout.toml"
     path.write_text(text.replace(old, new))
     return path
+
+
+def integrator_netlists(folder, config="survey"):
+    """ota.spice and integrator.spice written from the built sizes.json into folder, in the order
+    that a bench includes them."""
+    from leash import netlist, sizing
+    sizes = sizing.read_sizes(built_sizes(config))
+    folder = Path(folder)
+    ota, integrator = folder / "ota.spice", folder / "integrator.spice"
+    netlist.write_netlist(ota, sizes)
+    netlist.write_integrator(integrator, sizes)
+    return [ota, integrator]
