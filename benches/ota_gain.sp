@@ -1,6 +1,8 @@
 OTA open-loop DC gain
 * The servo integrates the differential output error into the input, so the DC operating
-* point holds the outputs together whatever the offset, and opens far below 1 Hz.
+* point holds the outputs together whatever the offset, and opens far below 1 Hz. The gain is
+* taken at both ends of the summing nodes' common mode, VCMI 1.1 V plus and minus a quarter of
+* the 1 V signal swing, and the lower one is the figure.
 .param vcmi=1.1 vcmo=1.6 ibias=5u
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
@@ -18,8 +20,21 @@ EN inn cmi value={-(v(s)+v(a))/2}
 VCMI cmi 0 {vcmi}
 
 .control
+let dc_gain_low_db = 0
+let dc_gain_high_db = 0
+alterparam vcmi = 0.85
+reset
 ac lin 1 1 1
-let dc_gain_db = vdb(outp,outn)
-print dc_gain_db
+let const.dc_gain_low_db = vdb(outp,outn)
+alterparam vcmi = 1.35
+reset
+ac lin 1 1 1
+let const.dc_gain_high_db = vdb(outp,outn)
+setplot const
+let dc_gain_db = dc_gain_low_db
+if dc_gain_high_db < dc_gain_low_db
+  let dc_gain_db = dc_gain_high_db
+end
+print dc_gain_low_db dc_gain_high_db dc_gain_db
 .endc
 .end

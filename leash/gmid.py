@@ -28,7 +28,7 @@ LENGTHS_UM = {
     "pmos": (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
 }
 VGS = (0.0, 3.6, 0.025)
-VDS = (0.05, 3.6, 0.1775)
+VDS = (0.05, 3.6, 0.08875)     # 41 points: a pair near the edge of saturation needs the low ones
 VSB = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 W_UM = 5.0                       # one finger; every stored quantity is per um of width
 CMIM_UM = ((10.0, 10.0), (5.0, 20.0))   # equal area, perimeters 40 and 50 um

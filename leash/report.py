@@ -46,7 +46,7 @@ FIGURES = [
     Figure("v_vbnc", "op", "v_vbnc", "voltage_v"),
     Figure("v_vbpc", "op", "v_vbpc", "voltage_v"),
     Figure("v_cmfb", "op", "v_cmfb", "voltage_v"),
-    Figure("dc_gain_db", "gain", "dc_gain_db", "gain_db"),
+    Figure("dc_gain_ends_db", "gain", "dc_gain_db", "gain_db"),
     Figure("swing_vppd", "swing", "linear_swing_vppd", "swing_relative"),
     Figure("ota_noise_uvrms", "noise", "ota_noise_uvrms", "noise_relative"),
 ]
@@ -55,7 +55,7 @@ NO_BENCH = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
             "halved_dc_gain_db", "halved_error_pct", "halved_tau_ns"]
 
 # rows of the sign-off report: predicted key, unit in values.csv
-EXTRACTED = {"dc_gain": ("dc_gain_db", "dB"), "quiescent_current": ("iq_ua", "uA"),
+EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "quiescent_current": ("iq_ua", "uA"),
              "output_swing": ("swing_vppd", "Vpp")}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 

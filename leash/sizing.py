@@ -131,7 +131,8 @@ def operating_point(sizes, table, vdd, bench=ota.BENCH):
         tail = dev["M9"].current(vgs0, max(v["TAIL"], 0.05))
         id1 = tail / 2
         v["X1"] = v["VBNC"] - dev["M3"].vgs(id1, vcmo - v["X1"], v["X1"])
-        v["TAIL"] = vcmi - dev["M1"].vgs(id1, v["X1"] - v["TAIL"], v["TAIL"])
+        # the pair's VDS held inside the tables while the iteration finds its way
+        v["TAIL"] = vcmi - dev["M1"].vgs(id1, max(v["X1"] - v["TAIL"], gmid.VDS[0]), v["TAIL"])
     v["Y1"] = v["VBPC"] + 0.4
     for _ in range(6):
         # a Y1 above VDD would mean crushed loads; hold it under the rail so that vsd7 shows it
@@ -289,8 +290,9 @@ def ota_noise_v2(op, gm1, low_hz, high_hz):
     return 2 * (pair + load)
 
 
-def predict(sizes, table, document, config, halved=True, swing=True):
-    """One corner's predicted figures, in the units of the rows and benches."""
+def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
+    """One corner's predicted figures, in the units of the rows and benches. With ends, the gain
+    at both ends of the summing nodes' common mode too, as the gain bench measures it."""
     corner = next(c for c in document["corners"] if c["name"] == table.corner)
     vdd, temp = corner["vdd"], corner["temp"]
     rows = limits(config)
@@ -334,11 +336,26 @@ def predict(sizes, table, document, config, halved=True, swing=True):
         "pole_ratio": poles(op, cgg1) * settle["tau_ns"] * 1e-9 * (1 - SWITCH_SHARE) / UGF_STATES,
         "tail_headroom_v": v["TAIL"],
         # with the summing nodes a quarter of the signal swing low, as the column can put them
-        "tail_headroom_low_v": v["TAIL"] - document["pixel"]["signal_swing_v"] / 4,
+        "tail_headroom_low_v": v["TAIL"] - quarter_swing(document),
     }
+    if ends:
+        figures["dc_gain_ends_db"] = min(gain_at(sizes, table, vdd, ota.BENCH["vcmi"] + offset)
+                                         for offset in (-quarter_swing(document), quarter_swing(document)))
     if halved:
         figures.update(predict_halved(sizes, table, vdd, cs, cf, configuration, step))
     return figures
+
+
+def quarter_swing(document):
+    """How far the column can move the summing nodes from VCMI."""
+    return document["pixel"]["signal_swing_v"] / 4
+
+
+def gain_at(sizes, table, vdd, vcmi):
+    op = operating_point(sizes, table, vdd, bench=dict(ota.BENCH, vcmi=vcmi))
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    gm1 = d["M1"].at("gm", i, v["X1"] - v["TAIL"], v["TAIL"])
+    return gain_db(op, gm1, ota.BENCH["vcmo"])
 
 
 def halve_pair(sizes):
@@ -458,7 +475,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         figures = {}
         for name, table in sorted(tables.items()):
             try:
-                figures[name] = predict(sizes, table, document, config, halved=False, swing=swing)
+                figures[name] = predict(sizes, table, document, config, halved=False, swing=swing, ends=False)
             except gmid.GmidError:
                 return None
         return figures
@@ -530,7 +547,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
     log(f"steps 3-5: tail {best['tail']} units of {UNIT_UA} uA")
     window = document["configuration"][config]["settle_window_ns"]
     for name, table in sorted(tables.items()):
-        f = predict(sizes, table, document, config, halved=False, swing=False)
+        f = predict(sizes, table, document, config, halved=False, swing=False, ends=False)
         bound = window / math.log(f["k"] / (error_target / 100))
         log(f"  {name}: beta {f['beta']:.3f}, k {f['k']:.3f}, tau {f['tau_ns']:.3f} ns against "
             f"{window:g} ns / ln(k / {error_target:g} %) = {bound:.3f} ns, pair gm/ID "

@@ -73,7 +73,8 @@ def run_text(deck, folder, raw=False):
     output = (log.read_text() if log.is_file() else "") + (folder / "run.exe.log").read_text()
     if not raw:
         (folder / "run.raw").unlink(missing_ok=True)
-    if code != 0 or "rror" in output:
+    # figures may be named error_..., so only a line that starts with the word counts
+    if code != 0 or re.search(r"^\s*error\b", output, re.I | re.M):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return output
 

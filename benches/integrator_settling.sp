@@ -1,0 +1,92 @@
+Integrator settling, 40 ns into PH2
+* Reset for one cycle, four cycles with a balanced code that bring the summing nodes to
+* VCMI + REFcm - INcm, then a step of 2 DAC LSBs (D0 to D9 high) whose PH2 is held to the end.
+* The value at the end is the settled one. Two runs: INcm - REFcm at plus and minus a quarter of
+* the signal swing, REFcm a quarter of the swing under the column's reset level.
+.param vcmi=1.1 vcmo=1.6 ibias=5u swing=1.0 vref=1.0
+* column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
+* picked by the corner's supply, until the pixel column exists
+.param vrst={vdd < 3.15 ? 1.873 : (vdd < 3.45 ? 2.173 : 2.482)}
+.param refcm={vrst - swing/4}
+.param incm_offset=0.25
+.param incm={refcm + incm_offset}
+* clock: T 100 ns, PH1 43.12 ns, PH2 54.88 ns, Tdly2 1 ns, early phases fall 0.5 ns before
+.param period=100n ph1=43.12n ph2=54.88n tdly2=1n early=0.5n edge=0.1n
+.param tstep={5*period + ph1 + tdly2}
+.param window=40n hold=90n
+.param tstop={tstep + hold}
+.param tend={tstop - 0.1n}
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+.csparam window={window}
+.csparam tend={tend}
+
+VDD vdd 0 {vdd}
+VIB vref 0 {vdd}
+IB vref ib {ibias}
+VCMI cmi 0 {vcmi}
+VCMO cmo 0 {vcmo}
+VINP inp 0 {incm}
+VINN inn 0 {incm}
+VRP refp 0 {refcm + vref/2}
+VRN refn 0 {refcm - vref/2}
+* six PH1 pulses, the first from the start so that no plate floats in the operating point
+VPH1 ph1 0 pwl(0 {vdd} {ph1 - edge} {vdd} {ph1} 0
++ {1*period - edge} 0 {1*period} {vdd} {1*period + ph1 - edge} {vdd} {1*period + ph1} 0
++ {2*period - edge} 0 {2*period} {vdd} {2*period + ph1 - edge} {vdd} {2*period + ph1} 0
++ {3*period - edge} 0 {3*period} {vdd} {3*period + ph1 - edge} {vdd} {3*period + ph1} 0
++ {4*period - edge} 0 {4*period} {vdd} {4*period + ph1 - edge} {vdd} {4*period + ph1} 0
++ {5*period - edge} 0 {5*period} {vdd} {5*period + ph1 - edge} {vdd} {5*period + ph1} 0)
+VPH1E ph1e 0 pwl(0 {vdd} {ph1 - early - edge} {vdd} {ph1 - early} 0
++ {1*period - edge} 0 {1*period} {vdd} {1*period + ph1 - early - edge} {vdd} {1*period + ph1 - early} 0
++ {2*period - edge} 0 {2*period} {vdd} {2*period + ph1 - early - edge} {vdd} {2*period + ph1 - early} 0
++ {3*period - edge} 0 {3*period} {vdd} {3*period + ph1 - early - edge} {vdd} {3*period + ph1 - early} 0
++ {4*period - edge} 0 {4*period} {vdd} {4*period + ph1 - early - edge} {vdd} {4*period + ph1 - early} 0
++ {5*period - edge} 0 {5*period} {vdd} {5*period + ph1 - early - edge} {vdd} {5*period + ph1 - early} 0)
+* five PH2 pulses, and the last PH2 held on to the end
+VPH2 ph2 0 pwl(0 0
++ {0*period + ph1 + tdly2} 0 {0*period + ph1 + tdly2 + edge} {vdd} {0*period + ph1 + tdly2 + ph2} {vdd} {0*period + ph1 + tdly2 + ph2 + edge} 0
++ {1*period + ph1 + tdly2} 0 {1*period + ph1 + tdly2 + edge} {vdd} {1*period + ph1 + tdly2 + ph2} {vdd} {1*period + ph1 + tdly2 + ph2 + edge} 0
++ {2*period + ph1 + tdly2} 0 {2*period + ph1 + tdly2 + edge} {vdd} {2*period + ph1 + tdly2 + ph2} {vdd} {2*period + ph1 + tdly2 + ph2 + edge} 0
++ {3*period + ph1 + tdly2} 0 {3*period + ph1 + tdly2 + edge} {vdd} {3*period + ph1 + tdly2 + ph2} {vdd} {3*period + ph1 + tdly2 + ph2 + edge} 0
++ {4*period + ph1 + tdly2} 0 {4*period + ph1 + tdly2 + edge} {vdd} {4*period + ph1 + tdly2 + ph2} {vdd} {4*period + ph1 + tdly2 + ph2 + edge} 0
++ {tstep} 0 {tstep + edge} {vdd})
+VPH2E ph2e 0 pwl(0 0
++ {0*period + ph1 + tdly2} 0 {0*period + ph1 + tdly2 + edge} {vdd} {0*period + ph1 + tdly2 + ph2 - early} {vdd} {0*period + ph1 + tdly2 + ph2 - early + edge} 0
++ {1*period + ph1 + tdly2} 0 {1*period + ph1 + tdly2 + edge} {vdd} {1*period + ph1 + tdly2 + ph2 - early} {vdd} {1*period + ph1 + tdly2 + ph2 - early + edge} 0
++ {2*period + ph1 + tdly2} 0 {2*period + ph1 + tdly2 + edge} {vdd} {2*period + ph1 + tdly2 + ph2 - early} {vdd} {2*period + ph1 + tdly2 + ph2 - early + edge} 0
++ {3*period + ph1 + tdly2} 0 {3*period + ph1 + tdly2 + edge} {vdd} {3*period + ph1 + tdly2 + ph2 - early} {vdd} {3*period + ph1 + tdly2 + ph2 - early + edge} 0
++ {4*period + ph1 + tdly2} 0 {4*period + ph1 + tdly2 + edge} {vdd} {4*period + ph1 + tdly2 + ph2 - early} {vdd} {4*period + ph1 + tdly2 + ph2 - early + edge} 0
++ {tstep} 0 {tstep + edge} {vdd})
+VRST rst 0 pwl(0 {vdd} {period - edge} {vdd} {period} 0)
+* D0 to D7 high throughout, D8 and D9 high from the step's PH1
+VHI dhi 0 {vdd}
+VLO dlo 0 0
+VSTEP dst 0 pwl(0 0 {tstep - ph1/2} 0 {tstep - ph1/2 + edge} {vdd})
+XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
++ dhi dhi dhi dhi dhi dhi dhi dhi dst dst dlo dlo dlo dlo dlo dlo
++ outp outn outp outn sump sumn integrator
+
+.option reltol=1e-5
+.control
+let worst = 0
+foreach offset 0.25 -0.25
+  alterparam incm_offset = $offset
+  reset
+  tran 0.1n $&tstop
+  let vd = v(outp) - v(outn)
+  meas tran v_start find vd at=$&tstep
+  let t40 = tstep + window
+  meas tran v_40 find vd at=$&t40
+  meas tran v_end find vd at=$&tend
+  meas tran sum_cm find v(sump) at=$&tstep
+  let left = 100 * abs(v_40 - v_end) / abs(v_end - v_start)
+  echo "INcm - REFcm = $offset V: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V"
+  if left > worst
+    let worst = left
+  end
+end
+let error_40ns_pct = worst
+print error_40ns_pct
+.endc
+.end

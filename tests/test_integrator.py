@@ -1,0 +1,188 @@
+import math
+import re
+import tomllib
+
+import pytest
+
+from leash import check, gmid, grid, integrator, netlist, sizing, spice
+from conftest import ROOT, built_sizes, integrator_netlists
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return sizing.read_sizes(built_sizes())
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return gmid.load(ROOT / "build" / "gmid")
+
+
+@pytest.fixture(scope="module")
+def document():
+    return check.run(ROOT / "specs" / "readout.toml", out=lambda text: None)
+
+
+@pytest.fixture(scope="module")
+def cell(sizes):
+    return integrator.subckt(sizes)
+
+
+def instances(text):
+    body = text.split(".subckt integrator", 1)[1].split(".ends", 1)[0]
+    return [line.split() for line in body.splitlines()[1:] if line and not line.startswith("*")]
+
+
+# netlist
+
+def test_ports_match_the_design_and_the_signoff_configuration(cell):
+    header = next(line for line in cell.splitlines() if line.startswith(".subckt integrator"))
+    assert header.split()[2:] == integrator.PORTS
+    configuration = tomllib.loads((ROOT / "signoff" / "integrator_survey.toml").read_text())
+    entry = next(c for c in configuration["cell"] if c["name"] == "integrator")
+    assert entry["ports"].split() == integrator.PORTS
+    assert integrator.PORTS[14:30] == [f"D{i}" for i in range(16)]
+
+
+def test_only_kit_devices_and_the_ota_in_the_cell(cell):
+    models = {line[-1] if line[-1] in ("ota",) else next(w for w in line if w.startswith(("sg13_", "cap_")))
+              for line in instances(cell)}
+    assert models == {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "ota"}
+    assert all(line[0].startswith("X") for line in instances(cell))
+
+
+def test_every_unit_has_its_capacitor_and_switches(cell, sizes):
+    names = {line[0]: line for line in instances(cell)}
+    for side, high, low in (("P", "REFP", "REFN"), ("N", "REFN", "REFP")):
+        for i in range(16):
+            bottom = f"B{side}{i}"
+            assert names[f"XC{side}{i}"][1:3] == [f"T{side}", bottom]
+            assert names[f"XSIN{side}{i}N"][1:4] == [bottom, "PH1", f"IN{side}"]
+            assert names[f"XSIN{side}{i}P"][1:4] == [bottom, "PH1B", f"IN{side}"]
+            # D high drives the P side to REFP and the N side to REFN
+            assert names[f"XSRH{side}{i}N"][1:4] == [bottom, f"G{i}", high]
+            assert names[f"XSRH{side}{i}P"][1:4] == [bottom, f"GB{i}", high]
+            assert names[f"XSRL{side}{i}N"][1:4] == [bottom, f"H{i}", low]
+            assert names[f"XSRL{side}{i}P"][1:4] == [bottom, f"HB{i}", low]
+        assert names[f"XSTOP{side}N"][1:4] == [f"T{side}", "PH1E", "VCMI"]
+        assert names[f"XSSUM{side}N"][1:4] == [f"T{side}", "PH2E", f"SUM{side}"]
+        assert names[f"XSRST{side}N"][1:4] == [f"OUT{side}", "RST", f"SUM{side}"]
+        assert names[f"XCF{side}"][1:3] == [f"SUM{side}", f"OUT{side}"]
+        assert f"m={sizes['capacitors']['cf_units']}" in names[f"XCF{side}"]
+    # gating of one bit: NAND of PH2 and D, NAND of PH2 and not D, each with its inverter
+    assert names["XNG3NA"][1:3] == ["GB3", "PH2"] and names["XNG3NB"][2] == "D3"
+    assert names["XNH3NB"][2] == "DB3" and names["XIH3N"][1:3] == ["H3", "HB3"]
+    assert names["XOTA"][1:] == ["VDD", "VSS", "SUMN", "SUMP", "OTAP", "OTAN", "OUTP", "OUTN", "VCMO", "IBIAS", "ota"]
+
+
+def test_every_device_on_the_grid(cell):
+    for line in instances(cell):
+        if "sg13_hv" in " ".join(line):
+            values = dict(word.split("=") for word in line if "=" in word)
+            kind = "nmos" if "sg13_hv_nmos" in line else "pmos"
+            grid.check_device(line[0], kind, float(values["w"][:-1]), float(values["l"][:-1]), int(values["ng"]))
+
+
+def test_netlist_without_integrator_part_fails(tmp_path, sizes):
+    bare = {key: value for key, value in sizes.items() if key != "integrator"}
+    with pytest.raises(grid.GridError, match="no 'integrator' part"):
+        netlist.write_integrator(tmp_path / "integrator.spice", bare)
+    garbled = dict(sizes, integrator=dict(sizes["integrator"], devices={"summing_n": {"kind": "nmos"}}))
+    with pytest.raises(grid.GridError, match="summing_n"):
+        netlist.write_integrator(tmp_path / "integrator.spice", garbled)
+
+
+# switch sizing
+
+def test_each_switch_meets_its_target_at_its_worst_corner(sizes):
+    for role, switch in sizes["integrator"]["switches"].items():
+        worst = switch["worst_corner"]
+        assert switch["ron_ohm"][worst] == max(switch["ron_ohm"].values())
+        assert switch["ron_ohm"][worst] <= switch["target_ohm"] * (1 + 1e-3), role
+
+
+def test_charge_path_targets_by_hand(sizes, tables):
+    # 5 % of tau shared by the unit REF switch (with one unit) and the summing switch (with Cs)
+    tau = sizes["predicted"][sizes["binding"]["error_pct"]]["tau_ns"]
+    side = sizes["capacitors"]["unit_side_um"]
+    unit_pf = max(t.cmim_ff(side, side) for t in tables.values()) * 1e-3
+    switches = sizes["integrator"]["switches"]
+    assert switches["reference"]["target_ohm"] == pytest.approx(0.025 * tau / unit_pf * 1e3, rel=1e-3)
+    assert switches["summing"]["target_ohm"] == pytest.approx(0.025 * tau / (16 * unit_pf) * 1e3, rel=1e-3)
+
+
+class Fixed:
+    """A table stand-in whose NMOS current per um at the switch's bias is set per corner."""
+
+    def __init__(self, corner, ids):
+        self.corner, self.ids = corner, ids
+
+    def lookup(self, kind, quantity, l_um, vds, vsb=0.0, vgs=None, **_):
+        return self.ids if kind == "nmos" else 0.0
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_corner_is_the_highest_resistance_in_either_order(order):
+    currents = {"a": 2e-5, "b": 1e-5}
+    values = {name: integrator.resistance(Fixed(name, currents[name]), "summing", 1.0, 1.0, 1.2, 3.0)
+              for name in order}
+    assert max(values, key=values.get) == "b"
+    assert values["b"] == pytest.approx(integrator.VDS_ON / 1e-5)
+
+
+def test_a_switch_that_cannot_conduct_is_infinite():
+    assert integrator.resistance(Fixed("a", 1e-5), "summing", 1.0, 3.0, 3.1, 3.0) == math.inf
+
+
+def test_on_resistance_against_a_direct_operating_point(tmp_path, sizes, tables):
+    # the summing switch at the slow corner, channel at VCMI + a quarter swing
+    corner, v = "slow", 1.35
+    w = sizes["integrator"]["devices"]["summing_n"]["w_um"]
+    ng = sizes["integrator"]["devices"]["summing_n"]["ng"]
+    predicted = 1 / integrator.conductance(tables[corner], "nmos", w, v, 3.0)
+    deck = (f"summing switch on-resistance\n{spice.header(corner)}"
+            f"VG g 0 {{vdd}}\nVS s 0 {v}\nVD d 0 {v + 0.05}\n"
+            f"XM d g s 0 sg13_hv_nmos w={w}u l=0.45u ng={ng}\n"
+            ".control\nop\nlet ron_ohm = 0.05 / -i(vd)\nprint ron_ohm\n.endc\n.end\n")
+    measured = spice.run_printed(deck, tmp_path)["ron_ohm"]
+    assert predicted == pytest.approx(measured, rel=0.1)
+
+
+def test_column_level_against_a_simulated_follower(tmp_path, tables):
+    # the follower at the estimate's current density: its source sits at the estimate
+    corner, vdd = "typ", 3.3
+    level = integrator.column_level(tables[corner], vdd)
+    id_w = tables[corner].lookup("nmos", "ids", integrator.FOLLOWER_L_UM, vdd - level, level,
+                                 gm_id=integrator.FOLLOWER_GM_ID)
+    deck = (f"follower\n{spice.header(corner)}VDD d 0 {{vdd}}\n"
+            f"XM d d s 0 sg13_hv_nmos w=10u l={integrator.FOLLOWER_L_UM}u ng=1\n"
+            f"IS s 0 {id_w * 10:.6e}\n.control\nop\nlet level_v = v(s)\nprint level_v\n.endc\n.end\n")
+    measured = spice.run_printed(deck, tmp_path)["level_v"]
+    assert level == pytest.approx(measured, abs=0.02)
+
+
+@pytest.mark.parametrize("bench", ["integrator_settling.sp", "integrator_supply.sp"])
+def test_benches_carry_the_sizing_column_estimate(bench, sizes):
+    text = (ROOT / "benches" / bench).read_text()
+    match = re.search(r"\.param vrst=\{vdd < 3\.15 \? (\S+) : \(vdd < 3\.45 \? (\S+) : (\S+)\)\}", text)
+    assert match, bench
+    estimate = sizes["integrator"]["column_level_estimate_v"]
+    for corner, value in zip(("slow", "typ", "fast"), match.groups()):
+        assert float(value) == pytest.approx(estimate[corner], abs=1e-3), corner
+    corners = {c["name"]: c["vdd"] for c in tomllib.loads((ROOT / "specs" / "readout.toml").read_text())["corner"]}
+    assert corners["slow"] < 3.15 < corners["typ"] < 3.45 < corners["fast"]
+
+
+# settling bench
+
+def test_settling_against_the_single_pole_prediction(tmp_path, sizes):
+    # one end of the input common mode at the slow corner, which binds the settling row
+    corner = "slow"
+    text = (ROOT / "benches" / "integrator_settling.sp").read_text()
+    assert text.count("foreach offset 0.25 -0.25") == 1
+    deck = tmp_path / "settling.sp"
+    deck.write_text(text.replace("foreach offset 0.25 -0.25", "foreach offset 0.25"))
+    figure = spice.bench(deck, corner, integrator_netlists(tmp_path), tmp_path / "run")["error_40ns_pct"]
+    predicted = sizes["integrator"]["predicted"][corner]
+    single_pole = 100 * predicted["k"] * math.exp(-40.0 / predicted["tau_ns"])
+    assert single_pole / 2 <= figure <= single_pole * 2
