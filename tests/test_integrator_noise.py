@@ -1,0 +1,94 @@
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from leash import gmid, spice
+from conftest import ROOT, integrator_netlists
+
+BENCH = ROOT / "benches" / "integrator_noise.sp"
+FIGURES = ("ota_term_uvrms", "ktc_term_uvrms", "inband_uvrms")
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+OSR = 32
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    return integrator_netlists(tmp_path_factory.mktemp("netlists"))
+
+
+@pytest.fixture(scope="module")
+def typical(netlists, tmp_path_factory):
+    return spice.bench(BENCH, "typ", netlists, tmp_path_factory.mktemp("typical"))
+
+
+def sampling_capacitance_f(integrator, corner):
+    """Cs per side: the P side's unit cap_cmim of the integrator netlist at the corner's capacitance."""
+    units = re.findall(r"^XCP\d+ TP BP\d+ cap_cmim w=(\S+)u l=(\S+)u$", integrator.read_text(), re.M)
+    assert len(units) == 16
+    table = gmid.Table(ROOT / gmid.OUT / f"{corner}.npz")
+    return sum(table.cmim_ff(float(w), float(l)) for w, l in units) * 1e-15
+
+
+def ktc_uvrms(capacitance_f, corner):
+    """2n kT/(C OSR) with n = 2, in uVrms."""
+    kelvin = spice.corners()[corner]["temp"] + KELVIN
+    return math.sqrt(4 * BOLTZMANN * kelvin / (capacitance_f * OSR)) * 1e6
+
+
+def test_bench_prints_three_figures(typical):
+    for name in FIGURES:
+        assert math.isfinite(typical[name]) and typical[name] > 0, name
+    power = typical["ota_term_uvrms"] ** 2 + typical["ktc_term_uvrms"] ** 2
+    assert typical["inband_uvrms"] ** 2 == pytest.approx(power, rel=1e-5)
+
+
+def test_ktc_term_against_hand(typical, netlists):
+    hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")
+    assert typical["ktc_term_uvrms"] == pytest.approx(hand, rel=0.10)
+
+
+def test_ktc_term_against_port_capacitance(typical, netlists, tmp_path):
+    # the capacitance that Rn charges: Cs and the parasitics of its bottom plates
+    circuit = BENCH.read_text().split(".control")[0]
+    deck = tmp_path / "port.sp"
+    deck.write_text(circuit + "\n".join([
+        ".control",
+        "alter vph1 dc = $&vdd", "alter vph1e dc = $&vdd", "alter vph2 dc = 0", "alter vph2e dc = 0",
+        "alter vrefp ac = 0", "alter vcol ac = 1",
+        "ac lin 1 1k 1k",
+        "let port_f = real(abs(imag(i(bnoisep))) / (2 * pi * frequency))",
+        "print port_f",
+        ".endc", ".end", ""]))
+    port_f = spice.bench(deck, "typ", netlists, tmp_path / "run")["port_f"]
+    assert port_f > sampling_capacitance_f(netlists[1], "typ")
+    assert typical["ktc_term_uvrms"] == pytest.approx(ktc_uvrms(port_f, "typ"), rel=0.10)
+
+
+def test_one_sided_ktc_term_falls_outside_hand(netlists, tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(BENCH, copy / "benches")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/cases/integrator_noise_one_side.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    planted = spice.bench(copy / "benches" / "integrator_noise.sp", "typ", netlists, tmp_path / "run")
+    hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")
+    assert abs(planted["ktc_term_uvrms"] / hand - 1) > 0.10
+
+
+def test_bench_without_the_integrator_fails(netlists, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.bench(BENCH, "typ", netlists[:1], tmp_path)
+
+
+def test_noise_uses_the_resistors_ac_value(tmp_path):
+    figures = spice.run_printed((ROOT / "tests/cases/resistor_ac_noise.sp").read_text(), tmp_path)
+    # DC: 100G || 1T; AC: 10T || 1T, with R1 the only noisy resistor
+    assert figures["dc_v"] == pytest.approx(10e-12 * 1e11 * 1e12 / 1.1e12, rel=1e-6)
+    parallel = 1e13 * 1e12 / 1.1e13
+    density = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) / 1e12) * parallel
+    assert figures["density"] == pytest.approx(density, rel=1e-3)
