@@ -31,7 +31,8 @@ ROLES = {
     "summing": ("nmos", "shared summing-node switch, PH2E, PH2 charge path"),
     "sample": ("cmos", "unit input switch, PH1"),
     "top": ("nmos", "top plates to VCMI, PH1E"),
-    "reset": ("cmos", "reset switch across Cf"),
+    # NMOS only: a PMOS half would put an NWell junction, and its leakage, on the summing node
+    "reset": ("nmos", "reset switch across Cf"),
 }
 
 
@@ -63,7 +64,9 @@ def levels(document, corner, level):
         "summing": summing,
         "sample": (level - swing, level),
         "top": (vcmi, vcmi),
-        "reset": (min(summing[0], vcmo - output), vcmo + output),
+        # its lower end, which the NMOS conducts from, lies between the summing node's low end and
+        # VCMO, where both ends meet at the end of a reset
+        "reset": (summing[0], vcmo),
     }
 
 
@@ -174,8 +177,7 @@ def predict(sizes, tables, document, config):
         vcmi = ota.BENCH["vcmi"]
         # summing switch and reset switch on, at VCMI
         cdd = (table.lookup("nmos", "cdd", SWITCH_L_UM, VDS_ON, vcmi, vgs=vdd - vcmi)
-               * (switch["summing_n"]["w_um"] + switch["reset_n"]["w_um"])
-               + table.lookup("pmos", "cdd", SWITCH_L_UM, VDS_ON, vdd - vcmi, vgs=vcmi) * switch["reset_p"]["w_um"])
+               * (switch["summing_n"]["w_um"] + switch["reset_n"]["w_um"]))
         cp = d["M1"].at("cgg", i, vds1, vsb1) * 1e12 + s.WIRING_PF + cdd * 1e12
         step = configuration["settle_step_lsb"] * lsb * cs / cf
         settle = s.settling(cs, cf, cp, s.CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
@@ -223,11 +225,10 @@ def subckt(sizes):
              "XOTA VDD VSS SUMN SUMP OTAP OTAN OUTP OUTN VCMO IBIAS ota",
              "* phase complements"]
     lines += inverter("IPH1", "PH1B", "PH1", devices, "driver")
-    lines += inverter("IRST", "RSTB", "RST", devices, "driver")
     for s in ("P", "N"):
         lines.append(f"* side {s}: feedback capacitor (top plate on the summing node), reset, top-plate switches")
         lines.append(f"XCF{s} SUM{s} OUT{s} cap_cmim w={side} l={side} m={caps['cf_units']}")
-        lines += switch(f"SRST{s}", f"OUT{s}", f"SUM{s}", "RST", "RSTB", devices, "reset")
+        lines += switch(f"SRST{s}", f"OUT{s}", f"SUM{s}", "RST", None, devices, "reset")
         lines += switch(f"STOP{s}", f"T{s}", "VCMI", "PH1E", None, devices, "top")
         lines += switch(f"SSUM{s}", f"T{s}", f"SUM{s}", "PH2E", None, devices, "summing")
     for i in range(units):

@@ -56,7 +56,9 @@ def header(corner, limits=LIMITS):
 def start_file(folder):
     """The kit's OSDI models for a run in this folder."""
     osdi = kit_models() / "osdi"
-    (Path(folder) / ".spiceinit").write_text("".join(f"osdi '{osdi}/{name}.osdi'\n" for name in OSDI))
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n"
+                                            + "".join(f"osdi '{osdi}/{name}.osdi'\n" for name in OSDI))
 
 
 def run_text(deck, folder, raw=False):
