@@ -1,8 +1,10 @@
 Integrator settling, 40 ns into PH2
-* Reset for one cycle, four cycles with a balanced code that bring the summing nodes to
-* VCMI + REFcm - INcm, then a step of 2 DAC LSBs (D0 to D9 high) whose PH2 is held to the end.
-* The value at the end is the settled one. Two runs: INcm - REFcm at plus and minus a quarter of
-* the signal swing, REFcm a quarter of the swing under the column's reset level.
+* Reset for one cycle; four cycles of a balanced code, which bring the summing nodes from VCMO,
+* where the reset leaves them, towards VCMI + REFcm - INcm (about 0.54 of the distance is left
+* after each cycle; eight cycles moved them by under 3 mV more at the fast corner); then a step of
+* 2 DAC LSBs (D0 to D9 high) whose PH2 is held to the end. The value at the end is the settled
+* one. Two runs: INcm - REFcm at plus and minus a quarter of the signal swing, REFcm a quarter of
+* the swing under the column's reset level.
 .param vcmi=1.1 vcmo=1.6 ibias=5u swing=1.0 vref=1.0
 * column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
 * picked by the corner's supply, until the pixel column exists
@@ -30,7 +32,7 @@ VINP inp 0 {incm}
 VINN inn 0 {incm}
 VRP refp 0 {refcm + vref/2}
 VRN refn 0 {refcm - vref/2}
-* six PH1 pulses, the first from the start so that no plate floats in the operating point
+* 6 PH1 pulses, the first from the start so that no plate floats in the operating point
 VPH1 ph1 0 pwl(0 {vdd} {ph1 - edge} {vdd} {ph1} 0
 + {1*period - edge} 0 {1*period} {vdd} {1*period + ph1 - edge} {vdd} {1*period + ph1} 0
 + {2*period - edge} 0 {2*period} {vdd} {2*period + ph1 - edge} {vdd} {2*period + ph1} 0
@@ -43,7 +45,7 @@ VPH1E ph1e 0 pwl(0 {vdd} {ph1 - early - edge} {vdd} {ph1 - early} 0
 + {3*period - edge} 0 {3*period} {vdd} {3*period + ph1 - early - edge} {vdd} {3*period + ph1 - early} 0
 + {4*period - edge} 0 {4*period} {vdd} {4*period + ph1 - early - edge} {vdd} {4*period + ph1 - early} 0
 + {5*period - edge} 0 {5*period} {vdd} {5*period + ph1 - early - edge} {vdd} {5*period + ph1 - early} 0)
-* five PH2 pulses, and the last PH2 held on to the end
+* 5 PH2 pulses, and the last PH2 held on to the end
 VPH2 ph2 0 pwl(0 0
 + {0*period + ph1 + tdly2} 0 {0*period + ph1 + tdly2 + edge} {vdd} {0*period + ph1 + tdly2 + ph2} {vdd} {0*period + ph1 + tdly2 + ph2 + edge} 0
 + {1*period + ph1 + tdly2} 0 {1*period + ph1 + tdly2 + edge} {vdd} {1*period + ph1 + tdly2 + ph2} {vdd} {1*period + ph1 + tdly2 + ph2 + edge} 0
@@ -80,6 +82,11 @@ foreach offset 0.25 -0.25
   meas tran v_40 find vd at=$&t40
   meas tran v_end find vd at=$&tend
   meas tran sum_cm find v(sump) at=$&tstep
+  * a step far from 2 LSBs (0.25 V) means a broken run, never a figure
+  if abs(abs(v_end - v_start) - 0.25) > 0.05
+    echo "Error: the output stepped by $&v_end V from $&v_start V, not by 0.25 V"
+    quit 1
+  end
   let left = 100 * abs(v_40 - v_end) / abs(v_end - v_start)
   echo "INcm - REFcm = $offset V: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V"
   if left > worst

@@ -155,7 +155,9 @@ tables specs/readout.toml`` writes one ngspice deck per corner of the spec file,
 cornerMOShv.lib and cornerCAP.lib once with the corner's process and capacitor sections. Each deck
 holds one sg13_hv_nmos and one sg13_hv_pmos of 5 µm in one finger for every length (0.45 µm to
 8 µm, and 0.40 µm for the PMOS) and every VSB from 0 to 3.0 V in 0.5 V steps, and sweeps VGS
-from 0 to 3.6 V in 25 mV steps inside VDS from 0.05 to 3.6 V in 21 steps. The devices share
+from 0 to 3.6 V in 25 mV steps inside VDS from 0.05 to 3.6 V in 41 steps of 88.75 mV; the
+finer VDS steps follow a pair that sits 0.2 V from the edge of saturation when the summing nodes
+are a quarter of the swing high. The devices share
 their gate and drain nodes, and each bulk sits at -VSB (NMOS) or +VSB (PMOS), so one nested DC
 analysis covers the whole grid. Two cap_cmim of equal area and unequal perimeter give the
 capacitance per area and per perimeter. The runs go through spicelib, one worker per corner,
@@ -248,6 +250,85 @@ the halved pair, 0.031 %, also stays under the 0.05 % row.
 Note that the tail sits 0.36 V above ground at 1.1 V of input common mode and only 0.11 V when
 the summing nodes sit a quarter of the signal swing lower, which the column can cause (DR-12).
 
+First integrator
+----------------
+
+The integrator (build/CONFIG/netlist/integrator.spice, written by ``leash.integrator`` from
+sizes.json) holds the OTA, 16 unit cap_cmim per side that sample the input in PH1 and serve as
+the DAC in PH2, and one feedback capacitor of 16 units per side. Sampling is bottom-plate: the
+top plates of a side's units form one node, which goes to VCMI on PH1E and to the summing node
+on PH2E, so the summing-node switches open before the driven ones. Each unit's bottom plate goes
+to its input on PH1 and, in PH2, to REFP or REFN by its D bit: a NAND of PH2 with D and one with
+D's complement, each with an inverter, give both gate polarities of the two CMOS reference
+switches, and one gating block serves a bit's P and N units. D high takes the P unit to REFP and
+the N unit to REFN. The summing node of the INP side drives the OTA's INN input, so that its
+output OTAP comes back through Cf to the same node. A reset switch lies across each Cf; only
+PH1's complement is made inside the cell, because every other switch is NMOS or gated. The cell
+has 459 transistors and 34 capacitors, with no element other than sg13_hv_nmos, sg13_hv_pmos,
+cap_cmim and the ota subcircuit.
+
+The sizing (``leash.integrator.size_switches``) gives each switch the largest on-resistance
+that its time-constant target allows, read from the tables at VDS = 50 mV over the voltages
+that the switch passes at each corner, and keeps the worst corner. The PH2 charge path, the unit
+reference switches with one unit and the summing-node switch with all 16, shares 5 % of τ at
+the slow corner, half each. The input and top-plate switches together settle the sample with a
+time constant of a tenth of PH1, and the reset switch clears Cf in the same time. The reset
+switch is NMOS only: its lower end, from which an NMOS conducts, never rises above VCMO, and a
+PMOS half would put an NWell junction on the summing node, whose leakage shot noise the static
+noise bench integrates on Cf (2 × 19 µVrms of output noise at the slow corner in a trial with
+a CMOS reset switch).
+
+.. list-table:: Switches of the survey integrator (``make`` at commit 51674bc); all 0.45 µm long
+   :header-rows: 1
+
+   * - Switch
+     - Width
+     - Passes (slow)
+     - On-resistance, worst corner
+     - Target
+   * - Reference, per unit (CMOS)
+     - 2.925 µm NMOS, 5.85 µm PMOS
+     - 1.12 V to 2.12 V
+     - 2.51 kΩ (slow)
+     - 2.51 kΩ, 2.5 % of τ with one unit
+   * - Summing node, per side (NMOS, PH2E)
+     - 32.62 µm in 7 fingers
+     - 0.85 V to 1.35 V
+     - 157 Ω (slow)
+     - 157 Ω, 2.5 % of τ with Cs
+   * - Input, per unit (CMOS)
+     - 0.5 µm NMOS, 1.0 µm PMOS (least width)
+     - 0.87 V to 1.87 V
+     - 14.4 kΩ (slow)
+     - 55.3 kΩ
+   * - Top plates to VCMI (NMOS, PH1E)
+     - 1.07 µm
+     - 1.1 V
+     - 3.44 kΩ (slow)
+     - 3.46 kΩ
+   * - Reset (NMOS)
+     - 1.29 µm
+     - 0.85 V to 1.6 V
+     - 6.89 kΩ (slow)
+     - 6.92 kΩ
+   * - Gating gates, phase inverters
+     - 0.5 and 1.0 µm; 2 and 4 µm
+     -
+     -
+     -
+
+With the switches' drain capacitance on the summing node, Cp grows from 63 fF to 83 fF at slow
+and the predicted τ from 3.91 ns to 4.01 ns (k 1.71, error 0.0099 % after 40 ns).
+
+The column that drives INP and INN is not built yet, so the sizing estimates its reset level at
+each corner: an NMOS follower at gm/ID = 10 and L = 0.45 µm, its gate at VDD after the PMOS
+reset, its body at ground, no row-select drop. The estimate is 1.873 V at slow, 2.173 V at typ
+and 2.482 V at fast (a direct operating point of such a follower agrees within 20 mV,
+tests/test_integrator.py). The settling and supply benches carry these levels as parameters,
+picked by the corner's supply and named as the sizing's estimate; a test holds them to
+sizes.json. REFcm is the level less a quarter of the 1 V signal swing, and INcm is the level
+(dark) or the level less half the swing (full signal), so INcm - REFcm is ±0.25 V.
+
 Report
 ------
 
@@ -256,8 +337,10 @@ against the schematic benches at every corner and, once ``signoff run`` has run 
 netlist, layout and benches, against the extracted ones (``leash.report``, build/CONFIG/
 report.md). The predictions are made again from the tables, so a changed table shows even when
 sizes.json is not rebuilt. The tolerances are in the spec file's [report] table; a comparison
-outside its tolerance makes the command exit non-zero, and a figure with no bench yet is
-printed without a verdict.
+outside its tolerance makes the command exit non-zero. The integrator's predicted figures (τ,
+error, kT/C and in-band noise, and the halved pair's) are printed as "not compared": the report
+does not run the integrator benches yet, and their figures stand beside the predictions under
+Results.
 
 The OTA's noise bench (benches/ota_noise.sp) serves the report only: it is the gain bench with
 a .noise analysis from the differential output to the input, integrated from 20 Hz to the
@@ -279,6 +362,16 @@ differential output error onto 1 F and drives the input pair's differential volt
 servo's loop gain is about 10^3 times the OTA's, so every mismatch sample sits at its own
 balance; at 1 Hz the servo's contribution is under 0.2 % of the input.
 
+The integrator benches join OTAP to OUTP and OTAN to OUTN (the probe through its sources). The
+static ones give the summing nodes a DC path of a noiseless resistor across each Cf and one to
+VCMI, 10:1, with gmin at 1 fS. The design description asks for 10 TΩ and 1 TΩ, but ngspice's
+operating point of the integrator does not converge with them (gmin and source stepping fail,
+and the pseudo-transient leaves the summing nodes at 1.72 V); with 100 GΩ and 10 GΩ it
+converges in about 5 s and puts the summing nodes within 1 mV of the divider's level. The
+resistors are therefore 100 GΩ and 10 GΩ at DC and take 10 TΩ and 1 TΩ through ngspice's ac=
+value in the AC and noise analyses (tests/test_probe.py and tests/test_integrator_noise.py check
+that ngspice uses each value where it should).
+
 .. list-table:: Benches
    :header-rows: 1
 
@@ -287,18 +380,41 @@ balance; at 1 Hz the servo's contribution is under 0.2 % of the input.
      - Figure
    * - gain
      - benches/ota_gain.sp
-     - dc_gain_db, differential gain at 1 Hz
+     - dc_gain_db, the lower of the differential gains at 1 Hz with the inputs at VCMI ± a quarter
+       of the signal swing (0.85 V and 1.35 V)
    * - swing
      - benches/ota_swing.sp
      - linear_swing_vppd, the differential output span where the gain at 1 Hz stays at or
        above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV)
-   * - supply
+   * - ota_supply
      - benches/ota_supply.sp
-     - iq_ua, the current from VDD plus IBIAS
+     - iq_ua, the OTA's current from VDD plus IBIAS (no specification row; the report's)
    * - input_range
      - benches/ota_input_range.sp
      - icmr_low_v and icmr_high_v, the input common-mode span around 1.1 V where the gain stays
        at or above 60 dB, in 0.1 V steps (no specification row)
+   * - supply
+     - benches/integrator_supply.sp
+     - iq_ua, the integrator's current from VDD plus IBIAS, static in PH2
+   * - settling
+     - benches/integrator_settling.sp
+     - error_40ns_pct: one reset cycle, four cycles of a balanced code, then a step of 2 LSBs
+       (D0 to D9 high) whose PH2 is held 90 ns; the error 40 ns into that PH2 against the value
+       at its end, in % of the step, the worse of INcm - REFcm = ±0.25 V; reltol 1e-5. A step
+       that is not 0.25 V ± 0.05 V voids the run
+   * - probe
+     - benches/integrator_probe.sp
+     - pm_diff_deg and pm_cm_deg, the lowest of four states' margins by Tian's double injection
+       (PH2; PH1 hold without and with 0.176 pF, 0.31 Cs, on each output; reset with PH1), each
+       state's margin and crossing; out_dist_v, the larger distance of OUTP and OUTN from VCMO in
+       the PH2 state's operating point
+   * - noise
+     - benches/integrator_noise.sp
+     - ota_term_uvrms, .noise of the static PH2 state from 20 Hz to 156.25 kHz, referred to the
+       input by Cf/Cs; ktc_term_uvrms, sqrt(2 σ²/32) of the differential voltage at INP and INN
+       in the static PH1 state, each input driven through a noiseless 1 MΩ bench resistor by a
+       trrandom source of density 4kTR (seed 1), over 300 time constants after 10;
+       inband_uvrms, both in power
 
 Rules for the parts not built yet
 ---------------------------------
@@ -306,25 +422,21 @@ Rules for the parts not built yet
 These rules come from the second review of the plan (doc/design_review.rst) and bind the parts
 when they are built.
 
-- Integrator: the INP/INN common-mode range is specified from the pixel column's corner
-  results, and the reference common mode, or a level shift, is chosen so that the summing
-  nodes stay inside the OTA's input range (0.3 V to 1.4 V today). The gain and settling benches
-  run at both ends of the input range.
 - Pixel column: each pixel has a row-select transistor and its port. The follower is sized and
   benched through it, with at least one unselected pixel at the reset level on the same line.
-- Probe bench: the loop is probed in the PH2, PH1-hold (with and without the second stage's
-  load) and reset states, and the rows report the lowest differential and common-mode margins.
-- Noise bench: the variance is taken of the differential sampled voltage, with independent
-  trrandom sources on the two sides; the hand check and the report predict 2n kT/(Cs OSR).
+- Column and integrator: once the column exists, its corner results replace the sizing's
+  estimate of the column level in the integrator benches, and a joint bench holds the summing
+  nodes' common mode inside the OTA's input range (0.3 V to 1.4 V today) at every corner.
 
 Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit c856dd3, on Magic's extracted netlist with R and C (parasitics = "rc",
-595 resistors, 477 capacitors and 189 fF of wiring capacitance). Each row holds at the typical,
-slow and fast corners and over 20 mismatch samples at the typical corner. Later commits left the
-devices and the layout as they were.
+a clean clone at commit RUNCOMMIT. The OTA's rows are judged on Magic's extracted netlist with R
+and C (parasitics = "rc"); the integrator has no layout yet, so its rows are judged on its
+schematic, around the extracted OTA, and each stands in signoff/pending until the layout exists.
+Every row holds at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples
+at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -333,33 +445,85 @@ devices and the layout as they were.
      - Limit
      - Worst, corners
      - Worst, 20 samples
-     - Margin
-   * - DC gain
+     - Verdict
+   * - DC gain (lower of the two input common-mode ends)
      - at least 60 dB
-     - 71.3 dB (fast)
-     - 71.4 dB
-     - 11.3 dB
+     - 68.1 dB (slow)
+     - 68.3 dB
+     - met
    * - Linear output swing
      - at least 1.2 Vppd
      - 2.04 Vppd (slow)
      - 1.66 Vppd
-     - 0.46 V
-   * - Quiescent current
+     - met
+   * - Quiescent current, integrator static in PH2
      - at most 60 µA
-     - 39.4 µA (fast)
-     - 40.3 µA
-     - 19.7 µA
+     - 39.5 µA (fast)
+     - 41.0 µA
+     - met on the schematic
+   * - Settling error 40 ns into PH2
+     - at most 0.05 %
+     - 0.197 % (fast); 0.032 % (typ), 0.022 % (slow)
+     - no _mc row
+     - missed at fast
+   * - Differential phase margin
+     - at least 60°
+     - 61.8° (fast, PH1 hold)
+     - 62.1°
+     - met on the schematic
+   * - Common-mode phase margin
+     - at least 60°
+     - -2.9° (fast, reset)
+     - -1.8°
+     - missed at every corner
+   * - In-band noise
+     - at most 60 µVrms
+     - 53.7 µVrms (slow)
+     - no _mc row
+     - met on the schematic
+   * - PH2 outputs from VCMO (project row)
+     - at most 0.1 V
+     - 4.3 mV (slow)
+     - 20.1 mV
+     - met on the schematic
 
-The layout measures 19.4 µm by 95.2 µm (1847 µm²) and passes the kit's DRC deck and LVS.
+.. list-table:: Integrator benches on the schematic at each corner
+   :header-rows: 1
 
-In the same run the report (``leash report --config survey --extracted``) held all 33
-comparisons within tolerance. The prediction agrees with the extracted netlist to 0.2 dB in
-gain and 0.2 % in current at every corner. The swing is predicted 3 to 6 % low at every corner,
-and the OTA's noise 8 to 9 % high against its .noise bench at survey and 14 to 15 % high at
-slow-scan, close to the 15 % tolerance. The node voltages lie within 10 mV at
-survey. At slow-scan the cascode source X1 is predicted 31 mV low at the fast corner, where
-M3's fingers are 1.9 µm against the tables' 5 µm.
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
+     - 0.013 % / 0.032 %
+     - 0.0082 % / 0.022 %
+     - 0.014 % / 0.197 %
+   * - Summing nodes at the step, +0.25 V / -0.25 V
+     - 0.97 V / 1.33 V
+     - 0.94 V / 1.39 V
+     - 1.09 V / 1.42 V
+   * - Predicted settling error, k·exp(-40 ns/τ)
+     - 0.0010 %
+     - 0.0099 %
+     - under 0.0001 %
+   * - In-band noise: .noise term, kT/C term
+     - 39.0, 24.9 µVrms
+     - 46.8, 26.5 µVrms
+     - 32.6, 22.7 µVrms
+   * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
+     - 85.9°, 62.2°, 78.3°, 77.5°
+     - 86.9°, 62.4°, 78.4°, 76.6°
+     - 84.8°, 61.8°, 77.9°, 80.3°
+   * - Common-mode margin: PH2, PH1 hold, PH1 hold with load, reset
+     - 22.4°, 6.0°, 18.7°, -0.4°
+     - 24.8°, 7.6°, 19.9°, 0.8°
+     - 20.1°, 4.5°, 17.6°, -2.9°
 
-Of the planted faults, the gm/ID corner swap made the report fail on gm1 and the bias voltages
-at the slow and fast corners (8 of 14 comparisons outside tolerance), and the input-pair fault's
-gain entry did not catch, as predicted (DR-9 of the design review).
+At typ the settling error is set by a slow tail, not by the closed-loop pole: the
+output passes its final value by about 50 µV near 45 ns into PH2 and creeps back over the next
+40 ns (a run that printed the output every 5 ns). At the fast corner with
+INcm - REFcm = -0.25 V the summing nodes settle at 1.41 V, past the OTA's input range, which
+leaves the step 0.6 % short and the error at 0.197 %. The common-mode loop is the open problem of
+this design (DR-16 of doc/design_review.rst).
+
+The OTA's layout measures 19.4 µm by 95.2 µm and passes the kit's DRC deck and LVS.

@@ -50,7 +50,7 @@ FIGURES = [
     Figure("swing_vppd", "swing", "linear_swing_vppd", "swing_relative"),
     Figure("ota_noise_uvrms", "noise", "ota_noise_uvrms", "noise_relative"),
 ]
-# integrator figures, which need the first integrator's benches
+# integrator figures, printed beside the others; the report holds them against no bench yet
 NO_BENCH = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
             "halved_dc_gain_db", "halved_error_pct", "halved_tau_ns"]
 
@@ -343,7 +343,7 @@ class Row:
     figure: str
     corner: str
     predicted: float
-    schematic: object       # float, or "no bench yet"
+    schematic: object       # float, or "not compared"
     extracted: object       # float, or a word saying why there is none
     tolerance: str
     verdict: str
@@ -382,8 +382,8 @@ def compare(predicted, schematic, extracted_figures, limits, corners):
     for key in NO_BENCH:
         for corner in corners:
             if key in predicted[corner]:
-                rows.append(Row(key, corner, predicted[corner][key], "no bench yet", "no bench yet", "",
-                                "no bench yet", False))
+                rows.append(Row(key, corner, predicted[corner][key], "not compared", "not compared", "",
+                                "not compared", False))
     return rows
 
 
@@ -398,7 +398,7 @@ def table(rows):
 
 def write(path, config, rows, corners, benches, extracted_figures, command):
     failed = sum(row.failed for row in rows)
-    compared = sum(row.verdict != "no bench yet" for row in rows)
+    compared = sum(row.verdict != "not compared" for row in rows)
     source = {"read": f"Extracted figures come from {extracted_figures.source}.",
               "not run": "signoff run has left no report for this configuration, so no extracted figure is compared.",
               "stale": f"The sign-off report is stale ({extracted_figures.source}), so no extracted figure is compared.",

@@ -585,4 +585,6 @@ def read_sizes(path):
     except json.JSONDecodeError as bad:
         raise grid.GridError(f"{path}: not valid JSON ({bad})") from None
     grid.check_sizes(sizes)
+    if "integrator" in sizes:
+        grid.check_sizes(sizes["integrator"])
     return sizes

@@ -65,3 +65,18 @@ def test_supply_bench_against_device_currents(schematic, tmp_path):
     figure = spice.bench(ROOT / "benches/ota_supply.sp", "typ", schematic, tmp_path / "bench")
     point = operating.ota_operating_point(schematic, "typ", tmp_path / "op")
     assert figure["iq_ua"] == pytest.approx(point["sinks_ua"], rel=1e-3)
+
+
+def test_gain_bench_takes_the_lower_end_in_either_order(schematic, tmp_path):
+    text = (ROOT / "benches/ota_gain.sp").read_text()
+    assert text.count("alterparam vcmi = 0.85") == 1 and text.count("alterparam vcmi = 1.35") == 1
+    swapped = tmp_path / "swapped.sp"
+    swapped.write_text(text.replace("alterparam vcmi = 0.85", "alterparam vcmi = @HIGH@")
+                       .replace("alterparam vcmi = 1.35", "alterparam vcmi = 0.85")
+                       .replace("alterparam vcmi = @HIGH@", "alterparam vcmi = 1.35")
+                       .replace("dc_gain_low_db", "@").replace("dc_gain_high_db", "dc_gain_low_db")
+                       .replace("@", "dc_gain_high_db"))
+    for deck, folder in ((ROOT / "benches/ota_gain.sp", "as_is"), (swapped, "swapped")):
+        figures = spice.bench(deck, "slow", schematic, tmp_path / folder)
+        assert figures["dc_gain_db"] == min(figures["dc_gain_low_db"], figures["dc_gain_high_db"])
+        assert figures["dc_gain_low_db"] != pytest.approx(figures["dc_gain_high_db"], abs=0.5)

@@ -389,8 +389,9 @@ def input_device_deck(corner, device, current_a, vds, vsb, title="sized input de
         spice.header(corner).rstrip("\n"),
         f"IB 0 d {current_a:.9g}",
         f"VREF ref 0 {vds:.6f}",
-        # unclamped, ngspice's operating point at this gain ends with the gate near 1e5 V
-        f"BG g 0 V = max(min({SERVO_GAIN:g} * (v(d) - v(ref)), 3.6), 0)",
+        # bounded to 0 to 3.6 V; unbounded, ngspice's operating point at this gain ends with the gate
+        # near 1e5 V, and a hard clamp can hold it at 0 V where its slope is zero
+        f"BG g 0 V = 1.8 + 1.8 * tanh({SERVO_GAIN:g} * (v(d) - v(ref)) / 1.8)",
         f"VB b 0 {-vsb:.6f}",
         f"XM d g 0 b sg13_hv_nmos w={device['w_um']:g}u l={device['l_um']:g}u ng={device['ng']}",
         "",

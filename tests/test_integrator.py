@@ -186,3 +186,43 @@ def test_settling_against_the_single_pole_prediction(tmp_path, sizes):
     predicted = sizes["integrator"]["predicted"][corner]
     single_pole = 100 * predicted["k"] * math.exp(-40.0 / predicted["tau_ns"])
     assert single_pole / 2 <= figure <= single_pole * 2
+
+
+def standin_settling(tmp_path, offsets="0.25 -0.25", **params):
+    """The settling bench run on the stand-in integrator of tests/cases, with its parameters set."""
+    text = (ROOT / "benches" / "integrator_settling.sp").read_text()
+    assert text.count("foreach offset 0.25 -0.25") == 1
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    deck = tmp_path / "settling.sp"
+    deck.write_text(text.replace("foreach offset 0.25 -0.25", f"foreach offset {offsets}"))
+    standin = (ROOT / "tests" / "cases" / "settling_standin.spice").read_text()
+    for key, value in params.items():
+        standin, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", standin)
+        assert count == 1, key
+    (tmp_path / "standin.spice").write_text(standin)
+    return spice.bench(deck, "typ", tmp_path / "standin.spice", tmp_path / "run")
+
+
+def single_pole_pct(k, tau_ns, at_ns=40.0, end_ns=89.9):
+    """Error of -0.25 (1 - k exp(-t/tau)) at at_ns against its value at end_ns, in % of the step."""
+    at, end = 1 - k * math.exp(-at_ns / tau_ns), 1 - k * math.exp(-end_ns / tau_ns)
+    return 100 * abs(at - end) / abs(end)
+
+
+@pytest.mark.parametrize("offsets", ["0.25 -0.25", "-0.25 0.25"])
+def test_settling_bench_prints_the_worse_end_in_either_order(tmp_path, offsets):
+    figure = standin_settling(tmp_path, offsets)["error_40ns_pct"]
+    assert figure == pytest.approx(single_pole_pct(1.7, 5.0), rel=1e-3)
+
+
+def test_settling_bench_just_past_and_just_inside_the_limit(tmp_path):
+    limit = sizing.limits("survey")["settling_error"]["max"]
+    inside = standin_settling(tmp_path / "inside", tau_low="4.85n")["error_40ns_pct"]
+    past = standin_settling(tmp_path / "past", tau_high="5n")["error_40ns_pct"]
+    assert inside < limit < past
+    assert past == pytest.approx(single_pole_pct(1.7, 5.0), rel=1e-3)
+
+
+def test_settling_bench_without_a_step_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="ngspice failed"):
+        standin_settling(tmp_path, stepped="0")

@@ -13,6 +13,10 @@ from conftest import ROOT, edited_spec
 SPEC = ROOT / "specs/readout.toml"
 CASES = ROOT / "tests/cases"
 STAND_IN = json.loads((CASES / "report_predictions.json").read_text())
+# the stand-in predates the gain bench's two ends of the input common mode; its one gain stands for both
+for part in ("predicted", "schematic"):
+    for figures in STAND_IN[part].values():
+        figures["dc_gain_ends_db"] = figures.pop("dc_gain_db")
 CORNERS = ["typ", "slow", "fast"]
 
 
@@ -75,7 +79,7 @@ def test_tolerances_come_from_the_spec_file(document, limits):
     assert limits["gm1_us"] == report.Tolerance(table["gm1_relative"], True)
     assert limits["iq_ua"] == report.Tolerance(table["current_relative"], True)
     assert limits["v_vbpc"] == report.Tolerance(table["voltage_v"], False, "V")
-    assert limits["dc_gain_db"] == report.Tolerance(table["gain_db"], False, "dB")
+    assert limits["dc_gain_ends_db"] == report.Tolerance(table["gain_db"], False, "dB")
     assert limits["ota_noise_uvrms"].text() == f"±{table['noise_relative'] * 100:g} %"
     assert set(limits) == {figure.key for figure in report.FIGURES}
 
@@ -86,7 +90,7 @@ def test_tolerances_catch_a_factor_of_two(limits):
         tolerance = limits[figure.key]
         if tolerance.relative:
             assert not tolerance.holds(2.0, 1.0) and not tolerance.holds(0.5, 1.0)
-    assert not limits["dc_gain_db"].holds(80.0 + 20 * math.log10(2), 80.0)
+    assert not limits["dc_gain_ends_db"].holds(80.0 + 20 * math.log10(2), 80.0)
 
 
 # the [report] table of the spec file
@@ -118,13 +122,13 @@ def test_missing_report_table_fails(tmp_path):
 def test_stand_in_matches_where_the_prediction_is_sound(limits):
     rows = rows_of(STAND_IN["predicted"], STAND_IN["schematic"], limits)
     verdicts = {(row.figure, row.corner): row.verdict for row in rows}
-    for key in ("gm1_us", "id1_ua", "iq_ua", "v_tail", "v_x1", "v_vbnc", "v_cmfb", "dc_gain_db"):
+    for key in ("gm1_us", "id1_ua", "iq_ua", "v_tail", "v_x1", "v_vbnc", "v_cmfb", "dc_gain_ends_db"):
         for corner in ("slow", "fast"):
             assert verdicts[(key, corner)] == "pass", key
     # figures without a bench are listed and never fail
     for key in ("ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_dc_gain_db", "halved_error_pct"):
-        assert verdicts[(key, "slow")] == "no bench yet"
-    assert all(row.verdict != "no bench yet" for row in rows if row.failed)
+        assert verdicts[(key, "slow")] == "not compared"
+    assert all(row.verdict != "not compared" for row in rows if row.failed)
 
 
 def test_stand_in_with_exchanged_corners_fails(limits):
@@ -151,19 +155,19 @@ def test_stand_in_with_a_noise_term_doubled_fails(limits, factor):
 def test_absent_keys_print_nothing(limits):
     predicted = {"slow": {"gm1_us": 133.0, "tau_ns": 7.9}}
     rows = rows_of(predicted, {"slow": {"gm1_us": 133.1, "v_tail": 0.27}}, limits, corners=["slow"])
-    assert [(row.figure, row.verdict) for row in rows] == [("gm1_us", "pass"), ("tau_ns", "no bench yet")]
+    assert [(row.figure, row.verdict) for row in rows] == [("gm1_us", "pass"), ("tau_ns", "not compared")]
 
 
 def test_table_and_extracted_columns(limits):
-    predicted = {"slow": {"dc_gain_db": 79.0, "gm1_us": 133.0}}
-    schematic = {"slow": {"dc_gain_db": 79.7, "gm1_us": 133.1}}
-    extracted = report.Extracted("read", {"slow": {"dc_gain_db": 75.9}})
+    predicted = {"slow": {"dc_gain_ends_db": 79.0, "gm1_us": 133.0}}
+    schematic = {"slow": {"dc_gain_ends_db": 79.7, "gm1_us": 133.1}}
+    extracted = report.Extracted("read", {"slow": {"dc_gain_ends_db": 75.9}})
     rows = rows_of(predicted, schematic, limits, extracted, ["slow"])
     text = report.table(rows)
-    assert "| dc_gain_db | slow | 79 | 79.7 | 75.9 | ±3 dB | FAIL extracted |" in text
+    assert "| dc_gain_ends_db | slow | 79 | 79.7 | 75.9 | ±3 dB | FAIL extracted |" in text
     assert "| gm1_us | slow | 133 | 133.1 | no sign-off row | ±8 % | pass |" in text
     rows = rows_of(predicted, schematic, limits, report.Extracted("no sign-off configuration", {}), ["slow"])
-    assert "| dc_gain_db | slow | 79 | 79.7 | no sign-off configuration | ±3 dB | pass |" in report.table(rows)
+    assert "| dc_gain_ends_db | slow | 79 | 79.7 | no sign-off configuration | ±3 dB | pass |" in report.table(rows)
 
 
 # the noise bench's band edge
@@ -238,9 +242,9 @@ def read_extracted(root, required=False, config="survey"):
 def test_extracted_figures_by_corner(signoff_root):
     found = read_extracted(signoff_root, required=True)
     assert found.status == "read"
-    assert found.values["slow"] == {"dc_gain_db": 79.686111978, "iq_ua": 43.486872645, "swing_vppd": 1.89375}
+    assert found.values["slow"] == {"dc_gain_ends_db": 79.686111978, "iq_ua": 43.486872645, "swing_vppd": 1.89375}
     # the schematic row of values.csv is not taken
-    assert found.values["typ"]["dc_gain_db"] == 80.132104476
+    assert found.values["typ"]["dc_gain_ends_db"] == 80.132104476
 
 
 def test_missing_report_is_not_run_unless_required(signoff_root):

@@ -9,10 +9,11 @@ and slow-scan (2.5 MHz) configurations.
 What is built today is the spec file with its invariant check, gm/ID tables of the kit's
 sg13_hv devices at every corner, the behavioural loop at both configurations, and the
 integrator's central cell, the fully differential telescopic OTA with its CMFB amplifier and
-bias. The OTA is sized from the tables at both configurations (build/CONFIG/sizes.json), from
-which LEASH writes the SPICE netlists and draws the survey layout with the kit's own PCells, and
-a report holds the sizing's predictions against simulation. Open items are listed in
-signoff/pending.
+bias, and the first integrator's schematic around it: sampling and DAC capacitors, switches and
+their gating. The OTA and the integrator's switches are sized from the tables at both
+configurations (build/CONFIG/sizes.json), from which LEASH writes the SPICE netlists and draws
+the OTA's survey layout with the kit's own PCells, and a report holds the sizing's predictions
+against simulation. The integrator has no layout yet. Open items are listed in signoff/pending.
 
 ## Commands
 
@@ -20,7 +21,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | makes the project venv, checks the spec file's invariants, builds the gm/ID tables, sizes the OTA at both configurations, runs the behavioural loop, writes the netlists, draws the survey layout and writes the predicted-versus-simulated report under build/ |
+| `make` | makes the project venv, checks the spec file's invariants, builds the gm/ID tables, sizes the OTA and the integrator's switches at both configurations, runs the behavioural loop, writes the netlists, draws the survey layout and writes the predicted-versus-simulated report under build/ |
 | `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, prints signoff/pending, then holds the report against the extracted OTA |
 
 `bash .ci/run` installs the Debian packages it needs and runs both, recording the time of each
@@ -42,7 +43,7 @@ Every package the project uses is served by PyPI or Debian, so none is replaced.
 
 `signoff run signoff/integrator_survey.toml` judges what `make` built: DRC, LVS and extraction
 of the layout, and every specification row at three corners and over mismatch on the extracted
-netlist. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+netlist (on the integrator's schematic until its layout exists). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason; the block is not signed off then.
 
 The limits in signoff/*.limits.toml and the first part of signoff/pending are copies of the
@@ -54,7 +55,7 @@ locked specification and are never edited here.
 |---|---|
 | leash/ | the package: spec reader, invariants, clock budget, gm/ID tables, behavioural loop, topology, sizing, kit grid, netlist, layout scripts, report |
 | specs/ | readout.toml, the spec file of both blocks and both configurations |
-| benches/ | ngspice decks of the OTA |
+| benches/ | ngspice decks of the OTA and of the integrator |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | views/ | committed views (none yet) |
 | doc/ | design description, design review table, CI cost |
