@@ -209,7 +209,7 @@ sizes.json holds every device with its nets, the capacitors, each corner's predi
 and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).
 
-.. list-table:: The sized OTA (``make`` at commit e35a8b5)
+.. list-table:: The sized OTA (``make`` at commit 93c989b)
    :header-rows: 1
 
    * - Figure
@@ -223,29 +223,32 @@ and the binding corners. Every size is on the 5 nm grid and inside the model and
      - 36.64 µm / 0.8 µm, 4 fingers (29.3 µm²)
    * - Tail, cascodes
      - 25 µA, L = 0.6 µm
-     - 10 µA, L = 0.6 µm
+     - 10 µA, L = 0.5 µm
    * - Quiescent current, worst (fast)
      - 39.5 µA
      - 25.0 µA
-   * - DC gain, worst (fast)
-     - 71.0 dB
-     - 73.7 dB
+   * - DC gain at VCMI, worst
+     - 71.3 dB (fast)
+     - 70.8 dB (slow)
+   * - DC gain, lower of VCMI ± 0.25 V, worst
+     - 68.0 dB (slow)
+     - 65.5 dB (slow)
    * - In-band noise at the integrator's input, worst (slow)
      - 53.5 µVrms (kT/C 31.5 µVrms, OTA 20.6 µVrms × 2.10)
-     - 53.6 µVrms (kT/C 30.0 µVrms, OTA 21.3 µVrms × 2.09)
+     - 53.5 µVrms (kT/C 30.0 µVrms, OTA 21.2 µVrms × 2.09)
    * - τ, k and error after the window, worst (slow)
-     - 3.92 ns, 1.73, 0.0082 %
+     - 3.91 ns, 1.73, 0.0079 %
      - 10.1 ns, 1.75, under 0.0001 %
    * - Halved pair: gain and error, slow
-     - 70.6 dB, 0.031 %
-     - 73.2 dB, 0.0002 %
+     - 70.8 dB, 0.029 %
+     - 69.9 dB, 0.0002 %
 
 The pair came out shorter and smaller than the design description's estimate of 50 µm² at
 2 µm. In weak inversion its cgg is small (Cp = 63 fF at slow), so the noise gain is 2.1 rather
 than 2.33, and a larger Cs (0.62 pF rather than 0.40 pF) buys the kT/C margin for less current
 than a larger pair. The halved pair keeps the gain within 0.7 dB of the clean one, so the gain
 entry of the planted input-pair fault cannot catch it (DR-9); the predicted settling error of
-the halved pair, 0.031 %, also stays under the 0.05 % row.
+the halved pair, 0.029 %, also stays under the 0.05 % row.
 
 Note that the tail sits 0.36 V above ground at 1.1 V of input common mode and only 0.11 V when
 the summing nodes sit a quarter of the signal swing lower, which the column can cause (DR-12).

@@ -68,10 +68,18 @@ def test_bench_at_typ(probe):
     assert all(math.isfinite(value) for value in probe.values())
     for mode in ("diff", "cm"):
         margins = [probe[f"pm_{mode}_{state}_deg"] for state in STATES]
-        assert all(0 < margin < 180 for margin in margins), margins
+        # a margin under zero is a figure too: the loop is unstable there
+        assert all(-180 < margin < 180 for margin in margins), margins
         assert probe[f"pm_{mode}_deg"] == min(margins)
         assert all(1e6 < probe[f"fu_{mode}_{state}_hz"] < 1e9 for state in STATES)
     assert 0 <= probe["out_dist_v"] < 0.01
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "miss:probe_loops_stable_at_typ: the common-mode loop has -0.4 deg in the reset state at typ "
+    "(DR-16 of the design review)"))
+def test_loops_stable_at_typ(probe):
+    assert all(probe[f"pm_{mode}_{state}_deg"] > 0 for mode in ("diff", "cm") for state in STATES)
 
 
 def test_bench_against_open_loop(probe, open_loop):
