@@ -435,7 +435,7 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit RUNCOMMIT. The OTA's rows are judged on Magic's extracted netlist with R
+a clean clone at commit c486acd. The OTA's rows are judged on Magic's extracted netlist with R
 and C (parasitics = "rc"); the integrator has no layout yet, so its rows are judged on its
 schematic, around the extracted OTA, and each stands in signoff/pending until the layout exists.
 Every row holds at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples

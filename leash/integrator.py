@@ -162,25 +162,25 @@ def size_switches(sizes, tables, document, config, log=print):
 def predict(sizes, tables, document, config):
     """Closed-loop figures of the integrator at each corner with the switches' capacitance on the
     summing node added to the OTA's Cp."""
-    s = sizing
     configuration = document["configuration"][config]
     lsb = document["signal"]["full_scale_vppd"] / (document["loop"]["levels"] - 1)
     figures = {}
     for name, table in sorted(tables.items()):
         vdd = next(c for c in document["corners"] if c["name"] == name)["vdd"]
-        op = s.operating_point(sizes, table, vdd)
+        op = sizing.operating_point(sizes, table, vdd)
         d, v, i = op["dev"], op["v"], op["id1_a"]
         vds1, vsb1 = v["X1"] - v["TAIL"], v["TAIL"]
         gm1 = d["M1"].at("gm", i, vds1, vsb1)
-        cs, cf = s.capacitors(sizes, table)
+        cs, cf = sizing.capacitors(sizes, table)
         switch = sizes["integrator"]["devices"]
         vcmi = ota.BENCH["vcmi"]
         # summing switch and reset switch on, at VCMI
         cdd = (table.lookup("nmos", "cdd", SWITCH_L_UM, VDS_ON, vcmi, vgs=vdd - vcmi)
                * (switch["summing_n"]["w_um"] + switch["reset_n"]["w_um"]))
-        cp = d["M1"].at("cgg", i, vds1, vsb1) * 1e12 + s.WIRING_PF + cdd * 1e12
+        cp = d["M1"].at("cgg", i, vds1, vsb1) * 1e12 + sizing.WIRING_PF + cdd * 1e12
         step = configuration["settle_step_lsb"] * lsb * cs / cf
-        settle = s.settling(cs, cf, cp, s.CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
+        settle = sizing.settling(cs, cf, cp, sizing.CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"],
+                                 step)
         figures[name] = {"cp_pf": round(cp, 5), "beta": round(settle["beta"], 5), "k": round(settle["k"], 5),
                          "tau_ns": round(settle["tau_ns"], 5), "error_pct": round(settle["error_pct"], 7)}
     return figures

@@ -55,7 +55,7 @@ NO_BENCH = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
             "halved_dc_gain_db", "halved_error_pct", "halved_tau_ns"]
 
 # rows of the sign-off report: predicted key, unit in values.csv
-EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "quiescent_current": ("iq_ua", "uA"),
+EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
              "output_swing": ("swing_vppd", "Vpp")}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -33,3 +35,9 @@ def integrator_netlists(folder, config="survey"):
     netlist.write_netlist(ota, sizes)
     netlist.write_integrator(integrator, sizes)
     return [ota, integrator]
+
+
+@pytest.fixture(scope="session")
+def netlists(tmp_path_factory):
+    """The survey schematic netlists of the OTA and the integrator, written once a session."""
+    return integrator_netlists(tmp_path_factory.mktemp("netlists"))

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from leash import check, gmid, grid, integrator, netlist, sizing, spice
-from conftest import ROOT, built_sizes, integrator_netlists
+from conftest import ROOT, built_sizes
 
 
 @pytest.fixture(scope="module")
@@ -175,14 +175,14 @@ def test_benches_carry_the_sizing_column_estimate(bench, sizes):
 
 # settling bench
 
-def test_settling_against_the_single_pole_prediction(tmp_path, sizes):
+def test_settling_against_the_single_pole_prediction(tmp_path, sizes, netlists):
     # one end of the input common mode at the slow corner, which binds the settling row
     corner = "slow"
     text = (ROOT / "benches" / "integrator_settling.sp").read_text()
     assert text.count("foreach offset 0.25 -0.25") == 1
     deck = tmp_path / "settling.sp"
     deck.write_text(text.replace("foreach offset 0.25 -0.25", "foreach offset 0.25"))
-    figure = spice.bench(deck, corner, integrator_netlists(tmp_path), tmp_path / "run")["error_40ns_pct"]
+    figure = spice.bench(deck, corner, netlists, tmp_path / "run")["error_40ns_pct"]
     predicted = sizes["integrator"]["predicted"][corner]
     single_pole = 100 * predicted["k"] * math.exp(-40.0 / predicted["tau_ns"])
     assert single_pole / 2 <= figure <= single_pole * 2

@@ -6,18 +6,13 @@ import subprocess
 import pytest
 
 from leash import gmid, spice
-from conftest import ROOT, integrator_netlists
+from conftest import ROOT
 
 BENCH = ROOT / "benches" / "integrator_noise.sp"
 FIGURES = ("ota_term_uvrms", "ktc_term_uvrms", "inband_uvrms")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 OSR = 32
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    return integrator_netlists(tmp_path_factory.mktemp("netlists"))
 
 
 @pytest.fixture(scope="module")

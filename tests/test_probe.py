@@ -3,7 +3,7 @@ import math
 import pytest
 
 from leash import spice
-from conftest import ROOT, integrator_netlists
+from conftest import ROOT
 
 BENCH = ROOT / "benches" / "integrator_probe.sp"
 STATES = ["ph2", "ph1", "ph1_load", "reset"]
@@ -11,11 +11,6 @@ FIGURES = ([f"pm_{mode}_deg" for mode in ("diff", "cm")]
            + [f"pm_{mode}_{state}_deg" for mode in ("diff", "cm") for state in STATES]
            + [f"fu_{mode}_{state}_hz" for mode in ("diff", "cm") for state in STATES]
            + ["out_dist_v"])
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    return integrator_netlists(tmp_path_factory.mktemp("netlist"))
 
 
 @pytest.fixture(scope="module")

@@ -305,7 +305,7 @@ def set_text(name, text):
     (lambda text: text.replace('"text": "43.86532', '"words": "43.86532'), "without name, status and text"),
     (set_text("dc_gain", "about 80 dB"), "unparsed text"),
     (set_text("dc_gain", "80.13210 dB (at least 60) at typ; 3 values"), "worst at typ"),
-    (set_text("quiescent_current", "43.7 uA (at most 60) at fast; 3 values"), "states 43.7"),
+    (set_text("ota_quiescent_current", "43.7 uA (at most 60) at fast; 3 values"), "states 43.7"),
     (set_text("output_swing", "there is no [[bench]] named swing yet"), "unparsed text"),
     (lambda text: text.replace('"build/survey/netlist/ota.spice"', '"build/survey/netlist/other.spice"'),
      "does not list the schematic netlist"),
@@ -328,9 +328,9 @@ def edit_values(root, old, new):
     ("row,where,value,unit,netlist", "row,where,value,unit", "header"),
     ("dc_gain,slow,79.686111978,dB,layout", "dc_gain,slow,79.686111978,dB", "line 3: expected 5 fields"),
     ("output_swing,fast,3.26875,Vpp,layout", "output_swing,fast,3.27 V,Vpp,layout", "'3.27 V' is not a number"),
-    ("quiescent_current,typ,43.719817598", "quiescent_current,typ,nan", "'nan' is not finite"),
+    ("ota_quiescent_current,typ,43.719817598", "ota_quiescent_current,typ,nan", "'nan' is not finite"),
     ("dc_gain_mc,typ sample 1,80.239769368", "dc_gain_mc,typ sample 1,eighty", "is not a number"),
-    ("quiescent_current,slow,43.486872645,uA", "quiescent_current,slow,43.486872645,A", "in 'A', expected uA"),
+    ("ota_quiescent_current,slow,43.486872645,uA", "ota_quiescent_current,slow,43.486872645,A", "in 'A', expected uA"),
     ("dc_gain,typ,80.5,dB,schematic", "dc_gain,typ,80.5,dB,layout", "a second layout value of dc_gain at typ"),
 ])
 def test_garbled_values_fail(signoff_root, old, new, message):
