@@ -75,7 +75,9 @@ let worst = 0
 foreach offset 0.25 -0.25
   alterparam incm_offset = $offset
   reset
-  tran 0.1n $&tstop
+  * 1 ns between printed points, ngspice's own steps from its error control; 0.1 ns gave the same
+  * figure within 2 % at typ and fast in twice the time
+  tran 1n $&tstop
   let vd = v(outp) - v(outn)
   meas tran v_start find vd at=$&tstep
   let t40 = tstep + window

@@ -86,3 +86,69 @@ the OTA again in its copy, fell from 144 s to 57 s of the faults step with it.
 
 The spec rows on the extracted OTA remain the largest part, mostly the swing bench with its 595
 wiring resistors. The whole stays under a third of the 120 core-minute budget.
+
+Integrator benches
+------------------
+
+The integrator's benches entered the sign-off with this design's schematic. A run of
+``bash .ci/run`` on a clean clone at commit c486acd gave the steps below; its make test stopped
+after ``signoff run``, at the report against the extracted OTA, whose current row had moved to
+the integrator (fixed at commit 25ec20d), so /usr/bin/time printed no figure for that step.
+
+.. list-table:: Steps of .ci/run at commit c486acd
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - Core-minutes
+   * - make venv
+     - 39 s
+     - 0.6
+   * - make all (the gm/ID tables now have 41 VDS points)
+     - 231 s
+     - 5.8
+   * - pytest (449 tests and 30 expected failures), in make test
+     - 616 s
+     - about 10, one process
+   * - spec, all rows, in make test
+     - 720 s
+     - about 83, see below
+   * - faults, in make test
+     - 1309 s
+     - not measured apart
+
+Each ngspice run of the sign-off uses one thread ([spice] init in the configuration), so the
+sum of the runs' wall times, from their files' times in build/signoff/integrator_survey/spec,
+stands for their core time. In the run at c486acd:
+
+.. list-table:: Spec rows by bench, run at commit c486acd
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - probe (17 operating points and 16 AC sweeps a run)
+     - 23
+     - 36.5
+   * - swing (extracted OTA)
+     - 23
+     - 19.5
+   * - settling (two transients a run; fast takes twice as long as typ)
+     - 3
+     - 19.1
+   * - noise
+     - 3
+     - 4.3
+   * - supply (integrator)
+     - 23
+     - 2.7
+   * - gain
+     - 23
+     - 1.3
+
+The faults step runs the settling row again for the halved input pair, which is most of its time.
+With the whole of make test near 120 core-minutes by this count, the settling bench was then
+made to print every 1 ns instead of every 0.1 ns, which let ngspice take longer steps where the
+waveform allows: one fast-corner transient took 172 s of CPU time against 326 s, with the same
+error figure within 2 % at typ and fast. The final run of .ci/run prints each step's
+core-minutes.

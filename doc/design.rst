@@ -403,7 +403,8 @@ that ngspice uses each value where it should).
      - benches/integrator_settling.sp
      - error_40ns_pct: one reset cycle, four cycles of a balanced code, then a step of 2 LSBs
        (D0 to D9 high) whose PH2 is held 90 ns; the error 40 ns into that PH2 against the value
-       at its end, in % of the step, the worse of INcm - REFcm = ±0.25 V; reltol 1e-5. A step
+       at its end, in % of the step, the worse of INcm - REFcm = ±0.25 V; reltol 1e-5, points
+       printed every 1 ns. A step
        that is not 0.25 V ± 0.05 V voids the run
    * - probe
      - benches/integrator_probe.sp
