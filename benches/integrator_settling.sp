@@ -65,6 +65,9 @@ VRST rst 0 pwl(0 {vdd} {period - edge} {vdd} {period} 0)
 VHI dhi 0 {vdd}
 VLO dlo 0 0
 VSTEP dst 0 pwl(0 0 {tstep - ph1/2} 0 {tstep - ph1/2 + edge} {vdd})
+* time points exactly at the window's end and at the settled value, where the figure is read
+VMARK mark 0 pwl(0 0 {tstep + window} 0 {tend} 0 {tstop} 0)
+RMARK mark 0 1k
 XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 + dhi dhi dhi dhi dhi dhi dhi dhi dst dst dlo dlo dlo dlo dlo dlo
 + outp outn outp outn sump sumn integrator
