@@ -150,5 +150,58 @@ The faults step runs the settling row again for the halved input pair, which is 
 With the whole of make test near 120 core-minutes by this count, the settling bench was then
 made to print every 1 ns instead of every 0.1 ns, which let ngspice take longer steps where the
 waveform allows: one fast-corner transient took 172 s of CPU time against 326 s, with the same
-error figure within 2 % at typ and fast. The final run of .ci/run prints each step's
-core-minutes.
+error figure within 2 % at typ and fast. The bench then had time points set at the window's end
+and at the settled value, so that its figure is read at computed points rather than between them.
+
+A run of ``bash .ci/run`` on a clean clone at commit 9b32cab, with that bench, gave:
+
+.. list-table:: Steps of .ci/run at commit 9b32cab
+   :header-rows: 1
+
+   * - Step
+     - Wall time
+     - Core-minutes
+   * - make venv
+     - 53 s
+     - 0.8
+   * - make all
+     - 264 s
+     - 6.4
+   * - make test (pytest 575 s, spec 710 s and faults 630 s of it)
+     - 1933 s
+     - 104.9
+   * - total
+     - 2250 s
+     - 112.1
+
+.. list-table:: Spec rows by bench, run at commit 9b32cab
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - probe
+     - 23
+     - 42.8
+   * - swing (extracted OTA)
+     - 23
+     - 18.2
+   * - settling
+     - 3
+     - 10.7
+   * - noise
+     - 3
+     - 4.4
+   * - supply (integrator)
+     - 23
+     - 2.9
+   * - gain
+     - 23
+     - 1.4
+   * - ota_supply (extracted OTA, the report's current)
+     - 3
+     - 0.1
+
+The whole is 112 of the 120 core-minutes. The probe bench is the largest part: each of its 23
+runs solves 17 operating points, most of them by gmin stepping, and the next bench that joins
+the sign-off needs room made there first.

@@ -436,7 +436,7 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit c486acd. The OTA's rows are judged on Magic's extracted netlist with R
+a clean clone at commit 9b32cab. The OTA's rows are judged on Magic's extracted netlist with R
 and C (parasitics = "rc"); the integrator has no layout yet, so its rows are judged on its
 schematic, around the extracted OTA, and each stands in signoff/pending until the layout exists.
 Every row holds at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples
@@ -467,7 +467,7 @@ at the typical corner.
      - met on the schematic
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.197 % (fast); 0.032 % (typ), 0.022 % (slow)
+     - 0.197 % (fast); 0.032 % (typ), 0.024 % (slow)
      - no _mc row
      - missed at fast
    * - Differential phase margin
@@ -499,13 +499,13 @@ at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.013 % / 0.032 %
-     - 0.0082 % / 0.022 %
-     - 0.014 % / 0.197 %
+     - 0.012 % / 0.032 %
+     - 0.0085 % / 0.024 %
+     - 0.012 % / 0.197 %
    * - Summing nodes at the step, +0.25 V / -0.25 V
      - 0.97 V / 1.33 V
-     - 0.94 V / 1.39 V
-     - 1.09 V / 1.42 V
+     - 0.94 V / 1.40 V
+     - 1.09 V / 1.41 V
    * - Predicted settling error, k·exp(-40 ns/τ)
      - 0.0010 %
      - 0.0099 %

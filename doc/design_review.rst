@@ -30,7 +30,7 @@ signoff/pending.
        recompute k, β, C_L,eff and tau by hand for one capacitor set; test_error_at_the_window_
        without_slewing holds the error to k·exp(-t/tau). The integrator's switches take the 5 %
        at the slow corner (leash.integrator). The settling bench on the integrator's schematic
-       (signoff run at commit c486acd, see doc/design.rst, Results) measured 0.022 % at slow
+       (signoff run at commit 9b32cab, see doc/design.rst, Results) measured 0.024 % at slow
        against 0.0099 % predicted by k·exp(-t/tau), which tests/test_integrator.py::test_settling_
        against_the_single_pole_prediction holds within a factor of 2. The row is missed at the
        fast corner (0.197 %), where the summing nodes sit at 1.41 V, past the OTA's input range.
