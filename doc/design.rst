@@ -256,7 +256,7 @@ the summing nodes sit a quarter of the signal swing lower, which the column can 
 First integrator
 ----------------
 
-The integrator (build/CONFIG/netlist/integrator.spice, written by ``leash.integrator`` from
+The integrator (build/CONFIG/netlist/integrator.spice, written by ``leash.netlist`` from
 sizes.json) holds the OTA, 16 unit cap_cmim per side that sample the input in PH1 and serve as
 the DAC in PH2, and one feedback capacitor of 16 units per side. Sampling is bottom-plate: the
 top plates of a side's units form one node, which goes to VCMI on PH1E and to the summing node

@@ -204,7 +204,8 @@ Findings of the integrator's benches
        one-unit diode) already turns the phase. Besides the CMFB amplifier, the outputs reach
        the inputs through Cf (and the reset switch), and the pair's sources drive the large tail
        node, which closes a second common-mode loop that does not pass the CMFB amplifier.
-     - Trials on the fast corner's probe with the OTA netlist edited by hand (none adopted):
+     - Trials on the fast corner's probe, each on a copy of the OTA netlist with the named devices
+       changed by a script (none adopted):
        CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°, PH2 33° to 43°;
        20 pF or 1 pF on the CMFB node: reset 3.9° and 0.8°; CMFB tails and loads of 2 units:
        reset 21°, and of 4 units (20 µA more): 62° to 81° in every state with 1/8 µm pairs,

@@ -50,8 +50,8 @@ FIGURES = [
     Figure("swing_vppd", "swing", "linear_swing_vppd", "swing_relative"),
     Figure("ota_noise_uvrms", "noise", "ota_noise_uvrms", "noise_relative"),
 ]
-# integrator figures, printed beside the others; the report holds them against no bench yet
-NO_BENCH = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
+# integrator figures, printed beside the others; the report does not run the integrator benches yet
+NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
             "halved_dc_gain_db", "halved_error_pct", "halved_tau_ns"]
 
 # rows of the sign-off report: predicted key, unit in values.csv
@@ -379,7 +379,7 @@ def compare(predicted, schematic, extracted_figures, limits, corners):
                     failures.append("extracted")
             verdict = "FAIL " + " and ".join(failures) if failures else "pass"
             rows.append(Row(figure.key, corner, p, s, e, tolerance.text(), verdict, bool(failures)))
-    for key in NO_BENCH:
+    for key in NOT_COMPARED:
         for corner in corners:
             if key in predicted[corner]:
                 rows.append(Row(key, corner, predicted[corner][key], "not compared", "not compared", "",

@@ -300,19 +300,14 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
     low_hz, high_hz = band_hz(document, config)
 
     op = operating_point(sizes, table, vdd)
-    d, v, i = op["dev"], op["v"], op["id1_a"]
-    vds1, vsb1 = v["X1"] - v["TAIL"], v["TAIL"]
-    gm1 = d["M1"].at("gm", i, vds1, vsb1)
-    cgg1 = d["M1"].at("cgg", i, vds1, vsb1)
+    v = op["v"]
+    vds1 = v["X1"] - v["TAIL"]
     vcmo = ota.BENCH["vcmo"]
     gain_limit = rows["dc_gain"]["min"]
 
     # integrator around the OTA
-    cs, cf = capacitors(sizes, table)
-    cp = cgg1 * 1e12 + WIRING_PF
-    lsb = document["signal"]["full_scale_vppd"] / (document["loop"]["levels"] - 1)
-    step = configuration["settle_step_lsb"] * lsb * cs / cf
-    settle = settling(cs, cf, cp, CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
+    settle = closed_loop(op, sizes, table, document, config)
+    gm1, cgg1, cs, cf, cp = (settle[key] for key in ("gm1", "cgg1", "cs_pf", "cf_pf", "cp_pf"))
     ota_v2 = ota_noise_v2(op, gm1, low_hz, high_hz)
     noise_gain = (cs + cf + cp) / cs
     ktc_v2 = 2 * NOISY_EVENTS * check.BOLTZMANN * (temp + check.KELVIN) / (cs * 1e-12 * document["loop"]["osr"])
@@ -342,8 +337,24 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
         figures["dc_gain_ends_db"] = min(gain_at(sizes, table, vdd, ota.BENCH["vcmi"] + offset)
                                          for offset in (-quarter_swing(document), quarter_swing(document)))
     if halved:
-        figures.update(predict_halved(sizes, table, vdd, cs, cf, configuration, step))
+        figures.update(predict_halved(sizes, table, document, config, vdd))
     return figures
+
+
+def closed_loop(op, sizes, table, document, config, extra_cp_pf=0.0):
+    """Settling of the integrator around the OTA at one operating point, with the pair's gm and cgg,
+    the capacitors and Cp: the pair's cgg, the wiring and extra_cp_pf."""
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    vds1, vsb1 = v["X1"] - v["TAIL"], v["TAIL"]
+    gm1 = d["M1"].at("gm", i, vds1, vsb1)
+    cgg1 = d["M1"].at("cgg", i, vds1, vsb1)
+    cs, cf = capacitors(sizes, table)
+    cp = cgg1 * 1e12 + WIRING_PF + extra_cp_pf
+    configuration = document["configuration"][config]
+    lsb = document["signal"]["full_scale_vppd"] / (document["loop"]["levels"] - 1)
+    step = configuration["settle_step_lsb"] * lsb * cs / cf
+    settle = settling(cs, cf, cp, CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
+    return dict(settle, gm1=gm1, cgg1=cgg1, cs_pf=cs, cf_pf=cf, cp_pf=cp)
 
 
 def quarter_swing(document):
@@ -366,14 +377,11 @@ def halve_pair(sizes):
     return dict(sizes, devices=devices)
 
 
-def predict_halved(sizes, table, vdd, cs, cf, configuration, step):
-    op = operating_point(halve_pair(sizes), table, vdd)
-    d, v, i = op["dev"], op["v"], op["id1_a"]
-    vds1, vsb1 = v["X1"] - v["TAIL"], v["TAIL"]
-    gm1 = d["M1"].at("gm", i, vds1, vsb1)
-    cp = d["M1"].at("cgg", i, vds1, vsb1) * 1e12 + WIRING_PF
-    settle = settling(cs, cf, cp, CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
-    return {"halved_dc_gain_db": gain_db(op, gm1, ota.BENCH["vcmo"]),
+def predict_halved(sizes, table, document, config, vdd):
+    halved = halve_pair(sizes)
+    op = operating_point(halved, table, vdd)
+    settle = closed_loop(op, halved, table, document, config)
+    return {"halved_dc_gain_db": gain_db(op, settle["gm1"], ota.BENCH["vcmo"]),
             "halved_error_pct": settle["error_pct"], "halved_tau_ns": settle["tau_ns"]}
 
 

@@ -291,7 +291,7 @@ def simulated(tmp_path_factory):
 # and misses the device at L = 1.2 um; only the nmos cgg holds 2 %
 LOOKUP_AT_VGS = pytest.mark.xfail(strict=True, reason=(
     "miss:gmid_lookup_at_vgs: a lookup at a fixed VGS between grid lengths (1.0 and 1.5 um) and VSB steps "
-    "(0.5 V) misses the device's ids, gm, gds and pmos cgg by 2.5 to 60 %"))
+    "(0.5 V) misses the device's ids, gm, gds and pmos cgg by 2.5 to 59 %"))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -433,10 +433,10 @@ def test_input_device_bias(input_device, corner):
     assert abs(figures["vds"] - bias["vds"]) <= 1e-3, (figures["vds"], bias["vds"])
 
 
-# M1's fingers of 12.21 um against the tables' 5 um: gm at fast, gds and cgg at every corner miss 2 %
+# M1's fingers of 12.21 um against the tables' 5 um: gm at fast, gds and cgg at every corner miss the 2 % tolerance
 FINGER_WIDTH = pytest.mark.xfail(strict=True, reason=(
     "miss:gmid_finger_width: the tables are drawn from 5 um fingers, and M1's wider fingers differ "
-    "from them by 2 to 5 % in gds and cgg (and 2.4 % in gm at fast)"))
+    "from them by 2.1 to 3.0 % in gds, 2.2 to 5.4 % in cgg and 2.4 % in gm at fast"))
 FINGER_WIDTH_MISSES = {("gm", "fast")} | {(quantity, corner) for quantity in ("gds", "cgg") for corner in CORNERS}
 QUANTITIES_AT_BIAS = ("vgs", "gm", "gds", "cgg")
 

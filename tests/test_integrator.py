@@ -25,7 +25,7 @@ def document():
 
 @pytest.fixture(scope="module")
 def cell(sizes):
-    return integrator.subckt(sizes)
+    return netlist.integrator_subckt(sizes)
 
 
 def instances(text):
