@@ -1,5 +1,7 @@
 import math
+import re
 
+import numpy as np
 import pytest
 
 from leash import spice
@@ -10,7 +12,9 @@ STATES = ["ph2", "ph1", "ph1_load", "reset"]
 FIGURES = ([f"pm_{mode}_deg" for mode in ("diff", "cm")]
            + [f"pm_{mode}_{state}_deg" for mode in ("diff", "cm") for state in STATES]
            + [f"fu_{mode}_{state}_hz" for mode in ("diff", "cm") for state in STATES]
+           + [f"crossings_{mode}_{state}" for mode in ("diff", "cm") for state in STATES]
            + ["out_dist_v"])
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -64,9 +68,10 @@ def test_bench_at_typ(probe):
     for mode in ("diff", "cm"):
         margins = [probe[f"pm_{mode}_{state}_deg"] for state in STATES]
         # a margin under zero is a figure too: the loop is unstable there
-        assert all(-180 < margin < 180 for margin in margins), margins
+        assert all(-180 < margin <= 180 for margin in margins), margins
         assert probe[f"pm_{mode}_deg"] == min(margins)
         assert all(1e6 < probe[f"fu_{mode}_{state}_hz"] < 1e9 for state in STATES)
+        assert all(probe[f"crossings_{mode}_{state}"] == 1 for state in STATES)
     assert 0 <= probe["out_dist_v"] < 0.01
 
 
@@ -105,7 +110,109 @@ def test_swapped_probe_is_caught(edits, netlists, open_loop, tmp_path):
 
 def test_missing_crossing_voids_the_run(netlists, tmp_path):
     path = tmp_path / "probe.sp"
-    path.write_text(ph2_only([("ac dec 100 10 10G", "ac dec 100 10 1Meg")]))
+    path.write_text(ph2_only([("ac dec 50 10 10G", "ac dec 50 10 1Meg")]))
     with pytest.raises(spice.SimulationError):
         spice.bench(path, "typ", netlists, tmp_path / "run")
     assert "error: no unity crossing" in (tmp_path / "run" / "run.log").read_text()
+
+
+# margin arithmetic on stand-in loops of bench elements; every state and both modes see the same
+# loop, so each figure is the loop's own
+
+def stand_in(name, folder):
+    netlists = [CASES / "probe_loop_parts.spice", CASES / f"probe_loop_{name}.spice"]
+    return spice.bench(BENCH, "typ", netlists, folder)
+
+
+def margins_by_hand(loop, points=400001):
+    """Every unity crossing of T(j2 pi f) from 10 Hz to 10 GHz, with 180 less the distance of its
+    phase (unwrapped from 10 Hz) from zero, and the same clearance over all points of gain above 1."""
+    f = np.logspace(1, 10, points)
+    t = loop(2j * np.pi * f)
+    db, angle = 20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))
+    edges = np.nonzero(np.sign(db[:-1]) != np.sign(db[1:]))[0]
+    part = db[edges] / (db[edges] - db[edges + 1])
+    at = angle[edges] + part * (angle[edges + 1] - angle[edges])
+    hz = np.exp(np.log(f[edges]) + part * np.log(f[edges + 1] / f[edges]))
+    return hz, 180 - abs(at), 180 - abs(angle[db > 0]).max()
+
+
+def pole(f):
+    return lambda s: 1 / (1 + s / (2 * np.pi * f))
+
+
+def biquad(f, za, zb):
+    w = 2 * np.pi * f
+    return lambda s: (s**2 + 2 * za * w * s + w**2) / (s**2 + 2 * zb * w * s + w**2)
+
+
+def lead(z, pl):
+    return lambda s: (1 + s / (2 * np.pi * z)) / (1 + s / (2 * np.pi * pl))
+
+
+def product(gain, *sections):
+    return lambda s: gain * np.prod([section(s) for section in sections], axis=0)
+
+
+LOOPS = {
+    "fifth_order": product(1000, *[pole(1e6)] * 5),
+    "notch": product(1e4, pole(10e3), pole(30e6), biquad(1e6, 0.05, 0.5)),
+    "two_crossings": product(2000, pole(1e3), pole(50e6), biquad(5e6, 0.5, 0.1)),
+    "conditional": product(1e7, *[pole(1e3)] * 3, pole(50e6), *[lead(100e3, 100e6)] * 2),
+}
+
+
+def test_fifth_order_loop_fails(tmp_path):
+    # reduced modulo 360 its -377 deg would read as a margin of 163 deg
+    hz, margin, clearance = margins_by_hand(LOOPS["fifth_order"])
+    assert hz == pytest.approx([3.854e6], rel=1e-3) and margin == pytest.approx([-197.26], abs=0.01)
+    figures = stand_in("fifth_order", tmp_path)
+    for mode in ("diff", "cm"):
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[0], abs=0.1)
+        assert figures[f"pm_{mode}_deg"] < 0
+        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[0], rel=1e-3)
+    assert "phase passes 180 deg" in (tmp_path / "run.log").read_text()
+
+
+def test_notch_before_the_crossing(tmp_path):
+    hz, margin, clearance = margins_by_hand(LOOPS["notch"])
+    assert len(hz) == 1 and margin[0] == pytest.approx(31.58, abs=0.01)
+    figures = stand_in("notch", tmp_path)
+    for mode in ("diff", "cm"):
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[0], abs=0.1)
+        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[0], rel=1e-3)
+        assert figures[f"crossings_{mode}_ph2"] == 1
+
+
+def test_two_crossings_take_the_lower_margin(tmp_path):
+    hz, margin, clearance = margins_by_hand(LOOPS["two_crossings"])
+    # falls through 1, rises through it and falls again; the last has the least margin
+    assert len(hz) == 3 and margin[2] < margin[0] and margin[2] == pytest.approx(43.92, abs=0.01)
+    figures = stand_in("two_crossings", tmp_path)
+    for mode in ("diff", "cm"):
+        # 50 points a decade read the peak's phase within a few tenths of a degree
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[2], abs=0.5)
+        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[2], rel=2e-3)
+        assert figures[f"crossings_{mode}_ph2"] == 3
+
+
+def test_phase_beyond_180_at_high_gain_fails(tmp_path):
+    # the one crossing has 76.5 deg, but the phase passes -180 deg where the gain is far above 1
+    hz, margin, clearance = margins_by_hand(LOOPS["conditional"])
+    assert len(hz) == 1 and margin[0] == pytest.approx(76.54, abs=0.01) and clearance == pytest.approx(-62.06, abs=0.01)
+    figures = stand_in("conditional", tmp_path)
+    for mode in ("diff", "cm"):
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(clearance, abs=0.1)
+    assert "phase passes 180 deg by -62" in (tmp_path / "run.log").read_text()
+
+
+@pytest.mark.parametrize("name, says", [
+    ("positive", "error: loop gain not positive at the sweep's start"),
+    ("open", "argument out of range for divide"),
+])
+def test_garbled_loop_voids_the_run(name, says, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        stand_in(name, tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    assert says in log
+    assert not re.search(r"^\s*pm_", log, re.M)

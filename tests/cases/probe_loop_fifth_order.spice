@@ -1,0 +1,24 @@
+* Stand-in integrator for the probe bench's tests, with probe_loop_parts.spice:
+* T = 1000/(1 + s/p)^5 with p = 2 pi 1 MHz on each side, which crosses unity at 3.85 MHz
+* with -377.3 deg of phase, a margin of -197.3 deg
+.subckt integrator VDD VSS INP INN REFP REFN VCMI VCMO IBIAS PH1 PH1E PH2 PH2E RST D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 OTAP OTAN OUTP OUTN SUMP SUMN
+XOTA IBIAS VSS guesses
+* side P
+XAP OUTP A1P pole f=1e6
+XBP A1P A2P pole f=1e6
+XCP A2P A3P pole f=1e6
+XDP A3P A4P pole f=1e6
+XEP A4P A5P pole f=1e6
+EGP GP 0 A5P 0 -1000
+RDP GP OTAP 1
+RLP OUTP 0 1Meg
+* side N
+XAN OUTN A1N pole f=1e6
+XBN A1N A2N pole f=1e6
+XCN A2N A3N pole f=1e6
+XDN A3N A4N pole f=1e6
+XEN A4N A5N pole f=1e6
+EGN GN 0 A5N 0 -1000
+RDN GN OTAN 1
+RLN OUTN 0 1Meg
+.ends integrator
