@@ -4,7 +4,8 @@ Integrator settling, 40 ns into PH2
 * after each cycle; eight cycles moved them by under 3 mV more at the fast corner); then a step of
 * 2 DAC LSBs (D0 to D9 high) whose PH2 is held to the end. The value at the end is the settled
 * one. Two runs: INcm - REFcm at plus and minus a quarter of the signal swing, REFcm a quarter of
-* the swing under the column's reset level.
+* the swing under the column's reset level. The summing nodes' settled common mode at the two ends
+* gives sum_low_v and sum_high_v, which the post script holds to the OTA's saturated input span.
 .param vcmi=1.1 vcmo=1.6 ibias=5u swing=1.0 vref=1.0
 * column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
 * picked by the corner's supply, until the pixel column exists
@@ -75,6 +76,9 @@ XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 .option reltol=1e-5
 .control
 let worst = 0
+let runs = 0
+let sum_low_v = 0
+let sum_high_v = 0
 foreach offset 0.25 -0.25
   alterparam incm_offset = $offset
   reset
@@ -87,18 +91,34 @@ foreach offset 0.25 -0.25
   meas tran v_40 find vd at=$&t40
   meas tran v_end find vd at=$&tend
   meas tran sum_cm find v(sump) at=$&tstep
+  * settled common mode of the summing nodes, for the saturated input span of the post script
+  let sum_mid = (v(sump) + v(sumn)) / 2
+  meas tran sum_settled find sum_mid at=$&tend
   * a step far from 2 LSBs (0.25 V) means a broken run, never a figure
   if abs(abs(v_end - v_start) - 0.25) > 0.05
     echo "Error: the output stepped by $&v_end V from $&v_start V, not by 0.25 V"
     quit 1
   end
   let left = 100 * abs(v_40 - v_end) / abs(v_end - v_start)
-  echo "INcm - REFcm = $offset V: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V"
+  echo "INcm - REFcm = $offset V: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
   if left > worst
     let worst = left
   end
+  if runs = 0
+    let sum_low_v = sum_settled
+    let sum_high_v = sum_settled
+  end
+  if sum_settled < sum_low_v
+    let sum_low_v = sum_settled
+  end
+  if sum_settled > sum_high_v
+    let sum_high_v = sum_settled
+  end
+  let runs = runs + 1
 end
 let error_40ns_pct = worst
 print error_40ns_pct
+print sum_low_v
+print sum_high_v
 .endc
 .end

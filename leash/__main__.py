@@ -38,6 +38,17 @@ def main(argv=None):
     reporting.add_argument("--bench", action="append", help="only this bench (op, gain, supply, swing, "
                            "noise); may be repeated")
     reporting.add_argument("--jobs", type=int, default=None, help="simulations at a time, nproc by default")
+    saturation = commands.add_parser("saturation", help="saturation margins of the OTA's pair, cascodes and tail "
+                                     "in the probe bench's static states (states), or the saturated input span "
+                                     "against the settling bench's summing-node levels (span); paths default to "
+                                     "signoff's")
+    saturation.add_argument("action", choices=["states", "span"])
+    saturation.add_argument("--header", default=None, help="models, corner and seed; $SIGNOFF_HEADER, or for span "
+                            "the header of the deck in the run folder")
+    saturation.add_argument("--netlist", default=None, help="ota and integrator subcircuits; $SIGNOFF_NETLIST")
+    saturation.add_argument("--dir", default=None, help="run folder; $SIGNOFF_DIR")
+    saturation.add_argument("--log", default=None, help="for span, the settling bench's output; run.log in the "
+                            "run folder")
     args = parser.parse_args(argv)
 
     # check needs the standard library only, so that it runs before the venv exists
@@ -90,6 +101,13 @@ def main(argv=None):
                 return 1
             if failed:
                 print(f"leash: {report.count(failed)} outside tolerance", file=sys.stderr)
+                return 1
+        elif args.command == "saturation":
+            from leash import saturation, spice
+            try:
+                saturation.main(args.action, args.header, args.netlist, args.dir, args.log)
+            except (saturation.SaturationError, spice.SimulationError) as error:
+                print(f"leash: {error}", file=sys.stderr)
                 return 1
     except (grid.GridError, spec.SpecError, invariants.InvariantError) as error:
         print(f"leash: {error}", file=sys.stderr)
