@@ -14,9 +14,9 @@ Integrator loop phase margins, by Tian's probe
 * gmin well under the DC path's 10 pS
 .option gmin=1e-15
 
-* Starting guesses for each AC run's operating point, taken from the state's own operating point.
-* Without them every run repeats about 900 iterations of gmin stepping; with them Newton
-* converged in 71 at the typical corner. At the slow and fast corners it still falls back to gmin
+* Starting guesses for each AC run's operating point, taken from the PH2 operating point. Without
+* them every run repeats about 900 iterations of gmin stepping; with them Newton converged in 71
+* at the typical corner, in every state. At the slow and fast corners it still falls back to gmin
 * stepping. A guess only starts the solution, so a poor one costs time, never accuracy.
 .param guess_out=1.6 guess_sum=1.1 guess_tail=0.4 guess_cmfb=2.5
 .nodeset v(outp)={guess_out} v(outn)={guess_out} v(otap)={guess_out} v(otan)={guess_out}
@@ -72,8 +72,28 @@ let pm = vector(8)
 let fu = vector(8)
 let count = vector(8)
 
+* PH2 operating point: the outputs' distance from VCMO, and the starting guesses of every AC run
+op
+let out_dist_p = abs(v(outp) - const.vcmo)
+let out_dist_n = abs(v(outn) - const.vcmo)
+let const.out_dist_v = out_dist_p
+if out_dist_n > out_dist_p
+  let const.out_dist_v = out_dist_n
+end
+let guess_out = (v(outp) + v(outn)) / 2
+let guess_sum = (v(sump) + v(sumn)) / 2
+let guess_tail = v(xdut.xota.tail)
+let guess_cmfb = v(xdut.xota.cmfb)
+alterparam guess_out = $&guess_out
+alterparam guess_sum = $&guess_sum
+alterparam guess_tail = $&guess_tail
+alterparam guess_cmfb = $&guess_cmfb
+destroy all
+setplot const
+reset
+
 while state < 4
-  * the state's sources; reset undoes every alter, so each state sets all of them
+  * each state sets every source, so none depends on the state before
   let ph1_level = const.vdd * (state gt 0)
   let ph2_level = const.vdd * (state eq 0)
   let rst_level = const.vdd * (state eq 3)
@@ -85,36 +105,6 @@ while state < 4
   alter vrst dc = const.rst_level
   alter clp capacitance = const.load
   alter cln capacitance = const.load
-
-  * the state's operating point (PH1 hold's serves its loaded twin), then guesses from it
-  if state ne 2
-    op
-    if state = 0
-      let const.out_dist_v = abs(v(outp) - const.vcmo)
-      let out_dist_n = abs(v(outn) - const.vcmo)
-      if out_dist_n > const.out_dist_v
-        let const.out_dist_v = out_dist_n
-      end
-    end
-    let guess_out = (v(outp) + v(outn)) / 2
-    let guess_sum = (v(sump) + v(sumn)) / 2
-    let guess_tail = v(xdut.xota.tail)
-    let guess_cmfb = v(xdut.xota.cmfb)
-    alterparam guess_out = $&guess_out
-    alterparam guess_sum = $&guess_sum
-    alterparam guess_tail = $&guess_tail
-    alterparam guess_cmfb = $&guess_cmfb
-    destroy all
-    setplot const
-    reset
-    alter vph1 dc = const.ph1_level
-    alter vph1e dc = const.ph1_level
-    alter vph2 dc = const.ph2_level
-    alter vph2e dc = const.ph2_level
-    alter vrst dc = const.rst_level
-    alter clp capacitance = const.load
-    alter cln capacitance = const.load
-  end
 
   let mode = 0
   while mode < 2

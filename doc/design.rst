@@ -404,14 +404,34 @@ that ngspice uses each value where it should).
      - error_40ns_pct: one reset cycle, four cycles of a balanced code, then a step of 2 LSBs
        (D0 to D9 high) whose PH2 is held 90 ns; the error 40 ns into that PH2 against the value
        at its end, in % of the step, the worse of INcm - REFcm = ±0.25 V; reltol 1e-5, points
-       printed every 1 ns. A step
-       that is not 0.25 V ± 0.05 V voids the run
+       printed every 1 ns. A step that is not 0.25 V ± 0.05 V voids the run. sum_low_v and
+       sum_high_v, the settled common mode of SUMP and SUMN at the two ends; its post script
+       (``leash saturation span``) adds span_low_v and span_high_v, the span of summing-node level
+       over which the OTA's pair, cascodes and tail keep |VDS| - VDSsat ≥ 0.05 V (VCMI swept in
+       the probe's static PH2 state), and sum_span_margin_v, the lesser distance of the settled
+       levels inside it
    * - probe
      - benches/integrator_probe.sp
      - pm_diff_deg and pm_cm_deg, the lowest of four states' margins by Tian's double injection
        (PH2; PH1 hold without and with 0.176 pF, 0.31 Cs, on each output; reset with PH1), each
-       state's margin and crossing; out_dist_v, the larger distance of OUTP and OUTN from VCMO in
-       the PH2 state's operating point
+       state's margin, its crossing and its number of unity crossings; out_dist_v, the larger
+       distance of OUTP and OUTN from VCMO in the PH2 state's operating point. The phase is
+       unwrapped from 10 Hz and never reduced; a crossing's margin is 180° less the phase's
+       distance from zero, a state's margin the least over its crossings, and a state whose
+       phase lies beyond ±180° where the gain is above 1 takes that negative clearance instead.
+       50 points a decade from 10 Hz to 10 GHz; each AC run's operating point starts from its
+       state's own (.nodeset through .param, alterparam and reset)
+   * - saturation
+     - ``leash saturation states`` (command)
+     - sat_margin_v and one figure per state: the least |VDS| - VDSsat (PSP vds and vdss) of the
+       OTA's pair, cascodes and tail in the probe bench's PH2, PH1 hold and reset operating
+       points; the devices are found by role from the ota subcircuit's connectivity
+   * - kick (tests only)
+     - benches/integrator_kick.sp
+     - kick_ratio: a 2 µA, 2 ns common-mode kick into both outputs in the static reset state;
+       the largest common-mode deviation in a window one ringing period long, eight periods
+       after the first crossing of the settled level, over the first period's peak; the
+       period is read from the waveform, 100 ps steps at most
    * - noise
      - benches/integrator_noise.sp
      - ota_term_uvrms, .noise of the static PH2 state from 20 Hz to 156.25 kHz, referred to the

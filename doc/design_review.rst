@@ -189,27 +189,97 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
 Findings of the integrator's benches
 ------------------------------------
 
+The integrator's own probe bench found its common-mode loop unstable (DR-16), and a third review
+of the change planned for it added DR-17 to DR-21. The benches and rows below measure each case;
+the redesign of the common-mode loop that must pass them is the next step, so most stand open in
+signoff/pending with today's figures (``signoff sim`` on the survey schematic at commit 152e194
+unless a test is named).
+
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 30 20
+   :widths: 6 36 30 28
 
    * - ID
      - Failing case
-     - Work so far
+     - Measured by
      - State
    * - DR-16
-     - The common-mode loop of the OTA in the integrator has a margin of -2.9° to 0.8° in reset
-       and 4.5° to 7.6° in PH1 hold, so it is unstable or nearly so; its crossing lies near
-       55 MHz, where the CMFB node (the gates of the 10 µm by 2 µm PMOS loads, driven by a
-       one-unit diode) already turns the phase. Besides the CMFB amplifier, the outputs reach
-       the inputs through Cf (and the reset switch), and the pair's sources drive the large tail
-       node, which closes a second common-mode loop that does not pass the CMFB amplifier.
-     - Trials on the fast corner's probe, each on a copy of the OTA netlist with the named devices
-       changed by a script (none adopted):
-       CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°, PH2 33° to 43°;
-       20 pF or 1 pF on the CMFB node: reset 3.9° and 0.8°; CMFB tails and loads of 2 units:
-       reset 21°, and of 4 units (20 µA more): 62° to 81° in every state with 1/8 µm pairs,
-       but the OTA stops working at the slow corner (gain -36 dB), and 14° in reset with
-       2/2 µm pairs; one fifth of each PMOS load driven by the CMFB and four fifths from a
-       fixed bias (2.5 µA more): PH2 70°, PH1 hold 39° and 66° with load, reset 17°.
-     - open: cmfb_phase_margin and cmfb_phase_margin_mc in signoff/pending
+     - The common-mode loop is unstable in reset and nearly so in PH1 hold: at the fast corner
+       -2.9° in reset, 4.5° in PH1 hold and 20.1° in PH2, crossings 29 to 70 MHz. The CMFB node
+       (a one-unit diode on the gates of the PMOS loads) puts its pole just above the PH2
+       crossing, and reset and PH1 hold move the crossing two to three times higher.
+     - The cmfb_phase_margin rows of the probe bench. A second method in the time domain,
+       benches/integrator_kick.sp: a 2 µA, 2 ns common-mode kick into both outputs in reset at the
+       fast corner, with kick_ratio the largest deviation one period long, eight of the ringing's
+       own periods after its first crossing, over the first period's peak.
+       tests/test_kick.py::test_kick_decays_in_reset holds kick_ratio ≤ 0.1; stand-in ringings of
+       known damping check the ratio and the period against the hand formula
+       (test_decaying_ringing_against_hand and the cases just inside and just past 0.1).
+     - Open. The kick grows: kick_ratio 1.67 eight periods of 15.4 ns after a peak of 80 mV
+       (miss:kick_decays_in_reset). Of the two planted weaknesses, a CMFB sense delayed by 4 ns
+       (tests/cases/cmfb_sense_delayed.patch) grows as it must (kick_ratio 1.20, period
+       38 ns); halved CMFB tails (tests/cases/cmfb_tail_halved.patch) lower the outputs by
+       73 mV, take the pair out of triode and steady the loop (kick_ratio 5.3e-6), so that case
+       stays a listed miss (miss:kick_grows_with_cmfb_tail_halved). Trials on the OTA are in
+       the table below.
+   * - DR-17
+     - The probe's margin arithmetic. Unreduced, 180° plus the phase at the first crossing read
+       408° for a loop whose margin is 48°; reduced modulo 360° it passes T = 1000/(1 + s/p)^5,
+       whose -377° at its 3.85 p crossing is a margin of -197°; and a loop whose phase passes
+       -180° at high gain and comes back before its crossing passes both ways.
+     - benches/integrator_probe.sp now reads the phase unwrapped from 10 Hz (cph), never
+       reduced, takes at every unity crossing 180° less the phase's distance from zero, keeps the
+       least over the crossings and states, and gives a state whose phase lies beyond ±180°
+       anywhere the gain is above 1 that negative clearance as its margin. tests/test_probe.py
+       runs the bench on stand-in loops of bench elements (tests/cases/probe_loop_*.spice)
+       against the same loops computed in numpy: the fifth-order loop prints -197.3° and fails,
+       a notch before the crossing prints 31.6°, a loop that falls, rises and falls through unity
+       prints the third crossing's 43.9°, a loop past -180° at high gain with 76.5° at its
+       crossing prints -62.1°, and a loop of the wrong sign and one with no driver void the run.
+     - Built. A state that passes ±180° is failed outright; a recorded Nyquist count against the
+       open loop's right-half-plane poles with a kick, which the plan allows to clear such a state,
+       is not built, because no state of today's design needs it.
+   * - DR-18
+     - Capacitors that a candidate hangs on OUTP or OUTN are differential load: 150 fF of
+       feed-forward per side took the slow corner's settling error from 0.024 % to 0.113 %.
+     - The settling row of whichever arrangement is adopted, with its predicted τ in the report.
+     - Open, for the common-mode redesign.
+   * - DR-19
+     - A pole rule of three times the reset crossing is keyed to the wrong state and passes a
+       loop with 53°.
+     - The sizing's predicted margin per state against the probe, with at most 30° of lag from
+       the non-dominant poles and zeros at the highest crossing of any state.
+     - Open, for the common-mode redesign.
+   * - DR-20
+     - The summing nodes settle away from the charge-balance level and out of the span where the
+       OTA's pair and tail stay saturated.
+     - benches/integrator_settling.sp prints sum_low_v and sum_high_v, the settled common mode of
+       SUMP and SUMN at the two ends of INcm - REFcm. Its post script (``leash saturation span``)
+       sweeps VCMI in the probe's static PH2 state and finds the span of summing-node level where
+       the pair, cascodes and tail all keep |VDS| - VDSsat ≥ 0.05 V; the row summing_node_span
+       holds the lesser distance inside it at or above 0. tests/test_saturation.py covers the
+       span arithmetic and the lesser-of pick.
+     - Open. Settled at 1.038 and 1.462 V (typ), 0.988 and 1.418 V (slow), 1.107 and 1.523 V
+       (fast), against spans of 0.971 to 1.421 V, 1.019 to 1.407 V and 0.922 to 1.431 V:
+       -0.041, -0.030 and -0.093 V. The tail sets the low end and the pair the high end; at
+       slow the span is 0.39 V wide, under the 0.5 V that the column needs.
+   * - DR-21
+     - In reset the summing nodes sit at VCMO, so the pair is in triode and the reset margins
+       describe a broken amplifier.
+     - The command bench saturation (``leash saturation states``) solves the probe bench's PH2,
+       PH1 hold and reset operating points and prints the least |VDS| - VDSsat of the pair,
+       cascodes and tail, from each device's PSP outputs vds and vdss; the rows op_saturation
+       and op_saturation_mc hold it at or above 0.05 V. It finds the devices by role from the
+       ota subcircuit's connectivity, so it reads the schematic and an extracted netlist alike
+       (tests/test_saturation.py, with a hand-written extracted-style stand-in).
+     - Open. Reset gives -0.086 V (typ), -0.094 V (slow) and -0.079 V (fast), the pair at
+       26 to 48 mV against 105 to 142 mV of VDSsat; -0.094 V at worst over 20 samples. PH2 and
+       PH1 hold keep 0.149 V at worst (slow, tail).
+
+Trials on the OTA for DR-16, each on a copy of the OTA netlist with the named devices changed by a
+script (none adopted): CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°,
+PH2 33° to 43°; 20 pF or 1 pF on the CMFB node: reset 3.9° and 0.8°; CMFB tails and loads of 2
+units: reset 21°, and of 4 units (20 µA more): 62° to 81° in every state with 1/8 µm pairs, but
+the OTA stops working at the slow corner (gain -36 dB), and 14° in reset with 2/2 µm pairs; one
+fifth of each PMOS load driven by the CMFB and four fifths from a fixed bias (2.5 µA more): PH2
+70°, PH1 hold 39° and 66° with load, reset 17°.
