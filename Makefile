@@ -39,8 +39,8 @@ netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
          build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice
 gds: build/survey/gds/ota.gds
 
-SIZING := build/gmid/tables.done leash/sizing.py leash/integrator.py leash/ota.py leash/grid.py leash/gmid.py \
-          leash/loop.py
+SIZING := build/gmid/tables.done leash/sizing.py leash/settling.py leash/integrator.py leash/ota.py leash/grid.py \
+          leash/gmid.py
 build/survey/sizes.json: $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config survey
 

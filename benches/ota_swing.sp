@@ -19,65 +19,126 @@ EP inp cmi value={(v(s)+v(a))/2}
 EN inn cmi value={-(v(s)+v(a))/2}
 VCMI cmi 0 {vcmi}
 
+* Every step's operating point starts from one solved nearby, through nodesets on every net of
+* the OTA and the servo: from cold it takes 500 to 1300 Newton iterations and gmin stepping, from
+* 0.1 V away about ten. ngspice lets go of the nodesets once they have converged, so they move
+* the start and not the solution.
+.param guess_outp={vcmo} guess_outn={vcmo} guess_s=0 guess_ib={vdd/2}
++ guess_tail={vdd/2} guess_x1={vdd/2} guess_x2={vdd/2} guess_y1={vdd/2} guess_y2={vdd/2}
++ guess_cmfb={vdd/2} guess_ct1={vdd/2} guess_ct2={vdd/2} guess_cx={vdd/2} guess_nb={vdd/2}
++ guess_vbnc={vdd/2} guess_vbpc={vdd/2}
+.nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(s)={guess_s} v(ib)={guess_ib}
++ v(xdut.tail)={guess_tail} v(xdut.x1)={guess_x1} v(xdut.x2)={guess_x2} v(xdut.y1)={guess_y1}
++ v(xdut.y2)={guess_y2} v(xdut.cmfb)={guess_cmfb} v(xdut.ct1)={guess_ct1} v(xdut.ct2)={guess_ct2}
++ v(xdut.cx)={guess_cx} v(xdut.nb)={guess_nb} v(xdut.vbnc)={guess_vbnc} v(xdut.vbpc)={guess_vbpc}
+
 .control
+let limit = 60
+set bench_nets = ( outp outn s ib )
+set ota_nets = ( tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc )
+foreach net $bench_nets $ota_nets
+  let guess_$net = 0
+  let centre_$net = 0
+end
 let vod = 0
 let gain = 0
-let limit = 60
-alter vt dc = 0
-ac lin 1 1 1
-let const.gain = vdb(outp,outn)
+let centre_gain = 0
+let ends = vector(2)
+
+* cold operating point at zero
+op
+foreach net $bench_nets
+  let const.guess_$net = v($net)
+end
+foreach net $ota_nets
+  let const.guess_$net = v(xdut.$net)
+end
 destroy
 setplot const
-let centre_gain = gain
-print centre_gain
 
-* each side: 0.1 V strides outward until the gain falls under the limit, then five halvings
-let ends = vector(2)
-let side = 0
+* the centre (side -1), then each side: 0.1 V strides outward until the gain falls under the
+* limit, then five halvings between the last stride inside and the first outside
+let side = -1
+let sign = 1
+let stride = 0
+let halving = -1
+let inside = 0
+let outside = 0
 while side < 2
-  let sign = 1 - 2 * side
-  let inside = 0
-  let outside = 0
-  let found = 0
-  let stride = 1
-  while stride <= 25
-    let vod = sign * 0.1 * stride
-    alter vt dc = const.vod
-    ac lin 1 1 1
-    let const.gain = vdb(outp,outn)
-    destroy
-    setplot const
-    if gain < limit
-      let outside = vod
-      let found = 1
-      break
+  * Each stride resets the circuit onto nodesets at the previous stride's operating point, the
+  * centre's for a side's first. The halvings keep the nodesets of the last stride inside, at
+  * most 0.1 V away, and skip the reset, which costs more than both analyses.
+  if halving < 0
+    foreach net $bench_nets $ota_nets
+      let value = guess_$net
+      alterparam guess_$net = $&value
     end
-    let inside = vod
-    let stride = stride + 1
-  end
-  if found = 0
-    let outside = inside
-  end
-  let halving = 0
-  while halving < 5
-    if found = 0
-      break
-    end
-    let vod = (inside + outside) / 2
+    reset
     alter vt dc = const.vod
-    ac lin 1 1 1
-    let const.gain = vdb(outp,outn)
+    op
+    foreach net $bench_nets
+      let const.guess_$net = v($net)
+    end
+    foreach net $ota_nets
+      let const.guess_$net = v(xdut.$net)
+    end
     destroy
-    setplot const
-    if gain < limit
-      let outside = vod
+  else
+    alter vt dc = const.vod
+  end
+  ac lin 1 1 1
+  let const.gain = vdb(outp,outn)
+  destroy
+  setplot const
+
+  if side < 0
+    let centre_gain = gain
+    print centre_gain
+    foreach net $bench_nets $ota_nets
+      let centre_$net = guess_$net
+    end
+    let side = 0
+    let stride = 1
+    * no swing without gain at the centre
+    if centre_gain < limit
+      let side = 2
+    end
+  else
+    if halving < 0
+      if gain < limit
+        let outside = vod
+        let halving = 0
+      else
+        let inside = vod
+        let stride = stride + 1
+      end
     else
-      let inside = vod
+      if gain < limit
+        let outside = vod
+      else
+        let inside = vod
+      end
+      let halving = halving + 1
     end
-    let halving = halving + 1
+    * a side ends after five halvings, or at 2.5 V if no stride falls under the limit
+    if halving = 5 | stride > 25
+      let ends[side] = inside
+      let side = side + 1
+      let sign = -1
+      let stride = 1
+      let halving = -1
+      let inside = 0
+      let outside = 0
+      foreach net $bench_nets $ota_nets
+        let guess_$net = centre_$net
+      end
+    end
   end
-  let ends[side] = inside
-  let side = side + 1
+  if halving < 0
+    let vod = sign * 0.1 * stride
+  else
+    let vod = (inside + outside) / 2
+  end
 end
 
 if centre_gain < limit

@@ -8,7 +8,7 @@ across each Cf.
 
 import math
 
-from leash import clock, gmid, grid, ota, sizing
+from leash import clock, gmid, grid, ota, settling, sizing
 
 PORTS = (["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMI", "VCMO", "IBIAS", "PH1", "PH1E", "PH2", "PH2E",
           "RST"] + [f"D{i}" for i in range(16)] + ["OTAP", "OTAN", "OUTP", "OUTN", "SUMP", "SUMN"])
@@ -113,7 +113,7 @@ def size_switches(sizes, tables, document, config, log=print):
     side = sizes["capacitors"]["unit_side_um"]
     unit_pf = max(t.cmim_ff(side, side) for t in tables.values()) * 1e-3
     cs_pf, cf_pf = units * unit_pf, sizes["capacitors"]["cf_units"] * unit_pf
-    share = sizing.SWITCH_SHARE / 2 * tau_ns
+    share = settling.SWITCH_SHARE / 2 * tau_ns
     ph1_share = SAMPLE_SHARE * budget.ph1_ns / 2
     # largest on-resistance of each role, ohms: a time-constant target over the capacitance it charges
     targets = {

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leash import check, clock, grid, sizing, spec, spice
+from leash import check, clock, grid, settling, spec, spice
 
 POINTS = 65536
 WARMUP = 512
@@ -58,21 +58,15 @@ class Integrator:
 
     @property
     def tau_ns(self):
-        """Closed-loop time constant, the PH2 switches included."""
-        return self.cl_eff_pf / (self.beta * self.gm_us) * 1e3 / (1.0 - self.switch_share)
+        return settling.time_constant_ns(self.cl_eff_pf, self.beta, self.gm_us, self.switch_share)
 
     @property
     def slew_v_per_ns(self):
-        """Differential slew rate with the whole tail steered to one side."""
-        return self.tail_ua / self.cl_eff_pf * 1e-3
+        return settling.slew_v_per_ns(self.tail_ua, self.cl_eff_pf)
 
     @property
     def initial_error(self):
-        """k: the Cf kick at the start of PH2 adds to the step, in steps."""
-        cs, cf, cp, cl = self.cs_pf, self.cf_pf, self.cp_pf, self.cl_pf
-        summing = cs / (cs + cp + cf * cl / (cf + cl))
-        kick = summing * cf / (cf + cl)
-        return 1.0 + kick * cf / cs
+        return settling.initial_error(self.cs_pf, self.cf_pf, self.cp_pf, self.cl_pf)
 
     def leak(self):
         """Pole and gain of the integrator with finite OTA gain A."""
@@ -110,7 +104,7 @@ def sized(path, limits=spice.LIMITS):
         return corner, Integrator(cs_pf=p["cs_pf"], cf_pf=p["cs_pf"] * sizes["capacitors"]["cf_units"]
                                   / sizes["capacitors"]["unit_count"], beta=p["beta"], cl_eff_pf=p["cl_eff_pf"],
                                   gm_us=p["gm1_us"], gain_db=gain_limit(limits), tail_ua=2 * p["id1_ua"],
-                                  switch_share=sizing.SWITCH_SHARE)
+                                  switch_share=settling.SWITCH_SHARE)
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ZeroDivisionError) as error:
         raise LoopError(f"{path}: no sized integrator to run the loop with ({error})") from None
 
@@ -125,18 +119,6 @@ def quantize(y, levels):
     """Mid-tread quantizer of levels - 1 steps over -1 to 1; returns the code 0 .. levels - 1."""
     steps = levels - 1
     return np.clip(np.rint((y + 1.0) * steps / 2.0), 0, steps).astype(int)
-
-
-def settle_residual(delta_v, tau_ns, time_ns, k, slew_v_per_ns):
-    """What is left of a step delta_v after time_ns: linear settling from an initial error of
-    k steps, or slewing first where the initial slope exceeds the slew rate."""
-    initial = k * np.abs(delta_v)
-    slewing = initial / tau_ns > slew_v_per_ns
-    slew_end = np.where(slewing, initial / slew_v_per_ns - tau_ns, 0.0)
-    linear = initial * np.exp(-time_ns / tau_ns)
-    after_slew = np.where(time_ns < slew_end, initial - slew_v_per_ns * time_ns,
-                          slew_v_per_ns * tau_ns * np.exp(-(time_ns - slew_end) / tau_ns))
-    return np.sign(delta_v) * np.where(slewing, after_slew, linear)
 
 
 def sine(amplitudes, points=POINTS, signal_bin=SIGNAL_BIN, warmup=WARMUP):
@@ -174,7 +156,7 @@ def simulate(loop, u, integrator=None, settle_ns=None, full_scale_v=1.0, temp_c=
     gain = np.ones(lanes)
     weights = np.ones((lanes, units))
     noise = np.zeros_like(u)
-    settling = lane_mask("settling")
+    settles = lane_mask("settling")
     if integrator is not None:
         leak_pole, leak_gain = integrator.leak()
         pole = np.where(lane_mask("gain"), leak_pole, 1.0)
@@ -185,10 +167,10 @@ def simulate(loop, u, integrator=None, settle_ns=None, full_scale_v=1.0, temp_c=
         sigma_v = math.sqrt(NOISY_EVENTS * 2 * check.BOLTZMANN * (temp_c + check.KELVIN) / (integrator.cs_pf * 1e-12))
         noise = np.random.default_rng(noise_seed).normal(0.0, sigma_v / full_scale_v, u.shape)
         noise *= lane_mask("noise")[:, None]
-        if settling.any():
+        if settles.any():
             if settle_ns is None:
                 raise LoopError("a run with settling needs the settling time")
-            settle_ns = np.where(settling, np.broadcast_to(np.asarray(settle_ns, dtype=float), (lanes,)), np.inf)
+            settle_ns = np.where(settles, np.broadcast_to(np.asarray(settle_ns, dtype=float), (lanes,)), np.inf)
         k, tau, slew = integrator.initial_error, integrator.tau_ns, integrator.slew_v_per_ns
     cumulative = np.concatenate([np.zeros((lanes, 1)), np.cumsum(weights, axis=1)], axis=1)
     total = cumulative[:, -1]
@@ -210,9 +192,9 @@ def simulate(loop, u, integrator=None, settle_ns=None, full_scale_v=1.0, temp_c=
         dac = (2.0 * cumulative[rows, code] - total) / units
         step = a1 * (total / units * (un + noise[:, n]) - b1 * dac)
         x1_next = pole * x1 + gain * step
-        if settling.any():
+        if settles.any():
             delta = (x1_next - x1) * full_scale_v
-            x1_next = x1_next - settle_residual(delta, tau, settle_ns, k, slew) / full_scale_v
+            x1_next = x1_next - settling.residual(delta, tau, settle_ns, k, slew) / full_scale_v
         x2 = x2 + a2 * (x1 + c1 * un - b2 * v)
         x1 = x1_next
     return v_out, x1_out, x2_out
@@ -319,8 +301,8 @@ def write_report(document, name, out, sizes=None):
         except check.InvariantError:
             fits.append("window outside PH2")
     step_v = settle_step * full_scale_v
-    borrow_error = [abs(settle_residual(np.array([step_v]), integrator.tau_ns, b.integrate_ns,
-                                        integrator.initial_error, integrator.slew_v_per_ns)[0]) / step_v
+    borrow_error = [abs(settling.residual(np.array([step_v]), integrator.tau_ns, b.integrate_ns,
+                                          integrator.initial_error, integrator.slew_v_per_ns)[0]) / step_v
                     for b in budgets]
 
     poles = ntf_poles(loop)
@@ -409,8 +391,9 @@ def write_report(document, name, out, sizes=None):
         "|---|---|---|---|---|---|---|---|",
     ]
     lines += [f"| {b.borrow:g} | {b.ph1_ns:.2f} | {b.ph2_ns:.2f} | {b.integrate_ns:.2f} | {fit} | {error * 100:.3g} | "
-              f"{settling:.1f} | {sndr:.1f} |"
-              for b, fit, error, settling, sndr in zip(budgets, fits, borrow_error, borrow_settling_sndr, borrow_sndr)]
+              f"{settling_sndr:.1f} | {sndr:.1f} |"
+              for b, fit, error, settling_sndr, sndr
+              in zip(budgets, fits, borrow_error, borrow_settling_sndr, borrow_sndr)]
     lines += ["", f"The PSD of the ideal and the non-ideal run at {AMPLITUDES_DBFS[peak]:g} dBFS is in loop_psd.png.", ""]
     (out / "loop.md").write_text("\n".join(lines))
 

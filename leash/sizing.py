@@ -11,9 +11,7 @@ import math
 import tomllib
 from pathlib import Path
 
-import numpy as np
-
-from leash import check, gmid, grid, ota
+from leash import check, gmid, grid, ota, settling
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,7 +21,6 @@ UNIT_W_UM, UNIT_L_UM = 2.0, 2.0  # mirror unit of both kinds
 PAIR_FINGERS = 4                # per input device, ABBA over BAAB
 WIRING_PF = 0.02                # summing-node wiring
 CL_PF = 0.08                    # CMFB sense and wiring on each output in PH2
-SWITCH_SHARE = 0.05             # of tau, for the PH2 charge-path switches
 NOISY_EVENTS = 2                # PH1 sampling and PH2 transfer
 
 # design margins against the rows' limits
@@ -249,26 +246,6 @@ def capacitors(sizes, table):
     return caps["unit_count"] * unit, caps["cf_units"] * unit
 
 
-def initial_error(cs, cf, cp, cl):
-    """k: the Cf kick at the start of PH2 adds to the step, in steps."""
-    summing = cs / (cs + cp + cf * cl / (cf + cl))
-    kick = summing * cf / (cf + cl)
-    return 1.0 + kick * cf / cs
-
-
-def settling(cs, cf, cp, cl, gm1, tail, window_ns, step_v):
-    """Closed-loop tau, k and the error left at the window's end, with slewing at the tail current."""
-    from leash import loop
-    beta = cf / (cf + cs + cp)
-    cl_eff = cl + cf * (1 - beta)
-    tau_ns = cl_eff / (beta * gm1) * 1e-3 / (1 - SWITCH_SHARE)
-    k = initial_error(cs, cf, cp, cl)
-    slew = tail * 1e6 / cl_eff * 1e-3
-    residual = float(loop.settle_residual(np.array([step_v]), tau_ns, window_ns, k, slew)[0])
-    return {"beta": beta, "cl_eff_pf": cl_eff, "tau_ns": tau_ns, "k": k,
-            "error_pct": abs(residual) / step_v * 100}
-
-
 def poles(op, cgg1):
     """The lower non-dominant pole, rad/s: the NMOS cascode's source (X1) or the PMOS cascode's (Y1)."""
     d, v, i, vdd = op["dev"], op["v"], op["id1_a"], op["vdd"]
@@ -328,7 +305,7 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
         "beta": settle["beta"], "cl_eff_pf": settle["cl_eff_pf"], "k": settle["k"],
         "tau_ns": settle["tau_ns"], "error_pct": settle["error_pct"],
         "vds1": vds1,
-        "pole_ratio": poles(op, cgg1) * settle["tau_ns"] * 1e-9 * (1 - SWITCH_SHARE) / UGF_STATES,
+        "pole_ratio": poles(op, cgg1) * settle["tau_ns"] * 1e-9 * (1 - settling.SWITCH_SHARE) / UGF_STATES,
         "tail_headroom_v": v["TAIL"],
         # with the summing nodes a quarter of the signal swing low, as the column can put them
         "tail_headroom_low_v": v["TAIL"] - quarter_swing(document),
@@ -353,7 +330,8 @@ def closed_loop(op, sizes, table, document, config, extra_cp_pf=0.0):
     configuration = document["configuration"][config]
     lsb = document["signal"]["full_scale_vppd"] / (document["loop"]["levels"] - 1)
     step = configuration["settle_step_lsb"] * lsb * cs / cf
-    settle = settling(cs, cf, cp, CL_PF, gm1, op["tail_a"], configuration["settle_window_ns"], step)
+    window = configuration["settle_window_ns"]
+    settle = settling.figures(cs, cf, cp, CL_PF, gm1 * 1e6, op["tail_a"] * 1e6, window, step)
     return dict(settle, gm1=gm1, cgg1=cgg1, cs_pf=cs, cf_pf=cf, cp_pf=cp)
 
 

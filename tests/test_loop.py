@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from leash import check, clock, loop, spec
+from leash import check, clock, loop, settling, spec
 from conftest import ROOT, built_sizes
 
 SPEC = ROOT / "specs/readout.toml"
@@ -145,7 +145,7 @@ def test_leaky_integrator_settles_at_the_ota_gain(estimate):
 
 
 def test_linear_settling_by_hand():
-    residual = loop.settle_residual(np.array([0.25, -0.25]), 5.0, 40.0, 1.6, 1.0)
+    residual = settling.residual(np.array([0.25, -0.25]), 5.0, 40.0, 1.6, 1.0)
     assert residual[0] == pytest.approx(0.25 * 1.6 * math.exp(-8))
     assert residual[1] == pytest.approx(-residual[0])
 
@@ -153,8 +153,8 @@ def test_linear_settling_by_hand():
 def test_slewing_starts_just_past_the_slew_rate():
     tau, k, slew = 5.0, 1.6, 0.1
     edge = slew * tau / k                 # largest step that settles linearly
-    inside = loop.settle_residual(np.array([edge * 0.999]), tau, 40.0, k, slew)[0]
-    past = loop.settle_residual(np.array([edge * 1.01]), tau, 40.0, k, slew)[0]
+    inside = settling.residual(np.array([edge * 0.999]), tau, 40.0, k, slew)[0]
+    past = settling.residual(np.array([edge * 1.01]), tau, 40.0, k, slew)[0]
     assert inside == pytest.approx(k * edge * 0.999 * math.exp(-8))
     # slewing for k 1.01 edge / slew - tau, then linear from slew tau
     slew_end = k * edge * 1.01 / slew - tau
@@ -163,7 +163,7 @@ def test_slewing_starts_just_past_the_slew_rate():
 
 
 def test_still_slewing_at_the_end():
-    residual = loop.settle_residual(np.array([2.0]), 5.0, 10.0, 1.5, 0.1)[0]
+    residual = settling.residual(np.array([2.0]), 5.0, 10.0, 1.5, 0.1)[0]
     assert residual == pytest.approx(1.5 * 2.0 - 0.1 * 10.0)
 
 
@@ -171,7 +171,7 @@ def test_borrow_lengthens_the_settling_time(document):
     survey = document["configuration"]["survey"]
     times = [clock.budget("survey", survey, b).integrate_ns for b in (0.0, 0.06, 0.12, 0.18)]
     assert times == sorted(times) and times[2] == pytest.approx(0.8 * 54.88)
-    errors = [loop.settle_residual(np.array([0.25]), 4.8, t, 1.56, 1.0)[0] for t in reversed(times)]
+    errors = [settling.residual(np.array([0.25]), 4.8, t, 1.56, 1.0)[0] for t in reversed(times)]
     assert errors == sorted(errors)
 
 

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from leash import compare, gmid, grid, netlist, operating, sizing, spice
+from leash import compare, gmid, grid, netlist, operating, settling, sizing, spice
 from conftest import ROOT, built_sizes
 
 CONFIGS = ("survey", "slow_scan")
@@ -47,12 +47,12 @@ def test_hand_figures_of_the_capacitor_set():
 
 
 def test_initial_error_against_hand():
-    assert sizing.initial_error(CS, CF, CP, CL) == pytest.approx(by_hand()["k"], rel=1e-3)
+    assert settling.initial_error(CS, CF, CP, CL) == pytest.approx(by_hand()["k"], rel=1e-3)
 
 
 @pytest.mark.parametrize("figure", ["beta", "cl_eff_pf", "k", "tau_ns"])
 def test_settling_against_hand(figure):
-    settled = sizing.settling(CS, CF, CP, CL, GM, NO_SLEW_TAIL_A, 40.0, STEP_V)
+    settled = settling.figures(CS, CF, CP, CL, GM * 1e6, NO_SLEW_TAIL_A * 1e6, 40.0, STEP_V)
     assert settled[figure] == pytest.approx(by_hand()[figure], rel=1e-3)
 
 
@@ -60,7 +60,7 @@ def test_error_at_the_window_without_slewing():
     hand = by_hand()
     slew_v_per_ns = NO_SLEW_TAIL_A / (hand["cl_eff_pf"] * 1e-12) * 1e-9
     assert hand["k"] * STEP_V / hand["tau_ns"] < slew_v_per_ns / 10
-    settled = sizing.settling(CS, CF, CP, CL, GM, NO_SLEW_TAIL_A, 40.0, STEP_V)
+    settled = settling.figures(CS, CF, CP, CL, GM * 1e6, NO_SLEW_TAIL_A * 1e6, 40.0, STEP_V)
     expected = hand["k"] * math.exp(-40.0 / hand["tau_ns"]) * 100
     assert settled["error_pct"] == pytest.approx(expected, rel=1e-3)
 
