@@ -388,7 +388,9 @@ that ngspice uses each value where it should).
    * - swing
      - benches/ota_swing.sp
      - linear_swing_vppd, the differential output span where the gain at 1 Hz stays at or
-       above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV)
+       above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV). Each step's
+       operating point starts from a nearby solved one (.nodeset on every net of the OTA and the
+       servo), which takes it from 500 to 1300 Newton iterations to about twenty
    * - ota_supply
      - benches/ota_supply.sp
      - iq_ua, the OTA's current from VDD plus IBIAS (no specification row; the report's)

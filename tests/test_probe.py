@@ -119,9 +119,15 @@ def test_missing_crossing_voids_the_run(netlists, tmp_path):
 # margin arithmetic on stand-in loops of bench elements; every state and both modes see the same
 # loop, so each figure is the loop's own
 
-def stand_in(name, folder):
-    netlists = [CASES / "probe_loop_parts.spice", CASES / f"probe_loop_{name}.spice"]
-    return spice.bench(BENCH, "typ", netlists, folder)
+def stand_in(name, folder, edits=()):
+    """The bench on a stand-in loop, with pieces of the stand-in's text replaced."""
+    text = (CASES / f"probe_loop_{name}.spice").read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stand_in.spice").write_text(text)
+    return spice.bench(BENCH, "typ", [CASES / "probe_loop_parts.spice", folder / "stand_in.spice"], folder / "run")
 
 
 def margins_by_hand(loop, points=400001):
@@ -159,6 +165,7 @@ LOOPS = {
     "notch": product(1e4, pole(10e3), pole(30e6), biquad(1e6, 0.05, 0.5)),
     "two_crossings": product(2000, pole(1e3), pole(50e6), biquad(5e6, 0.5, 0.1)),
     "conditional": product(1e7, *[pole(1e3)] * 3, pole(50e6), *[lead(100e3, 100e6)] * 2),
+    "dip_first": product(1000, pole(1e3), pole(50e6), biquad(300e3, 0.05, 0.5)),
 }
 
 
@@ -171,7 +178,7 @@ def test_fifth_order_loop_fails(tmp_path):
         assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[0], abs=0.1)
         assert figures[f"pm_{mode}_deg"] < 0
         assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[0], rel=1e-3)
-    assert "phase passes 180 deg" in (tmp_path / "run.log").read_text()
+    assert "phase passes 180 deg" in (tmp_path / "run" / "run.log").read_text()
 
 
 def test_notch_before_the_crossing(tmp_path):
@@ -196,6 +203,29 @@ def test_two_crossings_take_the_lower_margin(tmp_path):
         assert figures[f"crossings_{mode}_ph2"] == 3
 
 
+def test_first_of_three_crossings_has_the_lower_margin(tmp_path):
+    # the opposite order of the case above: the first crossing, below a notch, has the least margin
+    hz, margin, clearance = margins_by_hand(LOOPS["dip_first"])
+    assert len(hz) == 3 and margin[0] < margin[2] and margin[0] == pytest.approx(35.66, abs=0.01)
+    figures = stand_in("dip_first", tmp_path)
+    for mode in ("diff", "cm"):
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[0], abs=0.5)
+        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[0], rel=2e-3)
+        assert figures[f"crossings_{mode}_ph2"] == 3
+
+
+@pytest.mark.parametrize("gain", [7.6, 8.4])
+def test_crossing_just_inside_and_just_past_180(gain, tmp_path):
+    # K/(1 + s/p)^3 reaches -180 deg where its gain is K/8
+    hz, margin, clearance = margins_by_hand(product(gain, *[pole(1e6)] * 3))
+    assert len(hz) == 1 and (margin[0] > 0) == (gain < 8)
+    figures = stand_in("third_order", tmp_path, [(" -8.4\n", f" -{gain}\n")])
+    assert figures["pm_cm_deg"] == pytest.approx(margin[0], abs=0.1)
+    assert (figures["pm_cm_deg"] > 0) == (gain < 8)
+    passed = "phase passes 180 deg" in (tmp_path / "run" / "run.log").read_text()
+    assert passed == (gain > 8)
+
+
 def test_phase_beyond_180_at_high_gain_fails(tmp_path):
     # the one crossing has 76.5 deg, but the phase passes -180 deg where the gain is far above 1
     hz, margin, clearance = margins_by_hand(LOOPS["conditional"])
@@ -203,7 +233,7 @@ def test_phase_beyond_180_at_high_gain_fails(tmp_path):
     figures = stand_in("conditional", tmp_path)
     for mode in ("diff", "cm"):
         assert figures[f"pm_{mode}_deg"] == pytest.approx(clearance, abs=0.1)
-    assert "phase passes 180 deg by -62" in (tmp_path / "run.log").read_text()
+    assert "phase passes 180 deg by -62" in (tmp_path / "run" / "run.log").read_text()
 
 
 @pytest.mark.parametrize("name, says", [
@@ -213,6 +243,6 @@ def test_phase_beyond_180_at_high_gain_fails(tmp_path):
 def test_garbled_loop_voids_the_run(name, says, tmp_path):
     with pytest.raises(spice.SimulationError):
         stand_in(name, tmp_path)
-    log = (tmp_path / "run.log").read_text()
+    log = (tmp_path / "run" / "run.log").read_text()
     assert says in log
     assert not re.search(r"^\s*pm_", log, re.M)
