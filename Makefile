@@ -52,9 +52,12 @@ build/slow_scan/sizes.json: build/survey/sizes.json $(SIZING)
 build/%/netlist/ota.spice build/%/netlist/integrator.spice: build/%/sizes.json leash/netlist.py leash/integrator.py
 	$(PYTHON) -m leash netlist --config $*
 
+# The kit's PCell library writes and deletes a fixed file in the temporary folder as it loads,
+# so two KLayout runs at once (the sign-off's planted faults build side by side) can remove it
+# under each other: each run gets a temporary folder of its own.
 build/%/gds/ota.gds: build/%/sizes.json leash/ota.py $(wildcard leash/layout/*.py)
-	@mkdir -p $(@D)
-	klayout -zz -r leash/layout/ota.py -rd sizes=build/$*/sizes.json -rd out=$@
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/ota.py -rd sizes=build/$*/sizes.json -rd out=$@
 
 # predicted figures against the schematic (and the extracted netlist, once signoff has run)
 report: build/survey/report.md build/slow_scan/report.md

@@ -6,7 +6,7 @@ Integrator common-mode kick in reset
 .param kick=2u start=2n width=2n edge=10p
 .param kick_end={start + width + edge}
 * ratio read N periods into the ringing; a ringing slower than the longest period fails
-.param periods=8 longest=50n
+.param periods=5 longest=50n
 * 100 ps gave the waveform of 50 ps within 0.1 % at the fast corner, in half the time
 .param look=5n maxstep=100p
 * a move under 1 mV is no kick; ringing under 1e-4 of the kick's move is numerical noise

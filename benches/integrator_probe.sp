@@ -14,13 +14,20 @@ Integrator loop phase margins, by Tian's probe
 * gmin well under the DC path's 10 pS
 .option gmin=1e-15
 
-* Starting guesses for each AC run's operating point, taken from the PH2 operating point. Without
-* them every run repeats about 900 iterations of gmin stepping; with them Newton converged in 71
-* at the typical corner, in every state. At the slow and fast corners it still falls back to gmin
-* stepping. A guess only starts the solution, so a poor one costs time, never accuracy.
-.param guess_out=1.6 guess_sum=1.1 guess_tail=0.4 guess_cmfb=2.5
-.nodeset v(outp)={guess_out} v(outn)={guess_out} v(otap)={guess_out} v(otan)={guess_out}
-+ v(sump)={guess_sum} v(sumn)={guess_sum} v(xdut.xota.tail)={guess_tail} v(xdut.xota.cmfb)={guess_cmfb}
+* Starting guesses for each AC run's operating point: every net of the OTA and its ports, from
+* the PH2 operating point. From cold each operating point takes about 900 iterations of gmin
+* stepping; from these, 50 to 70 at every corner and in every state. The bias nets matter most,
+* and guesses on the outputs and the tail alone often fell back to gmin stepping. A guess only
+* starts the solution, so a poor one costs time, never accuracy.
+.param guess_outp=1.6 guess_outn=1.6 guess_sump=1.1 guess_sumn=1.1 guess_ib=1 guess_tail=0.4
++ guess_x1=0.8 guess_x2=0.8 guess_y1=2.5 guess_y2=2.5 guess_cmfb=2.5 guess_ct1=0.5 guess_ct2=0.5
++ guess_cx=2.5 guess_nb=0.8 guess_vbnc=1.6 guess_vbpc=2
+.nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(sump)={guess_sump} v(sumn)={guess_sumn}
++ v(ib)={guess_ib} v(xdut.xota.tail)={guess_tail} v(xdut.xota.x1)={guess_x1}
++ v(xdut.xota.x2)={guess_x2} v(xdut.xota.y1)={guess_y1} v(xdut.xota.y2)={guess_y2}
++ v(xdut.xota.cmfb)={guess_cmfb} v(xdut.xota.ct1)={guess_ct1} v(xdut.xota.ct2)={guess_ct2}
++ v(xdut.xota.cx)={guess_cx} v(xdut.xota.nb)={guess_nb} v(xdut.xota.vbnc)={guess_vbnc}
++ v(xdut.xota.vbpc)={guess_vbpc}
 
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
@@ -80,14 +87,14 @@ let const.out_dist_v = out_dist_p
 if out_dist_n > out_dist_p
   let const.out_dist_v = out_dist_n
 end
-let guess_out = (v(outp) + v(outn)) / 2
-let guess_sum = (v(sump) + v(sumn)) / 2
-let guess_tail = v(xdut.xota.tail)
-let guess_cmfb = v(xdut.xota.cmfb)
-alterparam guess_out = $&guess_out
-alterparam guess_sum = $&guess_sum
-alterparam guess_tail = $&guess_tail
-alterparam guess_cmfb = $&guess_cmfb
+foreach net outp outn sump sumn ib
+  let value = v($net)
+  alterparam guess_$net = $&value
+end
+foreach net tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc
+  let value = v(xdut.xota.$net)
+  alterparam guess_$net = $&value
+end
 destroy all
 setplot const
 reset

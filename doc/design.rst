@@ -431,7 +431,7 @@ that ngspice uses each value where it should).
    * - kick (tests only)
      - benches/integrator_kick.sp
      - kick_ratio: a 2 µA, 2 ns common-mode kick into both outputs in the static reset state;
-       the largest common-mode deviation in a window one ringing period long, eight periods
+       the largest common-mode deviation in a window one ringing period long, five periods
        after the first crossing of the settled level, over the first period's peak; the
        period is read from the waveform, 100 ps steps at most
    * - noise

@@ -210,16 +210,16 @@ unless a test is named).
        crossing, and reset and PH1 hold move the crossing two to three times higher.
      - The cmfb_phase_margin rows of the probe bench. A second method in the time domain,
        benches/integrator_kick.sp: a 2 µA, 2 ns common-mode kick into both outputs in reset at the
-       fast corner, with kick_ratio the largest deviation one period long, eight of the ringing's
+       fast corner, with kick_ratio the largest deviation one period long, five of the ringing's
        own periods after its first crossing, over the first period's peak.
        tests/test_kick.py::test_kick_decays_in_reset holds kick_ratio ≤ 0.1; stand-in ringings of
        known damping check the ratio and the period against the hand formula
        (test_decaying_ringing_against_hand and the cases just inside and just past 0.1).
-     - Open. The kick grows: kick_ratio 1.67 eight periods of 15.4 ns after a peak of 80 mV
+     - Open. The kick grows: kick_ratio 1.57 five periods of 15.4 ns after a peak of 80 mV
        (miss:kick_decays_in_reset). Of the two planted weaknesses, a CMFB sense delayed by 4 ns
        (tests/cases/cmfb_sense_delayed.patch) grows as it must (kick_ratio 1.20, period
        38 ns); halved CMFB tails (tests/cases/cmfb_tail_halved.patch) lower the outputs by
-       73 mV, take the pair out of triode and steady the loop (kick_ratio 5.3e-6), so that case
+       73 mV, take the pair out of triode and steady the loop (kick_ratio 3.9e-4), so that case
        stays a listed miss (miss:kick_grows_with_cmfb_tail_halved). Trials on the OTA are in
        the table below.
    * - DR-17

@@ -97,7 +97,7 @@ def test_bench_at_fast(fast):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:kick_decays_in_reset: a 2 uA, 2 ns common-mode kick into both outputs in reset at the fast "
-    "corner grows, kick_ratio 1.67 eight periods of 15.4 ns after a ringing peak of 80 mV (DR-16 of "
+    "corner grows, kick_ratio 1.57 five periods of 15.4 ns after a ringing peak of 80 mV (DR-16 of "
     "the design review)"))
 def test_kick_decays_in_reset(fast):
     assert fast["kick_ratio"] <= LIMIT
@@ -119,7 +119,7 @@ def test_patch_halves_the_cmfb_tails_alone(halved, netlists):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:kick_grows_with_cmfb_tail_halved: halving MC5 and MC6 steadies the reset loop at the fast "
-    "corner instead of weakening it, kick_ratio 5.3e-6 eight periods of 29.1 ns after a ringing peak "
+    "corner instead of weakening it, kick_ratio 3.9e-4 five periods of 29.1 ns after a ringing peak "
     "of 48 mV, outputs at 1.527 V, so the planted weakness does not show that the kick test can fail"))
 def test_halved_cmfb_tails_grow(halved, tmp_path):
     figures = spice.bench(BENCH, "fast", halved, tmp_path)

@@ -27,9 +27,19 @@ C1 b out {1/(6.283185307179586*z*1k)}
 R2 out 0 {1k/(pl/z - 1)}
 .ends
 
-* the nodes that the probe bench seeds with starting guesses, and a load for IBIAS
+* the OTA's nets that the probe bench seeds with starting guesses, and a load for IBIAS
 .subckt guesses ibias vss
 R1 tail 0 1k
-R2 cmfb 0 1k
+R2 x1 0 1k
+R3 x2 0 1k
+R4 y1 0 1k
+R5 y2 0 1k
+R6 cmfb 0 1k
+R7 ct1 0 1k
+R8 ct2 0 1k
+R9 cx 0 1k
+R10 nb 0 1k
+R11 vbnc 0 1k
+R12 vbpc 0 1k
 RB ibias vss 100k
 .ends
