@@ -14,14 +14,16 @@ Integrator loop phase margins, by Tian's probe
 * gmin well under the DC path's 10 pS
 .option gmin=1e-15
 
-* Starting guesses for each AC run's operating point: every net of the OTA and its ports, from
-* the PH2 operating point. From cold each operating point takes about 900 iterations of gmin
-* stepping; from these, 50 to 70 at every corner and in every state. The bias nets matter most,
-* and guesses on the outputs and the tail alone often fell back to gmin stepping. A guess only
+* Starting guesses for the operating points: every net of the OTA and its ports, first from the
+* PH2 operating point at the typical corner (the nets near VDD follow it), then from the run's own
+* PH2 operating point for each AC run. From cold each operating point takes about 900 iterations
+* of gmin stepping; from these, 50 to 70 at every corner and in every state. The bias nets matter
+* most: guesses on the outputs and the tail alone often fell back to gmin stepping. A guess only
 * starts the solution, so a poor one costs time, never accuracy.
-.param guess_outp=1.6 guess_outn=1.6 guess_sump=1.1 guess_sumn=1.1 guess_ib=1 guess_tail=0.4
-+ guess_x1=0.8 guess_x2=0.8 guess_y1=2.5 guess_y2=2.5 guess_cmfb=2.5 guess_ct1=0.5 guess_ct2=0.5
-+ guess_cx=2.5 guess_nb=0.8 guess_vbnc=1.6 guess_vbpc=2
+.param guess_outp={vcmo} guess_outn={vcmo} guess_sump={vcmi + (vcmo - vcmi)/11}
++ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.82 guess_tail=0.4 guess_x1=0.79 guess_x2=0.79
++ guess_y1={vdd - 0.41} guess_y2={vdd - 0.41} guess_cmfb={vdd - 1.05} guess_ct1=0.76 guess_ct2=0.76
++ guess_cx={vdd - 1.05} guess_nb=0.75 guess_vbnc=1.69 guess_vbpc={vdd - 1.41}
 .nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(sump)={guess_sump} v(sumn)={guess_sumn}
 + v(ib)={guess_ib} v(xdut.xota.tail)={guess_tail} v(xdut.xota.x1)={guess_x1}
 + v(xdut.xota.x2)={guess_x2} v(xdut.xota.y1)={guess_y1} v(xdut.xota.y2)={guess_y2}
