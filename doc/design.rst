@@ -400,7 +400,8 @@ that ngspice uses each value where it should).
        at or above 60 dB, in 0.1 V steps (no specification row)
    * - supply
      - benches/integrator_supply.sp
-     - iq_ua, the integrator's current from VDD plus IBIAS, static in PH2
+     - iq_ua, the integrator's current from VDD plus IBIAS, static in PH2; its operating point
+       starts from the probe bench's first guesses
    * - settling
      - benches/integrator_settling.sp
      - error_40ns_pct: one reset cycle, four cycles of a balanced code, then a step of 2 LSBs
@@ -421,8 +422,9 @@ that ngspice uses each value where it should).
        unwrapped from 10 Hz and never reduced; a crossing's margin is 180° less the phase's
        distance from zero, a state's margin the least over its crossings, and a state whose
        phase lies beyond ±180° where the gain is above 1 takes that negative clearance instead.
-       50 points a decade from 10 Hz to 10 GHz; each AC run's operating point starts from its
-       state's own (.nodeset through .param, alterparam and reset)
+       50 points a decade from 10 Hz to 10 GHz. The operating points start from guesses on every
+       net of the OTA (.nodeset through .param): the typical corner's PH2 levels for the first,
+       the run's own PH2 levels (alterparam and reset) for each AC run
    * - saturation
      - ``leash saturation states`` (command)
      - sat_margin_v and one figure per state: the least |VDS| - VDSsat (PSP vds and vdss) of the
@@ -458,11 +460,13 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit 9b32cab. The OTA's rows are judged on Magic's extracted netlist with R
-and C (parasitics = "rc"); the integrator has no layout yet, so its rows are judged on its
-schematic, around the extracted OTA, and each stands in signoff/pending until the layout exists.
-Every row holds at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples
-at the typical corner.
+a clean clone at commit cd37fe5. The OTA's rows are judged on Magic's extracted netlist with R
+and C (parasitics = "rc"). The integrator has no layout yet, so its rows are judged on its
+schematic, and each stands in signoff/pending until the layout exists. Note that a bench's
+netlist holds only the cells that it names, so the integrator benches run the integrator's
+schematic with the OTA's schematic inside it, not the extracted OTA (the cells file of each run
+in build/signoff/integrator_survey/spec shows it). Every row holds at the typical, slow and fast
+corners, and the _mc rows over 20 mismatch samples at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -509,9 +513,19 @@ at the typical corner.
      - met on the schematic
    * - PH2 outputs from VCMO (project row)
      - at most 0.1 V
-     - 4.3 mV (slow)
-     - 20.1 mV
+     - 4.9 mV (slow)
+     - 21.6 mV
      - met on the schematic
+   * - Pair, cascodes and tail beyond VDSsat in every probe state (project row)
+     - at least 0.05 V
+     - -0.094 V (slow, reset)
+     - -0.095 V
+     - missed at every corner, in reset
+   * - Settled summing nodes inside the saturated input span (project row)
+     - at least 0 V
+     - -0.093 V (fast)
+     - no _mc row
+     - missed at every corner
 
 .. list-table:: Integrator benches on the schematic at each corner
    :header-rows: 1
@@ -524,10 +538,14 @@ at the typical corner.
      - 0.012 % / 0.032 %
      - 0.0085 % / 0.024 %
      - 0.012 % / 0.197 %
-   * - Summing nodes at the step, +0.25 V / -0.25 V
-     - 0.97 V / 1.33 V
-     - 0.94 V / 1.40 V
-     - 1.09 V / 1.41 V
+   * - Summing nodes settled, lower / higher end
+     - 1.038 V / 1.462 V
+     - 0.988 V / 1.418 V
+     - 1.107 V / 1.523 V
+   * - Saturated input span of the summing nodes
+     - 0.971 V to 1.421 V
+     - 1.019 V to 1.407 V
+     - 0.922 V to 1.431 V
    * - Predicted settling error, k·exp(-40 ns/τ)
      - 0.0010 %
      - 0.0099 %
@@ -544,12 +562,24 @@ at the typical corner.
      - 22.4°, 6.0°, 18.7°, -0.4°
      - 24.8°, 7.6°, 19.9°, 0.8°
      - 20.1°, 4.5°, 17.6°, -2.9°
+   * - Least |VDS| - VDSsat: PH2, PH1 hold, reset
+     - 0.189, 0.189, -0.086 V
+     - 0.149, 0.149, -0.094 V
+     - 0.232, 0.231, -0.078 V
+   * - Common-mode kick in reset (tests/test_kick.py)
+     - not run
+     - not run
+     - grows, kick_ratio 1.57
 
 At typ the settling error is set by a slow tail, not by the closed-loop pole: the
 output passes its final value by about 50 µV near 45 ns into PH2 and creeps back over the next
 40 ns (a run that printed the output every 5 ns). At the fast corner with
-INcm - REFcm = -0.25 V the summing nodes settle at 1.41 V, past the OTA's input range, which
-leaves the step 0.6 % short and the error at 0.197 %. The common-mode loop is the open problem of
-this design (DR-16 of doc/design_review.rst).
+INcm - REFcm = -0.25 V the summing nodes settle at 1.52 V, past the span where the pair stays
+saturated, which leaves the step 0.6 % short and the error at 0.197 %. The summing nodes settle
+50 to 130 mV above the level they reach at the step (the bench's echo line), so the settled
+levels leave the saturated span at every corner, and at slow the span is only 0.39 V wide
+against the 0.5 V that the column needs (DR-20). In reset the summing nodes sit at VCMO and the
+pair is in triode, so the reset margins describe a broken amplifier (DR-21). The common-mode loop
+is the open problem of this design (DR-16 of doc/design_review.rst).
 
 The OTA's layout measures 19.4 µm by 95.2 µm and passes the kit's DRC deck and LVS.
