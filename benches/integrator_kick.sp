@@ -23,6 +23,8 @@ Integrator common-mode kick in reset
 * gmin well under the DC path's 10 pS; the other values are ngspice's defaults, set here so that
 * no start file changes them
 .option gmin=1e-15 reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7 method=trap
+* KLU halves the run at the fast corner, with the same figures to six digits
+.option klu
 
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
