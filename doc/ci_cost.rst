@@ -205,3 +205,89 @@ A run of ``bash .ci/run`` on a clean clone at commit 9b32cab, with that bench, g
 The whole is 112 of the 120 core-minutes. The probe bench is the largest part: each of its 23
 runs solves 17 operating points, most of them by gmin stepping, and the next bench that joins
 the sign-off needs room made there first.
+
+Loop-margin benches and short forms
+-----------------------------------
+
+The probe bench solved 17 operating points a run, each by about 900 iterations of gmin
+stepping, and the swing bench one per AC run, up to 45 a run. Both now start every operating
+point from guesses on every net of the OTA (.nodeset through .param), which Newton takes in 50
+to 70 iterations; the probe reads 50 points a decade instead of 100, and takes its guesses first
+from the typical corner's PH2 levels and then from the run's own PH2 operating point. The
+figures are the same: the probe's margins within 0.02° in every state, the swing to the last
+digit at every corner and on all 20 mismatch samples. The CPU times below are user plus system
+time of one ngspice run, alone on this machine, with the netlists the sign-off uses (the
+integrator's schematic, the extracted OTA).
+
+.. list-table:: Short forms, before (commit 256d00b) and after
+   :header-rows: 1
+
+   * - Bench, corner
+     - Before
+     - After
+     - Figure before, after
+   * - probe, typ
+     - 112.4 s (1.87 core-minutes)
+     - 26.9 s (0.45)
+     - pm_diff_deg 62.214, 62.213; pm_cm_deg -0.417, -0.419
+   * - probe, fast
+     - 262.9 s (4.38)
+     - 52.0 s (0.87)
+     - pm_diff_deg 61.846, 61.844; pm_cm_deg -2.899, -2.882
+   * - probe, slow
+     - not run alone
+     - 24.9 s (0.42)
+     - pm_diff_deg 62.378, pm_cm_deg 0.784 after
+   * - swing, typ
+     - 51.8 s (0.86)
+     - 8.1 to 10.3 s (0.14 to 0.17)
+     - 2.69375, 2.69375 Vppd
+   * - swing, slow
+     - 47.2 s
+     - 8.7 to 9.9 s
+     - 2.0375, 2.0375 Vppd
+   * - swing, fast
+     - 75.6 s
+     - 11.0 to 13.4 s
+     - 3.35, 3.35 Vppd
+
+The supply bench takes the probe's first guesses (about 2 s a run in place of 7 to 11 s, 39.433
+against 39.434 µA at typ), and the settling and kick benches run with KLU, which halved the
+settling bench at the fast corner (292 s to 148 s) and the kick bench (56 s to 26 s) and moved
+the settling error by 0.2 % (fast) to 1.9 % (typ) of itself. KLU made the probe's operating
+points fall back to gmin stepping at typ, and ngspice's .noise does not run with it, so those two
+benches keep the default solver. The new parts cost, per run alone: the saturation command 4 to
+6 s, the settling bench's span script 6 to 16 s, and the kick bench 26 s on the design and 54 s
+on the delayed-sense copy.
+
+Two runs of ``bash .ci/run`` on clean clones of main, with an empty HOME, gave:
+
+.. list-table:: Steps of .ci/run
+   :header-rows: 1
+
+   * - Commit
+     - make venv
+     - make all
+     - make test
+     - Total
+   * - cd37fe5
+     - 0.7
+     - 5.7
+     - 70.9 (pytest 716 s of it)
+     - 77.3 core-minutes, 2196 s
+   * - f4308da
+     - 0.7
+     - 6.4
+     - 59.2 (pytest 589 s, spec 377 s and faults 525 s of wall time)
+     - 66.3 core-minutes, 1817 s
+
+The run at f4308da is over the 60 core-minutes set for CI, and stands as
+``miss:ci_within_60_core_minutes`` in signoff/pending. By the runs' CPU times measured alone, the
+settling bench is the largest part: its two transients per corner take 7.4 core-minutes for the
+row and the same again for the halved-pair fault, which signoff runs at every corner although
+the clean design already misses the row at fast, and 1.3 more in pytest. The probe's 23 runs take
+about 11 (the 20 mismatch samples at typ, 27 s each), the noise bench's three about 4.3 and its
+two pytest runs 2.8, and the kick tests 1.8. In the first of the two runs the halved-pair
+settling fault stopped at its build: two KLayout runs of the planted faults removed the kit's
+temporary PCell file under each other, which each KLayout run now avoids with a temporary folder
+of its own (Makefile).

@@ -460,7 +460,7 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit cd37fe5. The OTA's rows are judged on Magic's extracted netlist with R
+a clean clone at commit f4308da. The OTA's rows are judged on Magic's extracted netlist with R
 and C (parasitics = "rc"). The integrator has no layout yet, so its rows are judged on its
 schematic, and each stands in signoff/pending until the layout exists. Note that a bench's
 netlist holds only the cells that it names, so the integrator benches run the integrator's
@@ -493,7 +493,7 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - met on the schematic
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.197 % (fast); 0.032 % (typ), 0.024 % (slow)
+     - 0.197 % (fast); 0.031 % (typ), 0.023 % (slow)
      - no _mc row
      - missed at fast
    * - Differential phase margin
@@ -535,8 +535,8 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.012 % / 0.032 %
-     - 0.0085 % / 0.024 %
+     - 0.013 % / 0.031 %
+     - 0.0088 % / 0.023 %
      - 0.012 % / 0.197 %
    * - Summing nodes settled, lower / higher end
      - 1.038 V / 1.462 V
