@@ -1,4 +1,4 @@
-* Stand-in of an extracted OTA, written by hand in the form that Magic gives: devices renamed,
+* Stand-in of an extracted OTA in the form that Magic gives: devices renamed,
 * the pair, cascodes and tail split into fingers, some fingers with drain and source the other
 * way round, nets in pieces NET__PIECE joined by resistors, and a dummy finger on VSS.
 .subckt ota VDD VSS INP INN OUTP OUTN SENP SENN VCMO IBIAS
