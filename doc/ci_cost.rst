@@ -291,3 +291,13 @@ two pytest runs 2.8, and the kick tests 1.8. In the first of the two runs the ha
 settling fault stopped at its build: two KLayout runs of the planted faults removed the kit's
 temporary PCell file under each other, which each KLayout run now avoids with a temporary folder
 of its own (Makefile).
+
+Trials on the settling bench, one end (INcm - REFcm = -0.25 V) at typ unless named, each against
+0.0316 % and about 96 s of CPU with the committed options at the time, none adopted: reltol 1e-4
+read 0.0386 % in 46 s; reltol 1e-4 for the preamble and 1e-5 from the step's PH1 through
+``stop``, ``option`` and ``resume`` read the same 0.0386 %, so ngspice kept the first tolerance;
+method=gear read 0.0330 % and took longer; a print step of 2 ns or 5 ns read 0.0317 % and
+0.0345 % in the same time, because the local error sets the steps. Starting its first operating
+point from the probe's guesses saved about 6 s a transient and moved the fast corner's figure by
+0.17 %; it was not adopted for so little. Each of these keeps the figure or saves little, so the
+settling bench's transients stand as the floor of this CI's cost until the bench itself changes.
