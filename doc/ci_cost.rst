@@ -280,8 +280,15 @@ Two runs of ``bash .ci/run`` on clean clones of main, with an empty HOME, gave:
      - 6.4
      - 59.2 (pytest 589 s, spec 377 s and faults 525 s of wall time)
      - 66.3 core-minutes, 1817 s
+   * - 509b55f
+     - 0.6
+     - 5.2
+     - 63.5 (pytest 612 s, spec 501 s and faults 524 s of wall time)
+     - 69.3 core-minutes, 1899 s
 
-The run at f4308da is over the 60 core-minutes set for CI, and stands as
+The last two runs differ by 3.0 core-minutes with the same benches (509b55f changed documents
+only), so a run's figure moves by about 5 % with the machine's other load. Both are over the 60
+core-minutes set for CI, which stands as
 ``miss:ci_within_60_core_minutes`` in signoff/pending. By the runs' CPU times measured alone, the
 settling bench is the largest part: its two transients per corner take 7.4 core-minutes for the
 row and the same again for the halved-pair fault, which signoff runs at every corner although
