@@ -191,26 +191,18 @@ def test_notch_before_the_crossing(tmp_path):
         assert figures[f"crossings_{mode}_ph2"] == 1
 
 
-def test_two_crossings_take_the_lower_margin(tmp_path):
-    hz, margin, clearance = margins_by_hand(LOOPS["two_crossings"])
-    # falls through 1, rises through it and falls again; the last has the least margin
-    assert len(hz) == 3 and margin[2] < margin[0] and margin[2] == pytest.approx(43.92, abs=0.01)
-    figures = stand_in("two_crossings", tmp_path)
+# Falls through 1, rises through it and falls again: the least margin at the last crossing (a
+# peak before it) and at the first (a notch after it), so the least is taken in both orders.
+@pytest.mark.parametrize("name, least, value", [("two_crossings", 2, 43.92), ("dip_first", 0, 35.66)])
+def test_least_of_three_crossings(name, least, value, tmp_path):
+    hz, margin, clearance = margins_by_hand(LOOPS[name])
+    assert len(hz) == 3 and margin[least] == min(margin) < max(margin)
+    assert margin[least] == pytest.approx(value, abs=0.01)
+    figures = stand_in(name, tmp_path)
     for mode in ("diff", "cm"):
-        # 50 points a decade read the peak's phase within a few tenths of a degree
-        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[2], abs=0.5)
-        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[2], rel=2e-3)
-        assert figures[f"crossings_{mode}_ph2"] == 3
-
-
-def test_first_of_three_crossings_has_the_lower_margin(tmp_path):
-    # the opposite order of the case above: the first crossing, below a notch, has the least margin
-    hz, margin, clearance = margins_by_hand(LOOPS["dip_first"])
-    assert len(hz) == 3 and margin[0] < margin[2] and margin[0] == pytest.approx(35.66, abs=0.01)
-    figures = stand_in("dip_first", tmp_path)
-    for mode in ("diff", "cm"):
-        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[0], abs=0.5)
-        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[0], rel=2e-3)
+        # 50 points a decade read a sharp feature's phase within a few tenths of a degree
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin[least], abs=0.5)
+        assert figures[f"fu_{mode}_ph2_hz"] == pytest.approx(hz[least], rel=2e-3)
         assert figures[f"crossings_{mode}_ph2"] == 3
 
 
