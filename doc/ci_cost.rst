@@ -285,9 +285,15 @@ Two runs of ``bash .ci/run`` on clean clones of main, with an empty HOME, gave:
      - 5.2
      - 63.5 (pytest 612 s, spec 501 s and faults 524 s of wall time)
      - 69.3 core-minutes, 1899 s
+   * - 4800b8d
+     - 0.7
+     - 4.7
+     - 60.3 (pytest 622 s of it)
+     - 65.7 core-minutes, 1785 s
 
-The last two runs differ by 3.0 core-minutes with the same benches (509b55f changed documents
-only), so a run's figure moves by about 5 % with the machine's other load. Both are over the 60
+The runs at f4308da and 509b55f differ by 3.0 core-minutes with the same benches (509b55f changed
+documents only), so a run's figure moves by about 5 % with the machine's other load. All three
+are over the 60
 core-minutes set for CI, which stands as
 ``miss:ci_within_60_core_minutes`` in signoff/pending. By the runs' CPU times measured alone, the
 settling bench is the largest part: its two transients per corner take 7.4 core-minutes for the
