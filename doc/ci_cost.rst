@@ -293,8 +293,7 @@ Two runs of ``bash .ci/run`` on clean clones of main, with an empty HOME, gave:
 
 The runs at f4308da and 509b55f differ by 3.0 core-minutes with the same benches (509b55f changed
 documents only), so a run's figure moves by about 5 % with the machine's other load. All three
-are over the 60
-core-minutes set for CI, which stands as
+are over the 60 core-minutes set for CI, which stands as
 ``miss:ci_within_60_core_minutes`` in signoff/pending. By the runs' CPU times measured alone, the
 settling bench is the largest part: its two transients per corner take 7.4 core-minutes for the
 row and the same again for the halved-pair fault, which signoff runs at every corner although
