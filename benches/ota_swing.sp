@@ -120,8 +120,13 @@ while side < 2
       end
       let halving = halving + 1
     end
-    * a side ends after five halvings, or at 2.5 V if no stride falls under the limit
-    if halving = 5 | stride > 25
+    * no edge: the gain holds to the sweep's end, 2.5 V, on this side
+    if stride > 25
+      echo "error: the gain stays at or above $&limit dB to the sweep's end, $&inside V"
+      quit 1
+    end
+    * a side ends after five halvings
+    if halving = 5
       let ends[side] = inside
       let side = side + 1
       let sign = -1

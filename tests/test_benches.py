@@ -80,3 +80,62 @@ def test_gain_bench_takes_the_lower_end_in_either_order(schematic, tmp_path):
         figures = spice.bench(deck, "slow", schematic, tmp_path / folder)
         assert figures["dc_gain_db"] == min(figures["dc_gain_low_db"], figures["dc_gain_high_db"])
         assert figures["dc_gain_low_db"] != pytest.approx(figures["dc_gain_high_db"], abs=0.5)
+
+
+# input-range bench, on a stand-in OTA whose gain is a table of the input common mode
+
+STANDIN = ROOT / "tests/cases/ota_gain_standin.spice"
+TABLE = "-1, 40, 0.35, 40, 0.4, 59.95, 0.5, 60.05, 1.4, 60.05, 1.5, 59.95, 1.55, 40, 4, 40"
+
+
+def standin(tmp_path, table=TABLE):
+    text = STANDIN.read_text()
+    assert text.count(TABLE) == 1
+    path = tmp_path / "ota.spice"
+    path.write_text(text.replace(TABLE, table))
+    return path
+
+
+def input_range(tmp_path, table=TABLE):
+    return spice.bench(ROOT / "benches/ota_input_range.sp", "typ", standin(tmp_path, table), tmp_path / "run")
+
+
+def test_input_range_stops_just_past_the_limit(tmp_path):
+    # 0.4 V and 1.5 V lie 0.05 dB under 60 dB, 0.5 V and 1.4 V 0.05 dB over
+    figures = input_range(tmp_path)
+    assert figures["icmr_low_v"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["icmr_high_v"] == pytest.approx(1.4, abs=1e-9)
+
+
+def test_input_range_moves_with_each_edge(tmp_path):
+    # the low end a level higher, the high end a level lower
+    figures = input_range(tmp_path, "-1, 40, 0.45, 40, 0.5, 59.95, 0.6, 60.05, 1.3, 60.05, 1.4, 59.95, 1.45, 40, 4, 40")
+    assert figures["icmr_low_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["icmr_high_v"] == pytest.approx(1.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("table, says", [
+    ("-1, 40, 0.35, 40, 0.4, 59.95, 1.5, 59.95, 1.55, 40, 4, 40", "error: the gain at the nominal input common mode"),
+    ("-1, 60.05, 1.4, 60.05, 1.5, 59.95, 1.55, 40, 4, 40", "error: the gain stays at or above 60 dB to the sweep's end"),
+    ("-1, 40, 0.35, 40, 0.4, 59.95, 0.5, 60.05, 4, 60.05", "error: the gain stays at or above 60 dB to the sweep's end"),
+], ids=["centre-under", "low-end-open", "high-end-open"])
+def test_input_range_without_an_edge_fails(table, says, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        input_range(tmp_path, table)
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert says in log
+    assert not re.search(r"^\s*icmr_", log, re.M)
+
+
+def test_input_range_without_the_ota_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.bench(ROOT / "benches/ota_input_range.sp", "typ", [], tmp_path / "run")
+
+
+def test_swing_bench_fails_when_the_gain_holds_to_the_sweeps_end(tmp_path):
+    # the stand-in's gain does not depend on the output swing
+    with pytest.raises(spice.SimulationError):
+        spice.bench(ROOT / "benches/ota_swing.sp", "typ", standin(tmp_path), tmp_path / "run")
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "error: the gain stays at or above 60 dB" in log
+    assert not re.search(r"^\s*linear_swing_vppd", log, re.M)

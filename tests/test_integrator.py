@@ -130,6 +130,67 @@ def test_worst_corner_is_the_highest_resistance_in_either_order(order):
     assert values["b"] == pytest.approx(integrator.VDS_ON / 1e-5)
 
 
+class Sloped:
+    """A table stand-in for size_switches: per corner an NMOS current per um that rises (slope > 0)
+    or falls with the channel voltage that the switch passes, no PMOS current, a 10 fF unit
+    capacitor, and a column follower's VGS of 1 V."""
+
+    def __init__(self, corner, ids, slope, vdd):
+        self.corner, self.ids, self.slope, self.vdd = corner, ids, slope, vdd
+
+    def lookup(self, kind, quantity, l_um, vds, vsb=0.0, vgs=None, **_):
+        if quantity == "vgs":
+            return 1.0
+        if kind != "nmos":
+            return 0.0
+        # the channel sits at VSB; the current moves by slope per volt from 1 V
+        return self.ids * (1 + self.slope * (vsb - 1.0))
+
+    def cmim_ff(self, w_um, l_um):
+        return 10.0
+
+
+def standin_switches(currents, slope, document, sizes):
+    vdd = {c["name"]: c["vdd"] for c in document["corners"]}
+    tables = {name: Sloped(name, ids, slope, vdd[name]) for name, ids in currents.items()}
+    return integrator.size_switches(sizes, tables, document, "survey", log=lambda text: None)
+
+
+# the product's pick of the worst corner: the least current in each place, given in both orders
+@pytest.mark.parametrize("currents, worst", [
+    ({"typ": 2e-5, "slow": 3e-5, "fast": 1e-5}, "fast"),
+    ({"fast": 1e-5, "slow": 3e-5, "typ": 2e-5}, "fast"),
+    ({"typ": 1e-5, "slow": 3e-5, "fast": 2e-5}, "typ"),
+    ({"slow": 1e-5, "typ": 3e-5, "fast": 2e-5}, "slow"),
+], ids=["fast-last", "fast-first", "typ", "slow"])
+def test_size_switches_picks_the_highest_resistance_corner(currents, worst, document, sizes):
+    part = standin_switches(currents, 0.0, document, sizes)
+    for role, switch in part["switches"].items():
+        assert switch["worst_corner"] == worst, role
+        # the width is set at that corner: VDS_ON over its current per um, over the target
+        w = part["devices"][f"{role}_n"]["w_um"]
+        needed = integrator.VDS_ON / currents[worst] / switch["target_ohm"]
+        assert w >= needed * (1 - 1e-3), role
+        assert w <= max(needed, integrator.LEAST_W_UM) + 2 * grid.GRID_NM * 1e-3 * part["devices"][f"{role}_n"]["ng"], role
+
+
+# over the voltages a switch passes: the worst end is the low one when the current rises with the
+# channel's voltage and the high one when it falls
+@pytest.mark.parametrize("slope", [0.5, -0.5], ids=["rising", "falling"])
+def test_size_switches_takes_the_worst_voltage_of_a_range(slope, document, sizes):
+    part = standin_switches({"typ": 2e-5, "slow": 2e-5, "fast": 2e-5}, slope, document, sizes)
+    for role in ("reference", "summing", "sample", "reset"):
+        switch = part["switches"][role]
+        worst = switch["worst_corner"]
+        low, high = switch["range_v"][worst]
+        end, other = (low, high) if slope > 0 else (high, low)
+        w = part["devices"][f"{role}_n"]["w_um"]
+        ron = integrator.VDS_ON / (2e-5 * (1 + slope * (end - 1.0))) / w
+        assert switch["ron_ohm"][worst] == pytest.approx(ron, rel=1e-3), role
+        # the other end conducts better by over 10 %, so a pick of it would show
+        assert integrator.VDS_ON / (2e-5 * (1 + slope * (other - 1.0))) / w < 0.9 * ron, role
+
+
 def test_a_switch_that_cannot_conduct_is_infinite():
     assert integrator.resistance(Fixed("a", 1e-5), "summing", 1.0, 3.0, 3.1, 3.0) == math.inf
 
@@ -175,17 +236,36 @@ def test_benches_carry_the_sizing_column_estimate(bench, sizes):
 
 # settling bench
 
-def test_settling_against_the_single_pole_prediction(tmp_path, sizes, netlists):
-    # one end of the input common mode at the slow corner, which binds the settling row
-    corner = "slow"
-    text = (ROOT / "benches" / "integrator_settling.sp").read_text()
-    assert text.count("foreach offset 0.25 -0.25") == 1
-    deck = tmp_path / "settling.sp"
-    deck.write_text(text.replace("foreach offset 0.25 -0.25", "foreach offset 0.25"))
-    figure = spice.bench(deck, corner, netlists, tmp_path / "run")["error_40ns_pct"]
-    predicted = sizes["integrator"]["predicted"][corner]
-    single_pole = 100 * predicted["k"] * math.exp(-40.0 / predicted["tau_ns"])
-    assert single_pole / 2 <= figure <= single_pole * 2
+@pytest.fixture(scope="module")
+def settling_slow(netlists, tmp_path_factory):
+    """Each end's error at 40 ns, in %, from one run of the settling bench at the slow corner,
+    which binds the sizing's settling prediction."""
+    folder = tmp_path_factory.mktemp("settling_slow")
+    figures = spice.bench(ROOT / "benches" / "integrator_settling.sp", "slow", netlists, folder)
+    ends = {offset: float(left) for offset, left in
+            re.findall(r"^INcm - REFcm = (\S+) V: (\S+) % left at 40 ns", (folder / "run.log").read_text(), re.M)}
+    assert sorted(ends) == ["-0.25", "0.25"]
+    assert figures["error_40ns_pct"] == pytest.approx(max(ends.values()), rel=1e-5)
+    return ends
+
+
+def test_predicted_error_against_its_single_pole_part(sizes):
+    # k exp(-40 ns/tau) by hand; slewing at the start of PH2 only adds to it, 1.24 times at slow
+    # and 1.72 at fast today
+    for corner, predicted in sizes["integrator"]["predicted"].items():
+        single_pole = 100 * predicted["k"] * math.exp(-40.0 / predicted["tau_ns"])
+        assert 1.0 <= predicted["error_pct"] / single_pole < 2.0, corner
+
+
+# Within a factor of 1.5 either way of the sizing's predicted error, so that a factor of 2 in the
+# prediction or the figure fails. The -0.25 V end settles with the summing nodes at 1.42 V, near
+# the top of the pair's saturated span, and reads 2.3 times the prediction.
+@pytest.mark.parametrize("offset", ["0.25", pytest.param("-0.25", marks=pytest.mark.xfail(strict=True, reason=(
+    "miss:settling_low_end_against_prediction: at the slow corner the -0.25 V end of INcm - REFcm "
+    "leaves 0.0233 % at 40 ns against 0.0099 % predicted (2.35 times); the +0.25 V end leaves 0.0088 %")))])
+def test_settling_end_against_the_prediction(offset, settling_slow, sizes):
+    predicted = sizes["integrator"]["predicted"]["slow"]["error_pct"]
+    assert predicted / 1.5 < settling_slow[offset] < predicted * 1.5
 
 
 def standin_settling(tmp_path, offsets="0.25 -0.25", **params):

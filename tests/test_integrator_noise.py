@@ -5,8 +5,8 @@ import subprocess
 
 import pytest
 
-from leash import gmid, spice
-from conftest import ROOT
+from leash import gmid, report, sizing, spice
+from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_noise.sp"
 FIGURES = ("ota_term_uvrms", "ktc_term_uvrms", "inband_uvrms")
@@ -39,6 +39,18 @@ def test_bench_prints_three_figures(typical):
         assert math.isfinite(typical[name]) and typical[name] > 0, name
     power = typical["ota_term_uvrms"] ** 2 + typical["ktc_term_uvrms"] ** 2
     assert typical["inband_uvrms"] ** 2 == pytest.approx(power, rel=1e-5)
+
+
+def test_ota_term_against_the_otas_own_bench(typical, netlists, tmp_path):
+    # second method: the OTA's own noise bench, input-referred, times the sizing's noise gain
+    # (Cs + Cf + Cp)/Cs; the switches' noise and the drawn Cp are what the two leave apart
+    fband = re.search(r"^\.param fband=(\S+)$", BENCH.read_text(), re.M).group(1)
+    deck = report.noise_deck(float(fband.replace("k", "e3")), tmp_path)
+    ota = spice.bench(deck, "typ", netlists[:1], tmp_path / "ota")["ota_noise_uvrms"]
+    gain = sizing.read_sizes(built_sizes())["predicted"]["typ"]["noise_gain"]
+    assert 2.0 < gain < 2.3
+    # a factor of 2 in the referral either way falls outside
+    assert typical["ota_term_uvrms"] == pytest.approx(gain * ota, rel=0.25)
 
 
 # Rn charges Cs and its bottom plates' parasitics together, and the top-plate switch's own noise is

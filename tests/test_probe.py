@@ -238,3 +238,77 @@ def test_garbled_loop_voids_the_run(name, says, tmp_path):
     log = (tmp_path / "run" / "run.log").read_text()
     assert says in log
     assert not re.search(r"^\s*pm_", log, re.M)
+
+
+def test_each_state_prints_its_own_margin(tmp_path):
+    gains = {"ph2": 2, "ph1": 4, "ph1_load": 4, "reset": 6}
+    figures = stand_in("states", tmp_path)
+    for mode in ("diff", "cm"):
+        for state, gain in gains.items():
+            hz, margin, clearance = margins_by_hand(product(gain, *[pole(1e6)] * 3))
+            assert len(hz) == 1
+            assert figures[f"pm_{mode}_{state}_deg"] == pytest.approx(margin[0], abs=0.1), (mode, state)
+            assert figures[f"fu_{mode}_{state}_hz"] == pytest.approx(hz[0], rel=1e-3), (mode, state)
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(figures[f"pm_{mode}_reset_deg"], abs=1e-9)
+
+
+# the bench's own arithmetic on synthetic vectors: its figures block and its output-distance
+# block, cut from the bench's text and run on values set by the test
+
+def bench_block(first, last):
+    """The lines of the bench's control block from the one that starts with first to the next one
+    that is last, both included."""
+    lines = BENCH.read_text().split(".control", 1)[1].splitlines()
+    start = next(n for n, line in enumerate(lines) if line.startswith(first))
+    end = next(n for n in range(start + 1, len(lines)) if lines[n] == last)
+    return "\n".join(lines[start:end + 1])
+
+
+def synthetic(pm, tmp_path):
+    values = " ".join(f"{value}" for value in pm)
+    deck = "\n".join([
+        "Probe figures on synthetic vectors",
+        "R1 a 0 1",
+        ".control",
+        "let failed = 0",
+        "let out_dist_v = 0.001",
+        f"compose pm values {values}",
+        f"compose fu values {' '.join(f'{1e7 * (n + 1):g}' for n in range(8))}",
+        "compose count values 1 1 1 1 1 1 1 1",
+        bench_block("* figures only from a run", "end"),
+        ".endc",
+        ".end",
+        ""])
+    return spice.run_printed(deck, tmp_path)
+
+
+@pytest.mark.parametrize("least", range(8))
+def test_least_of_states_in_each_state_in_turn(least, tmp_path):
+    pm = [70.0 + n for n in range(8)]
+    pm[least] = 40.0 + least
+    figures = synthetic(pm, tmp_path)
+    assert figures["pm_diff_deg"] == min(pm[:4])
+    assert figures["pm_cm_deg"] == min(pm[4:])
+    names = [f"pm_{mode}_{state}_deg" for mode in ("diff", "cm") for state in STATES]
+    assert [figures[name] for name in names] == pm
+
+
+@pytest.mark.parametrize("outp, outn, distance", [
+    (1.65, 1.58, 0.05), (1.62, 1.53, 0.07), (1.53, 1.62, 0.07), (1.58, 1.65, 0.05)],
+    ids=["p-above", "n-below", "p-below", "n-above"])
+def test_output_distance_takes_the_larger_side(outp, outn, distance, tmp_path):
+    deck = "\n".join([
+        "Probe output distance on synthetic levels",
+        ".param vcmo=1.6",
+        ".csparam vcmo={vcmo}",
+        f"VP outp 0 {outp}",
+        f"VN outn 0 {outn}",
+        ".control",
+        "let out_dist_v = 0",
+        bench_block("op", "end"),
+        "setplot const",
+        "print out_dist_v",
+        ".endc",
+        ".end",
+        ""])
+    assert spice.run_printed(deck, tmp_path)["out_dist_v"] == pytest.approx(distance, abs=1e-9)
