@@ -29,11 +29,14 @@ signoff/pending.
      - tests/test_sizing.py::test_initial_error_against_hand and test_settling_against_hand
        recompute k, β, C_L,eff and tau by hand for one capacitor set; test_error_at_the_window_
        without_slewing holds the error to k·exp(-t/tau). The integrator's switches take the 5 %
-       at the slow corner (leash.integrator). The settling bench on the integrator's schematic
-       (signoff run at commit 9b32cab, see doc/design.rst, Results) measured 0.024 % at slow
-       against 0.0099 % predicted by k·exp(-t/tau), which tests/test_integrator.py::test_settling_
-       against_the_single_pole_prediction holds within a factor of 2. The row is missed at the
-       fast corner (0.197 %), where the summing nodes sit at 1.41 V, past the OTA's input range.
+       at the slow corner (leash.integrator). tests/test_integrator.py::test_settling_end_against_
+       the_prediction runs the settling bench on the integrator's schematic at the slow corner and
+       holds each end of INcm - REFcm within a factor of 1.5 of the sizing's predicted 0.0099 %
+       (k·exp(-t/tau) with slewing), so that a factor of 2 fails: in the run at commit e9f019b the
+       +0.25 V end left 0.0088 % (0.89 times) and the -0.25 V end 0.0233 % (2.35 times), which
+       stands as miss:settling_low_end_against_prediction in signoff/pending. The row is missed
+       at the fast corner (0.197 %), where the summing nodes settle at 1.52 V, past the span where
+       the OTA's pair stays saturated (DR-20).
    * - DR-2
      - The phase-margin probe had nowhere to cut either loop: the OTA output, Cf and the CMFB
        sense were one net, and the common-mode loop lay inside the OTA.
@@ -70,7 +73,8 @@ signoff/pending.
      - tests/test_gmid.py::test_inband_noise_matches_table holds one device's .noise against the
        tables' prediction (+3.1 %); the report holds the OTA's predicted noise against its .noise
        bench at every corner (8 to 14 % high); tests/test_sizing.py::test_slow_scan_pair_area_at_
-       least_survey. The noise row needs the integrator: not built yet.
+       least_survey. The noise row runs on the integrator's schematic: 53.7 µVrms at worst (slow)
+       in the clean-clone run at commit 4800b8d, against 60 µVrms.
    * - DR-5
      - CI time: 33 settling transients a configuration and two 1024-point modulator runs exceed
        both 20 minutes on 8 cores and 60 minutes on 2.
@@ -91,7 +95,7 @@ signoff/pending.
      - medium
      - trrandom sources with bench resistors at the inputs, integrator static in PH1, two noisy
        events per cycle.
-     - benches/integrator_noise.sp. Its kT/C term is within 5 % of 4kT/(C·32) on the input
+     - benches/integrator_noise.sp. Its kT/C term is within 10 % of 4kT/(C·32) on the input
        port's capacitance (tests/test_integrator_noise.py::test_ktc_term_against_port_
        capacitance) but 16 to 19 % under it on Cs alone, because Rn also charges the bottom
        plates' parasitics and the top-plate switch's noise is not in the transient
@@ -113,10 +117,15 @@ signoff/pending.
      - medium
      - The report predicts the halved-pair figures at each corner; the design is never weakened
        to catch the fault, and a miss is listed with its figures.
-     - The sizing predicts the halved pair's gain and error at each corner. The gain entry of
-       the fault (input_pair_halved_gain) does not catch: the halved pair measured 70.9, 70.8
-       and 70.7 dB at typ, slow and fast on the extracted netlist against 70.9, 70.6 and
-       70.4 dB predicted and a 60 dB row, so it stands in signoff/pending. The settling entry
+     - The sizing predicts the halved pair's gain and error at each corner, the gain at both ends
+       of the summing nodes' common mode as the gain bench reads it, and the report runs the gain
+       bench on a schematic with the halved pair beside the clean one. The gain entry of the
+       fault (input_pair_halved_gain) does not catch: the halved pair measured 68.03, 67.51 and
+       68.11 dB at typ, slow and fast, all at the upper end (1.35 V), on its schematic (report at
+       commit e9f019b's successor) and 67.51 to 68.11 dB extracted (clean-clone run at 4800b8d),
+       against a 60 dB row, so it stands in signoff/pending. The prediction then read 70.94,
+       70.78 and 70.73 dB, at the nominal level, about 3 dB high; at the two ends it reads 67.95,
+       67.18 and 68.16 dB, and the report holds it to the schematic within 3 dB. The settling entry
        (input_pair_halved_settling) is in the configuration; its predicted error at slow is
        0.029 %, under the 0.05 % row, and the clean design already misses the row at the fast
        corner, so the entry has no passing item to turn.

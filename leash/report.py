@@ -49,10 +49,11 @@ FIGURES = [
     Figure("dc_gain_ends_db", "gain", "dc_gain_db", "gain_db"),
     Figure("swing_vppd", "swing", "linear_swing_vppd", "swing_relative"),
     Figure("ota_noise_uvrms", "noise", "ota_noise_uvrms", "noise_relative"),
+    # the planted input-pair fault: the gain bench on a schematic with the pair's width halved
+    Figure("halved_dc_gain_db", "halved_gain", "dc_gain_db", "gain_db"),
 ]
 # integrator figures, printed beside the others; the report does not run the integrator benches yet
-NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct",
-            "halved_dc_gain_db", "halved_error_pct", "halved_tau_ns"]
+NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_error_pct", "halved_tau_ns"]
 
 # rows of the sign-off report: predicted key, unit in values.csv
 EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
@@ -421,6 +422,12 @@ def write(path, config, rows, corners, benches, extracted_figures, command):
     return text
 
 
+def write_netlist(path, sizes):
+    from leash import netlist
+    path.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_netlist(path, sizes)
+
+
 def run(config, spec_path="specs/readout.toml", build="build", corners=None, benches=None,
         jobs=None, required=False, command=None, log=None):
     """The report of one configuration; prints and writes it, returns the number of failed rows."""
@@ -449,7 +456,14 @@ def run(config, spec_path="specs/readout.toml", build="build", corners=None, ben
 
     results = simulate(netlist, corners, benches, build / config / "report", fband_hz,
                        jobs or os.cpu_count() or 1, log)
+    if "gain" in benches:
+        halved = build / config / "report" / "halved" / "ota.spice"
+        write_netlist(halved, sizing.halve_pair(sizes))
+        for corner, figures in simulate(halved, corners, ["gain"], halved.parent, fband_hz,
+                                        jobs or os.cpu_count() or 1, log).items():
+            results[corner]["halved_gain"] = figures["gain"]
     rows = compare(predicted, schematic_figures(results), extracted_figures, limits, corners)
     command = command or f"python -m leash report --config {config}"
-    print(write(build / config / "report.md", config, rows, corners, benches, extracted_figures, command))
+    described = benches + (["gain on the halved input pair"] if "gain" in benches else [])
+    print(write(build / config / "report.md", config, rows, corners, described, extracted_figures, command))
     return sum(row.failed for row in rows)

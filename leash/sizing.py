@@ -356,10 +356,14 @@ def halve_pair(sizes):
 
 
 def predict_halved(sizes, table, document, config, vdd):
+    """The halved pair's figures; its gain, as the gain bench and the fault's entry measure it, is
+    the lower of the two ends of the summing nodes' common mode."""
     halved = halve_pair(sizes)
     op = operating_point(halved, table, vdd)
     settle = closed_loop(op, halved, table, document, config)
-    return {"halved_dc_gain_db": gain_db(op, settle["gm1"], ota.BENCH["vcmo"]),
+    gain = min(gain_at(halved, table, vdd, ota.BENCH["vcmi"] + offset)
+               for offset in (-quarter_swing(document), quarter_swing(document)))
+    return {"halved_dc_gain_db": gain,
             "halved_error_pct": settle["error_pct"], "halved_tau_ns": settle["tau_ns"]}
 
 

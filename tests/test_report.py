@@ -126,9 +126,19 @@ def test_stand_in_matches_where_the_prediction_is_sound(limits):
         for corner in ("slow", "fast"):
             assert verdicts[(key, corner)] == "pass", key
     # figures without a bench are listed and never fail
-    for key in ("ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_dc_gain_db", "halved_error_pct"):
+    for key in ("ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_error_pct"):
         assert verdicts[(key, "slow")] == "not compared"
     assert all(row.verdict != "not compared" for row in rows if row.failed)
+
+
+# the halved pair's gain against its schematic run: 67.51 dB measured at slow, where the prediction
+# at the nominal summing-node level read 70.94 dB; the tolerance is the gain's 3 dB
+@pytest.mark.parametrize("predicted, fails", [(70.94, True), (67.51 + 3.01, True), (67.51 + 2.99, False),
+                                              (67.51 - 3.01, True), (67.18, False)])
+def test_halved_gain_against_its_schematic_run(predicted, fails, limits):
+    rows = rows_of({"slow": {"halved_dc_gain_db": predicted}}, {"slow": {"halved_dc_gain_db": 67.51}}, limits,
+                   corners=("slow",))
+    assert [(row.figure, row.failed) for row in rows] == [("halved_dc_gain_db", fails)]
 
 
 def test_stand_in_with_exchanged_corners_fails(limits):
