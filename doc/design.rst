@@ -161,7 +161,8 @@ are a quarter of the swing high. The devices share
 their gate and drain nodes, and each bulk sits at -VSB (NMOS) or +VSB (PMOS), so one nested DC
 analysis covers the whole grid. Two cap_cmim of equal area and unequal perimeter give the
 capacitance per area and per perimeter. The runs go through spicelib, one worker per corner,
-and take about 17 s of wall time for all three (build/gmid/CORNER.npz).
+side by side; in the clean-clone CI run at commit 4800b8d they took 32 to 38 s a corner
+(build/gmid/CORNER.npz), and the whole of make all 187 s.
 
 A lookup (``gmid.Table.lookup``) returns any quantity per µm of width at a given length, VDS and
 VSB, against gm/ID, ID/W or VGS. It finds the quantity on each of the eight surrounding grid
@@ -267,8 +268,9 @@ switches, and one gating block serves a bit's P and N units. D high takes the P 
 the N unit to REFN. The summing node of the INP side drives the OTA's INN input, so that its
 output OTAP comes back through Cf to the same node. A reset switch lies across each Cf; only
 PH1's complement is made inside the cell, because every other switch is NMOS or gated. The cell
-has 459 transistors and 34 capacitors, with no element other than sg13_hv_nmos, sg13_hv_pmos,
-cap_cmim and the ota subcircuit.
+has 424 transistors, 34 cap_cmim and one ota subcircuit (447 transistors with the OTA's 23), with
+no element other than sg13_hv_nmos, sg13_hv_pmos, cap_cmim and the ota subcircuit (survey
+netlist at commit c07deb6).
 
 The sizing (``leash.integrator.size_switches``) gives each switch the largest on-resistance
 that its time-constant target allows, read from the tables at VDS = 50 mV over the voltages
@@ -388,7 +390,8 @@ that ngspice uses each value where it should).
    * - swing
      - benches/ota_swing.sp
      - linear_swing_vppd, the differential output span where the gain at 1 Hz stays at or
-       above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV). Each step's
+       above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV). A side
+       whose gain holds to 2.5 V voids the run. Each step's
        operating point starts from a nearby solved one (.nodeset on every net of the OTA and the
        servo), which takes it from 500 to 1300 Newton iterations to about twenty
    * - ota_supply
@@ -397,7 +400,10 @@ that ngspice uses each value where it should).
    * - input_range
      - benches/ota_input_range.sp
      - icmr_low_v and icmr_high_v, the input common-mode span around 1.1 V where the gain stays
-       at or above 60 dB, in 0.1 V steps (no specification row)
+       at or above 60 dB, in 0.1 V levels walked outward from 1.1 V, each operating point from
+       the one nearer the centre (.nodeset on every net of the OTA and the servo); a gain under
+       60 dB at 1.1 V, or a span that reaches 0 V or 2.5 V, voids the run. The project's rows
+       input_cm_range_low and input_cm_range_high hold it over 0.85 V to 1.35 V
    * - supply
      - benches/integrator_supply.sp
      - iq_ua, the integrator's current from VDD plus IBIAS, static in PH2; its operating point
@@ -454,7 +460,7 @@ when they are built.
   benched through it, with at least one unselected pixel at the reset level on the same line.
 - Column and integrator: once the column exists, its corner results replace the sizing's
   estimate of the column level in the integrator benches, and a joint bench holds the summing
-  nodes' common mode inside the OTA's input range (0.3 V to 1.4 V today) at every corner.
+  nodes' common mode inside the OTA's input range (0.1 to 0.3 V up to 1.4 V today) at every corner.
 
 Results
 -------

@@ -121,8 +121,8 @@ signoff/pending.
        of the summing nodes' common mode as the gain bench reads it, and the report runs the gain
        bench on a schematic with the halved pair beside the clean one. The gain entry of the
        fault (input_pair_halved_gain) does not catch: the halved pair measured 68.03, 67.51 and
-       68.11 dB at typ, slow and fast, all at the upper end (1.35 V), on its schematic (report at
-       commit e9f019b's successor) and 67.51 to 68.11 dB extracted (clean-clone run at 4800b8d),
+       68.11 dB at typ, slow and fast, all at the upper end (1.35 V), on its schematic (``leash report``
+       at commit c07deb6) and 67.51 to 68.11 dB extracted (clean-clone run at 4800b8d),
        against a 60 dB row, so it stands in signoff/pending. The prediction then read 70.94,
        70.78 and 70.73 dB, at the nominal level, about 3 dB high; at the two ends it reads 67.95,
        67.18 and 68.16 dB, and the report holds it to the schematic within 3 dB. The settling entry
@@ -162,8 +162,11 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
      - The column line can sit near 2.8 V at the fast corner. With references centred at 1.8 V,
        charge balance moves the summing nodes to VCMI + REFcm - INcm, about VCMI - 1.0 V, where
        the NMOS pair stops working. The OTA alone shows the edge: with the offset servo holding
-       its outputs, its gain stays at or above 60 dB for an input common mode from 0.2 V
-       (0.3 V at the fast corner) to 1.4 V (bench input_range).
+       its outputs, its gain stays at or above 60 dB for an input common mode from 0.1 V (typ),
+       0.2 V (slow) and 0.3 V (fast) to 1.4 V on the extracted OTA (bench input_range, levels
+       0.1 V apart, ``signoff run --only spec`` at commit e9f019b). The project's rows
+       input_cm_range_low and input_cm_range_high hold the range over VCMI less and plus a
+       quarter of the swing, 0.85 V to 1.35 V.
      - REFcm tracks the column's reset level less a quarter of the swing, and the integrator's
        gain and settling benches run at both ends of INcm - REFcm.
      - The gain bench takes the lower gain of 0.85 V and 1.35 V at the OTA's inputs (68.1 dB

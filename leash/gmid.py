@@ -33,6 +33,7 @@ VSB = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 W_UM = 5.0                       # one finger; every stored quantity is per um of width
 CMIM_UM = ((10.0, 10.0), (5.0, 20.0))   # equal area, perimeters 40 and 50 um
 OUT = Path("build/gmid")
+MAX_ANSWERS = 1_000_000          # lookups kept per table, about 250 MB at most
 
 
 class GmidError(ValueError):
@@ -165,6 +166,7 @@ class Table:
         self.temp = float(self.data["corner_temp"])
         self.vgs, self.vds, self.vsb = self.data["vgs"], self.data["vds"], self.data["vsb"]
         self._axes = {}
+        self._answers = {}
 
     def cmim_ff(self, w_um, l_um):
         return (float(self.data["cmim_area_ff_um2"]) * w_um * l_um
@@ -219,7 +221,18 @@ class Table:
         The quantity is found on each surrounding grid curve at the same ID/W and then interpolated,
         which follows the inversion level; a gm/ID is first turned into the ID/W that gives it, so
         that both kinds of query agree. At a given VGS the current is interpolated on a log scale,
-        because it moves exponentially with VSB in weak inversion."""
+        because it moves exponentially with VSB in weak inversion. Answers are kept by their exact
+        arguments: the sizing asks the same question about two times in three."""
+        key = (kind, quantity, l_um, vds, vsb, gm_id, id_w, vgs)
+        if key in self._answers:
+            return self._answers[key]
+        value = self._lookup(kind, quantity, l_um, vds, vsb, gm_id, id_w, vgs)
+        if len(self._answers) >= MAX_ANSWERS:
+            self._answers.clear()
+        self._answers[key] = value
+        return value
+
+    def _lookup(self, kind, quantity, l_um, vds, vsb, gm_id, id_w, vgs):
         if sum(x is not None for x in (gm_id, id_w, vgs)) != 1:
             raise GmidError("give exactly one of gm_id, id_w and vgs")
         if quantity not in QUANTITIES + ("vgs", "gm_id"):

@@ -6,6 +6,7 @@ sizing steps of the design description over every corner, picks the corner that 
 figure, and writes build/CONFIG/sizes.json, the one source of netlist and layout.
 """
 
+import functools
 import json
 import math
 import tomllib
@@ -56,12 +57,17 @@ def snap_fingers(w_um, ng):
     return snap(w_um / ng) * ng
 
 
+@functools.lru_cache(maxsize=8)
+def parsed_rows(text):
+    return tuple(tomllib.loads(text)["spec"])
+
+
 def limits(config):
-    """The rows of the configuration's locked limits, by name."""
+    """The rows of the configuration's locked limits, by name. The file is read at every call and
+    parsed once for each text, because the sizing asks for it thousands of times."""
     path = ROOT / "signoff" / f"integrator_{config}.limits.toml"
     try:
-        rows = tomllib.loads(path.read_text())["spec"]
-        return {row["name"]: row for row in rows}
+        return {row["name"]: dict(row) for row in parsed_rows(path.read_text())}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise SizingError(f"{path}: cannot read its rows ({error})") from None
 

@@ -112,6 +112,20 @@ def test_gm_id_round_trip(typ, kind, point, id_w):
     assert abs(back / id_w - 1) <= 5e-3, f"gm/ID {gm_id:.4g} /V gives back {back:.5g} A/um"
 
 
+def test_kept_answers_equal_fresh_ones(tables):
+    # the same questions to a table that keeps its answers and to one just loaded
+    kept, fresh = tables["slow"], gmid.Table(ROOT / "build" / "gmid" / "slow.npz")
+    questions = [("nmos", "gm", 0.6, 0.93, 0.27, {"id_w": 2e-7}), ("pmos", "ids", 1.0, 0.5, 0.0, {"vgs": 1.1}),
+                 ("nmos", "vgs", 0.45, 1.2, 1.0, {"gm_id": 12.0})]
+    for kind, quantity, l_um, vds, vsb, at in questions * 2:
+        assert kept.lookup(kind, quantity, l_um, vds, vsb, **at) == fresh._lookup(
+            kind, quantity, l_um, vds, vsb, at.get("gm_id"), at.get("id_w"), at.get("vgs"))
+    # a question outside the table fails every time it is asked
+    for _ in range(2):
+        with pytest.raises(gmid.GmidError, match="outside"):
+            kept.lookup("nmos", "gm", 0.6, 4.0, 0.0, id_w=2e-7)
+
+
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("quantity", gmid.QUANTITIES)
 @pytest.mark.parametrize("index", [(3, 1, 5, 40), (-1, -1, -1, -1)])

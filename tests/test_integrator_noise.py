@@ -57,7 +57,7 @@ def test_ota_term_against_the_otas_own_bench(typical, netlists, tmp_path):
 # not in the transient, so the term reads under kT/Cs
 @pytest.mark.xfail(strict=True, reason=(
     "miss:ktc_term_against_hand: the kT/C term reads 16 to 19 % under 2n kT/(Cs OSR) on Cs alone; it is "
-    "within 5 % of the hand value on the port's capacitance, which holds the bottom plates' parasitics"))
+    "within 10 % of the hand value on the port's capacitance, which holds the bottom plates' parasitics"))
 def test_ktc_term_against_hand(typical, netlists):
     hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")
     assert typical["ktc_term_uvrms"] == pytest.approx(hand, rel=0.10)
