@@ -204,8 +204,10 @@ the corner where the figure is worst:
 
 Among the designs that meet every step, the one with the least current wins, and a larger Cs must
 save at least a fifth of a unit. Slow-scan keeps at least survey's pair area, because its band
-starts at the same 20 Hz. The search takes about 50 s for survey and 100 s for slow-scan on one
-core. Each step's choice and the binding corner of each figure are printed, and build/CONFIG/
+starts at the same 20 Hz. The search takes 26 s for survey and 39 s for slow-scan on one core
+(run alone at commit cd5e1e8); each table keeps its answers by their exact arguments, since the
+search asks the same lookup about two times in three, which took it from 56 s and 94 s with the
+same sizes.json to the byte. Each step's choice and the binding corner of each figure are printed, and build/CONFIG/
 sizes.json holds every device with its nets, the capacitors, each corner's predicted figures
 and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).
@@ -240,16 +242,19 @@ and the binding corners. Every size is on the 5 nm grid and inside the model and
    * - τ, k and error after the window, worst (slow)
      - 3.91 ns, 1.73, 0.0079 %
      - 10.1 ns, 1.75, under 0.0001 %
-   * - Halved pair: gain and error, slow
-     - 70.8 dB, 0.029 %
-     - 69.9 dB, 0.0002 %
+   * - Halved pair: gain (lower of VCMI ± 0.25 V) and error, slow
+     - 67.2 dB, 0.029 %
+     - 65.8 dB, 0.0002 %
 
 The pair came out shorter and smaller than the design description's estimate of 50 µm² at
 2 µm. In weak inversion its cgg is small (Cp = 63 fF at slow), so the noise gain is 2.1 rather
 than 2.33, and a larger Cs (0.62 pF rather than 0.40 pF) buys the kT/C margin for less current
-than a larger pair. The halved pair keeps the gain within 0.7 dB of the clean one, so the gain
-entry of the planted input-pair fault cannot catch it (DR-9); the predicted settling error of
-the halved pair, 0.029 %, also stays under the 0.05 % row.
+than a larger pair. The halved pair keeps the gain at the two input common-mode ends within
+0.8 dB of the clean one (survey, slow), so the gain entry of the planted input-pair fault cannot
+catch it (DR-9); the predicted settling error of the halved pair, 0.029 %, also stays under the
+0.05 % row. The report runs the gain bench on the halved pair's schematic and holds the
+prediction to it: 67.95, 67.18 and 68.16 dB predicted against 68.03, 67.51 and 68.11 dB at typ,
+slow and fast (``leash report`` at commit c07deb6).
 
 Note that the tail sits 0.36 V above ground at 1.1 V of input common mode and only 0.11 V when
 the summing nodes sit a quarter of the signal swing lower, which the column can cause (DR-12).
@@ -342,10 +347,13 @@ against the schematic benches at every corner and, once ``signoff run`` has run 
 netlist, layout and benches, against the extracted ones (``leash.report``, build/CONFIG/
 report.md). The predictions are made again from the tables, so a changed table shows even when
 sizes.json is not rebuilt. The tolerances are in the spec file's [report] table; a comparison
-outside its tolerance makes the command exit non-zero. The integrator's predicted figures (τ,
-error, kT/C and in-band noise, and the halved pair's) are printed as "not compared": the report
-does not run the integrator benches yet, and their figures stand beside the predictions under
-Results.
+outside its tolerance makes the command exit non-zero. The halved pair's gain is held to the
+gain bench run on a schematic with the pair's width halved. The predicted in-band noise is held,
+within the noise tolerance, to the sign-off's input_noise row, which runs the integrator's noise
+bench on its schematic, once ``signoff run`` has left its report (``--extracted``). The other
+integrator figures (τ, error, kT/C and the halved pair's error) are printed as "not compared":
+the report does not run the integrator benches itself, and their figures stand beside the
+predictions under Results.
 
 The OTA's noise bench (benches/ota_noise.sp) serves the report only: it is the gain bench with
 a .noise analysis from the differential output to the input, integrated from 20 Hz to the
@@ -445,10 +453,14 @@ that ngspice uses each value where it should).
    * - noise
      - benches/integrator_noise.sp
      - ota_term_uvrms, .noise of the static PH2 state from 20 Hz to 156.25 kHz, referred to the
-       input by Cf/Cs; ktc_term_uvrms, sqrt(2 σ²/32) of the differential voltage at INP and INN
-       in the static PH1 state, each input driven through a noiseless 1 MΩ bench resistor by a
-       trrandom source of density 4kTR (seed 1), over 300 time constants after 10;
-       inband_uvrms, both in power
+       input by Cf/Cs. Two kT/C terms of the static PH1 state, each sqrt(2 σ²/32) of a noiseless
+       readout (a B source) of the sampled differential voltage, each side's top plate less the
+       mean of its sixteen bottom plates: ktc_noise_uvrms, σ² from .noise of every device of the
+       cell from 1 Hz to 100 GHz; ktc_tran_uvrms, σ² from a transient with each input driven
+       through a noiseless 1 MΩ bench resistor by a trrandom source of density 4kTR (seed 1),
+       over 300 time constants after 10, which sees only those resistors. ktc_term_uvrms is the
+       larger of the two and inband_uvrms adds it to the OTA's term in power, so that the row is
+       never optimistic
 
 Rules for the parts not built yet
 ---------------------------------
@@ -514,7 +526,7 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - missed at every corner
    * - In-band noise
      - at most 60 µVrms
-     - 53.7 µVrms (slow)
+     - 56.3 µVrms (slow), see below
      - no _mc row
      - met on the schematic
    * - PH2 outputs from VCMO (project row)
@@ -556,10 +568,18 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - 0.0010 %
      - 0.0099 %
      - under 0.0001 %
-   * - In-band noise: .noise term, kT/C term
-     - 39.0, 24.9 µVrms
-     - 46.8, 26.5 µVrms
-     - 32.6, 22.7 µVrms
+   * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
+     - 39.0; 30.0, 24.9; 49.2 µVrms
+     - 46.8; 31.3, 26.5; 56.3 µVrms
+     - 32.5; 27.8, 22.7; 42.8 µVrms
+   * - Noise margin against 60 µVrms
+     - 10.8 µVrms
+     - 3.7 µVrms
+     - 17.2 µVrms
+   * - kT/C by hand, 2n kT/(Cs OSR) on Cs alone
+     - 30.2 µVrms
+     - 31.5 µVrms
+     - 28.0 µVrms
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
      - 85.9°, 62.2°, 78.3°, 77.5°
      - 86.9°, 62.4°, 78.4°, 76.6°

@@ -95,11 +95,18 @@ signoff/pending.
      - medium
      - trrandom sources with bench resistors at the inputs, integrator static in PH1, two noisy
        events per cycle.
-     - benches/integrator_noise.sp. Its kT/C term is within 10 % of 4kT/(C·32) on the input
-       port's capacitance (tests/test_integrator_noise.py::test_ktc_term_against_port_
-       capacitance) but 16 to 19 % under it on Cs alone, because Rn also charges the bottom
-       plates' parasitics and the top-plate switch's noise is not in the transient
-       (miss:ktc_term_against_hand in signoff/pending).
+     - benches/integrator_noise.sp reads kT/C twice in the static PH1 state, each time as the
+       top plates less the mean of their bottom plates on a noiseless readout, and counts the
+       larger. Its .noise term, every device of the cell and the bench resistors noisy from 1 Hz
+       to 100 GHz, is within 1 % of 4kT/(Cs·32) on Cs alone at every corner (30.0, 31.3 and
+       27.8 µVrms against 30.2, 31.5 and 28.0 at typ, slow and fast, the bench run alone at
+       commit 9d0c5d4), held within 10 % by tests/test_integrator_noise.py::test_ktc_noise_term_
+       against_hand, where planted patches that read one side or count one event fail. The
+       transient term is within 10 % of the hand value on the input port's capacitance (test_ktc_
+       tran_term_against_port_capacitance) but 16 to 19 % under it on Cs alone, because Rn also
+       charges the bottom plates' parasitics and the switches' noise is not in a transient
+       (miss:ktc_term_against_hand in signoff/pending). With the larger term the input_noise row
+       reads 56.3 µVrms at slow, not 53.7.
    * - DR-8
      - The prediction counted 5kT/(Cs OSR) while the bench measures the sampled kT/C terms plus
        .noise, so the report either fails everywhere or needs a tolerance too loose to catch a

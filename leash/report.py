@@ -6,6 +6,7 @@ bench measures yet is listed without a verdict and never fails.
 """
 
 import csv
+import dataclasses
 import hashlib
 import json
 import math
@@ -58,6 +59,9 @@ NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_erro
 # rows of the sign-off report: predicted key, unit in values.csv
 EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
              "output_swing": ("swing_vppd", "Vpp")}
+# integrator rows that the sign-off judges on the integrator's schematic until its layout exists;
+# the report compares them in its schematic column, with the tolerance of the figure named
+SIGNED_SCHEMATIC = {"input_noise": ("inband_uvrms", "uVrms", "noise_relative")}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -94,9 +98,10 @@ def tolerances(document):
     table = document["report"]
     units = {"voltage_v": "V", "gain_db": "dB"}
     out = {}
-    for figure in FIGURES:
-        relative = figure.tolerance.endswith("_relative")
-        out[figure.key] = Tolerance(table[figure.tolerance], relative, units.get(figure.tolerance, ""))
+    named = [(figure.key, figure.tolerance) for figure in FIGURES]
+    named += [(key, tolerance) for key, _, tolerance in SIGNED_SCHEMATIC.values()]
+    for key, name in named:
+        out[key] = Tolerance(table[name], name.endswith("_relative"), units.get(name, ""))
     return out
 
 
@@ -197,6 +202,7 @@ class Extracted:
     status: str                     # "read", "not run", "stale" or "no sign-off configuration"
     values: dict                    # {corner: {key: value}}
     source: str = ""
+    signed: dict = dataclasses.field(default_factory=dict)   # SIGNED_SCHEMATIC's, {corner: {key: value}}
 
 
 def digest(path):
@@ -220,14 +226,15 @@ def read_signoff_report(path):
         if not (isinstance(item, dict) and all(isinstance(item.get(k), str) for k in ("name", "status", "text"))):
             raise ReportError(f"{path}: a spec item without name, status and text: {item!r}")
         rows[item["name"]] = item
-    for name in EXTRACTED:
+    for name in list(EXTRACTED) + list(SIGNED_SCHEMATIC):
         if name not in rows:
             raise ReportError(f"{path}: checks.spec.items has no row {name}")
     return rows, inputs
 
 
-def read_values(path, corners):
-    """Layout values of the mapped rows at each corner, {row: {corner: value}}; garbled is an error."""
+def read_values(path, corners, mapped=EXTRACTED, netlist_kind="layout"):
+    """Values of the mapped rows on one kind of netlist at each corner, {row: {corner: value}};
+    garbled is an error."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -237,7 +244,7 @@ def read_values(path, corners):
     header = next(reader, None)
     if header != VALUES_HEADER:
         raise ReportError(f"{path}: header {header!r}, expected {','.join(VALUES_HEADER)}")
-    values = {row: {} for row in EXTRACTED}
+    values = {row: {} for row in mapped}
     for number, fields in enumerate(reader, 2):
         if len(fields) != len(VALUES_HEADER):
             raise ReportError(f"{path}: line {number}: expected {len(VALUES_HEADER)} fields, found {fields!r}")
@@ -248,12 +255,12 @@ def read_values(path, corners):
             raise ReportError(f"{path}: line {number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise ReportError(f"{path}: line {number}: value {text!r} is not finite")
-        if row not in EXTRACTED or where not in corners or netlist != "layout":
+        if row not in mapped or where not in corners or netlist != netlist_kind:
             continue
-        if unit != EXTRACTED[row][1]:
-            raise ReportError(f"{path}: line {number}: {row} in {unit!r}, expected {EXTRACTED[row][1]}")
+        if unit != mapped[row][1]:
+            raise ReportError(f"{path}: line {number}: {row} in {unit!r}, expected {mapped[row][1]}")
         if where in values[row]:
-            raise ReportError(f"{path}: line {number}: a second layout value of {row} at {where}")
+            raise ReportError(f"{path}: line {number}: a second {netlist_kind} value of {row} at {where}")
         values[row][where] = value
     return values
 
@@ -308,8 +315,11 @@ def extracted(config, build, corners, required=False, root=ROOT):
         return Extracted("not run", {})
     rows, inputs = read_signoff_report(report_path)
     values = read_values(report_path.parent / "spec" / "values.csv", corners)
+    signed = read_values(report_path.parent / "spec" / "values.csv", corners, SIGNED_SCHEMATIC, "schematic")
     for row in EXTRACTED:
         check_worst(report_path, rows[row], values[row])
+    for row in SIGNED_SCHEMATIC:
+        check_worst(report_path, rows[row], signed[row])
 
     # figures of another netlist, layout or bench are not comparable
     netlist = os.path.relpath(Path(build) / config / "netlist" / "ota.spice", root)
@@ -334,7 +344,14 @@ def extracted(config, build, corners, required=False, root=ROOT):
                 figures[corner][key] = values[row][corner]
             elif required:
                 raise ReportError(f"{report_path}: no layout value of {row} at {corner}")
-    return Extracted("read", figures, str(report_path))
+    signed_figures = {corner: {} for corner in corners}
+    for row, (key, _, _) in SIGNED_SCHEMATIC.items():
+        for corner in corners:
+            if corner in signed[row]:
+                signed_figures[corner][key] = signed[row][corner]
+            elif required:
+                raise ReportError(f"{report_path}: no schematic value of {row} at {corner}")
+    return Extracted("read", figures, str(report_path), signed_figures)
 
 
 # the table
@@ -382,9 +399,18 @@ def compare(predicted, schematic, extracted_figures, limits, corners):
             rows.append(Row(figure.key, corner, p, s, e, tolerance.text(), verdict, bool(failures)))
     for key in NOT_COMPARED:
         for corner in corners:
-            if key in predicted[corner]:
-                rows.append(Row(key, corner, predicted[corner][key], "not compared", "not compared", "",
-                                "not compared", False))
+            if key not in predicted[corner]:
+                continue
+            p = predicted[corner][key]
+            s = extracted_figures.signed.get(corner, {}).get(key) if extracted_figures.status == "read" else None
+            if s is None:
+                rows.append(Row(key, corner, p, "not compared", "not compared", "", "not compared", False))
+                continue
+            # the sign-off's own run of the integrator's schematic
+            tolerance = limits[key]
+            failed = not tolerance.holds(p, s)
+            rows.append(Row(key, corner, p, s, "no layout", tolerance.text(),
+                            "FAIL schematic" if failed else "pass", failed))
     return rows
 
 
@@ -400,7 +426,9 @@ def table(rows):
 def write(path, config, rows, corners, benches, extracted_figures, command):
     failed = sum(row.failed for row in rows)
     compared = sum(row.verdict != "not compared" for row in rows)
-    source = {"read": f"Extracted figures come from {extracted_figures.source}.",
+    source = {"read": f"Extracted figures come from {extracted_figures.source}; the schematic figures of "
+                      f"{', '.join(key for key, _, _ in SIGNED_SCHEMATIC.values())} are its rows "
+                      f"{', '.join(SIGNED_SCHEMATIC)}, judged on the integrator's schematic.",
               "not run": "signoff run has left no report for this configuration, so no extracted figure is compared.",
               "stale": f"The sign-off report is stale ({extracted_figures.source}), so no extracted figure is compared.",
               "no sign-off configuration": "This configuration has no sign-off configuration, so no extracted figure exists."}

@@ -9,7 +9,7 @@ from leash import gmid, report, sizing, spice
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_noise.sp"
-FIGURES = ("ota_term_uvrms", "ktc_term_uvrms", "inband_uvrms")
+FIGURES = ("ota_term_uvrms", "ktc_noise_uvrms", "ktc_tran_uvrms", "ktc_term_uvrms", "inband_uvrms")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 OSR = 32
@@ -34,9 +34,11 @@ def ktc_uvrms(capacitance_f, corner):
     return math.sqrt(4 * BOLTZMANN * kelvin / (capacitance_f * OSR)) * 1e6
 
 
-def test_bench_prints_three_figures(typical):
+def test_bench_prints_its_figures(typical):
+    assert sorted(typical) == sorted(FIGURES)
     for name in FIGURES:
         assert math.isfinite(typical[name]) and typical[name] > 0, name
+    assert typical["ktc_term_uvrms"] == max(typical["ktc_noise_uvrms"], typical["ktc_tran_uvrms"])
     power = typical["ota_term_uvrms"] ** 2 + typical["ktc_term_uvrms"] ** 2
     assert typical["inband_uvrms"] ** 2 == pytest.approx(power, rel=1e-5)
 
@@ -53,17 +55,24 @@ def test_ota_term_against_the_otas_own_bench(typical, netlists, tmp_path):
     assert typical["ota_term_uvrms"] == pytest.approx(gain * ota, rel=0.25)
 
 
-# Rn charges Cs and its bottom plates' parasitics together, and the top-plate switch's own noise is
-# not in the transient, so the term reads under kT/Cs
-@pytest.mark.xfail(strict=True, reason=(
-    "miss:ktc_term_against_hand: the kT/C term reads 16 to 19 % under 2n kT/(Cs OSR) on Cs alone; it is "
-    "within 10 % of the hand value on the port's capacitance, which holds the bottom plates' parasitics"))
-def test_ktc_term_against_hand(typical, netlists):
+def test_ktc_noise_term_against_hand(typical, netlists):
+    # every device of the cell noisy in the static PH1 state, read as the top plates less the mean
+    # of their bottom plates: 2n kT/(Cs OSR) on Cs alone
     hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")
-    assert typical["ktc_term_uvrms"] == pytest.approx(hand, rel=0.10)
+    assert typical["ktc_noise_uvrms"] == pytest.approx(hand, rel=0.10)
 
 
-def test_ktc_term_against_port_capacitance(typical, netlists, tmp_path):
+# Rn charges Cs and its bottom plates' parasitics together, and the switches' own noise is not in
+# the transient, so the term reads under kT/Cs
+@pytest.mark.xfail(strict=True, reason=(
+    "miss:ktc_term_against_hand: the transient kT/C term reads 16 to 19 % under 2n kT/(Cs OSR) on Cs alone; "
+    "it is within 10 % of the hand value on the port's capacitance, which holds the bottom plates' parasitics"))
+def test_ktc_tran_term_against_hand(typical, netlists):
+    hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")
+    assert typical["ktc_tran_uvrms"] == pytest.approx(hand, rel=0.10)
+
+
+def test_ktc_tran_term_against_port_capacitance(typical, netlists, tmp_path):
     # the capacitance that Rn charges: Cs and the parasitics of its bottom plates
     circuit = BENCH.read_text().split(".control")[0]
     deck = tmp_path / "port.sp"
@@ -77,19 +86,64 @@ def test_ktc_term_against_port_capacitance(typical, netlists, tmp_path):
         ".endc", ".end", ""]))
     port_f = spice.bench(deck, "typ", netlists, tmp_path / "run")["port_f"]
     assert port_f > sampling_capacitance_f(netlists[1], "typ")
-    assert typical["ktc_term_uvrms"] == pytest.approx(ktc_uvrms(port_f, "typ"), rel=0.10)
+    assert typical["ktc_tran_uvrms"] == pytest.approx(ktc_uvrms(port_f, "typ"), rel=0.10)
 
 
-def test_one_sided_ktc_term_falls_outside_hand(netlists, tmp_path):
+def planted(name, netlists, tmp_path, edits=()):
+    """The bench with a planted patch of tests/cases applied to a copy, and its transient shortened
+    to 30 time constants, since only the .noise term is read."""
     copy = tmp_path / "copy"
     (copy / "benches").mkdir(parents=True)
     shutil.copy(BENCH, copy / "benches")
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/cases/integrator_noise_one_side.patch")],
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/cases" / name)],
                              cwd=copy, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    planted = spice.bench(copy / "benches" / "integrator_noise.sp", "typ", netlists, tmp_path / "run")
+    path = copy / "benches" / "integrator_noise.sp"
+    text = path.read_text()
+    for old, new in list(edits) + [(".param settle=10 window=300", ".param settle=10 window=30")]:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path.write_text(text)
+    return spice.bench(path, "typ", netlists, tmp_path / "run")
+
+
+@pytest.mark.parametrize("name", ["integrator_noise_one_side.patch", "integrator_noise_one_event.patch"])
+def test_planted_ktc_noise_term_falls_outside_hand(name, netlists, tmp_path):
+    figures = planted(name, netlists, tmp_path)
     hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")
-    assert abs(planted["ktc_term_uvrms"] / hand - 1) > 0.10
+    assert abs(figures["ktc_noise_uvrms"] / hand - 1) > 0.10
+
+
+def pick(noise, tran, tmp_path):
+    """The bench's larger-of block, cut from its text, on two given terms."""
+    lines = BENCH.read_text().split(".control", 1)[1].splitlines()
+    start = lines.index("let ktc_term_uvrms = ktc_tran_uvrms")
+    end = lines.index("end", start)
+    deck = "\n".join(["Larger of two kT/C terms", "R1 a 0 1", ".control", "let ota_term_uvrms = 20",
+                      f"let ktc_noise_uvrms = {noise}", f"let ktc_tran_uvrms = {tran}"]
+                     + lines[start:end + 2] + ["print ktc_term_uvrms inband_uvrms", ".endc", ".end", ""])
+    return spice.run_printed(deck, tmp_path)
+
+
+@pytest.mark.parametrize("noise, tran", [(31.4, 26.5), (26.5, 31.4)])
+def test_the_larger_term_counts_in_either_order(noise, tran, tmp_path):
+    figures = pick(noise, tran, tmp_path)
+    assert figures["ktc_term_uvrms"] == pytest.approx(31.4, abs=1e-9)
+    assert figures["inband_uvrms"] == pytest.approx(math.hypot(20, 31.4), rel=1e-6)
+
+
+def test_readout_without_noise_fails(netlists, tmp_path):
+    # a readout that carries nothing voids the run rather than print a zero term
+    text = BENCH.read_text()
+    assert text.count("noise v(sampled) vrefp") == 1 and text.count("\n.control\n") == 1
+    path = tmp_path / "bench.sp"
+    path.write_text(text.replace("noise v(sampled) vrefp", "noise v(quiet) vrefp")
+                    .replace("\n.control\n", "\nRQUIET quiet 0 1k noisy=0\n.control\n"))
+    with pytest.raises(spice.SimulationError):
+        spice.bench(path, "typ", netlists, tmp_path / "run")
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "error: the sampled readout carries no noise" in log
+    assert not re.search(r"^\s*ktc_", log, re.M)
 
 
 def test_bench_without_the_integrator_fails(netlists, tmp_path):

@@ -81,7 +81,8 @@ def test_tolerances_come_from_the_spec_file(document, limits):
     assert limits["v_vbpc"] == report.Tolerance(table["voltage_v"], False, "V")
     assert limits["dc_gain_ends_db"] == report.Tolerance(table["gain_db"], False, "dB")
     assert limits["ota_noise_uvrms"].text() == f"±{table['noise_relative'] * 100:g} %"
-    assert set(limits) == {figure.key for figure in report.FIGURES}
+    assert limits["inband_uvrms"] == report.Tolerance(table["noise_relative"], True)
+    assert set(limits) == {figure.key for figure in report.FIGURES} | {"inband_uvrms"}
 
 
 def test_tolerances_catch_a_factor_of_two(limits):
@@ -257,6 +258,22 @@ def test_extracted_figures_by_corner(signoff_root):
     assert found.values["typ"]["dc_gain_ends_db"] == 80.132104476
 
 
+def test_signed_schematic_figures_by_corner(signoff_root):
+    found = read_extracted(signoff_root, required=True)
+    assert found.signed["slow"] == {"inband_uvrms": 53.736783661}
+    assert found.signed["fast"] == {"inband_uvrms": 39.660324684}
+
+
+# the in-band noise predicted against the sign-off's run of the integrator's schematic, within the
+# noise tolerance of 15 % of the measured figure
+@pytest.mark.parametrize("predicted, fails", [(53.52, False), (53.7368 * 1.149, False), (53.7368 * 1.151, True),
+                                              (53.7368 * 0.851, False), (53.7368 * 0.849, True)])
+def test_inband_noise_against_the_signed_figure(signoff_root, limits, predicted, fails):
+    found = read_extracted(signoff_root, required=True)
+    rows = rows_of({"slow": {"inband_uvrms": predicted}}, {"slow": {}}, limits, found, corners=("slow",))
+    assert [(row.figure, row.schematic, row.failed) for row in rows] == [("inband_uvrms", 53.736783661, fails)]
+
+
 def test_missing_report_is_not_run_unless_required(signoff_root):
     (signoff_root / "build/signoff/integrator_survey/report.json").unlink()
     assert read_extracted(signoff_root).status == "not run"
@@ -312,6 +329,8 @@ def set_text(name, text):
     (lambda text: text.replace('"inputs"', '"input"'), "no checks.spec.items or inputs section"),
     (lambda text: text.replace('"items"', '"rows"'), "no checks.spec.items or inputs section"),
     (drop_row("output_swing"), "has no row output_swing"),
+    (drop_row("input_noise"), "has no row input_noise"),
+    (set_text("input_noise", "53.7 uVrms (at most 60) at slow; 3 values"), "states 53.7"),
     (lambda text: text.replace('"text": "43.86532', '"words": "43.86532'), "without name, status and text"),
     (set_text("dc_gain", "about 80 dB"), "unparsed text"),
     (set_text("dc_gain", "80.13210 dB (at least 60) at typ; 3 values"), "worst at typ"),
