@@ -100,7 +100,7 @@ signoff/pending.
        larger. Its .noise term, every device of the cell and the bench resistors noisy from 1 Hz
        to 100 GHz, is within 1 % of 4kT/(Cs·32) on Cs alone at every corner (30.0, 31.3 and
        27.8 µVrms against 30.2, 31.5 and 28.0 at typ, slow and fast, the bench run alone at
-       commit 9d0c5d4), held within 10 % by tests/test_integrator_noise.py::test_ktc_noise_term_
+       commit 4faef4c), held within 10 % by tests/test_integrator_noise.py::test_ktc_noise_term_
        against_hand, where planted patches that read one side or count one event fail. The
        transient term is within 10 % of the hand value on the input port's capacitance (test_ktc_
        tran_term_against_port_capacitance) but 16 to 19 % under it on Cs alone, because Rn also
