@@ -313,3 +313,40 @@ method=gear read 0.0330 % and took longer; a print step of 2 ns or 5 ns read 0.0
 point from the probe's guesses saved about 6 s a transient and moved the fast corner's figure by
 0.17 %; it was not adopted for so little. Each of these keeps the figure or saves little, so the
 settling bench's transients stand as the floor of this CI's cost until the bench itself changes.
+
+Repairs of the benches' tests and the noise bench
+-------------------------------------------------
+
+The repair of the benches' tests added a second settling end at the slow corner to pytest (one
+run of the bench, both ends, about 100 s of CPU in place of 63 s for one end), the input-range
+rows (three runs of about 6 to 9 s on the extracted OTA, now walked out from 1.1 V on nodesets
+in place of 26 levels from cold, which took 39 s at typ) and the halved pair's gain in the report
+(three gain runs). Against that, three changes cut time without changing a figure:
+
+- The gm/ID tables keep their answers by the exact arguments, and the sizing parses the limits
+  file once per text: the survey sizing fell from 56 s to 26 s and slow-scan from 94 s to 39 s,
+  alone, with the same sizes.json to the byte. Both halved-pair faults size the OTA again.
+- The swing bench's fine-sweep test walks out from zero on nodesets: 64 s to 29 s, the same
+  comparison within 0.02 Vppd.
+- The noise bench starts its four operating points from the probe's guesses: each took about
+  1000 iterations of gmin stepping (about 6 s) from cold, and none does now; the OTA term moved
+  from 38.98922 to 38.98526 µVrms at typ. Its new .noise kT/C term adds about 4 s a run, and its
+  planted-patch tests run 30 time constants of transient in place of 300.
+
+A trial that was not adopted: the settling bench's first operating point from the probe's
+guesses saved 1 to 3 s a transient and moved the error figure by 5.7 % (typ), 1.5 % (slow) and
+0.25 % (fast) of itself.
+
+.. list-table:: Steps of .ci/run
+   :header-rows: 1
+
+   * - Commit
+     - make venv
+     - make all
+     - make test
+     - Total
+   * - cd5e1e8 (sizing kept answers, swing fine sweep; before the noise bench's change)
+     - 0.7
+     - 4.4
+     - 61.1 (pytest 623 s of wall time)
+     - 66.2 core-minutes

@@ -59,8 +59,9 @@ NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_erro
 # rows of the sign-off report: predicted key, unit in values.csv
 EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
              "output_swing": ("swing_vppd", "Vpp")}
-# integrator rows that the sign-off judges on the integrator's schematic until its layout exists;
-# the report compares them in its schematic column, with the tolerance of the figure named
+# integrator rows that the sign-off judges on the integrator's schematic until its layout exists,
+# under the item ROW/schematic; the report compares them in its schematic column, with the
+# tolerance of the figure named
 SIGNED_SCHEMATIC = {"input_noise": ("inband_uvrms", "uVrms", "noise_relative")}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -226,7 +227,7 @@ def read_signoff_report(path):
         if not (isinstance(item, dict) and all(isinstance(item.get(k), str) for k in ("name", "status", "text"))):
             raise ReportError(f"{path}: a spec item without name, status and text: {item!r}")
         rows[item["name"]] = item
-    for name in list(EXTRACTED) + list(SIGNED_SCHEMATIC):
+    for name in list(EXTRACTED) + [f"{row}/schematic" for row in SIGNED_SCHEMATIC]:
         if name not in rows:
             raise ReportError(f"{path}: checks.spec.items has no row {name}")
     return rows, inputs
@@ -319,7 +320,7 @@ def extracted(config, build, corners, required=False, root=ROOT):
     for row in EXTRACTED:
         check_worst(report_path, rows[row], values[row])
     for row in SIGNED_SCHEMATIC:
-        check_worst(report_path, rows[row], signed[row])
+        check_worst(report_path, rows[f"{row}/schematic"], signed[row])
 
     # figures of another netlist, layout or bench are not comparable
     netlist = os.path.relpath(Path(build) / config / "netlist" / "ota.spice", root)
@@ -428,7 +429,8 @@ def write(path, config, rows, corners, benches, extracted_figures, command):
     compared = sum(row.verdict != "not compared" for row in rows)
     source = {"read": f"Extracted figures come from {extracted_figures.source}; the schematic figures of "
                       f"{', '.join(key for key, _, _ in SIGNED_SCHEMATIC.values())} are its rows "
-                      f"{', '.join(SIGNED_SCHEMATIC)}, judged on the integrator's schematic.",
+                      f"{', '.join(f'{row}/schematic' for row in SIGNED_SCHEMATIC)}, judged on the "
+                      f"integrator's schematic.",
               "not run": "signoff run has left no report for this configuration, so no extracted figure is compared.",
               "stale": f"The sign-off report is stale ({extracted_figures.source}), so no extracted figure is compared.",
               "no sign-off configuration": "This configuration has no sign-off configuration, so no extracted figure exists."}
