@@ -350,3 +350,20 @@ guesses saved 1 to 3 s a transient and moved the error figure by 5.7 % (typ), 1.
      - 4.4
      - 61.1 (pytest 623 s of wall time)
      - 66.2 core-minutes
+   * - 5694241 (noise bench with guesses and two kT/C terms); make test stopped at the report
+       against the extracted OTA, which read the noise row's item wrongly (fixed at bc6af86)
+     - 0.7
+     - 4.6
+     - 55.2 (pytest 565 s, spec 326 s and faults 531 s of wall time), without that report
+     - 60.5 core-minutes, without that report
+   * - bc6af86
+     - 0.7
+     - 3.7
+     - 56.5 (pytest 499 s, spec 366 s and faults 451 s of wall time)
+     - 60.9 core-minutes, 1502 s
+
+The run at bc6af86 is green and 0.9 core-minutes over the 60 set for CI, within the 5 % that a
+run moves with the machine's load; ``miss:ci_within_60_core_minutes`` stays in signoff/pending.
+The settling bench's transients (its row and the halved-pair fault, six each, about 14
+core-minutes, the fast corner's twice the typical one's while its common-mode loop rings) and
+the probe's 23 runs (about 11) remain the largest parts.

@@ -478,7 +478,8 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit f4308da. The OTA's rows are judged on Magic's extracted netlist with R
+a clean clone at commit f4308da, except the in-band noise, whose bench changed since: its figures
+are from the same run on a clean clone at commit bc6af86. The OTA's rows are judged on Magic's extracted netlist with R
 and C (parasitics = "rc"). The integrator has no layout yet, so its rows are judged on its
 schematic, and each stands in signoff/pending until the layout exists. Note that a bench's
 netlist holds only the cells that it names, so the integrator benches run the integrator's
@@ -529,6 +530,12 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - 56.3 µVrms (slow), see below
      - no _mc row
      - met on the schematic
+   * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA, run
+       at bc6af86)
+     - at most 0.85 V, at least 1.35 V
+     - 0.3 V (fast), 1.4 V
+     - no _mc row
+     - met
    * - PH2 outputs from VCMO (project row)
      - at most 0.1 V
      - 4.9 mV (slow)
