@@ -53,7 +53,8 @@ FIGURES = [
     # the planted input-pair fault: the gain bench on a schematic with the pair's width halved
     Figure("halved_dc_gain_db", "halved_gain", "dc_gain_db", "gain_db"),
 ]
-# integrator figures, printed beside the others; the report does not run the integrator benches yet
+# integrator figures, printed beside the others; the report does not run the integrator benches,
+# and compares those of SIGNED_SCHEMATIC with the sign-off's run once it has left its report
 NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_error_pct", "halved_tau_ns"]
 
 # rows of the sign-off report: predicted key, unit in values.csv
@@ -484,13 +485,12 @@ def run(config, spec_path="specs/readout.toml", build="build", corners=None, ben
     predicted = predictions(sizes, tables, document, config, corners)
     netlist = build / config / "netlist" / "ota.spice"
 
-    results = simulate(netlist, corners, benches, build / config / "report", fband_hz,
-                       jobs or os.cpu_count() or 1, log)
+    jobs = jobs or os.cpu_count() or 1
+    results = simulate(netlist, corners, benches, build / config / "report", fband_hz, jobs, log)
     if "gain" in benches:
         halved = build / config / "report" / "halved" / "ota.spice"
         write_netlist(halved, sizing.halve_pair(sizes))
-        for corner, figures in simulate(halved, corners, ["gain"], halved.parent, fband_hz,
-                                        jobs or os.cpu_count() or 1, log).items():
+        for corner, figures in simulate(halved, corners, ["gain"], halved.parent, fband_hz, jobs, log).items():
             results[corner]["halved_gain"] = figures["gain"]
     rows = compare(predicted, schematic_figures(results), extracted_figures, limits, corners)
     command = command or f"python -m leash report --config {config}"

@@ -317,8 +317,7 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
         "tail_headroom_low_v": v["TAIL"] - quarter_swing(document),
     }
     if ends:
-        figures["dc_gain_ends_db"] = min(gain_at(sizes, table, vdd, ota.BENCH["vcmi"] + offset)
-                                         for offset in (-quarter_swing(document), quarter_swing(document)))
+        figures["dc_gain_ends_db"] = gain_at_ends(sizes, table, vdd, document)
     if halved:
         figures.update(predict_halved(sizes, table, document, config, vdd))
     return figures
@@ -353,6 +352,13 @@ def gain_at(sizes, table, vdd, vcmi):
     return gain_db(op, gm1, ota.BENCH["vcmo"])
 
 
+def gain_at_ends(sizes, table, vdd, document):
+    """The lower gain of the summing nodes' two ends, VCMI less and plus a quarter of the swing, as
+    the gain bench reads it."""
+    return min(gain_at(sizes, table, vdd, ota.BENCH["vcmi"] + offset)
+               for offset in (-quarter_swing(document), quarter_swing(document)))
+
+
 def halve_pair(sizes):
     """The planted input-pair fault: half the width at the same current."""
     devices = {name: dict(entry) for name, entry in sizes["devices"].items()}
@@ -367,9 +373,7 @@ def predict_halved(sizes, table, document, config, vdd):
     halved = halve_pair(sizes)
     op = operating_point(halved, table, vdd)
     settle = closed_loop(op, halved, table, document, config)
-    gain = min(gain_at(halved, table, vdd, ota.BENCH["vcmi"] + offset)
-               for offset in (-quarter_swing(document), quarter_swing(document)))
-    return {"halved_dc_gain_db": gain,
+    return {"halved_dc_gain_db": gain_at_ends(halved, table, vdd, document),
             "halved_error_pct": settle["error_pct"], "halved_tau_ns": settle["tau_ns"]}
 
 
