@@ -135,8 +135,8 @@ class Sloped:
     or falls with the channel voltage that the switch passes, no PMOS current, a 10 fF unit
     capacitor, and a column follower's VGS of 1 V."""
 
-    def __init__(self, corner, ids, slope, vdd):
-        self.corner, self.ids, self.slope, self.vdd = corner, ids, slope, vdd
+    def __init__(self, corner, ids, slope):
+        self.corner, self.ids, self.slope = corner, ids, slope
 
     def lookup(self, kind, quantity, l_um, vds, vsb=0.0, vgs=None, **_):
         if quantity == "vgs":
@@ -151,8 +151,7 @@ class Sloped:
 
 
 def standin_switches(currents, slope, document, sizes):
-    vdd = {c["name"]: c["vdd"] for c in document["corners"]}
-    tables = {name: Sloped(name, ids, slope, vdd[name]) for name, ids in currents.items()}
+    tables = {name: Sloped(name, ids, slope) for name, ids in currents.items()}
     return integrator.size_switches(sizes, tables, document, "survey", log=lambda text: None)
 
 
