@@ -367,11 +367,16 @@ guesses saved 1 to 3 s a transient and moved the error figure by 5.7 % (typ), 1.
      - 3.5
      - 44.3 (pytest 408 s of wall time)
      - 48.4 core-minutes, 1235 s
+   * - 0b01072 (documents only since bef658f)
+     - 0.5
+     - 3.9
+     - 50.2
+     - 54.6 core-minutes, 1418 s
 
-The runs at bc6af86 and bef658f ran the same benches and tests and differ by 12.5 core-minutes:
+The runs at bc6af86, bef658f and 0b01072 ran the same benches and tests and span 12.5 core-minutes:
 pytest alone took 499 s and 408 s of wall time, so the machine's other load moves a run by
-about a fifth, more than the 5 % seen before. The run at bef658f is within the 60 core-minutes
-set for CI and the one at bc6af86 0.9 over; the row miss:ci_within_60_core_minutes is dropped on
+about a fifth, more than the 5 % seen before. The runs at bef658f and 0b01072 are within the 60
+core-minutes set for CI and the one at bc6af86 0.9 over; the row miss:ci_within_60_core_minutes is dropped on
 the later run, and the margin is smaller than that spread. The settling bench's transients (its
 row and the halved-pair fault, six each, about 14 core-minutes alone, the fast corner's twice the
 typical one's while its common-mode loop rings) and the probe's 23 runs (about 11) remain the
