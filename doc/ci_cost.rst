@@ -374,10 +374,10 @@ guesses saved 1 to 3 s a transient and moved the error figure by 5.7 % (typ), 1.
      - 54.6 core-minutes, 1418 s
 
 The runs at bc6af86, bef658f and 0b01072 ran the same benches and tests and span 12.5 core-minutes:
-pytest alone took 499 s and 408 s of wall time, so the machine's other load moves a run by
+pytest alone took 499, 408 and 463 s of wall time, so the machine's other load moves a run by
 about a fifth, more than the 5 % seen before. The runs at bef658f and 0b01072 are within the 60
-core-minutes set for CI and the one at bc6af86 0.9 over; the row miss:ci_within_60_core_minutes is dropped on
-the later run, and the margin is smaller than that spread. The settling bench's transients (its
+core-minutes set for CI and the one at bc6af86 0.9 over; the row miss:ci_within_60_core_minutes is dropped after
+the later two, and 54.6 core-minutes leaves less margin than that spread. The settling bench's transients (its
 row and the halved-pair fault, six each, about 14 core-minutes alone, the fast corner's twice the
 typical one's while its common-mode loop rings) and the probe's 23 runs (about 11) remain the
 largest parts.
