@@ -36,11 +36,12 @@ build/%/loop.md: build/%/sizes.json leash/loop.py signoff/integrator_survey.limi
 
 sizes: build/survey/sizes.json build/slow_scan/sizes.json
 netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
-         build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice
+         build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice \
+         build/survey/netlist/levels.spice build/slow_scan/netlist/levels.spice
 gds: build/survey/gds/ota.gds
 
 SIZING := build/gmid/tables.done leash/sizing.py leash/settling.py leash/integrator.py leash/ota.py leash/grid.py \
-          leash/gmid.py
+          leash/gmid.py leash/states.py leash/__main__.py
 build/survey/sizes.json: $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config survey
 
@@ -49,7 +50,7 @@ build/slow_scan/sizes.json: build/survey/sizes.json $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config slow_scan --floor build/survey/sizes.json
 
 # one run writes both netlists
-build/%/netlist/ota.spice build/%/netlist/integrator.spice: build/%/sizes.json leash/netlist.py leash/integrator.py
+build/%/netlist/ota.spice build/%/netlist/integrator.spice build/%/netlist/levels.spice: build/%/sizes.json leash/netlist.py leash/integrator.py
 	$(PYTHON) -m leash netlist --config $*
 
 # The kit's PCell library writes and deletes a fixed file in the temporary folder as it loads,

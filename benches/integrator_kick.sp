@@ -1,5 +1,5 @@
 Integrator common-mode kick in reset
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 * typical column level and reference common mode, as in the probe bench
 .param vin=2.17 refcm=1.92
 * 2 uA for 2 ns into each output
@@ -87,44 +87,50 @@ while crossings < 2.5 and reach < search_end
   let after = time[1,count-1] gt kick_end
   let crossings = mean(changes * after) * (count - 1)
 end
-if crossings < 2.5
-  let kick_period_s = 0
-  print kick_period_s
-  echo "error: the common mode crossed its settled level $&crossings times in $&search_end s, no ringing"
-  quit 1
-end
-meas tran first_crossing when deviation=0 cross=1 from=$&kick_end > /dev/null
-meas tran third_crossing when deviation=0 cross=3 from=$&kick_end > /dev/null
-let period = third_crossing - first_crossing
-if period > longest
-  echo "error: ringing period $&period s, longer than the run covers"
-  quit 1
-end
-
-* The windows start at the first crossing, so that each holds whole lobes of the free ringing
-* and neither is read at the kick's own edge.
-let finish = first_crossing + (periods + 1) * period
-delete all
-stop when time > $&finish
-resume
-let deviation = (v(outp) + v(outn)) / 2 - level
-let size = abs(deviation)
-let peak_end = first_crossing + period
-let late_start = first_crossing + periods * period
-meas tran deflection max size from=$&start to=$&first_crossing > /dev/null
-meas tran peak max size from=$&first_crossing to=$&peak_end > /dev/null
-meas tran late max size from=$&late_start to=$&finish > /dev/null
-if peak < noise_floor * deflection
-  let kick_period_s = 0
-  print kick_period_s
-  echo "error: the crossings are numerical noise, $&peak V of ringing after a kick of $&deflection V"
-  quit 1
-end
-
 let kick_level_v = level
-let kick_peak_v = peak
-let kick_period_s = period
-let kick_ratio = late / peak
+if crossings < 2.5
+  * Under three crossings in two of the longest periods the loop does not ring: the ratio is the
+  * largest deviation over the search's last longest period, over the kick's largest move, and the
+  * period is printed as zero.
+  let size = abs(deviation)
+  let late_start = search_end - longest
+  meas tran late max size from=$&late_start to=$&search_end > /dev/null
+  echo "no ringing: $&crossings crossings of the settled level in $&search_end s"
+  let kick_peak_v = kick_move
+  let kick_period_s = 0
+  let kick_ratio = late / kick_move
+else
+  meas tran first_crossing when deviation=0 cross=1 from=$&kick_end > /dev/null
+  meas tran third_crossing when deviation=0 cross=3 from=$&kick_end > /dev/null
+  let period = third_crossing - first_crossing
+  if period > longest
+    echo "error: ringing period $&period s, longer than the run covers"
+    quit 1
+  end
+
+  * The windows start at the first crossing, so that each holds whole lobes of the free ringing
+  * and neither is read at the kick's own edge.
+  let finish = first_crossing + (periods + 1) * period
+  delete all
+  stop when time > $&finish
+  resume
+  let deviation = (v(outp) + v(outn)) / 2 - level
+  let size = abs(deviation)
+  let peak_end = first_crossing + period
+  let late_start = first_crossing + periods * period
+  meas tran deflection max size from=$&start to=$&first_crossing > /dev/null
+  meas tran peak max size from=$&first_crossing to=$&peak_end > /dev/null
+  meas tran late max size from=$&late_start to=$&finish > /dev/null
+  if peak < noise_floor * deflection
+    let kick_period_s = 0
+    print kick_period_s
+    echo "error: the crossings are numerical noise, $&peak V of ringing after a kick of $&deflection V"
+    quit 1
+  end
+  let kick_peak_v = peak
+  let kick_period_s = period
+  let kick_ratio = late / peak
+end
 print kick_level_v kick_peak_v kick_period_s kick_ratio
 .endc
 .end

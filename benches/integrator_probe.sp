@@ -2,7 +2,7 @@ Integrator loop phase margins, by Tian's probe
 * A 0 V source from OTAP to OUTP and a current source into OUTP (OTAN, OUTN alike) probe the
 * differential and the common-mode loop in four static states: PH2, PH1 hold with and without
 * the second stage's load, and reset. Each mode and state takes a voltage run and a current run.
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 * typical column level and reference common mode; a static small-signal state hardly depends on them
 .param vin=2.17 refcm=1.92
 * second stage's load, 0.31 Cs per side; Cs is 16 cap_cmim units of 4.81 um square (survey
@@ -21,15 +21,17 @@ Integrator loop phase margins, by Tian's probe
 * most: guesses on the outputs and the tail alone often fell back to gmin stepping. A guess only
 * starts the solution, so a poor one costs time, never accuracy.
 .param guess_outp={vcmo} guess_outn={vcmo} guess_sump={vcmi + (vcmo - vcmi)/11}
-+ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.82 guess_tail=0.4 guess_x1=0.79 guess_x2=0.79
-+ guess_y1={vdd - 0.41} guess_y2={vdd - 0.41} guess_cmfb={vdd - 1.05} guess_ct1=0.76 guess_ct2=0.76
-+ guess_cx={vdd - 1.05} guess_nb=0.75 guess_vbnc=1.69 guess_vbpc={vdd - 1.41}
++ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.74 guess_tail=0.49 guess_x1=0.94 guess_x2=0.94
++ guess_y1={vdd - 0.42} guess_y2={vdd - 0.42} guess_cmfb={vdd - 0.91} guess_ct1=0.44 guess_ct2=0.44
++ guess_cx={vdd - 0.96} guess_nb=0.75 guess_vbnc=1.88 guess_vbpc={vdd - 1.41}
++ guess_vbp={vdd - 1.07} guess_yb={vdd - 0.41} guess_nb6=0.98
 .nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(sump)={guess_sump} v(sumn)={guess_sumn}
 + v(ib)={guess_ib} v(xdut.xota.tail)={guess_tail} v(xdut.xota.x1)={guess_x1}
 + v(xdut.xota.x2)={guess_x2} v(xdut.xota.y1)={guess_y1} v(xdut.xota.y2)={guess_y2}
 + v(xdut.xota.cmfb)={guess_cmfb} v(xdut.xota.ct1)={guess_ct1} v(xdut.xota.ct2)={guess_ct2}
 + v(xdut.xota.cx)={guess_cx} v(xdut.xota.nb)={guess_nb} v(xdut.xota.vbnc)={guess_vbnc}
-+ v(xdut.xota.vbpc)={guess_vbpc}
++ v(xdut.xota.vbpc)={guess_vbpc} v(xdut.xota.vbp)={guess_vbp} v(xdut.xota.yb)={guess_yb}
++ v(xdut.xota.nb6)={guess_nb6}
 
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
@@ -93,7 +95,7 @@ foreach net outp outn sump sumn ib
   let value = v($net)
   alterparam guess_$net = $&value
 end
-foreach net tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc
+foreach net tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc vbp yb nb6
   let value = v(xdut.xota.$net)
   alterparam guess_$net = $&value
 end

@@ -6,7 +6,7 @@ Integrator settling, 40 ns into PH2
 * one. Two runs: INcm - REFcm at plus and minus a quarter of the signal swing, REFcm a quarter of
 * the swing under the column's reset level. The summing nodes' settled common mode at the two ends
 * gives sum_low_v and sum_high_v, which the post script holds to the OTA's saturated input span.
-.param vcmi=1.1 vcmo=1.6 ibias=5u swing=1.0 vref=1.0
+.param ibias=5u swing=1.0 vref=1.0
 * column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
 * picked by the corner's supply, until the pixel column exists
 .param vrst={vdd < 3.15 ? 1.873 : (vdd < 3.45 ? 2.173 : 2.482)}

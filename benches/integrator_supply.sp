@@ -1,7 +1,7 @@
 Integrator quiescent current, static in PH2
 * The resistors give the summing nodes a DC path: 100 GOhm across each Cf and 10 GOhm to VCMI.
 * The 10 TOhm and 1 TOhm of the design description leave ngspice without an operating point.
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 * column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
 * picked by the corner's supply, until the pixel column exists
 .param vrst={vdd < 3.15 ? 1.873 : (vdd < 3.45 ? 2.173 : 2.482)}
@@ -10,15 +10,17 @@ Integrator quiescent current, static in PH2
 * ports at the typical corner's PH2 operating point, the nets near VDD following it. They take the
 * operating point from about 900 iterations of gmin stepping to about 70.
 .param guess_outp={vcmo} guess_outn={vcmo} guess_sump={vcmi + (vcmo - vcmi)/11}
-+ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.82 guess_tail=0.4 guess_x1=0.79 guess_x2=0.79
-+ guess_y1={vdd - 0.41} guess_y2={vdd - 0.41} guess_cmfb={vdd - 1.05} guess_ct1=0.76 guess_ct2=0.76
-+ guess_cx={vdd - 1.05} guess_nb=0.75 guess_vbnc=1.69 guess_vbpc={vdd - 1.41}
++ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.74 guess_tail=0.49 guess_x1=0.94 guess_x2=0.94
++ guess_y1={vdd - 0.42} guess_y2={vdd - 0.42} guess_cmfb={vdd - 0.91} guess_ct1=0.44 guess_ct2=0.44
++ guess_cx={vdd - 0.96} guess_nb=0.75 guess_vbnc=1.88 guess_vbpc={vdd - 1.41}
++ guess_vbp={vdd - 1.07} guess_yb={vdd - 0.41} guess_nb6=0.98
 .nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(sump)={guess_sump} v(sumn)={guess_sumn}
 + v(ib)={guess_ib} v(xdut.xota.tail)={guess_tail} v(xdut.xota.x1)={guess_x1}
 + v(xdut.xota.x2)={guess_x2} v(xdut.xota.y1)={guess_y1} v(xdut.xota.y2)={guess_y2}
 + v(xdut.xota.cmfb)={guess_cmfb} v(xdut.xota.ct1)={guess_ct1} v(xdut.xota.ct2)={guess_ct2}
 + v(xdut.xota.cx)={guess_cx} v(xdut.xota.nb)={guess_nb} v(xdut.xota.vbnc)={guess_vbnc}
-+ v(xdut.xota.vbpc)={guess_vbpc}
++ v(xdut.xota.vbpc)={guess_vbpc} v(xdut.xota.vbp)={guess_vbp} v(xdut.xota.yb)={guess_yb}
++ v(xdut.xota.nb6)={guess_nb6}
 
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}

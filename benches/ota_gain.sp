@@ -1,9 +1,9 @@
 OTA open-loop DC gain
 * The servo integrates the differential output error into the input, so the DC operating
 * point holds the outputs together whatever the offset, and opens far below 1 Hz. The gain is
-* taken at both ends of the summing nodes' common mode, VCMI 1.1 V plus and minus a quarter of
-* the 1 V signal swing, and the lower one is the figure.
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+* taken at both ends of the summing nodes' common mode, the sizing's VCMI plus and minus a
+* quarter of the 1 V signal swing, and the lower one is the figure.
+.param ibias=5u offset=0
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
 IB vref ib {ibias}
@@ -17,16 +17,16 @@ RS s 0 1e9
 VAC a 0 0 ac 1
 EP inp cmi value={(v(s)+v(a))/2}
 EN inn cmi value={-(v(s)+v(a))/2}
-VCMI cmi 0 {vcmi}
+VCMI cmi 0 {vcmi + offset}
 
 .control
 let dc_gain_low_db = 0
 let dc_gain_high_db = 0
-alterparam vcmi = 0.85
+alterparam offset = -0.25
 reset
 ac lin 1 1 1
 let const.dc_gain_low_db = vdb(outp,outn)
-alterparam vcmi = 1.35
+alterparam offset = 0.25
 reset
 ac lin 1 1 1
 let const.dc_gain_high_db = vdb(outp,outn)

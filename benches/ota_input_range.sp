@@ -1,9 +1,9 @@
 OTA input common-mode range
 * Open-loop gain at 1 Hz, with the offset servo of the gain bench, at input common-mode levels
-* 0.1 V apart, from the nominal 1.1 V outward on each side until the gain falls under 60 dB; the
-* range is the run of levels around 1.1 V where it stays at or above 60 dB. A gain under 60 dB at
-* 1.1 V, or a range that reaches 0 V or 2.5 V, voids the run.
-.param vcmo=1.6 ibias=5u
+* 0.1 V apart, from the sizing's VCMI outward on each side until the gain falls under 60 dB; the
+* range is the run of levels around VCMI where it stays at or above 60 dB. A gain under 60 dB at
+* VCMI, or a range that reaches 0 V or 2.5 V, voids the run.
+.param ibias=5u
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
 IB vref ib {ibias}
@@ -17,7 +17,8 @@ RS s 0 1e9
 VAC a 0 0 ac 1
 EP inp cmi value={(v(s)+v(a))/2}
 EN inn cmi value={-(v(s)+v(a))/2}
-VCMI cmi 0 1.1
+VCMI cmi 0 {vcmi}
+.csparam nominal_level={vcmi}
 
 * Each level's operating point starts from the one 0.1 V nearer the centre, through nodesets on
 * every net of the OTA and the servo, as in the swing bench: from cold the extracted OTA took
@@ -25,19 +26,20 @@ VCMI cmi 0 1.1
 .param guess_outp={vcmo} guess_outn={vcmo} guess_s=0 guess_ib={vdd/2}
 + guess_tail={vdd/2} guess_x1={vdd/2} guess_x2={vdd/2} guess_y1={vdd/2} guess_y2={vdd/2}
 + guess_cmfb={vdd/2} guess_ct1={vdd/2} guess_ct2={vdd/2} guess_cx={vdd/2} guess_nb={vdd/2}
-+ guess_vbnc={vdd/2} guess_vbpc={vdd/2}
++ guess_vbnc={vdd/2} guess_vbpc={vdd/2} guess_vbp={vdd/2} guess_yb={vdd/2} guess_nb6={vdd/2}
 .nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(s)={guess_s} v(ib)={guess_ib}
 + v(xdut.tail)={guess_tail} v(xdut.x1)={guess_x1} v(xdut.x2)={guess_x2} v(xdut.y1)={guess_y1}
 + v(xdut.y2)={guess_y2} v(xdut.cmfb)={guess_cmfb} v(xdut.ct1)={guess_ct1} v(xdut.ct2)={guess_ct2}
 + v(xdut.cx)={guess_cx} v(xdut.nb)={guess_nb} v(xdut.vbnc)={guess_vbnc} v(xdut.vbpc)={guess_vbpc}
++ v(xdut.vbp)={guess_vbp} v(xdut.yb)={guess_yb} v(xdut.nb6)={guess_nb6}
 
 .control
 let limit = 60
 let step = 0.1
-let nominal = 1.1
+let nominal = nominal_level
 let top = 2.5
 set bench_nets = ( outp outn s ib )
-set ota_nets = ( tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc )
+set ota_nets = ( tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc vbp yb nb6 )
 foreach net $bench_nets $ota_nets
   let guess_$net = 0
   let centre_$net = 0

@@ -3,7 +3,7 @@ OTA differential input-referred noise
 * integrated from 20 Hz to fband; the report sets fband to clock_hz / (2 osr).
 * The servo adds no noise in band: RS is noiseless (noisy=0), controlled and independent
 * sources carry no noise in ngspice, and the servo's loop gain falls to one below 0.01 Hz.
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 .param fband=156.25k
 .csparam fband={fband}
 VDD vdd 0 {vdd}

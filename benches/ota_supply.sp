@@ -1,5 +1,5 @@
 OTA quiescent current
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
 IB vref ib {ibias}

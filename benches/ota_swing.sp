@@ -2,7 +2,7 @@ OTA linear output swing
 * The servo of the gain bench holds the differential output at each target; the open-loop
 * gain is read at 1 Hz at every step, and the span around zero where it stays at or above
 * 60 dB is the linear swing.
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
 IB vref ib {ibias}
@@ -26,16 +26,17 @@ VCMI cmi 0 {vcmi}
 .param guess_outp={vcmo} guess_outn={vcmo} guess_s=0 guess_ib={vdd/2}
 + guess_tail={vdd/2} guess_x1={vdd/2} guess_x2={vdd/2} guess_y1={vdd/2} guess_y2={vdd/2}
 + guess_cmfb={vdd/2} guess_ct1={vdd/2} guess_ct2={vdd/2} guess_cx={vdd/2} guess_nb={vdd/2}
-+ guess_vbnc={vdd/2} guess_vbpc={vdd/2}
++ guess_vbnc={vdd/2} guess_vbpc={vdd/2} guess_vbp={vdd/2} guess_yb={vdd/2} guess_nb6={vdd/2}
 .nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(s)={guess_s} v(ib)={guess_ib}
 + v(xdut.tail)={guess_tail} v(xdut.x1)={guess_x1} v(xdut.x2)={guess_x2} v(xdut.y1)={guess_y1}
 + v(xdut.y2)={guess_y2} v(xdut.cmfb)={guess_cmfb} v(xdut.ct1)={guess_ct1} v(xdut.ct2)={guess_ct2}
 + v(xdut.cx)={guess_cx} v(xdut.nb)={guess_nb} v(xdut.vbnc)={guess_vbnc} v(xdut.vbpc)={guess_vbpc}
++ v(xdut.vbp)={guess_vbp} v(xdut.yb)={guess_yb} v(xdut.nb6)={guess_nb6}
 
 .control
 let limit = 60
 set bench_nets = ( outp outn s ib )
-set ota_nets = ( tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc )
+set ota_nets = ( tail x1 x2 y1 y2 cmfb ct1 ct2 cx nb vbnc vbpc vbp yb nb6 )
 foreach net $bench_nets $ota_nets
   let guess_$net = 0
   let centre_$net = 0

@@ -104,23 +104,32 @@ Telescopic OTA
 --------------
 
 The signal path is an NMOS input pair (M1, M2) under NMOS cascodes (M3, M4), loaded by PMOS
-cascodes (M5, M6) on PMOS current sources (M7, M8), with an NMOS tail (M9). The inverting
-output OUTN sits on M1's side, so OUTP - OUTN follows INP - INN.
+cascodes (M5, M6) on split PMOS current sources, with an NMOS tail (M9). The inverting output
+OUTN sits on M1's side, so OUTP - OUTN follows INP - INN. Each load is split: all its 2.5 µA
+units but one (M7, M8) take a fixed gate VBP, and one unit (M10, M11) takes the CMFB node.
 
 The output common mode is held by a continuous-time CMFB amplifier of two NMOS pairs. MC1 and
 MC2 compare SENP with VCMO, MC3 and MC4 compare SENN with VCMO, and the VCMO halves' drains meet
-at the diode MC8, whose gate drives the load gates of M7 and M8. When the outputs rise, less
-current reaches MC8, its gate rises, and the loads give less current. SENP and SENN are ports of
+at the diode MC8, whose gate drives M10 and M11, units of the same size as MC8. When the outputs
+rise, less current reaches MC8, its gate rises, and M10 and M11 give less current. The CMFB node
+therefore carries three small gates rather than the whole load's, which puts its pole far above
+every crossing of the common-mode loop (Common-mode loop, below). SENP and SENN are ports of
 their own, so that a bench can cut the common-mode loop apart from the differential one; every
 bench here joins them to OUTP and OUTN.
 
 Bias comes from IBIAS, sunk by the diode MB0, whose gate is the IBIAS port itself. MB0's
-mirrors feed the tail, both CMFB tails and the PMOS cascode bias. The PMOS cascode gate VBPC is
-the gate of a long diode (MB2, 2 µm / 6 µm) at the loads' current density, which leaves at
-least 0.3 V across the loads at every corner. A narrow diode would do the same, but the
-tables, drawn with 5 µm fingers, predict a 0.6 µm device's VSG about 45 mV wrong. MB3 mirrors MB2 into two stacked NMOS diodes (MB4 on
-MB5) that set the NMOS cascode gate VBNC, so that the pair's drains sit about 0.45 V above its
-source.
+mirrors feed the tail, both CMFB tails, the PMOS cascode bias and VBP; the NMOS mirror unit is
+4 µm / 2 µm, twice the PMOS unit's width, which lowers the tail's VDSsat. The PMOS cascode gate
+VBPC is the gate of a long diode (MB2, 2 µm / 6 µm) at the loads' current density, which leaves
+at least 0.3 V across the loads at every corner. A narrow diode would do the same, but the
+tables, drawn with 5 µm fingers, predict a 0.6 µm device's VSG about 45 mV wrong. MB3 mirrors
+MB2 into two stacked NMOS diodes (MB4 on MB5) that set the NMOS cascode gate VBNC; MB4's length
+sets how high the pair's drains sit, and with it the top of the span over which the pair stays
+saturated (step 8 of the sizing). VBP is the gate of a PMOS unit (MB7) whose drain sits behind a
+cascode at VBPC (MB8), so that it works at the loads' VSD, fed by an NMOS unit (MB6) behind a
+cascode at VBNC (MB9); without the two cascodes the fixed units' current missed the tail's by
+enough to move the outputs 66 to 80 mV off VCMO (``signoff sim`` of the probe bench on a trial
+netlist), and with them by 21 to 22 mV.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -133,7 +142,7 @@ source.
      - 3.3 V and ground
    * - INP, INN
      - input
-     - differential input, common mode about 1.1 V
+     - differential input, common mode near VCMI
    * - OUTP, OUTN
      - output
      - differential output
@@ -142,10 +151,89 @@ source.
      - CMFB sense, joined to OUTP and OUTN outside the cell
    * - VCMO
      - input
-     - output common-mode reference, 1.6 V in the benches
+     - output common-mode reference, the sizing's choice (sizes.json, levels)
    * - IBIAS
      - input
      - 5 µA reference current, sunk by the cell
+
+Common-mode loop
+----------------
+
+The first design drove the whole load from the CMFB node and was unstable (DR-16). An AC run of
+its probe bench's common-mode voltage injection at the fast corner, with the transfer from OUTP
+to each node split stage by stage, names the node that carries the phase loss. The CMFB node
+was a 2 µm / 2 µm diode on the gates of both 20 µm² loads: gm 13.8 µS over 150 fF of gates, a
+pole at 14.6 MHz by the operating point's small-signal values and at 13.8 MHz by the AC run
+(-45° of OUTP to CMFB), under every crossing. The PMOS cascode's source, the CMFB pairs' source
+node and the tail node lag little, and the IBIAS node, which the tail and the CMFB tails share,
+moves by 0.8 % to 2.3 % of the output at the crossings, held by its diode. The CMFB node carries
+the phase loss.
+
+.. list-table:: The first design's common-mode loop at the fast corner (VCMO 1.6 V; probe bench
+   and AC runs of its voltage injection; lag of each stage at the crossing, from its phase at DC)
+   :header-rows: 1
+
+   * - State
+     - Crossing
+     - Margin
+     - CMFB node (pole 13.8 MHz)
+     - PMOS cascode source and loads
+     - CMFB pairs' source
+     - Tail node
+   * - PH2
+     - 28.8 MHz
+     - 20.1°
+     - 66.2°
+     - under 3°
+     - 0.9°
+     - 0.0°
+   * - PH1 hold
+     - 65.0 MHz
+     - 4.5°
+     - 81.2°
+     - 11.1°
+     - 1.1°
+     - 0.7°
+   * - PH1 hold, second stage's load
+     - 32.6 MHz
+     - 17.6°
+     - 67° by the pole alone (not run)
+     - not run
+     - not run
+     - not run
+   * - Reset
+     - 70.2 MHz
+     - -2.9°
+     - 81.5°
+     - 17.5°
+     - 1.1°
+     - pair in triode (DR-21), not a stage
+
+Reset and PH1 hold have two to three times PH2's crossing, because Cf's other plate then sits on
+the small summing node. Three arrangements were tried on the first OTA at the fast corner
+(design review, DR-16): feed-forward capacitors from the sense inputs to the CMFB node, a lower
+gain CMFB amplifier with a low-impedance output, and a split load. The split load is adopted:
+the CMFB node sees one unit's gate on each side and its diode's, so its pole rises by more than
+the loop gain falls, and nothing is added to OUTP and OUTN (DR-18).
+
+The sizing (step 7) predicts each state's crossing and margin from the tables, for both loops.
+The common-mode loop's transconductance is the CMFB pair's gm times the CMFB unit's gm over the
+diode's; its load in each state is the capacitance on each output in the common mode: Cf in
+series with the summing node and the sampling capacitors in PH2, Cf in series with the summing
+node in PH1 hold (and the second stage's 0.31 Cs with its load), the summing node in reset, each
+with the output's own junctions, overlaps and the CMFB sense gate. The tables hold each device's
+junction capacitance (cjd) and gate overlap (cgdol) beside the intrinsic ones, because without
+them the predicted crossings of PH1 hold and reset came out up to 2.2 times the probe's. The
+non-dominant poles are the CMFB node, the CMFB pairs' source and the PMOS cascode's source; the
+differential loop has only the NMOS cascode's source, because the PMOS cascode's source carries
+no differential signal (the load gates sit at VBP and at the CMFB node). Each crossing is where
+the single-pole gain, rolled off further by those poles, falls to 1, and the margin is 90° less
+the poles' lag there. The step takes, of the CMFB units (4/2, 2/1 and 2/0.5 µm) and the CMFB
+pairs (4/1 down to 1/4 µm), the quietest unit and the strongest pair whose poles lag at most 22°
+at the highest crossing of any state at every corner, 8° inside the 30° budget (DR-19), and
+the search keeps only designs whose predicted differential margin is at least 65° in every
+state. The report holds each state's crossing within 45 % and its margin within 15° of the
+sign-off's probe run (tests/test_report.py, with a factor of 2 either way failing).
 
 gm/ID tables
 ------------
@@ -179,28 +267,47 @@ Sizing
 ``python -m leash size specs/readout.toml --config survey`` (and ``slow_scan``) runs the sizing
 steps of the OTA over every corner (``leash.sizing``). ``predict`` works out one corner's
 operating point from its table: the IBIAS diode, the mirror currents at their own drain
-voltages, the cascode bias diodes, the tail and cascode nodes at the benches' input common mode
-of 1.1 V and output common mode of 1.6 V, and then the small-signal figures, the noise and the
+voltages, the cascode bias diodes, the tail and cascode nodes at the benches' VCMI and VCMO
+(1.15 V and 1.3 V while the search runs, then step 8's), the loads' VBP part and their CMFB unit,
+and then the small-signal figures, the noise and the
 settling of the integrator around the OTA. ``size`` searches the design and keeps, at each step,
 the corner where the figure is worst:
 
 1. Cs per side starts from the noise invariant (0.358 pF at 85 °C), 16 square unit cap_cmim,
    and grows in 0.25 µm steps of the unit's side. Cf equals Cs.
 2. The pair's gate area is the least, for each pair length from 0.6 µm to 3 µm, whose
-   predicted in-band noise meets 90 % of the noise row. The prediction uses the noise bench's own
+   predicted in-band noise meets 85 % of the noise row. The prediction uses the noise bench's own
    terms: the OTA's input-referred noise from the tables' sid and sfl (both pair devices and both
-   PMOS loads), times the noise gain (Cs + Cf + Cp)/Cs, added in power to 2n kT/(Cs OSR) with
-   n = 2 at the corner's temperature and capacitor corner.
+   PMOS loads, each load's VBP part and CMFB unit), times the noise gain (Cs + Cf + Cp)/Cs, added
+   in power to 2n kT/(Cs OSR) with n = 2 at the corner's temperature and capacitor corner. Flicker
+   noise falls as 1/f for the NMOS and as 1/f^1.152 for the PMOS (the kit's efo), which a .noise
+   run of one device of each kind reads back; counted as 1/f, the PMOS loads' share came out 23 %
+   high against the OTA's noise bench.
 3. to 5. β = Cf/(Cf + Cs + Cp) with Cp the pair's cgg and 20 fF of wiring, C_L,eff = C_L + Cf
    (1 - β) with C_L = 80 fF, k from the capacitors, and τ = C_L,eff/(β gm1) with 5 % of τ given
    to the PH2 switches. The tail is the least number of 2.5 µA units whose error after the window,
    linear settling from k steps with slewing at the tail current, is at most half the row's limit.
 6. The cascodes take the shortest length whose gain is at least 10 dB above the row, whose
-   swing is 1.25 times the row's, and whose non-dominant poles (at the cascodes' sources) stay
-   above three times the highest loop unity-gain frequency, taken as 2.2 times PH2's.
-7. The PMOS cascode bias diode is 2 µm wide, and its length is the shortest that leaves 0.3 V
-   across the PMOS loads at every corner. The CMFB amplifier and the other bias branches are one
-   2.5 µA unit each.
+   swing is 1.25 times the row's, and whose predicted differential margin is at least 65° in
+   every loop state. The PMOS cascode bias diode is 2 µm wide, and its length is the shortest
+   that leaves 0.3 V across the PMOS loads at every corner. The CMFB tails and the other bias
+   branches are one 2.5 µA unit each.
+7. The CMFB unit and the CMFB pair, by the common-mode loop's lag budget (Common-mode loop).
+8. After the switches, VBNC, VCMO and VCMI (``leash.integrator.choose_levels``). Each corner's
+   saturated span is worked out from the tables: its top where the pair keeps 0.05 V beyond its
+   VDSsat (2 ID/gm) under the cascode's source, its bottom where the tail does. The settled
+   summing-node levels at the two ends of INcm - REFcm are VCMI plus ±0.25 V scaled by
+   Cs/(Cs + Ctp), Ctp the top and summing switches' junctions, and raised by the summing switch's
+   gate charge, all of which the top plates take as it opens, less half the top switch's, whose
+   other half goes to VCMI; the summing switch's charge falls as the level rises, which draws the
+   ends together. MB4 takes the shortest length (2 µm wide) whose spans hold the settled levels
+   of every corner with 0.05 V to spare for some VCMI; VCMO is, on a 0.05 V grid inside every
+   span with 0.05 V to spare (the reset state puts the summing nodes there, DR-21), the one
+   farthest inside whose worst predicted swing is at least 1.25 times the row's and nine tenths
+   of the best candidate's; VCMI, on a 10 mV grid, the one whose least distance of the settled
+   levels inside the spans is greatest. Both go to sizes.json (levels), and ``leash netlist``
+   writes them to build/CONFIG/netlist/levels.spice as .param lines, which every bench takes
+   through signoff's [spice] include and leash's own runs through their header.
 
 Among the designs that meet every step, the one with the least current wins, and a larger Cs must
 save at least a fifth of a unit. Slow-scan keeps at least survey's pair area, because its band
@@ -394,7 +501,7 @@ that ngspice uses each value where it should).
    * - gain
      - benches/ota_gain.sp
      - dc_gain_db, the lower of the differential gains at 1 Hz with the inputs at VCMI ± a quarter
-       of the signal swing (0.85 V and 1.35 V)
+       of the signal swing (VCMI from levels.spice, ± 0.25 V)
    * - swing
      - benches/ota_swing.sp
      - linear_swing_vppd, the differential output span where the gain at 1 Hz stays at or
@@ -407,11 +514,12 @@ that ngspice uses each value where it should).
      - iq_ua, the OTA's current from VDD plus IBIAS (no specification row; the report's)
    * - input_range
      - benches/ota_input_range.sp
-     - icmr_low_v and icmr_high_v, the input common-mode span around 1.1 V where the gain stays
-       at or above 60 dB, in 0.1 V levels walked outward from 1.1 V, each operating point from
+     - icmr_low_v and icmr_high_v, the input common-mode span around VCMI where the gain stays
+       at or above 60 dB, in 0.1 V levels walked outward from VCMI, each operating point from
        the one nearer the centre (.nodeset on every net of the OTA and the servo); a gain under
-       60 dB at 1.1 V, or a span that reaches 0 V or 2.5 V, voids the run. The project's rows
-       input_cm_range_low and input_cm_range_high hold it over 0.85 V to 1.35 V
+       60 dB at VCMI, or a span that reaches 0 V or 2.5 V, voids the run. The project's rows
+       input_cm_range_low and input_cm_range_high hold it over VCMI ± 0.25 V, 1.00 V to 1.50 V
+       with today's VCMI of 1.25 V
    * - supply
      - benches/integrator_supply.sp
      - iq_ua, the integrator's current from VDD plus IBIAS, static in PH2; its operating point
@@ -449,7 +557,10 @@ that ngspice uses each value where it should).
      - kick_ratio: a 2 µA, 2 ns common-mode kick into both outputs in the static reset state;
        the largest common-mode deviation in a window one ringing period long, five periods
        after the first crossing of the settled level, over the first period's peak; the
-       period is read from the waveform, 100 ps steps at most
+       period is read from the waveform, 100 ps steps at most. A loop that crosses its settled
+       level fewer than three times in 100 ns does not ring: the ratio is then the largest
+       deviation in the last 50 ns of that time over the kick's largest move, and the period is
+       printed as 0
    * - noise
      - benches/integrator_noise.sp
      - ota_term_uvrms, .noise of the static PH2 state from 20 Hz to 156.25 kHz, referred to the

@@ -24,7 +24,7 @@ def main(argv=None):
     size.add_argument("--floor", default=None, help="sizes.json whose pair area the sizing keeps (survey's, "
                       "for slow-scan)")
     size.add_argument("--out", default=None)
-    net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice and integrator.spice "
+    net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice, integrator.spice and levels.spice "
                                  "from sizes.json")
     net.add_argument("--config", default="survey", choices=["survey", "slow_scan"])
     reporting = commands.add_parser("report", help="predicted against simulated figures of the OTA, "
@@ -79,6 +79,10 @@ def main(argv=None):
                 tables = gmid.load(args.tables)
                 sizes = sizing.size(document, args.config, tables, floor=floor)
                 sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
+                sizes = integrator.choose_levels(sizes, tables, document, args.config)
+                # the switches again at the chosen levels, and the levels at those switches
+                sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
+                sizes = integrator.choose_levels(sizes, tables, document, args.config)
                 sizes["integrator"]["predicted"] = integrator.predict(sizes, tables, document, args.config)
             except (gmid.GmidError, sizing.SizingError, integrator.IntegratorError) as error:
                 print(f"leash: {error}", file=sys.stderr)
@@ -89,6 +93,7 @@ def main(argv=None):
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")
             netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
             netlist.write_integrator(f"build/{args.config}/netlist/integrator.spice", sizes)
+            netlist.write_levels(f"build/{args.config}/netlist/levels.spice", sizes)
         elif args.command == "report":
             from leash import gmid, report, sizing, spice
             try:

@@ -22,7 +22,7 @@ import numpy as np
 from leash import spice
 
 KINDS = ("nmos", "pmos")
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "sid", "sfl", "cjd", "cgdol")
 LENGTHS_UM = {
     "nmos": (0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
     "pmos": (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
@@ -299,7 +299,16 @@ def worst(tables, figure, greatest=True):
     return pick, values[pick]
 
 
-def inband(sid, sfl, gm, low_hz, high_hz):
-    """Input-referred in-band noise power of one device, V², from its thermal and 1 Hz flicker
-    current densities."""
-    return (sid * (high_hz - low_hz) + sfl * math.log(high_hz / low_hz)) / gm ** 2
+# flicker noise falls as 1/f^efo: efo of the kit's sg13_hv PSP model cards (sg13g2_moshv_parm.lib),
+# which a .noise run of one device of each kind reads back (tests/test_gmid.py)
+FLICKER_EXPONENT = {"nmos": 1.0, "pmos": 1.152}
+
+
+def inband(sid, sfl, gm, low_hz, high_hz, exponent=1.0):
+    """Input-referred in-band noise power of one device, V², from its thermal current density and
+    its flicker density at 1 Hz, which falls as 1/f^exponent."""
+    if abs(exponent - 1.0) < 1e-9:
+        flicker = sfl * math.log(high_hz / low_hz)
+    else:
+        flicker = sfl * (high_hz ** (1 - exponent) - low_hz ** (1 - exponent)) / (1 - exponent)
+    return (sid * (high_hz - low_hz) + flicker) / gm ** 2

@@ -8,7 +8,7 @@ across each Cf.
 
 import math
 
-from leash import clock, gmid, grid, ota, settling, sizing
+from leash import clock, gmid, grid, settling, sizing, states
 
 PORTS = (["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMI", "VCMO", "IBIAS", "PH1", "PH1E", "PH2", "PH2E",
           "RST"] + [f"D{i}" for i in range(16)] + ["OTAP", "OTAN", "OUTP", "OUTN", "SUMP", "SUMN"])
@@ -30,6 +30,8 @@ ROLES = {
     "reference": ("cmos", "unit REFP/REFN switch, PH2 charge path"),
     "summing": ("nmos", "shared summing-node switch, PH2E, PH2 charge path"),
     "sample": ("cmos", "unit input switch, PH1"),
+    # sized as the summing switch at least: its charge on the top plates, as it opens, offsets part of
+    # the summing switch's, which raises the settled summing-node level (DR-20)
     "top": ("nmos", "top plates to VCMI, PH1E"),
     # NMOS only: a PMOS half would put an NWell junction, and its leakage, on the summing node
     "reset": ("nmos", "reset switch across Cf"),
@@ -51,11 +53,10 @@ def column_level(table, vdd):
     return level
 
 
-def levels(document, corner, level):
+def levels(document, corner, level, vcmi, vcmo):
     """Voltage ranges that each role's switch passes at one corner, from the column's level."""
     swing = document["pixel"]["signal_swing_v"]
     reference = document["signal"]["full_scale_vppd"] / 2
-    vcmi, vcmo = ota.BENCH["vcmi"], ota.BENCH["vcmo"]
     refcm = level - swing / 4
     summing = (vcmi - swing / 4, vcmi + swing / 4)
     output = document["signal"]["full_scale_vppd"] / 4
@@ -128,9 +129,11 @@ def size_switches(sizes, tables, document, config, log=print):
         + ", ".join(f"{name} {v:.3f} V" for name, v in estimate.items()))
 
     devices, switches = {}, {}
+    bench = sizing.bench_levels(sizes)
     for role, (kind, about) in ROLES.items():
         probe_w = 1.0
-        ranges = {name: levels(document, corners[name], estimate[name])[role] for name in tables}
+        ranges = {name: levels(document, corners[name], estimate[name], bench["vcmi"], bench["vcmo"])[role]
+                  for name in tables}
         per_corner = {name: resistance(table, role, probe_w, *ranges[name], corners[name]["vdd"])
                       for name, table in sorted(tables.items())}
         worst = max(per_corner, key=lambda name: per_corner[name])
@@ -138,6 +141,8 @@ def size_switches(sizes, tables, document, config, log=print):
             raise IntegratorError(f"{role} switch: does not conduct across {ranges[worst][0]:.3f} to "
                                   f"{ranges[worst][1]:.3f} V at {worst}")
         w = max(probe_w * per_corner[worst] / targets[role], LEAST_W_UM)
+        if role == "top":
+            w = max(w, devices["summing_n"]["w_um"])
         devices[f"{role}_n"] = entry("nmos", w, about)
         if kind == "cmos":
             devices[f"{role}_p"] = entry("pmos", PMOS_RATIO * w, about)
@@ -162,7 +167,7 @@ def predict(sizes, tables, document, config):
     """Closed-loop figures of the integrator at each corner with the switches' capacitance on the
     summing node added to the OTA's Cp."""
     switch = sizes["integrator"]["devices"]
-    vcmi = ota.BENCH["vcmi"]
+    vcmi = sizing.bench_levels(sizes)["vcmi"]
     figures = {}
     for name, table in sorted(tables.items()):
         vdd = next(c for c in document["corners"] if c["name"] == name)["vdd"]
@@ -175,3 +180,113 @@ def predict(sizes, tables, document, config):
                          "k": round(settle["k"], 5), "tau_ns": round(settle["tau_ns"], 5),
                          "error_pct": round(settle["error_pct"], 7)}
     return figures
+
+
+# step 8: VBNC, VCMO and VCMI from the OTA's saturated span and the settled summing-node levels
+
+def gate_charge_c(table, w_um, vdd, v, steps=48):
+    """Gate charge that an NMOS switch of w_um at SWITCH_L_UM gives back as it opens from VDD to 0
+    with its channel at v: W times the integral of its cgg over VGS, in C."""
+    top = vdd - v
+    if top <= 0:
+        return 0.0
+    values = [table.lookup("nmos", "cgg", SWITCH_L_UM, VDS_ON, v, vgs=top * n / steps) for n in range(steps + 1)]
+    return w_um * top / steps * (sum(values) - (values[0] + values[-1]) / 2)
+
+
+def settled_ends(sizes, table, document, vdd, vcmi):
+    """Predicted settled summing-node levels at the two ends of INcm - REFcm, as offsets from VCMI:
+    the charge balance scaled by Cs / (Cs + Ctp), Ctp the switches' junctions on the top plates,
+    and raised by the summing switch's gate charge, all of which returns to the top plates as it
+    opens (the OTA holds the summing node), less half the top switch's, whose other half goes to
+    VCMI. The summing switch's charge falls as the level rises, which draws the ends together.
+    Returns (low, high, shift at VCMI) in V."""
+    switch = sizes["integrator"]["devices"]
+    cs_pf, _ = sizing.capacitors(sizes, table)
+    ctp_pf = sum(table.lookup("nmos", "cdd", SWITCH_L_UM, VDS_ON, vcmi, vgs=vdd - vcmi) * switch[name]["w_um"]
+                 for name in ("summing_n", "top_n")) * 1e12
+    spread = sizing.quarter_swing(document) * cs_pf / (cs_pf + ctp_pf)
+    top = gate_charge_c(table, switch["top_n"]["w_um"], vdd, vcmi) / 2
+
+    def shift(level):
+        return (gate_charge_c(table, switch["summing_n"]["w_um"], vdd, level) - top) / ((cs_pf + ctp_pf) * 1e-12)
+
+    ends = []
+    for sign in (-1, 1):
+        level = vcmi
+        for _ in range(6):
+            level = vcmi + sign * spread + shift(level)
+        ends.append(level - vcmi)
+    return ends[0], ends[1], shift(vcmi)
+
+
+def with_vbnc_diode(sizes, length_um):
+    devices = dict(sizes["devices"])
+    devices["MB4"] = dict(devices["MB4"], l_um=sizing.snap(length_um))
+    return dict(sizes, devices=devices)
+
+
+def level_figures(sizes, tables, document, vdds):
+    """Each corner's span, predicted settled ends and cascode floor at the sizes' levels."""
+    levels = sizing.bench_levels(sizes)
+    figures = {}
+    for name, table in sorted(tables.items()):
+        op = sizing.operating_point(sizes, table, vdds[name])
+        low, high, shift = settled_ends(sizes, table, document, vdds[name], levels["vcmi"])
+        figures[name] = {"span_v": states.span(op), "ends_v": (low, high), "shift_v": shift, "op": op}
+    return figures
+
+
+def choose_levels(sizes, tables, document, config, log=print):
+    """Step 8: the shortest VBNC diode (MB4) whose span takes the settled summing-node levels of every
+    corner with LEVEL_MARGIN_V to spare, VCMO as far inside every span as the swing row allows (the
+    reset state puts the summing nodes there), and VCMI centred on the settled levels. Writes sizes["levels"], MB4 and the
+    predictions again; returns sizes."""
+    vdds = {c["name"]: c["vdd"] for c in document["corners"]}
+    gain_limit = sizing.limits(config)["dc_gain"]["min"]
+    swing_target = sizing.limits(config)["output_swing"]["min"] * sizing.SWING_MARGIN
+    for length in sizing.BIAS_LENGTHS_UM:
+        trial = with_vbnc_diode(sizes, length)
+        try:
+            for _ in range(2):
+                figures = level_figures(trial, tables, document, vdds)
+                spans = {name: f["span_v"] for name, f in figures.items()}
+
+                def worst_swing(vcmo):
+                    # a VCMO at which a bias leaves the tables swings nothing
+                    try:
+                        ops = level_figures(dict(trial, levels=dict(sizing.bench_levels(trial), vcmo=vcmo)), tables,
+                                            document, vdds)
+                    except gmid.GmidError:
+                        return 0.0
+                    return min(sizing.linear_swing(f["op"], sizing.pair_gm(f["op"]), vcmo, gain_limit)
+                               for f in ops.values())
+                vcmo = states.choose_vcmo(spans, worst_swing, swing_target)
+                trial = dict(trial, levels=dict(sizing.bench_levels(trial), vcmo=vcmo))
+                figures = level_figures(trial, tables, document, vdds)
+                vcmi, margin = states.choose_vcmi({n: f["span_v"] for n, f in figures.items()},
+                                                  {n: f["ends_v"] for n, f in figures.items()})
+                trial = dict(trial, levels={"vcmi": vcmi, "vcmo": vcmo})
+        except (states.StatesError, gmid.GmidError) as error:
+            log(f"step 8: VBNC diode L = {length} um: {error}")
+            continue
+        break
+    else:
+        raise IntegratorError(f"{config}: no VBNC diode length keeps the settled summing-node levels inside the "
+                              "OTA's saturated span at every corner")
+    figures = level_figures(trial, tables, document, vdds)
+    log(f"step 8: VBNC diode {trial['devices']['MB4']['w_um']}/{trial['devices']['MB4']['l_um']} um, "
+        f"VCMO {vcmo:.2f} V, VCMI {vcmi:.2f} V, settled levels {margin:.3f} V inside the spans at least")
+    sizes = trial
+    sizes["levels"] = {"vcmi": vcmi, "vcmo": vcmo}
+    sizes["level_prediction"] = {
+        name: {"span_low_v": round(f["span_v"][0], 4), "span_high_v": round(f["span_v"][1], 4),
+               "sum_low_v": round(vcmi + f["ends_v"][0], 4), "sum_high_v": round(vcmi + f["ends_v"][1], 4),
+               "shift_v": round(f["shift_v"], 4)} for name, f in figures.items()}
+    for name, f in sizes["level_prediction"].items():
+        log(f"  {name}: span {f['span_low_v']:.3f} to {f['span_high_v']:.3f} V, settled {f['sum_low_v']:.3f} to "
+            f"{f['sum_high_v']:.3f} V (charge shift {f['shift_v'] * 1e3:.0f} mV)")
+    predicted = {name: sizing.predict(sizes, table, document, config) for name, table in sorted(tables.items())}
+    sizes["predicted"] = {name: {k: round(v, 6) for k, v in figs.items()} for name, figs in predicted.items()}
+    grid.check_sizes(sizes)
+    return sizes

@@ -9,7 +9,7 @@ SUPPLY_BENCH = Path(__file__).resolve().parent.parent / "benches" / "ota_supply.
 
 
 # every current from VDD ends in one of these
-SINKS = ["M9", "MC5", "MC6", "MB1", "MB5"]
+SINKS = ["M9", "MC5", "MC6", "MB1", "MB5", "MB6"]
 
 
 def ids(device):
@@ -20,9 +20,9 @@ def ids(device):
 NODES = {"v_tail": "tail", "v_x1": "x1", "v_vbnc": "vbnc", "v_vbpc": "vbpc", "v_cmfb": "cmfb"}
 
 
-def _run(netlist, corner, folder, nodes=()):
+def _run(netlist, corner, folder, nodes=(), levels=None):
     """The supply bench's operating point; returns a reader of one value by trace name."""
-    deck = spice.bench_deck(SUPPLY_BENCH, corner, netlist)
+    deck = spice.bench_deck(SUPPLY_BENCH, corner, netlist, levels)
     if ".control" not in deck:
         raise spice.SimulationError(f"{SUPPLY_BENCH} has no control block")
     saved = " ".join(["i(vdd)", "i(vib)", "@n.xdut.xm1.nsg13_hv_nmos[gm]"] + [ids(d) for d in ["M1"] + SINKS]
@@ -48,15 +48,15 @@ def _figures(value):
     }
 
 
-def ota_operating_point(netlist, corner, folder):
+def ota_operating_point(netlist, corner, folder, levels=None):
     """gm and drain current of M1, the quiescent current (VDD plus IBIAS), and the same current
     summed from the sinks' drain currents."""
-    return _figures(_run(netlist, corner, folder))
+    return _figures(_run(netlist, corner, folder, levels=levels))
 
 
-def ota_bias(netlist, corner, folder):
+def ota_bias(netlist, corner, folder, levels=None):
     """The figures of ota_operating_point and the voltages of the nets in NODES, in volts."""
-    value = _run(netlist, corner, folder, NODES.values())
+    value = _run(netlist, corner, folder, NODES.values(), levels)
     figures = _figures(value)
     for key, net in NODES.items():
         figures[key] = value(f"v(xdut.{net})")

@@ -53,9 +53,17 @@ FIGURES = [
     # the planted input-pair fault: the gain bench on a schematic with the pair's width halved
     Figure("halved_dc_gain_db", "halved_gain", "dc_gain_db", "gain_db"),
 ]
+# each loop state's crossing and margin, predicted (step 7) against the probe bench of the sign-off's
+# run at each corner: predicted key, printed figure, scale to the predicted unit, tolerance
+PROBE_STATES = ("ph2", "ph1", "ph1_load", "reset")
+PROBE_FIGURES = {f"{loop}_{kind}_{state}_{unit}": (f"{kind}_{loop}_{state}_{printed}", scale, tolerance)
+                 for loop in ("cm", "diff") for state in PROBE_STATES
+                 for kind, unit, printed, scale, tolerance in (("fu", "mhz", "hz", 1e-6, "crossing_relative"),
+                                                               ("pm", "deg", "deg", 1.0, "margin_deg"))}
 # integrator figures, printed beside the others; the report does not run the integrator benches,
 # and compares those of SIGNED_SCHEMATIC with the sign-off's run once it has left its report
-NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_error_pct", "halved_tau_ns"]
+NOT_COMPARED = ["ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_error_pct", "halved_tau_ns",
+                *PROBE_FIGURES]
 
 # rows of the sign-off report: predicted key, unit in values.csv
 EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
@@ -102,6 +110,8 @@ def tolerances(document):
     out = {}
     named = [(figure.key, figure.tolerance) for figure in FIGURES]
     named += [(key, tolerance) for key, _, tolerance in SIGNED_SCHEMATIC.values()]
+    named += [(key, tolerance) for key, (_, _, tolerance) in PROBE_FIGURES.items()]
+    units["margin_deg"] = "deg"
     for key, name in named:
         out[key] = Tolerance(table[name], name.endswith("_relative"), units.get(name, ""))
     return out
@@ -150,14 +160,14 @@ def noise_deck(fband_hz, folder):
     return path
 
 
-def run_bench(bench, corner, netlist, folder, fband_hz):
+def run_bench(bench, corner, netlist, folder, fband_hz, levels=None):
     if bench == "op":
-        return operating.ota_bias(netlist, corner, folder)
+        return operating.ota_bias(netlist, corner, folder, levels)
     deck = noise_deck(fband_hz, folder) if bench == "noise" else BENCHES[bench]
-    return spice.bench(deck, corner, netlist, folder)
+    return spice.bench(deck, corner, netlist, folder, levels)
 
 
-def simulate(netlist, corners, benches, folder, fband_hz, jobs, log=print):
+def simulate(netlist, corners, benches, folder, fband_hz, jobs, log=print, levels=None):
     """Every bench at every corner in a pool of at most jobs workers, one folder per run under
     folder/CORNER/BENCH; returns {corner: {bench: figures}}. A failed run is an error."""
     netlist = Path(netlist)
@@ -167,7 +177,7 @@ def simulate(netlist, corners, benches, folder, fband_hz, jobs, log=print):
     results = {corner: {} for corner in corners}
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
-        futures = {pool.submit(run_bench, bench, corner, netlist, Path(folder) / corner / bench, fband_hz):
+        futures = {pool.submit(run_bench, bench, corner, netlist, Path(folder) / corner / bench, fband_hz, levels):
                    (corner, bench) for corner, bench in tasks}
         for done, future in enumerate(as_completed(futures), 1):
             corner, bench = futures[future]
@@ -353,7 +363,31 @@ def extracted(config, build, corners, required=False, root=ROOT):
                 signed_figures[corner][key] = signed[row][corner]
             elif required:
                 raise ReportError(f"{report_path}: no schematic value of {row} at {corner}")
+    for corner in corners:
+        signed_figures[corner].update(probe_figures(report_path.parent / "spec" / "probe" / corner / "run.log"))
     return Extracted("read", figures, str(report_path), signed_figures)
+
+
+def probe_figures(log):
+    """Each loop state's crossing and margin as the sign-off's probe run printed them, in the
+    predicted units; a missing, failed or garbled run is an error."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ReportError(f"{log}: cannot read the probe bench's run ({error})") from None
+    figures = {}
+    for key, (printed, scale, _) in PROBE_FIGURES.items():
+        found = re.findall(rf"^\s*{printed}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise ReportError(f"{log}: {len(found)} lines of {printed}, expected one")
+        try:
+            value = float(found[0]) * scale
+        except ValueError:
+            raise ReportError(f"{log}: unparsed {printed} = {found[0]}") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{log}: {printed} = {found[0]}")
+        figures[key] = value
+    return figures
 
 
 # the table
@@ -486,11 +520,13 @@ def run(config, spec_path="specs/readout.toml", build="build", corners=None, ben
     netlist = build / config / "netlist" / "ota.spice"
 
     jobs = jobs or os.cpu_count() or 1
-    results = simulate(netlist, corners, benches, build / config / "report", fband_hz, jobs, log)
+    levels = build / config / "netlist" / "levels.spice"
+    results = simulate(netlist, corners, benches, build / config / "report", fband_hz, jobs, log, levels)
     if "gain" in benches:
         halved = build / config / "report" / "halved" / "ota.spice"
         write_netlist(halved, sizing.halve_pair(sizes))
-        for corner, figures in simulate(halved, corners, ["gain"], halved.parent, fband_hz, jobs, log).items():
+        for corner, figures in simulate(halved, corners, ["gain"], halved.parent, fband_hz, jobs, log,
+                                        levels).items():
             results[corner]["halved_gain"] = figures["gain"]
     rows = compare(predicted, schematic_figures(results), extracted_figures, limits, corners)
     command = command or f"python -m leash report --config {config}"

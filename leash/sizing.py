@@ -12,29 +12,37 @@ import math
 import tomllib
 from pathlib import Path
 
-from leash import check, gmid, grid, ota, settling
+from leash import check, gmid, grid, ota, settling, states
 
 ROOT = Path(__file__).resolve().parent.parent
 
 UNIT_UA = 2.5                   # current of one mirror unit
 IBIAS_UA = 5.0
-UNIT_W_UM, UNIT_L_UM = 2.0, 2.0  # mirror unit of both kinds
+UNIT_W_UM, UNIT_L_UM = 2.0, 2.0  # PMOS mirror unit
+# NMOS mirror unit: twice the PMOS unit's width, so the tail's VDSsat is about 0.05 V less and the
+# summing nodes' saturated span wider at its low end (DR-20)
+NMOS_UNIT_W_UM = 4.0
+# the CMFB loop (DR-16): one PMOS unit of each load is driven by the CMFB amplifier, whose diodes
+# are the same unit, so the CMFB node carries three small gates. Step 7 tries the units from the
+# largest, whose flicker noise is least, to the shortest, whose gates are smallest.
+CMFB_UNITS_UM = ((4.0, 2.0), (2.0, 1.0), (2.0, 0.5))
+# CMFB pair devices tried in step 7, from the strongest common-mode loop down
+CMFB_PAIRS_UM = ((4.0, 1.0), (2.0, 1.0), (2.0, 2.0), (2.0, 4.0), (1.0, 4.0))
 PAIR_FINGERS = 4                # per input device, ABBA over BAAB
 WIRING_PF = 0.02                # summing-node wiring
 CL_PF = 0.08                    # CMFB sense and wiring on each output in PH2
 NOISY_EVENTS = 2                # PH1 sampling and PH2 transfer
 
 # design margins against the rows' limits
-NOISE_MARGIN = 0.9              # predicted noise at most 90 % of the budget
+NOISE_MARGIN = 0.85             # predicted noise at most 85 % of the budget
 ERROR_MARGIN = 0.5              # settling error at most half the limit
 GAIN_MARGIN_DB = 10.0           # mismatch, extraction and both input common-mode ends
 SWING_MARGIN = 1.25
 VSD_LOAD = 0.3                  # across the PMOS loads at every corner
 TAIL_HEADROOM = 0.15            # tail's VDS at the benches' input common mode
-POLE_RATIO = 3.0                # non-dominant poles over the highest loop unity-gain frequency
-UGF_STATES = 2.2                # highest of the three loop states' unity-gain frequencies over PH2's
+DIFF_MARGIN_DEG = 65.0          # predicted differential margin in every loop state (60 deg row, extraction)
 BINDING = (("inband_uvrms", True), ("error_pct", True), ("dc_gain_db", False), ("swing_vppd", False),
-           ("iq_ua", True), ("pole_ratio", False), ("tail_headroom_v", False))
+           ("iq_ua", True), ("diff_pm_deg", False), ("tail_headroom_v", False))
 
 PAIR_AREAS_UM2 = tuple(round(20 * 1.1 ** i, 1) for i in range(20))
 PAIR_LENGTHS_UM = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0)
@@ -109,9 +117,15 @@ class Device:
         return v
 
 
-def operating_point(sizes, table, vdd, bench=ota.BENCH):
+def bench_levels(sizes):
+    """VCMI, VCMO and IBIAS of the benches: the sizing's choice once sizes.json has it."""
+    return dict(ota.BENCH, **sizes.get("levels", {}))
+
+
+def operating_point(sizes, table, vdd, bench=None):
     """Node voltages and currents of the OTA at the benches' conditions, from one corner's table."""
     dev = {name: Device(table, entry) for name, entry in sizes["devices"].items()}
+    bench = bench or bench_levels(sizes)
     vcmi, vcmo, ibias = bench["vcmi"], bench["vcmo"], bench["ibias_ua"] * 1e-6
 
     # bias branches
@@ -140,7 +154,16 @@ def operating_point(sizes, table, vdd, bench=ota.BENCH):
     for _ in range(6):
         # a Y1 above VDD would mean crushed loads; hold it under the rail so that vsd7 shows it
         v["Y1"] = min(v["VBPC"] + dev["M5"].vgs(id1, max(v["Y1"] - vcmo, 0.05), max(vdd - v["Y1"], 0.0)), vdd - 0.05)
-    v["CMFB"] = vdd - dev["M7"].vgs(id1, vdd - v["Y1"])
+    # loads: the VBP part mirrors its unit at the same VSD, and the CMFB unit carries the rest
+    vsd7 = max(vdd - v["Y1"], gmid.VDS[0])
+    ib6 = ibias * dev["MB6"].w / dev["MB0"].w
+    vsg_bp = dev["MB7"].vgs(ib6, vsd7)
+    v["VBP"] = vdd - vsg_bp
+    i7 = dev["M7"].current(vsg_bp, vsd7)
+    i10 = id1 - i7
+    if i10 <= 0:
+        raise gmid.GmidError(f"the VBP loads carry {i7 * 1e6:.2f} uA, the side {id1 * 1e6:.2f} uA")
+    v["CMFB"] = vdd - dev["M10"].vgs(i10, vsd7)
 
     # CMFB amplifier, each pair balanced
     ct = vcmo - 0.7
@@ -149,15 +172,22 @@ def operating_point(sizes, table, vdd, bench=ota.BENCH):
         ct = vcmo - dev["MC1"].vgs(ic / 2, 0.5, ct)
     v["CT1"] = ct
 
-    # beyond this many volts from VCMO a CMFB pair has switched (98 % of its tail on one side), and
-    # the output nearer VCMO stays there while the other takes the rest of a larger swing
+    # The CMFB diode must carry what the CMFB units carry, i10, which the pairs' VCMO halves give:
+    # i10 / 2 each at rest, which sets the outputs' rest level a little off VCMO, and the whole of
+    # i10 from one pair once the other has switched, which holds the lower output this far under
+    # VCMO while the upper one takes the rest of a larger swing (each half kept within 2 % to 98 %
+    # of its tail)
     mc = dev["MC1"]
     vds_c = v["CMFB"] - ct if "CMFB" in v else 0.8
-    switched = (mc.table.lookup(mc.kind, "vgs", mc.l, vds_c, ct, id_w=0.98 * ic / mc.w)
-                - mc.table.lookup(mc.kind, "vgs", mc.l, vds_c, ct, id_w=0.02 * ic / mc.w))
-    iq = ibias + tail + 2 * ic + ib + ib3
-    return {"v": v, "tail_a": tail, "id1_a": id1, "ib_a": ib, "ic_a": ic, "iq_a": iq, "dev": dev,
-            "cmfb_switched_v": switched,
+
+    def vgs_c(current):
+        return mc.table.lookup(mc.kind, "vgs", mc.l, vds_c, ct, id_w=min(max(current, 0.02 * ic), 0.98 * ic) / mc.w)
+    rest_offset = vgs_c(ic - i10 / 2) - vgs_c(i10 / 2)
+    switched = vgs_c(i10) - vgs_c(ic - i10)
+    iq = ibias + tail + 2 * ic + ib + ib3 + ib6
+    return {"v": v, "tail_a": tail, "id1_a": id1, "i7_a": i7, "i10_a": i10, "ib_a": ib, "ic_a": ic, "iq_a": iq,
+            "dev": dev, "levels": bench,
+            "cmfb_switched_v": switched, "cmfb_rest_offset_v": rest_offset,
             "vdd": vdd}
 
 
@@ -188,7 +218,8 @@ def half_output_resistance(op, vout, follow=False):
     vds3, vsb3 = vout - x1, x1
     ro3 = 1 / d["M3"].at("gds", i, vds3, vsb3)
     gm3 = d["M3"].at("gm", i, vds3, vsb3) + d["M3"].at("gmb", i, vds3, vsb3)
-    ro7 = 1 / d["M7"].at("gds", i, vdd - y1)
+    # the VBP part and the CMFB unit of the load in parallel
+    ro7 = 1 / (d["M7"].at("gds", op["i7_a"], vdd - y1) + d["M10"].at("gds", op["i10_a"], vdd - y1))
     vsd5, vbs5 = y1 - vout, vdd - y1
     ro5 = 1 / d["M5"].at("gds", i, vsd5, vbs5)
     gm5 = d["M5"].at("gm", i, vsd5, vbs5) + d["M5"].at("gmb", i, vsd5, vbs5)
@@ -197,6 +228,11 @@ def half_output_resistance(op, vout, follow=False):
     if follow:
         return rn * rp / (rn + rp), d["M1"].at("gm", i, vds1, vsb1)
     return rn * rp / (rn + rp)
+
+
+def pair_gm(op):
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    return d["M1"].at("gm", i, v["X1"] - v["TAIL"], v["TAIL"])
 
 
 def gain_db(op, gm1, vout):
@@ -223,12 +259,12 @@ def linear_swing(op, gm1, vcmo, limit_db, step=0.05):
         (r0, g0), (r1, g1) = side(n), side(n + 1)
         return r0 + (r1 - r0) * f, g0 + (g1 - g0) * f
 
-    # the CMFB holds the common mode, so the lower side's resistance sets the gain,
-    # A = (gm_a + gm_b) (R_a || R_b); its pairs put the lower output at VCMO - half either way,
-    # so the span is symmetric
+    # the CMFB holds the common mode at its rest level, A = (gm_a + gm_b) (R_a || R_b), until the
+    # lower output reaches its floor under VCMO, where the upper one takes the rest; the span is
+    # taken symmetric
     def gain(vod):
-        half = min(vod / 2, op["cmfb_switched_v"])
-        (ra, ga), (rb, gb) = at(vcmo - half + vod), at(vcmo - half)
+        lower = max(vcmo + op.get("cmfb_rest_offset_v", 0.0) - vod / 2, vcmo - op["cmfb_switched_v"])
+        (ra, ga), (rb, gb) = at(lower + vod), at(lower)
         a = (ga + gb) * ra * rb / (ra + rb) if ra > 0 and rb > 0 else 0.0
         return 20 * math.log10(a) if a > 0 else -math.inf
 
@@ -252,24 +288,16 @@ def capacitors(sizes, table):
     return caps["unit_count"] * unit, caps["cf_units"] * unit
 
 
-def poles(op, cgg1):
-    """The lower non-dominant pole, rad/s: the NMOS cascode's source (X1) or the PMOS cascode's (Y1)."""
-    d, v, i, vdd = op["dev"], op["v"], op["id1_a"], op["vdd"]
-    vcmo = ota.BENCH["vcmo"]
-    vds1, vsb1, vds3, vsd7, vsd5 = v["X1"] - v["TAIL"], v["TAIL"], vcmo - v["X1"], vdd - v["Y1"], v["Y1"] - vcmo
-    cx = d["M1"].at("cdd", i, vds1, vsb1) + d["M3"].at("cgg", i, vds3, v["X1"]) + WIRING_PF * 1e-12 / 4
-    cy = d["M7"].at("cdd", i, vsd7) + d["M5"].at("cgg", i, vsd5, vdd - v["Y1"]) + WIRING_PF * 1e-12 / 4
-    px = (d["M3"].at("gm", i, vds3, v["X1"]) + d["M3"].at("gmb", i, vds3, v["X1"])) / cx
-    py = (d["M5"].at("gm", i, vsd5, vdd - v["Y1"]) + d["M5"].at("gmb", i, vsd5, vdd - v["Y1"])) / cy
-    return min(px, py)
-
-
 def ota_noise_v2(op, gm1, low_hz, high_hz):
-    """Differential input-referred in-band power: both pair devices and both PMOS loads."""
+    """Differential input-referred in-band power: both pair devices and both PMOS loads, each load
+    its VBP part and its CMFB unit."""
     d, v, i = op["dev"], op["v"], op["id1_a"]
     vds1, vsb1, vsd7 = v["X1"] - v["TAIL"], v["TAIL"], op["vdd"] - v["Y1"]
-    pair = gmid.inband(d["M1"].at("sid", i, vds1, vsb1), d["M1"].at("sfl", i, vds1, vsb1), gm1, low_hz, high_hz)
-    load = gmid.inband(d["M7"].at("sid", i, vsd7), d["M7"].at("sfl", i, vsd7), gm1, low_hz, high_hz)
+    pair = gmid.inband(d["M1"].at("sid", i, vds1, vsb1), d["M1"].at("sfl", i, vds1, vsb1), gm1, low_hz, high_hz,
+                       gmid.FLICKER_EXPONENT["nmos"])
+    load = sum(gmid.inband(d[name].at("sid", current, vsd7), d[name].at("sfl", current, vsd7), gm1, low_hz, high_hz,
+                           gmid.FLICKER_EXPONENT["pmos"])
+               for name, current in (("M7", op["i7_a"]), ("M10", op["i10_a"])))
     return 2 * (pair + load)
 
 
@@ -285,7 +313,7 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
     op = operating_point(sizes, table, vdd)
     v = op["v"]
     vds1 = v["X1"] - v["TAIL"]
-    vcmo = ota.BENCH["vcmo"]
+    vcmo = op["levels"]["vcmo"]
     gain_limit = rows["dc_gain"]["min"]
 
     # integrator around the OTA
@@ -311,15 +339,39 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
         "beta": settle["beta"], "cl_eff_pf": settle["cl_eff_pf"], "k": settle["k"],
         "tau_ns": settle["tau_ns"], "error_pct": settle["error_pct"],
         "vds1": vds1,
-        "pole_ratio": poles(op, cgg1) * settle["tau_ns"] * 1e-9 * (1 - settling.SWITCH_SHARE) / UGF_STATES,
         "tail_headroom_v": v["TAIL"],
         # with the summing nodes a quarter of the signal swing low, as the column can put them
         "tail_headroom_low_v": v["TAIL"] - quarter_swing(document),
     }
+    figures.update(loop_states(op, settle, table, document))
+    figures["diff_pm_deg"] = min(figures[f"diff_pm_{state}_deg"] for state in states.STATES)
     if ends:
         figures["dc_gain_ends_db"] = gain_at_ends(sizes, table, vdd, document)
     if halved:
         figures.update(predict_halved(sizes, table, document, config, vdd))
+    return figures
+
+
+def loop_states(op, settle, table, document):
+    """Step 7's predictions: each loop state's crossing and margin, common mode and differential,
+    and the common-mode loop's lag at its highest crossing."""
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    vcmo = op["levels"]["vcmo"]
+    cs, cf, cp = (settle[key] * 1e-12 for key in ("cs_pf", "cf_pf", "cp_pf"))
+    c_out = (states.drain_c(d["M3"], i, vcmo - v["X1"], v["X1"])
+             + states.drain_c(d["M5"], i, v["Y1"] - vcmo, op["vdd"] - v["Y1"])
+             + d["MC1"].at("cgg", op["ic_a"] / 2, v["CMFB"] - v["CT1"], v["CT1"]) + WIRING_PF * 1e-12 / 4)
+    # the tail node does not follow the inputs at the crossings, so the pair's gates count in the
+    # common mode too
+    caps = {"cs": cs, "cf": cf, "cp_cm": cp, "c_out": c_out,
+            "load": document["integrator"]["second_stage_cs_ratio"] * cs}
+    _, cm_poles, cm = states.cm_loop(op, caps)
+    _, diff = states.diff_loop(op, settle["gm1"], caps, cp)
+    figures = {"cm_lag_budget_deg": states.budget_lag_deg(cm, cm_poles)}
+    for name, loop in (("cm", cm), ("diff", diff)):
+        for state, f in loop.items():
+            figures[f"{name}_fu_{state}_mhz"] = f["fu_hz"] * 1e-6
+            figures[f"{name}_pm_{state}_deg"] = f["pm_deg"]
     return figures
 
 
@@ -346,16 +398,16 @@ def quarter_swing(document):
 
 
 def gain_at(sizes, table, vdd, vcmi):
-    op = operating_point(sizes, table, vdd, bench=dict(ota.BENCH, vcmi=vcmi))
+    op = operating_point(sizes, table, vdd, bench=dict(bench_levels(sizes), vcmi=vcmi))
     d, v, i = op["dev"], op["v"], op["id1_a"]
     gm1 = d["M1"].at("gm", i, v["X1"] - v["TAIL"], v["TAIL"])
-    return gain_db(op, gm1, ota.BENCH["vcmo"])
+    return gain_db(op, gm1, op["levels"]["vcmo"])
 
 
 def gain_at_ends(sizes, table, vdd, document):
     """The lower gain of the summing nodes' two ends, VCMI less and plus a quarter of the swing, as
     the gain bench reads it."""
-    return min(gain_at(sizes, table, vdd, ota.BENCH["vcmi"] + offset)
+    return min(gain_at(sizes, table, vdd, bench_levels(sizes)["vcmi"] + offset)
                for offset in (-quarter_swing(document), quarter_swing(document)))
 
 
@@ -385,9 +437,11 @@ def device(name, w, l, ng):
             "d": d, "g": g, "s": s, "b": b, "role": role}
 
 
-def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config):
+def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config, vbnc_l=2.0,
+             cmfb_pair=CMFB_PAIRS_UM[2], cmfb_unit=CMFB_UNITS_UM[0]):
     """sizes.json of one candidate: pair, tail and cascodes from the search, mirrors in units."""
     load_units = tail_units // 2
+    fixed_units = load_units - 1
     devices = {
         "M1": device("M1", pair_w, pair_l, PAIR_FINGERS),
         "M2": device("M2", pair_w, pair_l, PAIR_FINGERS),
@@ -395,27 +449,37 @@ def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, con
         "M4": device("M4", cascode_w, cascode_l, 2),
         "M5": device("M5", UNIT_W_UM * load_units, cascode_l, load_units),
         "M6": device("M6", UNIT_W_UM * load_units, cascode_l, load_units),
-        "M7": device("M7", UNIT_W_UM * load_units, UNIT_L_UM, load_units),
-        "M8": device("M8", UNIT_W_UM * load_units, UNIT_L_UM, load_units),
-        "M9": device("M9", UNIT_W_UM * tail_units, UNIT_L_UM, tail_units),
-        # CMFB amplifier: one unit per tail, loads of one unit each
-        "MC1": device("MC1", 4.0, 1.0, 1),
-        "MC2": device("MC2", 4.0, 1.0, 1),
-        "MC3": device("MC3", 4.0, 1.0, 1),
-        "MC4": device("MC4", 4.0, 1.0, 1),
-        "MC5": device("MC5", UNIT_W_UM, UNIT_L_UM, 1),
-        "MC6": device("MC6", UNIT_W_UM, UNIT_L_UM, 1),
-        "MC7": device("MC7", UNIT_W_UM, UNIT_L_UM, 1),
-        "MC8": device("MC8", UNIT_W_UM, UNIT_L_UM, 1),
+        # each load: all units but one from VBP, one short unit from the CMFB node
+        "M7": device("M7", UNIT_W_UM * fixed_units, UNIT_L_UM, fixed_units),
+        "M8": device("M8", UNIT_W_UM * fixed_units, UNIT_L_UM, fixed_units),
+        "M10": device("M10", *cmfb_unit, 1),
+        "M11": device("M11", *cmfb_unit, 1),
+        "M9": device("M9", NMOS_UNIT_W_UM * tail_units, UNIT_L_UM, tail_units),
+        # CMFB amplifier: one unit per tail, diodes of the CMFB unit
+        "MC1": device("MC1", *cmfb_pair, 1),
+        "MC2": device("MC2", *cmfb_pair, 1),
+        "MC3": device("MC3", *cmfb_pair, 1),
+        "MC4": device("MC4", *cmfb_pair, 1),
+        "MC5": device("MC5", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
+        "MC6": device("MC6", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
+        "MC7": device("MC7", *cmfb_unit, 1),
+        "MC8": device("MC8", *cmfb_unit, 1),
         # bias: IBIAS diode of two units, one-unit branches
-        "MB0": device("MB0", UNIT_W_UM * IBIAS_UA / UNIT_UA, UNIT_L_UM, round(IBIAS_UA / UNIT_UA)),
-        "MB1": device("MB1", UNIT_W_UM, UNIT_L_UM, 1),
+        "MB0": device("MB0", NMOS_UNIT_W_UM * IBIAS_UA / UNIT_UA, UNIT_L_UM, round(IBIAS_UA / UNIT_UA)),
+        "MB1": device("MB1", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
         # VBPC: a long diode at the loads' current density keeps their VSD above VSD_LOAD
         "MB2": device("MB2", UNIT_W_UM, bias_l, 1),
         "MB3": device("MB3", UNIT_W_UM, bias_l, 1),
-        # VBNC: two stacked diodes put the pair's drain about 0.45 V above its source
-        "MB4": device("MB4", 4.0, 2.0, 1),
+        # VBNC: two stacked diodes; the upper one's length sets the pair's drain, and with it the
+        # top of the summing nodes' saturated span (DR-20)
+        "MB4": device("MB4", 2.0, vbnc_l, 1),
         "MB5": device("MB5", 4.0, 2.0, 1),
+        # VBP: a PMOS unit behind a cascode at VBPC, so it sits at the loads' VSD, fed by an NMOS
+        # unit behind a cascode at VBNC; both cascodes at the main cascodes' length
+        "MB6": device("MB6", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
+        "MB9": device("MB9", UNIT_W_UM, cascode_l, 1),
+        "MB7": device("MB7", UNIT_W_UM, UNIT_L_UM, 1),
+        "MB8": device("MB8", UNIT_W_UM, cascode_l, 1),
     }
     return {"config": config, "sizing": "gmid", "ibias_ua": IBIAS_UA, "devices": devices, "capacitors": caps}
 
@@ -455,12 +519,14 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
     first_side = grid.square_mim_side(cs_min * 1e15 / units)
     log(f"step 1: Cs >= {cs_min * 1e12:.4f} pF per side at {hottest['name']}, unit side from {first_side} um")
 
-    def candidate(side, area, pair_l, tail_units, cascode_l=1.0, bias_l=4.0):
+    def candidate(side, area, pair_l, tail_units, cascode_l=1.0, bias_l=4.0, cmfb_pair=CMFB_PAIRS_UM[2],
+                  cmfb_unit=CMFB_UNITS_UM[0]):
         caps = {"unit_count": units, "cf_units": cf_units, "unit_side_um": side}
         pair_w = snap_fingers(max(area, least_area) / pair_l, PAIR_FINGERS)
         id1 = tail_units * UNIT_UA / 2 * 1e-6
         cascode_w = snap_fingers(id1 / tables["typ"].lookup("nmos", "ids", cascode_l, 0.5, 0.5, gm_id=CASCODE_GM_ID), 2)
-        return assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config)
+        return assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config, cmfb_pair=cmfb_pair,
+                        cmfb_unit=cmfb_unit)
 
     memo = {}
 
@@ -488,7 +554,8 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         return figures is not None and (worst(figures, key, greatest)[1] <= target if greatest
                                         else worst(figures, key, greatest)[1] >= target)
 
-    tails = list(range(2, 2 * int(current_limit / UNIT_UA / 2) + 1, 2))
+    # each load keeps at least one unit from VBP beside its CMFB unit
+    tails = list(range(4, 2 * int(current_limit / UNIT_UA / 2) + 1, 2))
     best = None
     for step in range(MIM_STEPS):
         side = round(first_side + 0.25 * step, 3)
@@ -519,7 +586,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
                 if figures is None:
                     continue
                 picks = {key: worst(figures, key, greatest) for key, greatest in BINDING if key != "swing_vppd"}
-                if (picks["dc_gain_db"][1] < gain_target or picks["pole_ratio"][1] < POLE_RATIO
+                if (picks["dc_gain_db"][1] < gain_target or picks["diff_pm_deg"][1] < DIFF_MARGIN_DEG
                         or picks["iq_ua"][1] > current_limit):
                     detail(f"side {side} L {pair_l} area {area} tail {tail} cascode {cascode_l} bias {bias_l}: "
                            + ", ".join(f"{k} {c} {v:.4g}" for k, (c, v) in picks.items()))
@@ -529,7 +596,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
                        + ", ".join(f"{k} {c} {v:.4g}" for k, (c, v) in picks.items()))
                 if (picks["dc_gain_db"][1] >= gain_target and picks["swing_vppd"][1] >= swing_target
                         and picks["iq_ua"][1] <= current_limit and picks["inband_uvrms"][1] <= noise_target
-                        and picks["error_pct"][1] <= error_target and picks["pole_ratio"][1] >= POLE_RATIO
+                        and picks["error_pct"][1] <= error_target and picks["diff_pm_deg"][1] >= DIFF_MARGIN_DEG
                         and picks["tail_headroom_v"][1] >= TAIL_HEADROOM):
                     # a larger Cs must save at least a fifth of a mirror unit
                     if best is None or picks["iq_ua"][1] < best["figures"]["iq_ua"][1] - UNIT_UA / 5:
@@ -539,6 +606,27 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
     if best is None:
         raise SizingError(f"{config}: no OTA meets the noise, settling, gain, swing and current rows together "
                           f"within {MIM_STEPS} unit capacitor sizes")
+    # step 7: the quietest CMFB unit, and with it the strongest CMFB pair, whose common-mode loop keeps
+    # the lag budget at every corner
+    def step7():
+        for unit in CMFB_UNITS_UM:
+            for pair in CMFB_PAIRS_UM:
+                trial = candidate(best["side"], best["area"], best["pair_l"], best["tail"], best["cascode_l"],
+                                  best["bias_l"], cmfb_pair=pair, cmfb_unit=unit)
+                try:
+                    lags = {name: predict(trial, table, document, config, halved=False, swing=False,
+                                          ends=False)["cm_lag_budget_deg"] for name, table in sorted(tables.items())}
+                except gmid.GmidError as error:
+                    detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: {error}")
+                    continue
+                worst_lag = gmid.worst(lags, lambda lag: lag, True)
+                detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: lag {worst_lag[1]:.1f} deg "
+                       f"at the highest crossing ({worst_lag[0]})")
+                if worst_lag[1] <= states.LAG_DESIGN_DEG:
+                    return trial, pair, unit, worst_lag
+        raise SizingError(f"{config}: no CMFB unit and pair keep the common-mode loop's lag within "
+                          f"{states.LAG_DESIGN_DEG} deg")
+    best["sizes"], best["cmfb_pair"], best["cmfb_unit"], best["cmfb_lag"] = step7()
     sizes = best["sizes"]
     log(f"step 1: unit capacitor {best['side']} um square, Cs = Cf = {units} units")
     m1 = sizes["devices"]["M1"]
@@ -551,9 +639,13 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         bound = window / math.log(f["k"] / (error_target / 100))
         log(f"  {name}: beta {f['beta']:.3f}, k {f['k']:.3f}, tau {f['tau_ns']:.3f} ns against "
             f"{window:g} ns / ln(k / {error_target:g} %) = {bound:.3f} ns, pair gm/ID "
-            f"{f['gm1_us'] / f['id1_ua']:.1f} /V, non-dominant poles {f['pole_ratio']:.1f} times the "
+            f"{f['gm1_us'] / f['id1_ua']:.1f} /V, least differential margin {f['diff_pm_deg']:.1f} deg over the "
             f"highest unity-gain frequency")
-    log(f"step 6: cascodes L = {best['cascode_l']} um; step 7: VBPC diode L = {best['bias_l']} um")
+    log(f"step 6: cascodes L = {best['cascode_l']} um, VBPC diode L = {best['bias_l']} um")
+    log(f"step 7: CMFB unit {best['cmfb_unit'][0]}/{best['cmfb_unit'][1]} um, CMFB pair {best['cmfb_pair'][0]}/"
+        f"{best['cmfb_pair'][1]} um, the common-mode loop's non-dominant "
+        f"poles lag {best['cmfb_lag'][1]:.1f} deg at its highest crossing ({best['cmfb_lag'][0]}) against "
+        f"{states.LAG_DESIGN_DEG:g} deg of the {states.LAG_BUDGET_DEG:g} deg budget")
     for key, (corner, value) in best["figures"].items():
         log(f"binding corner of {key}: {corner} ({value:.4g})")
 

@@ -8,6 +8,8 @@ from pathlib import Path
 from spicelib import RawRead
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "integrator_survey.limits.toml"
+# VCMI and VCMO of the survey sizing, which the benches take as parameters
+LEVELS = Path(__file__).resolve().parent.parent / "build" / "survey" / "netlist" / "levels.spice"
 
 # one thread per ngspice run
 os.environ["OMP_NUM_THREADS"] = "1"
@@ -124,14 +126,18 @@ def run_printed(deck, folder):
     return figures
 
 
-def bench_deck(path, corner, netlist):
-    """A bench deck as signoff runs it: its title, the corner's header and the cells' netlists
-    (one path or a list)."""
+def bench_deck(path, corner, netlist, levels=None):
+    """A bench deck as signoff runs it: its title, the corner's header with the sizing's VCMI and
+    VCMO (the survey's levels.spice unless levels names another, as signoff's [spice] include) and
+    the cells' netlists (one path or a list)."""
+    levels = Path(levels or LEVELS)
+    if not levels.is_file():
+        raise SimulationError(f"{levels}: no levels file; run make netlist")
     lines = Path(path).read_text().splitlines(keepends=True)
     netlists = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
-    includes = "".join(f".include {Path(n).resolve()}\n" for n in netlists)
+    includes = "".join(f".include {Path(n).resolve()}\n" for n in [levels] + netlists)
     return lines[0] + header(corner) + includes + "".join(lines[1:])
 
 
-def bench(path, corner, netlist, folder):
-    return run_printed(bench_deck(path, corner, netlist), folder)
+def bench(path, corner, netlist, folder, levels=None):
+    return run_printed(bench_deck(path, corner, netlist, levels), folder)

@@ -1,3 +1,4 @@
+import math
 import numpy as np
 import pytest
 
@@ -513,3 +514,27 @@ def test_table_device_at_sized_bias_matches_table(tables, table_device, corner, 
     bias, figures = table_device(corner)
     table = tables[corner].lookup("nmos", quantity, bias["l_um"], bias["vds"], bias["vsb"], id_w=bias["id_w"])
     assert_matches_table(table, figures, quantity, corner, bias["w_um"])
+
+
+# flicker exponent of each kind, read back from a .noise run of one device at the slow corner:
+# the drain current's noise density at 10 Hz and 100 Hz, where flicker noise is all of it
+@pytest.mark.parametrize("kind, bias", [("nmos", "VG g 0 dc 0.8 ac 1\nVD dd 0 0.4"),
+                                        ("pmos", "VG g 0 dc -0.9 ac 1\nVD dd 0 -0.4")])
+def test_flicker_exponent_against_noise_run(kind, bias, tmp_path):
+    deck = (f"flicker exponent\n{spice.header('slow')}XM d g 0 0 sg13_hv_{kind} w=4u l=2u ng=1\n{bias}\n"
+            "VM dd d 0\nHOUT out 0 VM 1\nROUT out 0 1\n.control\nnoise v(out) VG dec 1 10 100\nsetplot noise1\n"
+            "let low = onoise_spectrum[0]\nlet high = onoise_spectrum[1]\nprint low high\n.endc\n.end\n")
+    figures = spice.run_printed(deck, tmp_path)
+    exponent = 2 * math.log10(figures["low"] / figures["high"])
+    assert exponent == pytest.approx(gmid.FLICKER_EXPONENT[kind], abs=0.01)
+
+
+@pytest.mark.parametrize("exponent", [1.0, 1.152])
+def test_inband_flicker_against_a_sum(exponent):
+    # the integral of sfl / f^exponent from 20 Hz to 156.25 kHz, summed on a fine log grid
+    low, high, n = 20.0, 156250.0, 200000
+    ratio = (high / low) ** (1 / n)
+    total = sum(1e-20 * (low * ratio ** (k + 0.5)) ** -exponent * low * ratio ** k * (ratio - 1) for k in range(n))
+    assert gmid.inband(0.0, 1e-20, 1.0, low, high, exponent) == pytest.approx(total, rel=1e-6)
+    if exponent > 1:
+        assert gmid.inband(0.0, 1e-20, 1.0, low, high, exponent) < gmid.inband(0.0, 1e-20, 1.0, low, high)

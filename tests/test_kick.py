@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from leash import netlist, spice
+from leash import netlist, sizing, spice
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_kick.sp"
@@ -14,6 +14,7 @@ STANDIN = ROOT / "tests" / "cases" / "kick_standin.spice"
 FIGURES = ("kick_level_v", "kick_peak_v", "kick_period_s", "kick_ratio")
 LIMIT = 0.1
 PERIODS = int(re.search(r"^\.param periods=(\d+) ", BENCH.read_text(), re.M).group(1))
+LONGEST = float(re.search(r"^\.param periods=\d+ longest=(\d+)n$", BENCH.read_text(), re.M).group(1)) * 1e-9
 
 # writes ota.spice and integrator.spice with the leash package of the working folder
 WRITER = """
@@ -23,6 +24,10 @@ sizes = sizing.read_sizes(sys.argv[1])
 netlist.write_netlist(sys.argv[2], sizes)
 netlist.write_integrator(sys.argv[3], sizes)
 """
+
+
+def vcmo():
+    return sizing.read_sizes(built_sizes())["levels"]["vcmo"]
 
 
 def hand_ratio(zeta):
@@ -80,8 +85,18 @@ def halved(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def split_removed(tmp_path_factory):
+    return patched_netlists(tmp_path_factory.mktemp("split"), "cmfb_split_removed.patch")
+
+
+@pytest.fixture(scope="module")
 def delayed(tmp_path_factory):
     return patched_netlists(tmp_path_factory.mktemp("delayed"), "cmfb_sense_delayed.patch")
+
+
+@pytest.fixture(scope="module")
+def delayed_long(tmp_path_factory):
+    return patched_netlists(tmp_path_factory.mktemp("delayed_long"), "cmfb_sense_delayed_long.patch")
 
 
 # integrator at the fast corner
@@ -89,16 +104,13 @@ def delayed(tmp_path_factory):
 def test_bench_at_fast(fast):
     assert sorted(fast) == sorted(FIGURES)
     assert all(math.isfinite(value) for value in fast.values())
-    assert fast["kick_level_v"] == pytest.approx(1.6, abs=0.1)
+    assert fast["kick_level_v"] == pytest.approx(vcmo(), abs=0.1)
     assert fast["kick_peak_v"] > 1e-3
-    assert 1e-9 < fast["kick_period_s"] < 50e-9
+    # zero when the loop does not ring
+    assert fast["kick_period_s"] == 0 or 1e-9 < fast["kick_period_s"] < 50e-9
     assert fast["kick_ratio"] > 0
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:kick_decays_in_reset: a 2 uA, 2 ns common-mode kick into both outputs in reset at the fast "
-    "corner grows, kick_ratio 1.57 five periods of 15.4 ns after a ringing peak of 80 mV (DR-16 of "
-    "the design review)"))
 def test_kick_decays_in_reset(fast):
     assert fast["kick_ratio"] <= LIMIT
 
@@ -118,12 +130,45 @@ def test_patch_halves_the_cmfb_tails_alone(halved, netlists):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:kick_grows_with_cmfb_tail_halved: halving MC5 and MC6 steadies the reset loop at the fast "
-    "corner instead of weakening it, kick_ratio 3.9e-4 five periods of 29.1 ns after a ringing peak "
-    "of 48 mV, outputs at 1.527 V, so the planted weakness does not show that the kick test can fail"))
+    "miss:kick_grows_with_cmfb_tail_halved: halving MC5 and MC6 leaves the redesigned reset loop at "
+    "the fast corner without ringing, kick_ratio 0.015 against the growth the case asks"))
 def test_halved_cmfb_tails_grow(halved, tmp_path):
     figures = spice.bench(BENCH, "fast", halved, tmp_path)
     assert figures["kick_ratio"] > 1
+
+
+# The split load is the common-mode loop's compensation (DR-16); without it the kick must grow.
+def test_patch_removes_the_split_and_strengthens_the_cmfb_pairs_alone(split_removed, netlists):
+    clean, planted = netlists[0].read_text().splitlines(), split_removed[0].read_text().splitlines()
+    changed = {a.split()[0]: (a.split(), b.split()) for a, b in zip(clean, planted) if a != b}
+    assert len(clean) == len(planted) and sorted(changed) == ["XM7", "XM8", "XMC1", "XMC2", "XMC3", "XMC4", "XMC7", "XMC8"]
+    for name in ("XM7", "XM8"):
+        before, after = changed[name]
+        assert before[2] == "VBP" and after[2] == "CMFB" and before[:2] + before[3:] == after[:2] + after[3:]
+    for name in ("XMC1", "XMC2", "XMC3", "XMC4"):
+        before, after = changed[name]
+        assert after[6:9] == ["w=4.000u", "l=1.000u", "ng=1"] and before[:6] == after[:6]
+    for name in ("XMC7", "XMC8"):
+        before, after = changed[name]
+        assert after[6:9] == ["w=1.000u", "l=2.000u", "ng=1"] and before[:6] == after[:6]
+    assert split_removed[1].read_text() == netlists[1].read_text()
+
+
+@pytest.fixture(scope="module")
+def uncompensated(split_removed, tmp_path_factory):
+    return spice.bench(BENCH, "fast", split_removed, tmp_path_factory.mktemp("uncompensated"))
+
+
+def test_kick_test_fails_without_the_compensation(uncompensated):
+    assert uncompensated["kick_ratio"] > LIMIT
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "miss:kick_grows_without_the_compensation: without the split load, with 4/1 um CMFB pairs and "
+    "1/2 um CMFB diodes, the reset loop at the fast corner rings at 19.8 ns and decays to kick_ratio "
+    "0.199 five periods on; it fails the kick test's 0.1 but does not grow"))
+def test_kick_grows_without_the_compensation(uncompensated):
+    assert uncompensated["kick_ratio"] > 1
 
 
 # bench arithmetic on the stand-in
@@ -133,7 +178,7 @@ def test_decaying_ringing_against_hand(tmp_path, zeta, period):
     figures = standin_kick(tmp_path, zeta=zeta, period=f"{period * 1e9:g}n")
     assert figures["kick_ratio"] == pytest.approx(hand_ratio(zeta), rel=0.03)
     assert figures["kick_period_s"] == pytest.approx(period, rel=0.01)
-    assert figures["kick_level_v"] == pytest.approx(1.6, abs=1e-6)
+    assert figures["kick_level_v"] == pytest.approx(vcmo(), abs=1e-6)
 
 
 def test_growing_ringing_gives_a_ratio_above_one(tmp_path):
@@ -156,20 +201,31 @@ def test_missing_kick_fails(tmp_path):
     assert "kick_ratio" not in log
 
 
-def test_settling_without_ringing_fails(tmp_path):
-    # resistors in place of the inductors: the kick decays without crossing the settled level
-    with pytest.raises(spice.SimulationError):
-        standin_kick(tmp_path, standin_edits=[("LP outp vcmo {inductance}", "RP outp vcmo 100k"),
-                                              ("LN outn vcmo {inductance}", "RN outn vcmo 100k")])
+def test_settling_without_ringing_against_hand(tmp_path):
+    # resistors in place of the inductors: the kick decays without ringing, with tau = C / (1/R + G)
+    figures = standin_kick(tmp_path, standin_edits=[("LP outp vcmo {inductance}", "RP outp vcmo 1meg"),
+                                                    ("LN outn vcmo {inductance}", "RN outn vcmo 1meg")])
     log = (tmp_path / "run" / "run.log").read_text()
-    assert re.search(r"^kick_period_s = 0\.0+e\+00$", log, re.M)
     assert "no ringing" in log
-    assert "kick_ratio" not in log
+    assert figures["kick_period_s"] == 0
+    natural = 2 * math.pi / (17e-9 * math.sqrt(1 - 0.05 ** 2))
+    tau = 100e-15 / (1 / 1e6 + 2 * 0.05 * natural * 100e-15)
+    # the late window starts one longest period (50 ns) before the search's end, two after the kick
+    assert figures["kick_ratio"] == pytest.approx(math.exp(-LONGEST / tau), rel=0.05)
+    assert figures["kick_ratio"] < LIMIT
+
+
+def test_growth_without_ringing_gives_a_ratio_above_one(tmp_path):
+    # a negative resistance in place of each inductor: the kick grows without crossing back
+    figures = standin_kick(tmp_path, standin_edits=[("LP outp vcmo {inductance}", "RP outp vcmo -20k"),
+                                                    ("LN outn vcmo {inductance}", "RN outn vcmo -20k")])
+    assert figures["kick_period_s"] == 0
+    assert figures["kick_ratio"] > 1
 
 
 def test_ringing_slower_than_the_run_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        standin_kick(tmp_path, period="60n")
+        standin_kick(tmp_path, period=f"{LONGEST * 1.2e9:g}n")
     log = (tmp_path / "run" / "run.log").read_text()
     assert "longer than the run covers" in log
     assert "kick_ratio" not in log
@@ -187,6 +243,20 @@ def test_patch_delays_the_cmfb_sense_alone(delayed, netlists):
 
 
 # The halved tails above steady the loop, so a second weakness delays the CMFB's sense instead.
+@pytest.mark.xfail(strict=True, raises=(AssertionError, spice.SimulationError), reason=(
+    "miss:kick_grows_with_cmfb_sense_delayed: a 4 ns delay in the CMFB's sense leaves the redesigned "
+    "reset loop at the fast corner stable, ringing at 67.5 ns, longer than the bench's 50 ns, and "
+    "decaying (kick_ratio 1.0e-6 read with a 100 ns bench)"))
 def test_delayed_cmfb_sense_grows(delayed, tmp_path):
     figures = spice.bench(BENCH, "fast", delayed, tmp_path)
+    assert figures["kick_ratio"] > 1
+
+
+@pytest.mark.xfail(strict=True, raises=(AssertionError, spice.SimulationError), reason=(
+    "miss:kick_grows_with_cmfb_sense_delayed_long: a 10 ns delay in the CMFB's sense leaves the reset "
+    "loop at the fast corner stable, ringing at 65 ns, longer than the bench's 50 ns, and decaying "
+    "(kick_ratio 0.0066 read with a 100 ns bench)"))
+def test_long_delayed_cmfb_sense_grows(delayed_long, tmp_path):
+    assert "TD=10n" in delayed_long[1].read_text()
+    figures = spice.bench(BENCH, "fast", delayed_long, tmp_path)
     assert figures["kick_ratio"] > 1

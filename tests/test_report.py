@@ -82,7 +82,9 @@ def test_tolerances_come_from_the_spec_file(document, limits):
     assert limits["dc_gain_ends_db"] == report.Tolerance(table["gain_db"], False, "dB")
     assert limits["ota_noise_uvrms"].text() == f"±{table['noise_relative'] * 100:g} %"
     assert limits["inband_uvrms"] == report.Tolerance(table["noise_relative"], True)
-    assert set(limits) == {figure.key for figure in report.FIGURES} | {"inband_uvrms"}
+    assert limits["cm_fu_reset_mhz"] == report.Tolerance(table["crossing_relative"], True)
+    assert limits["diff_pm_ph1_deg"] == report.Tolerance(table["margin_deg"], False, "deg")
+    assert set(limits) == {figure.key for figure in report.FIGURES} | {"inband_uvrms"} | set(report.PROBE_FIGURES)
 
 
 def test_tolerances_catch_a_factor_of_two(limits):
@@ -243,6 +245,9 @@ def signoff_root(tmp_path):
         case["inputs"][key] = report.digest(root / key)
     (folder / "report.json").write_text(json.dumps(case))
     shutil.copy(CASES / "report_values.csv", folder / "spec" / "values.csv")
+    for corner in CORNERS:
+        (folder / "spec" / "probe" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "report_probe.log", folder / "spec" / "probe" / corner / "run.log")
     return root
 
 
@@ -260,8 +265,46 @@ def test_extracted_figures_by_corner(signoff_root):
 
 def test_signed_schematic_figures_by_corner(signoff_root):
     found = read_extracted(signoff_root, required=True)
-    assert found.signed["slow"] == {"inband_uvrms": 53.736783661}
-    assert found.signed["fast"] == {"inband_uvrms": 39.660324684}
+    assert found.signed["slow"]["inband_uvrms"] == 53.736783661
+    assert found.signed["fast"]["inband_uvrms"] == 39.660324684
+    # the probe's figures, in the predicted units
+    assert found.signed["slow"]["cm_fu_ph1_mhz"] == pytest.approx(41.392339939)
+    assert found.signed["typ"]["diff_pm_reset_deg"] == pytest.approx(64.296179856)
+    assert len(found.signed["fast"]) == 1 + len(report.PROBE_FIGURES)
+
+
+# each loop state's predicted crossing within 45 % of the probe's, so that a factor of 2 either way
+# fails, and its margin within 15 deg
+@pytest.mark.parametrize("factor, fails", [(1.0, False), (1.44, False), (1.46, True), (2.0, True), (0.56, False),
+                                           (0.54, True), (0.5, True)])
+def test_predicted_crossing_against_the_probe(signoff_root, limits, factor, fails):
+    found = read_extracted(signoff_root, required=True)
+    predicted = {"slow": {"cm_fu_ph1_mhz": 41.392339939 * factor}}
+    rows = rows_of(predicted, {"slow": {}}, limits, found, corners=("slow",))
+    assert [(row.figure, row.failed) for row in rows] == [("cm_fu_ph1_mhz", fails)]
+
+
+@pytest.mark.parametrize("offset, fails", [(14.9, False), (15.1, True), (-14.9, False), (-15.1, True)])
+def test_predicted_margin_against_the_probe(signoff_root, limits, offset, fails):
+    found = read_extracted(signoff_root, required=True)
+    predicted = {"typ": {"diff_pm_reset_deg": 64.296179856 + offset}}
+    rows = rows_of(predicted, {"typ": {}}, limits, found, corners=("typ",))
+    assert [(row.figure, row.failed) for row in rows] == [("diff_pm_reset_deg", fails)]
+
+
+@pytest.mark.parametrize("edit", ["missing", "nan", "garbled", "twice"])
+def test_probe_log_missing_or_garbled_fails(signoff_root, edit):
+    log = signoff_root / "build/signoff/integrator_survey/spec/probe/fast/run.log"
+    text = log.read_text()
+    if edit == "missing":
+        log.unlink()
+    else:
+        line = "fu_cm_reset_hz = 3.9072864614e+07"
+        assert line in text
+        new = {"nan": "fu_cm_reset_hz = nan", "garbled": "fu_cm_reset_hz = 3.9O7e+07", "twice": line + "\n" + line}[edit]
+        log.write_text(text.replace(line, new))
+    with pytest.raises(report.ReportError, match="run.log"):
+        read_extracted(signoff_root, required=True)
 
 
 # the in-band noise predicted against the sign-off's run of the integrator's schematic, within the
@@ -445,6 +488,7 @@ def build(tmp_path):
     sizes = sizing.read_sizes(ROOT / "build/survey/sizes.json")
     sizing.write_sizes(folder / "survey/sizes.json", sizes)
     netlist.write_netlist(folder / "survey/netlist/ota.spice", sizes)
+    netlist.write_levels(folder / "survey/netlist/levels.spice", sizes)
     return folder
 
 

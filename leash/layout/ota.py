@@ -32,10 +32,12 @@ ROW_GROUPS = {
     ],
     "pmos": [
         ("PMOS cascode",),
-        ("PMOS load",),
-        ("CMFB load", "PMOS cascode bias", "bias mirror"),
+        ("PMOS load", "CMFB-driven load"),
+        ("CMFB load", "PMOS cascode bias", "bias mirror", "PMOS load bias"),
     ],
 }
+# roles placed right after the device of the other role that shares their drain
+BESIDE = {"CMFB-driven load": "PMOS load"}
 PAIR_ROLE = "input pair"
 PAIR_PATTERN = "ABBA"
 TAP_PCELLS = {"nmos": "ptap1", "pmos": "ntap1"}
@@ -151,6 +153,17 @@ def pack(parts, limit):
     return rows
 
 
+def order(devices):
+    """The devices in file order, each of a BESIDE role moved after the last partner on its drain."""
+    placed = [device for device in devices if device["role"] not in BESIDE]
+    for device in devices:
+        if device["role"] in BESIDE:
+            partners = [index for index, other in enumerate(placed)
+                        if other["role"] == BESIDE[device["role"]] and other["d"] == device["d"]]
+            placed.insert(partners[-1] + 1 if partners else len(placed), device)
+    return placed
+
+
 def plan(sheet, devices, pair, limit):
     """Rows of parts of each kind from the bottom; roles that no group names get rows on top."""
     rows = {}
@@ -162,10 +175,11 @@ def plan(sheet, devices, pair, limit):
         for group in groups + [others]:
             if PAIR_ROLE in group:
                 rows[kind] += [row for row in pair if row[0].transistor.kind == kind]
+            members = [device for device in devices.values()
+                       if device["kind"] == kind and device["role"] in group and device["role"] != PAIR_ROLE]
             parts = []
-            for device in devices.values():
-                if device["kind"] == kind and device["role"] in group and device["role"] != PAIR_ROLE:
-                    parts += device_parts(sheet, device, limit)
+            for device in order(members):
+                parts += device_parts(sheet, device, limit)
             rows[kind] += pack(parts, limit)
     return rows
 
@@ -300,7 +314,12 @@ def main(sizes_path, out_path):
     narrowest = max((row_width(row) for row in pair), default=DEFAULT_ROW)
     widest = max(sum(row_width(row) + DEVICE_GAP for row in rows) for rows in whole.values())
     limits = [narrowest + max(0, widest - narrowest) * step // ROW_STEPS for step in range(ROW_STEPS + 1)]
-    rows = min((plan(sheet, devices, pair, limit) for limit in limits), key=footprint)
+    plans = [plan(sheet, devices, pair, limit) for limit in limits]
+    # also the widths that pull each row's first part into the row below it
+    pulls = {row_width(low + high[:1])
+             for rows in plans for kind in rows for low, high in zip(rows[kind], rows[kind][1:])}
+    plans += [plan(sheet, devices, pair, limit) for limit in sorted(pulls - set(limits))]
+    rows = min(plans, key=footprint)
     width = max(row_width(row) for kind in rows for row in rows[kind]) + 2 * EDGE
 
     # NMOS in the ptap ring, PMOS in the NWell above

@@ -8,7 +8,7 @@ Integrator loop phase margins in PH2, loop opened at the OTA outputs
 * probe's voltage and current runs would measure:
 *   Tv = -H + Zd YL/(1 + R)     Ti = (1 - H)/(Zd YL + R (1 - H))
 * and Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2).
-.param vcmi=1.1 vcmo=1.6 ibias=5u
+.param ibias=5u
 .param vin=2.17 refcm=1.92
 .option gmin=1e-15
 
