@@ -247,7 +247,7 @@ def signoff_root(tmp_path):
     shutil.copy(CASES / "report_values.csv", folder / "spec" / "values.csv")
     for corner in CORNERS:
         (folder / "spec" / "probe" / corner).mkdir(parents=True)
-        shutil.copy(CASES / "report_probe.log", folder / "spec" / "probe" / corner / "run.log")
+        shutil.copy(CASES / "report_probe.txt", folder / "spec" / "probe" / corner / "run.log")
     return root
 
 
