@@ -319,52 +319,57 @@ sizes.json holds every device with its nets, the capacitors, each corner's predi
 and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).
 
-.. list-table:: The sized OTA (``make`` at commit 93c989b)
+.. list-table:: The sized OTA (``make`` at commit 48717a8)
    :header-rows: 1
 
    * - Figure
      - Survey
      - Slow-scan
    * - Unit capacitor, Cs per side (slow)
-     - 4.81 µm square, 0.623 pF
-     - 5.06 µm square, 0.689 pF
+     - 4.06 µm square, 0.446 pF
+     - 4.06 µm square, 0.446 pF
    * - Input pair
-     - 48.84 µm / 0.6 µm, 4 fingers (29.3 µm²)
-     - 36.64 µm / 0.8 µm, 4 fingers (29.3 µm²)
+     - 55.66 µm / 1.5 µm, 4 fingers (83.5 µm²)
+     - 55.66 µm / 1.5 µm, 4 fingers (83.5 µm²)
    * - Tail, cascodes
-     - 25 µA, L = 0.6 µm
+     - 30 µA, L = 0.5 µm
      - 10 µA, L = 0.5 µm
+   * - CMFB unit and pair, VBNC diode
+     - unit 4/2 µm, pair 2/4 µm, MB4 2/3 µm
+     - unit 4/2 µm, pair 1/4 µm, MB4 2/3 µm
+   * - VCMI, VCMO
+     - 1.25 V, 1.35 V
+     - 1.23 V, 1.50 V
    * - Quiescent current, worst (fast)
-     - 39.5 µA
-     - 25.0 µA
+     - 47.1 µA
+     - 27.6 µA
    * - DC gain at VCMI, worst
-     - 71.3 dB (fast)
-     - 70.8 dB (slow)
+     - 71.2 dB (slow)
+     - 74.7 dB (slow)
    * - DC gain, lower of VCMI ± 0.25 V, worst
-     - 68.0 dB (slow)
-     - 65.5 dB (slow)
+     - 66.1 dB (slow)
+     - 69.0 dB (slow)
    * - In-band noise at the integrator's input, worst (slow)
-     - 53.5 µVrms (kT/C 31.5 µVrms, OTA 20.6 µVrms × 2.10)
-     - 53.5 µVrms (kT/C 30.0 µVrms, OTA 21.2 µVrms × 2.09)
+     - 50.9 µVrms (kT/C 37.2 µVrms, OTA 14.2 µVrms × 2.44)
+     - 48.9 µVrms (kT/C 37.2 µVrms, OTA 13.5 µVrms × 2.36)
    * - τ, k and error after the window, worst (slow)
-     - 3.91 ns, 1.73, 0.0079 %
-     - 10.1 ns, 1.75, under 0.0001 %
+     - 4.37 ns, 1.53, 0.0163 %
+     - 9.29 ns, 1.56, under 0.0001 %
+   * - Least differential margin; common-mode lag at the highest crossing (step 7)
+     - differential 78.1°, common-mode lag 20.4°
+     - differential 73.7°, common-mode lag 18.7°
    * - Halved pair: gain (lower of VCMI ± 0.25 V) and error, slow
-     - 67.2 dB, 0.029 %
-     - 65.8 dB, 0.0002 %
+     - 65.1 dB, 0.047 %
+     - 68.9 dB, under 0.001 %
 
-The pair came out shorter and smaller than the design description's estimate of 50 µm² at
-2 µm. In weak inversion its cgg is small (Cp = 63 fF at slow), so the noise gain is 2.1 rather
-than 2.33, and a larger Cs (0.62 pF rather than 0.40 pF) buys the kT/C margin for less current
-than a larger pair. The halved pair keeps the gain at the two input common-mode ends within
-0.8 dB of the clean one (survey, slow), so the gain entry of the planted input-pair fault cannot
-catch it (DR-9); the predicted settling error of the halved pair, 0.029 %, also stays under the
-0.05 % row. The report runs the gain bench on the halved pair's schematic and holds the
-prediction to it: 67.95, 67.18 and 68.16 dB predicted against 68.03, 67.51 and 68.11 dB at typ,
-slow and fast (``leash report`` at commit c07deb6).
-
-Note that the tail sits 0.36 V above ground at 1.1 V of input common mode and only 0.11 V when
-the summing nodes sit a quarter of the signal swing lower, which the column can cause (DR-12).
+The pair is long and large (83.5 µm² at 1.5 µm): the noise row, with the kT/C term of the
+smallest Cs that the search allows, asks for little flicker noise, and the predicted differential
+margin of 65° in PH1 hold and reset, where the crossing is five to six times PH2's, asks for a
+pair of moderate gm/ID whose cgg keeps the summing node's capacitance up. The halved pair keeps
+the gain at the two input common-mode ends within 1.0 dB of the clean one (survey, slow), so the
+gain entry of the planted input-pair fault cannot catch it (DR-9); its predicted settling error
+at the slow corner, 0.047 %, sits just under the 0.05 % row. The report runs the gain bench on
+the halved pair's schematic and holds the prediction to it within 3 dB.
 
 First integrator
 ----------------
@@ -386,16 +391,22 @@ netlist at commit c07deb6).
 
 The sizing (``leash.integrator.size_switches``) gives each switch the largest on-resistance
 that its time-constant target allows, read from the tables at VDS = 50 mV over the voltages
-that the switch passes at each corner, and keeps the worst corner. The PH2 charge path, the unit
-reference switches with one unit and the summing-node switch with all 16, shares 5 % of τ at
-the slow corner, half each. The input and top-plate switches together settle the sample with a
-time constant of a tenth of PH1, and the reset switch clears Cf in the same time. The reset
-switch is NMOS only: its lower end, from which an NMOS conducts, never rises above VCMO, and a
-PMOS half would put an NWell junction on the summing node, whose leakage shot noise the static
-noise bench integrates on Cf (2 × 19 µVrms of output noise at the slow corner in a trial with
-a CMOS reset switch).
+that the switch passes at each corner (from VCMI, VCMO and the column's level), and keeps the
+worst corner. The PH2 charge path, the unit reference switches with one unit and the
+summing-node switch with all 16, shares 5 % of τ at the slow corner, half each. The input and
+top-plate switches together settle the sample with a time constant of a tenth of PH1, and the
+reset switch clears Cf in the same time. The top-plate switch is at least as wide as the
+summing switch, whose gate charge, as it opens, raises the settled summing-node level; the top
+switch's, as it opens, takes part of it back (at the fast corner a 1.07 µm top switch left the
+settled levels at 1.122 V to 1.533 V and one as wide as the 32.6 µm summing switch at 1.056 V to
+1.457 V, trial runs of the settling bench at VCMI 1.1 V). The sizing sizes the switches at the
+search's starting levels, chooses the levels (step 8), sizes the switches again at those levels
+and chooses the levels again. The reset switch is NMOS only: its lower end, from which an NMOS
+conducts, never rises above VCMO, and a PMOS half would put an NWell junction on the summing
+node, whose leakage shot noise the static noise bench integrates on Cf (2 × 19 µVrms of output
+noise at the slow corner in a trial with a CMOS reset switch).
 
-.. list-table:: Switches of the survey integrator (``make`` at commit 51674bc); all 0.45 µm long
+.. list-table:: Switches of the survey integrator (``make`` at commit 48717a8); all 0.45 µm long
    :header-rows: 1
 
    * - Switch
@@ -404,38 +415,38 @@ a CMOS reset switch).
      - On-resistance, worst corner
      - Target
    * - Reference, per unit (CMOS)
-     - 2.925 µm NMOS, 5.85 µm PMOS
+     - 1.87 µm NMOS, 3.74 µm PMOS
      - 1.12 V to 2.12 V
-     - 2.51 kΩ (slow)
-     - 2.51 kΩ, 2.5 % of τ with one unit
+     - 3.92 kΩ (slow)
+     - 3.92 kΩ, 2.5 % of τ with one unit
    * - Summing node, per side (NMOS, PH2E)
-     - 32.62 µm in 7 fingers
-     - 0.85 V to 1.35 V
-     - 157 Ω (slow)
-     - 157 Ω, 2.5 % of τ with Cs
+     - 28.53 µm in 6 fingers
+     - 1.00 V to 1.50 V
+     - 245 Ω (slow)
+     - 245 Ω, 2.5 % of τ with Cs
    * - Input, per unit (CMOS)
      - 0.5 µm NMOS, 1.0 µm PMOS (least width)
      - 0.87 V to 1.87 V
      - 14.4 kΩ (slow)
-     - 55.3 kΩ
+     - 77.4 kΩ
    * - Top plates to VCMI (NMOS, PH1E)
-     - 1.07 µm
-     - 1.1 V
-     - 3.44 kΩ (slow)
-     - 3.46 kΩ
+     - 28.53 µm in 6 fingers, the summing switch's width
+     - 1.25 V
+     - 157 Ω (slow)
+     - 4.84 kΩ
    * - Reset (NMOS)
-     - 1.29 µm
-     - 0.85 V to 1.6 V
-     - 6.89 kΩ (slow)
-     - 6.92 kΩ
+     - 0.53 µm
+     - 1.00 V to 1.35 V
+     - 9.65 kΩ (slow)
+     - 9.68 kΩ
    * - Gating gates, phase inverters
      - 0.5 and 1.0 µm; 2 and 4 µm
      -
      -
      -
 
-With the switches' drain capacitance on the summing node, Cp grows from 63 fF to 83 fF at slow
-and the predicted τ from 3.91 ns to 4.01 ns (k 1.71, error 0.0099 % after 40 ns).
+With the switches' drain capacitance on the summing node, Cp grows from 195 fF to 212 fF at slow
+and the predicted τ from 4.37 ns to 4.47 ns (k 1.52, error 0.020 % after 40 ns).
 
 The column that drives INP and INN is not built yet, so the sizing estimates its reset level at
 each corner: an NMOS follower at gm/ID = 10 and L = 0.45 µm, its gate at VDD after the PMOS

@@ -49,7 +49,7 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # conditions of the OTA benches before the sizing has chosen VCMI and VCMO, which it writes to
 # sizes.json ("levels") for the benches
-BENCH = {"vcmi": 1.15, "vcmo": 1.3, "ibias_ua": 5.0}
+BENCH = {"vcmi": 1.15, "vcmo": 1.45, "ibias_ua": 5.0}
 
 # every net inside the ota subcircuit, which the benches give starting guesses
 INNER_NETS = ("TAIL", "X1", "X2", "Y1", "Y2", "CMFB", "CT1", "CT2", "CX", "NB", "VBNC", "VBPC", "VBP", "YB", "NB6")

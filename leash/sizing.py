@@ -22,9 +22,15 @@ UNIT_W_UM, UNIT_L_UM = 2.0, 2.0  # PMOS mirror unit
 # NMOS mirror unit: twice the PMOS unit's width, so the tail's VDSsat is about 0.05 V less and the
 # summing nodes' saturated span wider at its low end (DR-20)
 NMOS_UNIT_W_UM = 4.0
-# the CMFB loop (DR-16): one PMOS unit of each load is driven by the CMFB amplifier, whose diodes
-# are the same unit, so the CMFB node carries three small gates. Step 7 tries the units from the
-# largest, whose flicker noise is least, to the shortest, whose gates are smallest.
+# the CMFB loop (DR-16): a share of each load's units is driven by the CMFB amplifier, whose
+# diodes are the same devices, fed by CMFB tails of as many units, so the CMFB node carries small
+# gates and the loop has the range and the speed to settle the common-mode kick of PH2's start
+# within the window (the slow settling tail of a weaker loop, DR-16). The search tries the
+# shares in turn, and step 7 the units from the largest, whose flicker noise is least, to the
+# shortest, whose gates are smallest.
+CMFB_SHARES = (2, 1)
+# the common-mode loop's PH2 crossing at least this many of its time constants into the window
+CM_SETTLE_TAUS = 2.5
 CMFB_UNITS_UM = ((4.0, 2.0), (2.0, 1.0), (2.0, 0.5))
 # CMFB pair devices tried in step 7, from the strongest common-mode loop down
 CMFB_PAIRS_UM = ((4.0, 1.0), (2.0, 1.0), (2.0, 2.0), (2.0, 4.0), (1.0, 4.0))
@@ -34,7 +40,7 @@ CL_PF = 0.08                    # CMFB sense and wiring on each output in PH2
 NOISY_EVENTS = 2                # PH1 sampling and PH2 transfer
 
 # design margins against the rows' limits
-NOISE_MARGIN = 0.85             # predicted noise at most 85 % of the budget
+NOISE_MARGIN = 0.8              # predicted noise at most 80 % of the budget
 ERROR_MARGIN = 0.5              # settling error at most half the limit
 GAIN_MARGIN_DB = 10.0           # mismatch, extraction and both input common-mode ends
 SWING_MARGIN = 1.25
@@ -160,9 +166,10 @@ def operating_point(sizes, table, vdd, bench=None):
     vsg_bp = dev["MB7"].vgs(ib6, vsd7)
     v["VBP"] = vdd - vsg_bp
     i7 = dev["M7"].current(vsg_bp, vsd7)
-    i10 = id1 - i7
-    if i10 <= 0:
-        raise gmid.GmidError(f"the VBP loads carry {i7 * 1e6:.2f} uA, the side {id1 * 1e6:.2f} uA")
+    # what is left for the CMFB unit; where the VBP part takes it all, the CMFB has lost the common
+    # mode, and the unit is worked out at 2 % of a unit (cmfb_range_a says so)
+    cmfb_range = id1 - i7
+    i10 = max(cmfb_range, 0.02 * UNIT_UA * 1e-6)
     v["CMFB"] = vdd - dev["M10"].vgs(i10, vsd7)
 
     # CMFB amplifier, each pair balanced
@@ -185,7 +192,8 @@ def operating_point(sizes, table, vdd, bench=None):
     rest_offset = vgs_c(ic - i10 / 2) - vgs_c(i10 / 2)
     switched = vgs_c(i10) - vgs_c(ic - i10)
     iq = ibias + tail + 2 * ic + ib + ib3 + ib6
-    return {"v": v, "tail_a": tail, "id1_a": id1, "i7_a": i7, "i10_a": i10, "ib_a": ib, "ic_a": ic, "iq_a": iq,
+    return {"v": v, "tail_a": tail, "id1_a": id1, "i7_a": i7, "i10_a": i10, "cmfb_range_a": cmfb_range,
+            "ib_a": ib, "ic_a": ic, "iq_a": iq,
             "dev": dev, "levels": bench,
             "cmfb_switched_v": switched, "cmfb_rest_offset_v": rest_offset,
             "vdd": vdd}
@@ -340,6 +348,7 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
         "tau_ns": settle["tau_ns"], "error_pct": settle["error_pct"],
         "vds1": vds1,
         "tail_headroom_v": v["TAIL"],
+        "cmfb_range_ua": op["cmfb_range_a"] * 1e6,
         # with the summing nodes a quarter of the signal swing low, as the column can put them
         "tail_headroom_low_v": v["TAIL"] - quarter_swing(document),
     }
@@ -438,10 +447,10 @@ def device(name, w, l, ng):
 
 
 def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config, vbnc_l=2.0,
-             cmfb_pair=CMFB_PAIRS_UM[2], cmfb_unit=CMFB_UNITS_UM[0]):
+             cmfb_pair=CMFB_PAIRS_UM[2], cmfb_unit=CMFB_UNITS_UM[0], cmfb_share=CMFB_SHARES[0]):
     """sizes.json of one candidate: pair, tail and cascodes from the search, mirrors in units."""
     load_units = tail_units // 2
-    fixed_units = load_units - 1
+    fixed_units = load_units - cmfb_share
     devices = {
         "M1": device("M1", pair_w, pair_l, PAIR_FINGERS),
         "M2": device("M2", pair_w, pair_l, PAIR_FINGERS),
@@ -449,21 +458,21 @@ def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, con
         "M4": device("M4", cascode_w, cascode_l, 2),
         "M5": device("M5", UNIT_W_UM * load_units, cascode_l, load_units),
         "M6": device("M6", UNIT_W_UM * load_units, cascode_l, load_units),
-        # each load: all units but one from VBP, one short unit from the CMFB node
+        # each load: all units but cmfb_share from VBP, those from the CMFB node
         "M7": device("M7", UNIT_W_UM * fixed_units, UNIT_L_UM, fixed_units),
         "M8": device("M8", UNIT_W_UM * fixed_units, UNIT_L_UM, fixed_units),
-        "M10": device("M10", *cmfb_unit, 1),
-        "M11": device("M11", *cmfb_unit, 1),
+        "M10": device("M10", cmfb_unit[0] * cmfb_share, cmfb_unit[1], cmfb_share),
+        "M11": device("M11", cmfb_unit[0] * cmfb_share, cmfb_unit[1], cmfb_share),
         "M9": device("M9", NMOS_UNIT_W_UM * tail_units, UNIT_L_UM, tail_units),
-        # CMFB amplifier: one unit per tail, diodes of the CMFB unit
+        # CMFB amplifier: cmfb_share units per tail, diodes of the CMFB units
         "MC1": device("MC1", *cmfb_pair, 1),
         "MC2": device("MC2", *cmfb_pair, 1),
         "MC3": device("MC3", *cmfb_pair, 1),
         "MC4": device("MC4", *cmfb_pair, 1),
-        "MC5": device("MC5", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
-        "MC6": device("MC6", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
-        "MC7": device("MC7", *cmfb_unit, 1),
-        "MC8": device("MC8", *cmfb_unit, 1),
+        "MC5": device("MC5", NMOS_UNIT_W_UM * cmfb_share, UNIT_L_UM, cmfb_share),
+        "MC6": device("MC6", NMOS_UNIT_W_UM * cmfb_share, UNIT_L_UM, cmfb_share),
+        "MC7": device("MC7", cmfb_unit[0] * cmfb_share, cmfb_unit[1], cmfb_share),
+        "MC8": device("MC8", cmfb_unit[0] * cmfb_share, cmfb_unit[1], cmfb_share),
         # bias: IBIAS diode of two units, one-unit branches
         "MB0": device("MB0", NMOS_UNIT_W_UM * IBIAS_UA / UNIT_UA, UNIT_L_UM, round(IBIAS_UA / UNIT_UA)),
         "MB1": device("MB1", NMOS_UNIT_W_UM, UNIT_L_UM, 1),
@@ -500,7 +509,25 @@ def first_meeting(candidates, meets):
 
 def size(document, config, tables, log=print, floor=None, detail=lambda text: None):
     """Steps 1 to 7 of the OTA sizing at one configuration; returns sizes.json with its predictions.
-    floor is the sizes.json whose pair area this one may not undercut (survey's, for slow-scan)."""
+    floor is the sizes.json whose pair area this one may not undercut (survey's, for slow-scan).
+    The CMFB shares are tried in turn, and the first that gives a design is kept."""
+    failures = []
+    for share in CMFB_SHARES:
+        lines = []
+        try:
+            sizes = size_with_share(document, config, tables, share, log=lines.append, floor=floor, detail=detail)
+        except SizingError as error:
+            failures.append(f"CMFB share of {share} units: {error}")
+            log(failures[-1])
+            continue
+        for line in lines:
+            log(line)
+        return sizes
+    raise SizingError("; ".join(failures))
+
+
+def size_with_share(document, config, tables, share, log=print, floor=None, detail=lambda text: None):
+    """The sizing with share units of each load driven by the CMFB amplifier."""
     rows = limits(config)
     noise_target = NOISE_MARGIN * rows["input_noise"]["max"]
     error_target = ERROR_MARGIN * rows["settling_error"]["max"]
@@ -526,7 +553,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         id1 = tail_units * UNIT_UA / 2 * 1e-6
         cascode_w = snap_fingers(id1 / tables["typ"].lookup("nmos", "ids", cascode_l, 0.5, 0.5, gm_id=CASCODE_GM_ID), 2)
         return assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, config, cmfb_pair=cmfb_pair,
-                        cmfb_unit=cmfb_unit)
+                        cmfb_unit=cmfb_unit, cmfb_share=share)
 
     memo = {}
 
@@ -554,8 +581,8 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         return figures is not None and (worst(figures, key, greatest)[1] <= target if greatest
                                         else worst(figures, key, greatest)[1] >= target)
 
-    # each load keeps at least one unit from VBP beside its CMFB unit
-    tails = list(range(4, 2 * int(current_limit / UNIT_UA / 2) + 1, 2))
+    # each load keeps at least one unit from VBP beside its CMFB units
+    tails = list(range(2 * (share + 1), 2 * int(current_limit / UNIT_UA / 2) + 1, 2))
     best = None
     for step in range(MIM_STEPS):
         side = round(first_side + 0.25 * step, 3)
@@ -607,25 +634,30 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
         raise SizingError(f"{config}: no OTA meets the noise, settling, gain, swing and current rows together "
                           f"within {MIM_STEPS} unit capacitor sizes")
     # step 7: the quietest CMFB unit, and with it the strongest CMFB pair, whose common-mode loop keeps
-    # the lag budget at every corner
+    # the lag budget at every corner and settles PH2's common-mode kick in the window
+    least_speed_mhz = CM_SETTLE_TAUS / (2 * math.pi * document["configuration"][config]["settle_window_ns"] * 1e-9) * 1e-6
+
     def step7():
         for unit in CMFB_UNITS_UM:
             for pair in CMFB_PAIRS_UM:
                 trial = candidate(best["side"], best["area"], best["pair_l"], best["tail"], best["cascode_l"],
                                   best["bias_l"], cmfb_pair=pair, cmfb_unit=unit)
                 try:
-                    lags = {name: predict(trial, table, document, config, halved=False, swing=False,
-                                          ends=False)["cm_lag_budget_deg"] for name, table in sorted(tables.items())}
+                    figures = {name: predict(trial, table, document, config, halved=False, swing=False, ends=False)
+                               for name, table in sorted(tables.items())}
+                    lags = {name: f["cm_lag_budget_deg"] for name, f in figures.items()}
+                    speeds = {name: f["cm_fu_ph2_mhz"] for name, f in figures.items()}
                 except gmid.GmidError as error:
                     detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: {error}")
                     continue
                 worst_lag = gmid.worst(lags, lambda lag: lag, True)
+                slowest = gmid.worst(speeds, lambda f: f, False)
                 detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: lag {worst_lag[1]:.1f} deg "
-                       f"at the highest crossing ({worst_lag[0]})")
-                if worst_lag[1] <= states.LAG_DESIGN_DEG:
+                       f"at the highest crossing ({worst_lag[0]}), PH2 crossing {slowest[1]:.1f} MHz ({slowest[0]})")
+                if worst_lag[1] <= states.LAG_DESIGN_DEG and slowest[1] >= least_speed_mhz:
                     return trial, pair, unit, worst_lag
         raise SizingError(f"{config}: no CMFB unit and pair keep the common-mode loop's lag within "
-                          f"{states.LAG_DESIGN_DEG} deg")
+                          f"{states.LAG_DESIGN_DEG} deg with a PH2 crossing of {least_speed_mhz:.1f} MHz")
     best["sizes"], best["cmfb_pair"], best["cmfb_unit"], best["cmfb_lag"] = step7()
     sizes = best["sizes"]
     log(f"step 1: unit capacitor {best['side']} um square, Cs = Cf = {units} units")
@@ -642,7 +674,7 @@ def size(document, config, tables, log=print, floor=None, detail=lambda text: No
             f"{f['gm1_us'] / f['id1_ua']:.1f} /V, least differential margin {f['diff_pm_deg']:.1f} deg over the "
             f"highest unity-gain frequency")
     log(f"step 6: cascodes L = {best['cascode_l']} um, VBPC diode L = {best['bias_l']} um")
-    log(f"step 7: CMFB unit {best['cmfb_unit'][0]}/{best['cmfb_unit'][1]} um, CMFB pair {best['cmfb_pair'][0]}/"
+    log(f"step 7: {share} CMFB units of {best['cmfb_unit'][0]}/{best['cmfb_unit'][1]} um per side, CMFB pair {best['cmfb_pair'][0]}/"
         f"{best['cmfb_pair'][1]} um, the common-mode loop's non-dominant "
         f"poles lag {best['cmfb_lag'][1]:.1f} deg at its highest crossing ({best['cmfb_lag'][0]}) against "
         f"{states.LAG_DESIGN_DEG:g} deg of the {states.LAG_BUDGET_DEG:g} deg budget")
