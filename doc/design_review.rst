@@ -295,10 +295,69 @@ unless a test is named).
        26 to 48 mV against 105 to 142 mV of VDSsat; -0.094 V at worst over 20 samples. PH2 and
        PH1 hold keep 0.149 V at worst (slow, tail).
 
-Trials on the OTA for DR-16, each on a copy of the OTA netlist with the named devices changed by a
-script (none adopted): CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°,
-PH2 33° to 43°; 20 pF or 1 pF on the CMFB node: reset 3.9° and 0.8°; CMFB tails and loads of 2
-units: reset 21°, and of 4 units (20 µA more): 62° to 81° in every state with 1/8 µm pairs, but
-the OTA stops working at the slow corner (gain -36 dB), and 14° in reset with 2/2 µm pairs; one
-fifth of each PMOS load driven by the CMFB and four fifths from a fixed bias (2.5 µA more): PH2
-70°, PH1 hold 39° and 66° with load, reset 17°.
+Trials on the first OTA for DR-16, each on a copy of its netlist with the named devices changed
+by a script: CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°, PH2 33° to
+43°; 20 pF or 1 pF on the CMFB node: reset 3.9° and 0.8°; CMFB tails and loads of 2 units: reset
+21°, and of 4 units (20 µA more): 62° to 81° in every state with 1/8 µm pairs, but the OTA stops
+working at the slow corner (gain -36 dB), and 14° in reset with 2/2 µm pairs. These ran with
+VCMO at 1.6 V, the pair in triode in reset.
+
+The three arrangements of the redesign, each on the first OTA at the fast corner with VCMO at
+1.3 V, so that the pair stays saturated in reset, and VCMI at 1.1 V (probe, settling, noise,
+supply and swing benches on copies of the netlist; the settling error at slow beside it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - PH2, PH1 hold, PH1 hold with load, reset
+     - Differential, least
+     - Settling, fast and slow
+     - Noise, fast
+     - Current, fast
+     - Swing, fast
+   * - A. Feed-forward: a 10 × 10 µm cap_cmim from each sense input to the CMFB node
+     - 59.3°, -63.4°, 61.3°, -63.9°: PH1 hold and reset pass -180° with gain above 1
+     - 71.6°
+     - 0.0024 %, 0.156 %
+     - 42.8 µVrms
+     - 39.4 µA
+     - 4.04 Vppd
+   * - B. Split load: one 2/0.5 µm unit of each 5-unit load on the CMFB node, the CMFB diodes the
+       same unit, the rest from a fixed VBP
+     - 84.5°, 66.6°, 83.3°, 69.3°
+     - 60.9°
+     - 0.152 %, 0.022 %
+     - 43.6 µVrms
+     - 42.1 µA
+     - 3.69 Vppd
+   * - C. CMFB amplifier of lower gain with a low-impedance output: a second diode of 4 units at
+       the CMFB node, with a 4-unit sink from IBIAS
+     - 74.9°, 43.1°, 71.0°, 44.4°
+     - 60.9°
+     - 0.122 %, 0.022 %
+     - not measured: the noise bench's operating point did not converge from three sets of
+       starting guesses
+     - 50.2 µA
+     - 3.71 Vppd
+
+A costs the settling row, as DR-18 foresaw, and passes -180° in two states. C spends 10 µA on a
+loop that still has 43° in PH1 hold. B lowers the CMFB node's capacitance by more than it lowers
+the loop gain and adds nothing to the outputs; it is adopted. Its fast corner's settling error
+here is the summing nodes' leaving the span, which step 8 of the sizing addresses (DR-20). Its
+sizes were then varied at the fast corner: the CMFB unit 2/2, 2/1 and 2/0.5 µm gave 39.0°, 54.8°
+and 66.6° at the least state, 4/0.5 µm 62.5°, and 2/2 µm CMFB pairs with the 2/0.5 µm unit 75.7°.
+
+The adopted arrangement's settling then showed the slow tail of issue 6 of the redesign: with a
+weak common-mode loop (one 4/2 µm unit, 2/4 µm pairs, a PH2 crossing of 6.7 MHz at fast) the
+output common mode, kicked 0.17 V up at the start of PH2, crept back with a time constant of
+about 20 ns, and the differential output followed it through the OTA's gain, which depends on
+the output common mode: 0.064 % at 40 ns at the fast corner (``signoff run`` of a trial sizing).
+A faster loop settles the kick inside the window: at the same corner one 2/0.5 µm unit with
+2/1 µm pairs (PH2 crossing 14 MHz) left 0.018 %, and two units on each side with CMFB tails of
+two units (22 MHz) 0.004 % to 0.006 % (settling bench runs on copies of the netlist). Two units
+also double the CMFB's range against the tail's drift and halve the outputs' offset from VCMO
+(0.009 V against 0.046 V nominal, and 0.153 V on one of 20 mismatch samples with one unit). The
+sizing therefore gives the CMFB two units of each load (one at slow-scan, whose current row is
+30 µA), and step 7 asks the PH2 crossing to be 2.5 of the loop's time constants into the window
+(9.9 MHz at survey) as well as keeping the lag budget.

@@ -29,8 +29,9 @@ NMOS_UNIT_W_UM = 4.0
 # shares in turn, and step 7 the units from the largest, whose flicker noise is least, to the
 # shortest, whose gates are smallest.
 CMFB_SHARES = (2, 1)
+CM_GATE_SHARE = 0.5             # of the pair's cgg that the summing node shows in the common mode
 # the common-mode loop's PH2 crossing at least this many of its time constants into the window
-CM_SETTLE_TAUS = 2.5
+CM_SETTLE_TAUS = 2.0
 CMFB_UNITS_UM = ((4.0, 2.0), (2.0, 1.0), (2.0, 0.5))
 # CMFB pair devices tried in step 7, from the strongest common-mode loop down
 CMFB_PAIRS_UM = ((4.0, 1.0), (2.0, 1.0), (2.0, 2.0), (2.0, 4.0), (1.0, 4.0))
@@ -370,9 +371,12 @@ def loop_states(op, settle, table, document):
     c_out = (states.drain_c(d["M3"], i, vcmo - v["X1"], v["X1"])
              + states.drain_c(d["M5"], i, v["Y1"] - vcmo, op["vdd"] - v["Y1"])
              + d["MC1"].at("cgg", op["ic_a"] / 2, v["CMFB"] - v["CT1"], v["CT1"]) + WIRING_PF * 1e-12 / 4)
-    # the tail node does not follow the inputs at the crossings, so the pair's gates count in the
-    # common mode too
-    caps = {"cs": cs, "cf": cf, "cp_cm": cp, "c_out": c_out,
+    # in the common mode the tail node follows the inputs and bootstraps the pair's gate-source
+    # capacitance, though not wholly at the crossings: half the pair's cgg counts (set from the
+    # sign-off's probe run of the split-load design at commit c23c1ed, whose crossings it meets
+    # within 15 % and margins within 5 deg; none of it, or all, put PH1 hold's crossing 39 % low
+    # or 78 % high at the fast corner)
+    caps = {"cs": cs, "cf": cf, "cp_cm": cp - CM_GATE_SHARE * settle["cgg1"], "c_out": c_out,
             "load": document["integrator"]["second_stage_cs_ratio"] * cs}
     _, cm_poles, cm = states.cm_loop(op, caps)
     _, diff = states.diff_loop(op, settle["gm1"], caps, cp)

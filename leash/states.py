@@ -13,8 +13,8 @@ from leash import gmid
 
 STATES = ("ph2", "ph1", "ph1_load", "reset")
 LAG_BUDGET_DEG = 30.0           # of the non-dominant poles at the highest crossing of any state (DR-19)
-# what the sizing allows itself: 8 deg of the budget kept for mismatch and extraction
-LAG_DESIGN_DEG = 22.0
+# what the sizing allows itself: 7 deg of the budget kept for mismatch and extraction
+LAG_DESIGN_DEG = 23.0
 SPAN_MARGIN_V = 0.05            # |VDS| - VDSsat that the span keeps, as the op_saturation row
 LEVEL_MARGIN_V = 0.05           # least distance of VCMO and of the settled levels inside the span
 LEVEL_STEP_V = 0.01
