@@ -31,10 +31,10 @@ Integrator in-band input-referred noise
 * bench's four operating points took about 1000 iterations of gmin stepping. A guess only starts
 * the solution.
 .param guess_outp={vcmo} guess_outn={vcmo} guess_sump={vcmi + (vcmo - vcmi)/11}
-+ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.74 guess_tail=0.49 guess_x1=0.94 guess_x2=0.94
-+ guess_y1={vdd - 0.42} guess_y2={vdd - 0.42} guess_cmfb={vdd - 0.91} guess_ct1=0.44 guess_ct2=0.44
-+ guess_cx={vdd - 0.96} guess_nb=0.75 guess_vbnc=1.88 guess_vbpc={vdd - 1.41}
-+ guess_vbp={vdd - 1.07} guess_yb={vdd - 0.41} guess_nb6=0.98
++ guess_sumn={vcmi + (vcmo - vcmi)/11} guess_ib=0.74 guess_tail=0.46 guess_x1=0.87 guess_x2=0.87
++ guess_y1={vdd - 0.34} guess_y2={vdd - 0.34} guess_cmfb={vdd - 0.91} guess_ct1=0.47 guess_ct2=0.47
++ guess_cx={vdd - 0.92} guess_nb=0.75 guess_vbnc=1.77 guess_vbpc={vdd - 1.27}
++ guess_vbp={vdd - 1.07} guess_yb={vdd - 0.34} guess_nb6=0.91
 .nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(sump)={guess_sump} v(sumn)={guess_sumn}
 + v(ib)={guess_ib} v(xdut.xota.tail)={guess_tail} v(xdut.xota.x1)={guess_x1}
 + v(xdut.xota.x2)={guess_x2} v(xdut.xota.y1)={guess_y1} v(xdut.xota.y2)={guess_y2}

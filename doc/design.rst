@@ -228,11 +228,18 @@ non-dominant poles are the CMFB node, the CMFB pairs' source and the PMOS cascod
 differential loop has only the NMOS cascode's source, because the PMOS cascode's source carries
 no differential signal (the load gates sit at VBP and at the CMFB node). Each crossing is where
 the single-pole gain, rolled off further by those poles, falls to 1, and the margin is 90° less
-the poles' lag there. The step takes, of the CMFB units (4/2, 2/1 and 2/0.5 µm) and the CMFB
-pairs (4/1 down to 1/4 µm), the quietest unit and the strongest pair whose poles lag at most 22°
-at the highest crossing of any state at every corner, 8° inside the 30° budget (DR-19), and
-the search keeps only designs whose predicted differential margin is at least 65° in every
-state. The report holds each state's crossing within 45 % and its margin within 15° of the
+the poles' lag there. In the common mode the tail node follows the inputs and bootstraps the
+pair's gate-source capacitance, though not wholly at the crossings: half the pair's cgg counts,
+a share set from the sign-off's probe run at commit c23c1ed, on which it put every state's
+crossing within 15 % and its margin within 5° (none of it, or all of it, put PH1 hold's crossing
+at the fast corner 39 % low or 78 % high). The step takes, of the CMFB units (4/2, 2/1 and
+2/0.5 µm, each used twice on each side at survey and once at slow-scan) and the CMFB pairs (4/1
+down to 1/4 µm), the quietest unit and the strongest pair whose poles lag at most 23° at the
+highest crossing of any state at every corner, 7° inside the 30° budget (DR-19), and whose PH2
+crossing puts two of the loop's time constants into the settling window at every corner (8 MHz
+at survey), so that the common-mode kick at the start of PH2 has died down by the window's end
+(the slow settling tail, DR-16). The search keeps only designs whose predicted differential
+margin is at least 65° in every state. The report holds each state's crossing within 45 % and its margin within 15° of the
 sign-off's probe run (tests/test_report.py, with a factor of 2 either way failing).
 
 gm/ID tables

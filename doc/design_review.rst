@@ -359,5 +359,7 @@ two units (22 MHz) 0.004 % to 0.006 % (settling bench runs on copies of the netl
 also double the CMFB's range against the tail's drift and halve the outputs' offset from VCMO
 (0.009 V against 0.046 V nominal, and 0.153 V on one of 20 mismatch samples with one unit). The
 sizing therefore gives the CMFB two units of each load (one at slow-scan, whose current row is
-30 µA), and step 7 asks the PH2 crossing to be 2.5 of the loop's time constants into the window
-(9.9 MHz at survey) as well as keeping the lag budget.
+30 µA), and step 7 asks the PH2 crossing to put two of the loop's time constants into the
+window (8.0 MHz at survey) as well as keeping the lag budget. Its shortest unit, 2/0.5 µm, is
+the last it tries: with two of them on each side the noise row read 67 µVrms at the slow corner
+(trial, CMFB pairs 2/1 µm).

@@ -19,6 +19,7 @@ SPAN_MARGIN_V = 0.05            # |VDS| - VDSsat that the span keeps, as the op_
 LEVEL_MARGIN_V = 0.05           # least distance of VCMO and of the settled levels inside the span
 LEVEL_STEP_V = 0.01
 SWING_SHARE = 0.9               # of the best candidate's predicted swing that a VCMO must keep
+VCMO_STEP_V = 0.05              # VCMO's grid
 
 
 class StatesError(ValueError):
@@ -177,20 +178,25 @@ def best_level(candidates, margin_of):
 def choose_vcmo(spans, swing_of, swing_target):
     """VCMO: inside every corner's span, since the reset state puts the summing nodes there (DR-21),
     with a worst predicted swing (swing_of(vcmo)) of at least swing_target and within SWING_SHARE of
-    the best candidate's; of those, on a 0.05 V grid, the one farthest inside the spans. The swing
-    falls off a cliff below the VCMO at which the lower output, a CMFB pair's switching range under
-    VCMO, meets the NMOS cascode, so a swing well short of the best marks that slope. spans is by
-    corner."""
+    the best candidate's, at VCMO and a grid step under it; of those, on a 0.05 V grid, the one
+    farthest inside the spans. The swing falls off a cliff below the VCMO at which the lower
+    output, a CMFB pair's switching range under VCMO, meets the NMOS cascode, and mismatch moves
+    the cliff, so a VCMO keeps a grid step above it. spans is by corner."""
     low = max(s[0] for s in spans.values()) + LEVEL_MARGIN_V
     high = min(s[1] for s in spans.values()) - LEVEL_MARGIN_V
     candidates = [v for v in grid_levels(low, high) if round(v * 100) % 5 == 0]
     if not candidates:
         raise StatesError(f"no VCMO fits every span: at least {low:.3f} V and at most {high:.3f} V")
-    swings = {v: swing_of(v) for v in candidates}
-    floor = max(swing_target, SWING_SHARE * max(swings.values()))
-    swinging = [v for v in candidates if swings[v] >= floor]
-    if max(swings.values()) < swing_target:
+    swings = {}
+    for v in [round(candidates[0] - VCMO_STEP_V, 3)] + candidates:
+        swings[v] = swing_of(v)
+    if max(swings[v] for v in candidates) < swing_target:
         raise StatesError(f"no VCMO from {candidates[0]:.2f} to {candidates[-1]:.2f} V swings {swing_target:g} Vppd")
+    floor = max(swing_target, SWING_SHARE * max(swings[v] for v in candidates))
+    swinging = [v for v in candidates if min(swings[v], swings[round(v - VCMO_STEP_V, 3)]) >= floor]
+    if not swinging:
+        raise StatesError(f"no VCMO from {candidates[0]:.2f} to {candidates[-1]:.2f} V keeps {floor:.2f} Vppd a grid "
+                          "step under it too")
     return best_level(swinging, lambda v: min(v - low, high - v))
 
 
