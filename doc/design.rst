@@ -536,8 +536,8 @@ that ngspice uses each value where it should).
        at or above 60 dB, in 0.1 V levels walked outward from VCMI, each operating point from
        the one nearer the centre (.nodeset on every net of the OTA and the servo); a gain under
        60 dB at VCMI, or a span that reaches 0 V or 2.5 V, voids the run. The project's rows
-       input_cm_range_low and input_cm_range_high hold it over VCMI ± 0.25 V, 1.00 V to 1.50 V
-       with today's VCMI of 1.25 V
+       input_cm_range_low and input_cm_range_high hold it over VCMI ± 0.25 V, 0.95 V to 1.45 V
+       with today's VCMI of 1.20 V
    * - supply
      - benches/integrator_supply.sp
      - iq_ua, the integrator's current from VDD plus IBIAS, static in PH2; its operating point

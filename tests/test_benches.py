@@ -54,7 +54,7 @@ def test_swing_bench_against_fine_sweep(schematic, tmp_path):
     deck = spice.bench_deck(ROOT / "tests/cases/swing_fine.sp", "typ", schematic)
     printed = spice.run_text(deck, tmp_path / "fine")
     points = [(float(t), float(g)) for t, g in re.findall(r"^sweep (\S+) (\S+)$", printed, re.M)]
-    assert len(points) == 321
+    assert len(points) == 421
     fine = span_at_limit(points)
     assert figure["linear_swing_vppd"] == pytest.approx(fine, abs=0.02)
 
@@ -69,11 +69,11 @@ def test_supply_bench_against_device_currents(schematic, tmp_path):
 
 def test_gain_bench_takes_the_lower_end_in_either_order(schematic, tmp_path):
     text = (ROOT / "benches/ota_gain.sp").read_text()
-    assert text.count("alterparam vcmi = 0.85") == 1 and text.count("alterparam vcmi = 1.35") == 1
+    assert text.count("alterparam offset = -0.25") == 1 and text.count("alterparam offset = 0.25") == 1
     swapped = tmp_path / "swapped.sp"
-    swapped.write_text(text.replace("alterparam vcmi = 0.85", "alterparam vcmi = @HIGH@")
-                       .replace("alterparam vcmi = 1.35", "alterparam vcmi = 0.85")
-                       .replace("alterparam vcmi = @HIGH@", "alterparam vcmi = 1.35")
+    swapped.write_text(text.replace("alterparam offset = -0.25", "alterparam offset = @HIGH@")
+                       .replace("alterparam offset = 0.25", "alterparam offset = -0.25")
+                       .replace("alterparam offset = @HIGH@", "alterparam offset = 0.25")
                        .replace("dc_gain_low_db", "@").replace("dc_gain_high_db", "dc_gain_low_db")
                        .replace("@", "dc_gain_high_db"))
     for deck, folder in ((ROOT / "benches/ota_gain.sp", "as_is"), (swapped, "swapped")):

@@ -450,9 +450,9 @@ def test_input_device_bias(input_device, corner):
 
 # M1's fingers of 12.21 um against the tables' 5 um: gm at fast, gds and cgg at every corner miss the 2 % tolerance
 FINGER_WIDTH = pytest.mark.xfail(strict=True, reason=(
-    "miss:gmid_finger_width: the tables are drawn from 5 um fingers, and M1's wider fingers differ "
-    "from them by 2.1 to 3.0 % in gds, 2.2 to 5.4 % in cgg and 2.4 % in gm at fast"))
-FINGER_WIDTH_MISSES = {("gm", "fast")} | {(quantity, corner) for quantity in ("gds", "cgg") for corner in CORNERS}
+    "miss:gmid_finger_width: the tables are drawn from 5 um fingers, and M1's 17.25 um fingers "
+    "differ from them by 3.2 to 4.1 % in gds (every corner) and 2.2 to 2.8 % in cgg (typ, fast)"))
+FINGER_WIDTH_MISSES = {("gds", corner) for corner in CORNERS} | {("cgg", "typ"), ("cgg", "fast")}
 QUANTITIES_AT_BIAS = ("vgs", "gm", "gds", "cgg")
 
 

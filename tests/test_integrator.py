@@ -169,8 +169,16 @@ def test_size_switches_picks_the_highest_resistance_corner(currents, worst, docu
         # the width is set at that corner: VDS_ON over its current per um, over the target
         w = part["devices"][f"{role}_n"]["w_um"]
         needed = integrator.VDS_ON / currents[worst] / switch["target_ohm"]
+        # the top switch is at least the summing switch's width (DR-20)
+        least = part["devices"]["summing_n"]["w_um"] if role == "top" else integrator.LEAST_W_UM
         assert w >= needed * (1 - 1e-3), role
-        assert w <= max(needed, integrator.LEAST_W_UM) + 2 * grid.GRID_NM * 1e-3 * part["devices"][f"{role}_n"]["ng"], role
+        assert w <= max(needed, least) + 2 * grid.GRID_NM * 1e-3 * part["devices"][f"{role}_n"]["ng"], role
+
+
+def test_top_switch_is_as_wide_as_the_summing_switch(sizes):
+    devices = sizes["integrator"]["devices"]
+    assert devices["top_n"]["w_um"] == devices["summing_n"]["w_um"]
+    assert devices["top_n"]["ng"] == devices["summing_n"]["ng"]
 
 
 # over the voltages a switch passes: the worst end is the low one when the current rises with the
@@ -257,11 +265,8 @@ def test_predicted_error_against_its_single_pole_part(sizes):
 
 
 # Within a factor of 1.5 either way of the sizing's predicted error, so that a factor of 2 in the
-# prediction or the figure fails. The -0.25 V end settles with the summing nodes at 1.42 V, near
-# the top of the pair's saturated span, and reads 2.3 times the prediction.
-@pytest.mark.parametrize("offset", ["0.25", pytest.param("-0.25", marks=pytest.mark.xfail(strict=True, reason=(
-    "miss:settling_low_end_against_prediction: at the slow corner the -0.25 V end of INcm - REFcm "
-    "leaves 0.0233 % at 40 ns against 0.0099 % predicted (2.35 times); the +0.25 V end leaves 0.0088 %")))])
+# prediction or the figure fails.
+@pytest.mark.parametrize("offset", ["0.25", "-0.25"])
 def test_settling_end_against_the_prediction(offset, settling_slow, sizes):
     predicted = sizes["integrator"]["predicted"]["slow"]["error_pct"]
     assert predicted / 1.5 < settling_slow[offset] < predicted * 1.5

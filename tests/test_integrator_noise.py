@@ -50,7 +50,8 @@ def test_ota_term_against_the_otas_own_bench(typical, netlists, tmp_path):
     deck = report.noise_deck(float(fband.replace("k", "e3")), tmp_path)
     ota = spice.bench(deck, "typ", netlists[:1], tmp_path / "ota")["ota_noise_uvrms"]
     gain = sizing.read_sizes(built_sizes())["predicted"]["typ"]["noise_gain"]
-    assert 2.0 < gain < 2.3
+    # (Cs + Cf + Cp)/Cs with Cp under Cs/2: 2.32 at typ with the survey sizes of today
+    assert 2.0 < gain < 2.5
     # a factor of 2 in the referral either way falls outside
     assert typical["ota_term_uvrms"] == pytest.approx(gain * ota, rel=0.25)
 

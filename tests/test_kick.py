@@ -131,7 +131,7 @@ def test_patch_halves_the_cmfb_tails_alone(halved, netlists):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:kick_grows_with_cmfb_tail_halved: halving MC5 and MC6 leaves the redesigned reset loop at "
-    "the fast corner without ringing, kick_ratio 0.015 against the growth the case asks"))
+    "the fast corner without ringing, kick_ratio 0.012 against the growth the case asks"))
 def test_halved_cmfb_tails_grow(halved, tmp_path):
     figures = spice.bench(BENCH, "fast", halved, tmp_path)
     assert figures["kick_ratio"] > 1
@@ -165,8 +165,8 @@ def test_kick_test_fails_without_the_compensation(uncompensated):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:kick_grows_without_the_compensation: without the split load, with 4/1 um CMFB pairs and "
-    "1/2 um CMFB diodes, the reset loop at the fast corner rings at 19.8 ns and decays to kick_ratio "
-    "0.199 five periods on; it fails the kick test's 0.1 but does not grow"))
+    "1/2 um CMFB diodes, the reset loop at the fast corner rings at 17.6 ns and decays to kick_ratio "
+    "0.190 five periods on; it fails the kick test's 0.1 but does not grow"))
 def test_kick_grows_without_the_compensation(uncompensated):
     assert uncompensated["kick_ratio"] > 1
 
@@ -245,17 +245,13 @@ def test_patch_delays_the_cmfb_sense_alone(delayed, netlists):
 # The halved tails above steady the loop, so a second weakness delays the CMFB's sense instead.
 @pytest.mark.xfail(strict=True, raises=(AssertionError, spice.SimulationError), reason=(
     "miss:kick_grows_with_cmfb_sense_delayed: a 4 ns delay in the CMFB's sense leaves the redesigned "
-    "reset loop at the fast corner stable, ringing at 67.5 ns, longer than the bench's 50 ns, and "
-    "decaying (kick_ratio 1.0e-6 read with a 100 ns bench)"))
+    "reset loop at the fast corner stable, ringing at 22.8 ns and decaying to kick_ratio 3.1e-3; a "
+    "10 ns delay grows (test_long_delayed_cmfb_sense_grows)"))
 def test_delayed_cmfb_sense_grows(delayed, tmp_path):
     figures = spice.bench(BENCH, "fast", delayed, tmp_path)
     assert figures["kick_ratio"] > 1
 
 
-@pytest.mark.xfail(strict=True, raises=(AssertionError, spice.SimulationError), reason=(
-    "miss:kick_grows_with_cmfb_sense_delayed_long: a 10 ns delay in the CMFB's sense leaves the reset "
-    "loop at the fast corner stable, ringing at 65 ns, longer than the bench's 50 ns, and decaying "
-    "(kick_ratio 0.0066 read with a 100 ns bench)"))
 def test_long_delayed_cmfb_sense_grows(delayed_long, tmp_path):
     assert "TD=10n" in delayed_long[1].read_text()
     figures = spice.bench(BENCH, "fast", delayed_long, tmp_path)

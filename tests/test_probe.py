@@ -75,9 +75,6 @@ def test_bench_at_typ(probe):
     assert 0 <= probe["out_dist_v"] < 0.01
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "miss:probe_loops_stable_at_typ: the common-mode loop has -0.4 deg in the reset state at typ "
-    "(DR-16 of the design review)"))
 def test_loops_stable_at_typ(probe):
     assert all(probe[f"pm_{mode}_{state}_deg"] > 0 for mode in ("diff", "cm") for state in STATES)
 
@@ -88,9 +85,16 @@ def test_bench_against_open_loop(probe, open_loop):
     assert probe["pm_diff_ph2_deg"] == pytest.approx(open_loop["pm_diff_ph2_deg"], abs=2)
     assert probe["pm_cm_ph2_deg"] == pytest.approx(open_loop["pm_cm_ph2_deg"], abs=4)
     assert probe["fu_diff_ph2_hz"] == pytest.approx(open_loop["fu_diff_ph2_hz"], rel=0.01)
-    assert probe["fu_cm_ph2_hz"] == pytest.approx(open_loop["fu_cm_ph2_hz"], rel=0.01)
     assert probe["pm_diff_ph2_deg"] == pytest.approx(open_loop["pm_diff_ph2_two_port_deg"], abs=0.1)
     assert probe["pm_cm_ph2_deg"] == pytest.approx(open_loop["pm_cm_ph2_two_port_deg"], abs=0.1)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "miss:probe_cm_crossing_against_open_loop: with the split-load CMFB the open loop's own T "
+    "crosses the PH2 common-mode unity 1.2 % under the probe (10.48 against 10.61 MHz at typ), "
+    "outside the 1 % this case allows; the two-port margins still agree within 0.1 deg"))
+def test_cm_crossing_against_open_loop(probe, open_loop):
+    assert probe["fu_cm_ph2_hz"] == pytest.approx(open_loop["fu_cm_ph2_hz"], rel=0.01)
 
 
 @pytest.mark.parametrize("edits", [

@@ -5,9 +5,9 @@ import tomllib
 
 import pytest
 
-from leash import saturation, spice
+from leash import saturation, sizing, spice
 from leash.__main__ import main as leash_main
-from conftest import ROOT
+from conftest import ROOT, built_sizes
 
 STANDIN = ROOT / "tests" / "cases" / "ota_extracted_standin.spice"
 SCHEMATIC_NAMES = {name: [f"X{name}"] for name in saturation.ROLE_DEVICES}
@@ -45,8 +45,9 @@ def cells(netlists, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
+    # as signoff's header, with its [spice] include of the sizing's VCMI and VCMO
     path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(spice.header("typ"))
+    path.write_text(spice.header("typ") + f".include {spice.LEVELS}\n")
     return path
 
 
@@ -370,9 +371,11 @@ def test_settling_bench_prints_both_ends_in_either_order(offsets, tmp_path):
     deck = tmp_path / "settling.sp"
     deck.write_text(text.replace("foreach offset 0.25 -0.25", f"foreach offset {offsets}"))
     figures = spice.bench(deck, "typ", tmp_path / "standin.spice", tmp_path / "run")
-    assert figures["sum_low_v"] == pytest.approx(1.1 - 0.25, abs=1e-6)
-    assert figures["sum_high_v"] == pytest.approx(1.1 + 0.25, abs=1e-6)
-    assert saturation.settled_levels(tmp_path / "run" / "run.log") == pytest.approx((0.85, 1.35), abs=1e-6)
+    vcmi = sizing.read_sizes(built_sizes())["levels"]["vcmi"]
+    assert figures["sum_low_v"] == pytest.approx(vcmi - 0.25, abs=1e-6)
+    assert figures["sum_high_v"] == pytest.approx(vcmi + 0.25, abs=1e-6)
+    assert saturation.settled_levels(tmp_path / "run" / "run.log") == pytest.approx((vcmi - 0.25, vcmi + 0.25),
+                                                                                      abs=1e-6)
     assert figures["error_40ns_pct"] > 0
 
 

@@ -129,9 +129,10 @@ def test_halved_gain_below_clean_gain(sizes, corner):
 def test_gain_at_ends_takes_the_lower_end_in_either_order(low, high, monkeypatch):
     # a stand-in gain per summing-node level: VCMI less and plus a quarter of the 1 V swing
     document = {"pixel": {"signal_swing_v": 1.0}}
-    by_level = {0.85: low, 1.35: high}
+    sizes = {"levels": {"vcmi": 1.2, "vcmo": 1.4}}
+    by_level = {0.95: low, 1.45: high}
     monkeypatch.setattr(sizing, "gain_at", lambda sizes, table, vdd, vcmi: by_level[round(vcmi, 6)])
-    assert sizing.gain_at_ends(None, None, 3.3, document) == 67.0
+    assert sizing.gain_at_ends(sizes, None, 3.3, document) == 67.0
 
 
 # both configurations

@@ -41,5 +41,8 @@ R9 cx 0 1k
 R10 nb 0 1k
 R11 vbnc 0 1k
 R12 vbpc 0 1k
+R13 vbp 0 1k
+R14 yb 0 1k
+R15 nb6 0 1k
 RB ibias vss 100k
 .ends

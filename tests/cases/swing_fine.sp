@@ -1,6 +1,6 @@
 OTA linear output swing, fine sweep
 * Second measurement of the swing bench's figure: the gain at 1 Hz at every 10 mV of
-* differential output from -1.6 V to 1.6 V, with the swing bench's circuit. Each point's
+* differential output from -2.1 V to 2.1 V, with the swing bench's circuit. Each point's
 * operating point starts from its neighbour's nearer zero, through nodesets on every net of the
 * OTA and the servo, walking out from zero on each side.
 .param ibias=5u
@@ -52,7 +52,7 @@ let const.gain = vdb(outp,outn)
 destroy
 setplot const
 echo "sweep $&target $&gain"
-* 160 points down, then 160 up
+* 210 points down, then 210 up
 let side = 0
 while side < 2
   let sign = 2 * side - 1
@@ -60,7 +60,7 @@ while side < 2
     let guess_$net = centre_$net
   end
   let i = 1
-  while i < 161
+  while i < 211
     let target = sign * 0.01 * i
     foreach net $nets $ota_nets
       let value = guess_$net
