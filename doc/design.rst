@@ -106,11 +106,12 @@ Telescopic OTA
 The signal path is an NMOS input pair (M1, M2) under NMOS cascodes (M3, M4), loaded by PMOS
 cascodes (M5, M6) on split PMOS current sources, with an NMOS tail (M9). The inverting output
 OUTN sits on M1's side, so OUTP - OUTN follows INP - INN. Each load is split: all its 2.5 µA
-units but one (M7, M8) take a fixed gate VBP, and one unit (M10, M11) takes the CMFB node.
+units but two (M7, M8) take a fixed gate VBP, and two CMFB units (M10, M11) take the CMFB node
+(one at slow-scan).
 
 The output common mode is held by a continuous-time CMFB amplifier of two NMOS pairs. MC1 and
 MC2 compare SENP with VCMO, MC3 and MC4 compare SENN with VCMO, and the VCMO halves' drains meet
-at the diode MC8, whose gate drives M10 and M11, units of the same size as MC8. When the outputs
+at the diode MC8, whose gate drives M10 and M11, of the same size as MC8. When the outputs
 rise, less current reaches MC8, its gate rises, and M10 and M11 give less current. The CMFB node
 therefore carries three small gates rather than the whole load's, which puts its pole far above
 every crossing of the common-mode loop (Common-mode loop, below). SENP and SENN are ports of
@@ -128,8 +129,8 @@ sets how high the pair's drains sit, and with it the top of the span over which 
 saturated (step 8 of the sizing). VBP is the gate of a PMOS unit (MB7) whose drain sits behind a
 cascode at VBPC (MB8), so that it works at the loads' VSD, fed by an NMOS unit (MB6) behind a
 cascode at VBNC (MB9); without the two cascodes the fixed units' current missed the tail's by
-enough to move the outputs 66 to 80 mV off VCMO (``signoff sim`` of the probe bench on a trial
-netlist), and with them by 21 to 22 mV.
+enough to move the outputs 66 to 80 mV off VCMO (probe bench runs on a trial netlist with one
+CMFB unit), with them 21 to 22 mV, and with two CMFB units 8 to 10 mV (Results).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -326,57 +327,58 @@ sizes.json holds every device with its nets, the capacitors, each corner's predi
 and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).
 
-.. list-table:: The sized OTA (``make`` at commit 48717a8)
+.. list-table:: The sized OTA (``make`` at commit 7afe989)
    :header-rows: 1
 
    * - Figure
      - Survey
      - Slow-scan
    * - Unit capacitor, Cs per side (slow)
-     - 4.06 µm square, 0.446 pF
-     - 4.06 µm square, 0.446 pF
+     - 4.31 µm square, 0.502 pF
+     - 4.56 µm square, 0.561 pF
    * - Input pair
-     - 55.66 µm / 1.5 µm, 4 fingers (83.5 µm²)
-     - 55.66 µm / 1.5 µm, 4 fingers (83.5 µm²)
+     - 69.0 µm / 1.0 µm, 4 fingers (69.0 µm²)
+     - 46.0 µm / 1.5 µm, 4 fingers (69.0 µm²)
    * - Tail, cascodes
-     - 30 µA, L = 0.5 µm
+     - 25 µA, L = 0.5 µm
      - 10 µA, L = 0.5 µm
-   * - CMFB unit and pair, VBNC diode
-     - unit 4/2 µm, pair 2/4 µm, MB4 2/3 µm
-     - unit 4/2 µm, pair 1/4 µm, MB4 2/3 µm
+   * - CMFB units per side, CMFB pair, VBNC diode
+     - 2 × 2/1 µm, pair 2/2 µm, MB4 2/2 µm
+     - 1 × 2/1 µm, pair 2/1 µm, MB4 2/3 µm
    * - VCMI, VCMO
-     - 1.25 V, 1.35 V
-     - 1.23 V, 1.50 V
+     - 1.20 V, 1.40 V
+     - 1.24 V, 1.30 V
    * - Quiescent current, worst (fast)
      - 47.1 µA
      - 27.6 µA
    * - DC gain at VCMI, worst
-     - 71.2 dB (slow)
-     - 74.7 dB (slow)
+     - 71.1 dB (slow)
+     - 72.9 dB (slow)
    * - DC gain, lower of VCMI ± 0.25 V, worst
-     - 66.1 dB (slow)
-     - 69.0 dB (slow)
+     - 65.0 dB (slow)
+     - 66.4 dB (slow)
    * - In-band noise at the integrator's input, worst (slow)
-     - 50.9 µVrms (kT/C 37.2 µVrms, OTA 14.2 µVrms × 2.44)
-     - 48.9 µVrms (kT/C 37.2 µVrms, OTA 13.5 µVrms × 2.36)
+     - 49.3 µVrms (kT/C 35.1 µVrms, OTA 15.2 µVrms × 2.27)
+     - 51.0 µVrms (kT/C 33.2 µVrms, OTA 17.2 µVrms × 2.25)
    * - τ, k and error after the window, worst (slow)
-     - 4.37 ns, 1.53, 0.0163 %
-     - 9.29 ns, 1.56, under 0.0001 %
-   * - Least differential margin; common-mode lag at the highest crossing (step 7)
-     - differential 78.1°, common-mode lag 20.4°
-     - differential 73.7°, common-mode lag 18.7°
+     - 4.03 ns, 1.61, 0.0086 %
+     - 10.72 ns, 1.64, under 0.0001 %
+   * - Step 7: least differential margin; common-mode lag at the highest crossing; least PH2 common-mode crossing
+     - differential 67.7°, common-mode lag 22.5°, PH2 common-mode crossing 9.0 MHz
+     - differential 74.3°, common-mode lag 20.3°, PH2 common-mode crossing 7.6 MHz
    * - Halved pair: gain (lower of VCMI ± 0.25 V) and error, slow
-     - 65.1 dB, 0.047 %
-     - 68.9 dB, under 0.001 %
+     - 65.0 dB, 0.025 %
+     - 66.6 dB, under 0.001 %
 
-The pair is long and large (83.5 µm² at 1.5 µm): the noise row, with the kT/C term of the
-smallest Cs that the search allows, asks for little flicker noise, and the predicted differential
-margin of 65° in PH1 hold and reset, where the crossing is five to six times PH2's, asks for a
-pair of moderate gm/ID whose cgg keeps the summing node's capacitance up. The halved pair keeps
-the gain at the two input common-mode ends within 1.0 dB of the clean one (survey, slow), so the
-gain entry of the planted input-pair fault cannot catch it (DR-9); its predicted settling error
-at the slow corner, 0.047 %, sits just under the 0.05 % row. The report runs the gain bench on
-the halved pair's schematic and holds the prediction to it within 3 dB.
+The pair is large (69.0 µm² at 1.0 µm): the noise row, with the kT/C term of
+the smallest Cs that the search allows and the noise step aiming at 80 % of the row, asks for
+little flicker noise, and the predicted differential margin of 65° in PH1 hold and reset, where
+the crossing is three to four times PH2's, asks for a pair of moderate gm/ID. The halved pair's
+gain at the two input common-mode ends lies within 0.1 dB of the clean one's (survey, slow,
+predicted 65.0 dB both), so the gain entry of the planted input-pair fault cannot catch it
+(DR-9); its predicted
+settling error at the slow corner, 0.025 %, is under the 0.05 % row too. The report runs the
+gain bench on the halved pair's schematic and holds the prediction to it within 3 dB.
 
 First integrator
 ----------------
@@ -413,7 +415,7 @@ conducts, never rises above VCMO, and a PMOS half would put an NWell junction on
 node, whose leakage shot noise the static noise bench integrates on Cf (2 × 19 µVrms of output
 noise at the slow corner in a trial with a CMOS reset switch).
 
-.. list-table:: Switches of the survey integrator (``make`` at commit 48717a8); all 0.45 µm long
+.. list-table:: Switches of the survey integrator (``make`` at commit 7afe989); all 0.45 µm long
    :header-rows: 1
 
    * - Switch
@@ -422,38 +424,38 @@ noise at the slow corner in a trial with a CMOS reset switch).
      - On-resistance, worst corner
      - Target
    * - Reference, per unit (CMOS)
-     - 1.87 µm NMOS, 3.74 µm PMOS
+     - 2.285 µm NMOS, 4.565 µm PMOS
      - 1.12 V to 2.12 V
-     - 3.92 kΩ (slow)
-     - 3.92 kΩ, 2.5 % of τ with one unit
+     - 3.21 kΩ (slow)
+     - 3.21 kΩ, 2.5 % of τ with one unit
    * - Summing node, per side (NMOS, PH2E)
-     - 28.53 µm in 6 fingers
-     - 1.00 V to 1.50 V
-     - 245 Ω (slow)
-     - 245 Ω, 2.5 % of τ with Cs
+     - 31.22 µm in 7 fingers
+     - 0.96 V to 1.46 V
+     - 201 Ω (slow)
+     - 201 Ω, 2.5 % of τ with Cs
    * - Input, per unit (CMOS)
      - 0.5 µm NMOS, 1.0 µm PMOS (least width)
      - 0.87 V to 1.87 V
-     - 14.4 kΩ (slow)
-     - 77.4 kΩ
+     - 14.39 kΩ (slow)
+     - 68.78 kΩ
    * - Top plates to VCMI (NMOS, PH1E)
-     - 28.53 µm in 6 fingers, the summing switch's width
-     - 1.25 V
-     - 157 Ω (slow)
-     - 4.84 kΩ
+     - 31.22 µm in 7 fingers, the summing switch's width
+     - 1.21 V
+     - 134 Ω (slow)
+     - 4.30 kΩ
    * - Reset (NMOS)
-     - 0.53 µm
-     - 1.00 V to 1.35 V
-     - 9.65 kΩ (slow)
-     - 9.68 kΩ
+     - 0.65 µm
+     - 0.96 V to 1.40 V
+     - 8.57 kΩ (slow)
+     - 8.60 kΩ
    * - Gating gates, phase inverters
      - 0.5 and 1.0 µm; 2 and 4 µm
      -
      -
      -
 
-With the switches' drain capacitance on the summing node, Cp grows from 195 fF to 212 fF at slow
-and the predicted τ from 4.37 ns to 4.47 ns (k 1.52, error 0.020 % after 40 ns).
+With the switches' drain capacitance on the summing node, Cp grows from 138 fF to 156 fF at slow
+and the predicted τ from 4.03 ns to 4.13 ns (k 1.60, error 0.0108 % after 40 ns).
 
 The column that drives INP and INN is not built yet, so the sizing estimates its reset level at
 each corner: an NMOS follower at gm/ID = 10 and L = 0.45 µm, its gate at VDD after the PMOS
@@ -601,20 +603,20 @@ when they are built.
   benched through it, with at least one unselected pixel at the reset level on the same line.
 - Column and integrator: once the column exists, its corner results replace the sizing's
   estimate of the column level in the integrator benches, and a joint bench holds the summing
-  nodes' common mode inside the OTA's input range (0.1 to 0.3 V up to 1.4 V today) at every corner.
+  nodes' common mode inside the OTA's input range (0.7 V to 1.5 V or beyond today) at every corner.
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/integrator_survey.toml`` inside the .ci/run of
-a clean clone at commit f4308da, except the in-band noise, whose bench changed since: its figures
-are from the same run on a clean clone at commit bc6af86. The OTA's rows are judged on Magic's extracted netlist with R
-and C (parasitics = "rc"). The integrator has no layout yet, so its rows are judged on its
-schematic, and each stands in signoff/pending until the layout exists. Note that a bench's
-netlist holds only the cells that it names, so the integrator benches run the integrator's
-schematic with the OTA's schematic inside it, not the extracted OTA (the cells file of each run
-in build/signoff/integrator_survey/spec shows it). Every row holds at the typical, slow and fast
-corners, and the _mc rows over 20 mismatch samples at the typical corner.
+The figures below are from ``signoff run signoff/integrator_survey.toml`` at commit 7afe989,
+run in the working tree of this machine (the clean-clone CI run is in doc/ci_cost.rst). The OTA's
+rows are judged on Magic's extracted netlist with R and C (parasitics = "rc"). The integrator has
+no layout yet, so its rows are judged on its schematic, and each stands in signoff/pending until
+the layout exists. Note that a bench's netlist holds only the cells that it names, so the
+integrator benches run the integrator's schematic with the OTA's schematic inside it, not the
+extracted OTA (the cells file of each run in build/signoff/integrator_survey/spec shows it).
+Every row holds at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples
+at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -626,62 +628,61 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - Verdict
    * - DC gain (lower of the two input common-mode ends)
      - at least 60 dB
-     - 68.1 dB (slow)
-     - 68.3 dB
+     - 66.7 dB (slow)
+     - 67.6 dB
      - met
    * - Linear output swing
      - at least 1.2 Vppd
-     - 2.04 Vppd (slow)
-     - 1.66 Vppd
+     - 2.84 Vppd (slow)
+     - 1.32 Vppd
      - met
    * - Quiescent current, integrator static in PH2
      - at most 60 µA
-     - 39.5 µA (fast)
-     - 41.0 µA
+     - 47.2 µA (fast)
+     - 48.1 µA
      - met on the schematic
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.197 % (fast); 0.031 % (typ), 0.023 % (slow)
+     - 0.0135 % (slow)
      - no _mc row
-     - missed at fast
+     - met on the schematic
    * - Differential phase margin
      - at least 60°
-     - 61.8° (fast, PH1 hold)
-     - 62.1°
+     - 66.0° (fast, reset)
+     - 66.6°
      - met on the schematic
    * - Common-mode phase margin
      - at least 60°
-     - -2.9° (fast, reset)
-     - -1.8°
-     - missed at every corner
+     - 68.4° (fast, PH1 hold)
+     - 69.7°
+     - met on the schematic
    * - In-band noise
      - at most 60 µVrms
-     - 56.3 µVrms (slow), see below
+     - 57.6 µVrms (slow)
      - no _mc row
      - met on the schematic
-   * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA, run
-       at bc6af86)
-     - at most 0.85 V, at least 1.35 V
-     - 0.3 V (fast), 1.4 V
+   * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA)
+     - at most 0.95 V, at least 1.45 V (VCMI ± 0.25 V)
+     - 0.7 V, 1.5 V
      - no _mc row
      - met
    * - PH2 outputs from VCMO (project row)
      - at most 0.1 V
-     - 4.9 mV (slow)
-     - 21.6 mV
+     - 10.2 mV (fast)
+     - 39.5 mV
      - met on the schematic
    * - Pair, cascodes and tail beyond VDSsat in every probe state (project row)
      - at least 0.05 V
-     - -0.094 V (slow, reset)
-     - -0.095 V
-     - missed at every corner, in reset
+     - 0.122 V (slow, reset)
+     - 0.119 V
+     - met on the schematic
    * - Settled summing nodes inside the saturated input span (project row)
      - at least 0 V
-     - -0.093 V (fast)
+     - 0.022 V (fast)
      - no _mc row
-     - missed at every corner
+     - met on the schematic
 
-.. list-table:: Integrator benches on the schematic at each corner
+.. list-table:: Integrator benches on the schematic at each corner (the same run)
    :header-rows: 1
 
    * - Figure
@@ -689,59 +690,72 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.013 % / 0.031 %
-     - 0.0088 % / 0.023 %
-     - 0.012 % / 0.197 %
-   * - Summing nodes settled, lower / higher end
-     - 1.038 V / 1.462 V
-     - 0.988 V / 1.418 V
-     - 1.107 V / 1.523 V
-   * - Saturated input span of the summing nodes
-     - 0.971 V to 1.421 V
-     - 1.019 V to 1.407 V
-     - 0.922 V to 1.431 V
+     - 0.0080 % / 0.0119 %
+     - 0.0095 % / 0.0135 %
+     - 0.0078 % / 0.0090 %
    * - Predicted settling error, k·exp(-40 ns/τ)
-     - 0.0010 %
-     - 0.0099 %
-     - under 0.0001 %
+     - 0.0016 %
+     - 0.0108 %
+     - 0.0001 %
+   * - Summing nodes settled, lower / higher end (VCMI 1.20 V)
+     - 1.061 V / 1.471 V
+     - 1.022 V / 1.441 V
+     - 1.121 V / 1.519 V
+   * - Saturated input span of the summing nodes
+     - 0.918 V to 1.518 V
+     - 0.946 V to 1.491 V
+     - 0.885 V to 1.541 V
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
-     - 39.0; 30.0, 24.9; 49.2 µVrms
-     - 46.8; 31.3, 26.5; 56.3 µVrms
-     - 32.5; 27.8, 22.7; 42.8 µVrms
+     - 36.1; 32.7, 26.7; 48.7 µVrms
+     - 46.3; 34.3, 28.4; 57.6 µVrms
+     - 31.1; 30.0, 24.3; 43.3 µVrms
    * - Noise margin against 60 µVrms
-     - 10.8 µVrms
-     - 3.7 µVrms
-     - 17.2 µVrms
+     - 11.3 µVrms
+     - 2.4 µVrms
+     - 16.7 µVrms
    * - kT/C by hand, 2n kT/(Cs OSR) on Cs alone
-     - 30.2 µVrms
-     - 31.5 µVrms
-     - 28.0 µVrms
+     - 33.7 µVrms
+     - 35.1 µVrms
+     - 31.2 µVrms
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 85.9°, 62.2°, 78.3°, 77.5°
-     - 86.9°, 62.4°, 78.4°, 76.6°
-     - 84.8°, 61.8°, 77.9°, 80.3°
+     - 83.8°, 67.5°, 78.9°, 66.6°
+     - 84.8°, 67.5°, 78.9°, 67.1°
+     - 82.7°, 67.4°, 78.8°, 66.0°
+   * - Differential crossing: PH2, PH1 hold, PH1 hold with load, reset
+     - 49, 170, 80, 170 MHz
+     - 41, 155, 73, 154 MHz
+     - 59, 187, 88, 188 MHz
    * - Common-mode margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 22.4°, 6.0°, 18.7°, -0.4°
-     - 24.8°, 7.6°, 19.9°, 0.8°
-     - 20.1°, 4.5°, 17.6°, -2.9°
+     - 83.0°, 70.4°, 82.6°, 75.6°
+     - 83.8°, 72.4°, 83.1°, 77.4°
+     - 82.1°, 68.4°, 82.1°, 73.5°
+   * - Common-mode crossing: PH2, PH1 hold, PH1 hold with load, reset
+     - 10.6, 32.2, 11.2, 28.2 MHz
+     - 8.5, 27.3, 9.7, 25.0 MHz
+     - 13.3, 38.1, 13.1, 32.5 MHz
+   * - Outputs from VCMO (1.40 V) in PH2
+     - 9.3 mV
+     - 7.8 mV
+     - 10.2 mV
    * - Least |VDS| - VDSsat: PH2, PH1 hold, reset
-     - 0.189, 0.189, -0.086 V
-     - 0.149, 0.149, -0.094 V
-     - 0.232, 0.231, -0.078 V
-   * - Common-mode kick in reset (tests/test_kick.py)
+     - 0.286, 0.286, 0.144 V
+     - 0.259, 0.260, 0.122 V
+     - 0.313, 0.314, 0.164 V
+   * - Common-mode kick in reset (tests/test_kick.py, at 330f4d7)
      - not run
      - not run
-     - grows, kick_ratio 1.57
+     - no ringing, kick_ratio 8.3e-4
 
-At typ the settling error is set by a slow tail, not by the closed-loop pole: the
-output passes its final value by about 50 µV near 45 ns into PH2 and creeps back over the next
-40 ns (a run that printed the output every 5 ns). At the fast corner with
-INcm - REFcm = -0.25 V the summing nodes settle at 1.52 V, past the span where the pair stays
-saturated, which leaves the step 0.6 % short and the error at 0.197 %. The summing nodes settle
-50 to 130 mV above the level they reach at the step (the bench's echo line), so the settled
-levels leave the saturated span at every corner, and at slow the span is only 0.39 V wide
-against the 0.5 V that the column needs (DR-20). In reset the summing nodes sit at VCMO and the
-pair is in triode, so the reset margins describe a broken amplifier (DR-21). The common-mode loop
-is the open problem of this design (DR-16 of doc/design_review.rst).
+The settling error now matches the single-pole prediction at slow (0.88 and 1.25 times), where
+the row binds, and sits on a floor of about 0.008 % at typ and fast, where the prediction is
+lower: the common-mode kick at the start of PH2 (the outputs' common mode is pushed up by the
+summing nodes' common-mode step through Cf) decays with the common-mode loop's PH2 crossing, and
+the differential output follows it through the OTA's gain, which depends on the output common
+mode. With a common-mode loop of a 6.7 MHz PH2 crossing (fast) that floor was 0.064 % (DR-16);
+at 13 MHz it is under 0.01 %. It is listed (miss:settling_prediction_at_typ_and_fast). The
+noise row holds with 2.4 µVrms to spare at slow, where the sizing predicted 49.3 µVrms: its OTA
+term, 46.3 µVrms, is 1.34 times the sizing's OTA noise times its noise gain, and the same ratio
+at typ was 1.2 with the first design; the sizing's noise step therefore aims at 80 % of the row.
 
-The OTA's layout measures 19.4 µm by 95.2 µm and passes the kit's DRC deck and LVS.
+The OTA's layout measures 28.4 µm by 97.6 µm and passes the kit's DRC deck and LVS with
+29 devices; Magic extracts 239 fF of wiring.

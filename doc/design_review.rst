@@ -31,12 +31,12 @@ signoff/pending.
        without_slewing holds the error to k·exp(-t/tau). The integrator's switches take the 5 %
        at the slow corner (leash.integrator). tests/test_integrator.py::test_settling_end_against_
        the_prediction runs the settling bench on the integrator's schematic at the slow corner and
-       holds each end of INcm - REFcm within a factor of 1.5 of the sizing's predicted 0.0099 %
-       (k·exp(-t/tau) with slewing), so that a factor of 2 fails: in the run at commit e9f019b the
-       +0.25 V end left 0.0088 % (0.89 times) and the -0.25 V end 0.0233 % (2.35 times), which
-       stands as miss:settling_low_end_against_prediction in signoff/pending. The row is missed
-       at the fast corner (0.197 %), where the summing nodes settle at 1.52 V, past the span where
-       the OTA's pair stays saturated (DR-20).
+       holds each end of INcm - REFcm within a factor of 1.5 of the sizing's predicted 0.0108 %
+       (k·exp(-t/tau) with slewing), so that a factor of 2 fails: in ``signoff run`` at commit
+       7afe989 the +0.25 V end left 0.0095 % (0.88 times) and the -0.25 V end 0.0135 % (1.25
+       times). At typ and fast the ends leave 0.008 % to 0.012 % against 0.0016 % and 0.0001 %
+       predicted, the common-mode kick's floor (miss:settling_prediction_at_typ_and_fast); the
+       row is met at every corner on the schematic.
    * - DR-2
      - The phase-margin probe had nowhere to cut either loop: the OTA output, Cf and the CMFB
        sense were one net, and the common-mode loop lay inside the OTA.
@@ -59,8 +59,8 @@ signoff/pending.
        its own balance.
      - The OTA's gain, swing and current rows over 20 mismatch samples in ``signoff run``. The
        project's own rows ph2_output_distance and ph2_output_distance_mc hold OUTP and OUTN within
-       0.1 V of VCMO in the probe bench's PH2 operating point: 4.3 mV at worst over the corners and
-       20.1 mV over the 20 samples. ngspice finds no operating point with 10 TΩ and 1 TΩ, so the
+       0.1 V of VCMO in the probe bench's PH2 operating point: 10.2 mV at worst over the corners and
+       39.5 mV over the 20 samples (``signoff run`` at commit 7afe989). ngspice finds no operating point with 10 TΩ and 1 TΩ, so the
        resistors are 100 GΩ and 10 GΩ at DC and 10 TΩ and 1 TΩ in AC and noise (ac= value).
    * - DR-4
      - The input pair that the plan implied (5.5 µm / 0.45 µm at 10 µA) gives 43.5 µVrms of
@@ -68,8 +68,8 @@ signoff/pending.
        after a noise gain of 2.125, against 60 µVrms. Slow-scan fails the same way.
      - high
      - Choose the pair's gate area from the flicker and thermal densities, iterate Cp and β, and
-       never shrink it at slow-scan. The gm/ID sizing chose 29.3 µm² per device at 0.6 µm with
-       Cs = 0.62 pF, which predicts 53.5 µVrms at slow (survey).
+       never shrink it at slow-scan. The gm/ID sizing chose 69.0 µm² per device at 1.0 µm with
+       Cs = 0.50 pF, which predicts 49.3 µVrms at slow (survey); the bench reads 57.6 µVrms.
      - tests/test_gmid.py::test_inband_noise_matches_table holds one device's .noise against the
        tables' prediction (+3.1 %); the report holds the OTA's predicted noise against its .noise
        bench at every corner (8 to 14 % high); tests/test_sizing.py::test_slow_scan_pair_area_at_
@@ -106,7 +106,8 @@ signoff/pending.
        tran_term_against_port_capacitance) but 16 to 19 % under it on Cs alone, because Rn also
        charges the bottom plates' parasitics and the switches' noise is not in a transient
        (miss:ktc_term_against_hand in signoff/pending). With the larger term the input_noise row
-       reads 56.3 µVrms at slow, not 53.7.
+       read 56.3 µVrms at slow, not 53.7, on the first design; on the redesigned one it reads
+       57.6 µVrms (``signoff run`` at commit 7afe989).
    * - DR-8
      - The prediction counted 5kT/(Cs OSR) while the bench measures the sampled kT/C terms plus
        .noise, so the report either fails everywhere or needs a tolerance too loose to catch a
@@ -127,12 +128,12 @@ signoff/pending.
      - The sizing predicts the halved pair's gain and error at each corner, the gain at both ends
        of the summing nodes' common mode as the gain bench reads it, and the report runs the gain
        bench on a schematic with the halved pair beside the clean one. The gain entry of the
-       fault (input_pair_halved_gain) does not catch: the halved pair measured 68.03, 67.51 and
-       68.11 dB at typ, slow and fast, all at the upper end (1.35 V), on its schematic (``leash report``
-       at commit c07deb6) and 67.51 to 68.11 dB extracted (clean-clone run at 4800b8d),
-       against a 60 dB row, so it stands in signoff/pending. The prediction then read 70.94,
-       70.78 and 70.73 dB, at the nominal level, about 3 dB high; at the two ends it reads 67.95,
-       67.18 and 68.16 dB, and the report holds it to the schematic within 3 dB. The settling entry
+       fault (input_pair_halved_gain) does not catch: the halved pair measured 67.14, 65.87 and
+       67.62 dB at typ, slow and fast, all at the upper end (VCMI + 0.25 V), on its schematic
+       (``leash report`` at commit 7afe989) and 66.26 to 67.63 dB extracted (``signoff run`` at
+       7afe989), against a 60 dB row, so it stands in signoff/pending. The prediction at the two
+       ends reads 66.53, 65.03 and 67.23 dB, and the report holds it to the schematic within
+       3 dB. The settling entry
        (input_pair_halved_settling) is in the configuration; its predicted error at slow is
        0.029 %, under the 0.05 % row, and the clean design already misses the row at the fast
        corner, so the entry has no passing item to turn.
@@ -169,18 +170,18 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
      - The column line can sit near 2.8 V at the fast corner. With references centred at 1.8 V,
        charge balance moves the summing nodes to VCMI + REFcm - INcm, about VCMI - 1.0 V, where
        the NMOS pair stops working. The OTA alone shows the edge: with the offset servo holding
-       its outputs, its gain stays at or above 60 dB for an input common mode from 0.1 V (typ),
-       0.2 V (slow) and 0.3 V (fast) to 1.4 V on the extracted OTA (bench input_range, levels
-       0.1 V apart, ``signoff run --only spec`` at commit e9f019b). The project's rows
-       input_cm_range_low and input_cm_range_high hold the range over VCMI less and plus a
-       quarter of the swing, 0.85 V to 1.35 V.
+       its outputs, its gain stays at or above 60 dB for an input common mode from 0.7 V to 1.5 V
+       at every corner on the extracted OTA (bench input_range, levels 0.1 V apart from VCMI,
+       ``signoff run`` at commit 7afe989; the levels stop there, so the range reaches further).
+       The project's rows input_cm_range_low and input_cm_range_high hold the range over VCMI
+       less and plus a quarter of the swing, 0.95 V to 1.45 V with VCMI at 1.20 V.
      - REFcm tracks the column's reset level less a quarter of the swing, and the integrator's
        gain and settling benches run at both ends of INcm - REFcm.
-     - The gain bench takes the lower gain of 0.85 V and 1.35 V at the OTA's inputs (68.1 dB
-       at worst on the extracted OTA). The settling bench runs both ends with the sizing's
-       estimate of the column level; at the fast corner the summing nodes settle at 1.41 V,
-       past the input range, and the row is missed there (0.197 %). The joint bench of column
-       and integrator is not built yet (miss:review2_column_common_mode).
+     - The gain bench takes the lower gain of VCMI ± 0.25 V at the OTA's inputs (66.7 dB at
+       worst on the extracted OTA). The settling bench runs both ends with the sizing's estimate
+       of the column level; the summing nodes settle inside the saturated span at every corner
+       (DR-20) and the row is met. The joint bench of column and integrator is not built yet
+       (miss:review2_column_common_mode).
    * - DR-13
      - Without a row-select device a column of more than one pixel cannot be read: a freshly
        reset pixel drives the line over any pixel being read.
@@ -193,9 +194,10 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
        with 60° in PH2 has about 48° and 45° there.
      - The probe bench measures the PH2, PH1-hold (with and without the second stage's load) and
        reset states, and the rows report the lowest differential and common-mode margins.
-     - Built (benches/integrator_probe.sp). The differential loop's lowest state is PH1 hold
-       without load, 61.8° at worst against 84.8° to 87.0° in PH2. The common-mode loop has
-       -2.9° to 0.8° at its lowest state (reset) and 20° to 25° in PH2; see DR-16.
+     - Built (benches/integrator_probe.sp). The differential loop's lowest state is reset,
+       66.0° at worst against 82.7° to 84.8° in PH2; the common-mode loop's is PH1 hold, 68.4° at
+       worst against 82.1° to 83.8° in PH2 (``signoff run`` at commit 7afe989; the first design
+       had -2.9° in reset, see DR-16).
    * - DR-15
      - The noise bench counts one side's kT/C. A differential sample has 2kT/Cs, so two events
        give 4kT/(Cs OSR): 39.3 µV at 0.40 pF, OSR 32 and 85 °C, not 27.8 µV. The hand check
@@ -209,10 +211,10 @@ Findings of the integrator's benches
 ------------------------------------
 
 The integrator's own probe bench found its common-mode loop unstable (DR-16), and a third review
-of the change planned for it added DR-17 to DR-21. The benches and rows below measure each case;
-the redesign of the common-mode loop that must pass them is the next step, so most stand open in
-signoff/pending with today's figures (``signoff sim`` on the survey schematic at commit 152e194
-unless a test is named).
+of the change planned for it added DR-17 to DR-21. The benches and rows below measure each case,
+and the redesign of the common-mode loop, VCMI, VCMO and the reset state meets them on the
+integrator's schematic: ``signoff run`` at commit 7afe989 unless a test is named. The rows stand
+in signoff/pending only for the integrator's missing layout.
 
 .. list-table::
    :header-rows: 1
@@ -234,13 +236,16 @@ unless a test is named).
        tests/test_kick.py::test_kick_decays_in_reset holds kick_ratio ≤ 0.1; stand-in ringings of
        known damping check the ratio and the period against the hand formula
        (test_decaying_ringing_against_hand and the cases just inside and just past 0.1).
-     - Open. The kick grows: kick_ratio 1.57 five periods of 15.4 ns after a peak of 80 mV
-       (miss:kick_decays_in_reset). Of the two planted weaknesses, a CMFB sense delayed by 4 ns
-       (tests/cases/cmfb_sense_delayed.patch) grows as it must (kick_ratio 1.20, period
-       38 ns); halved CMFB tails (tests/cases/cmfb_tail_halved.patch) lower the outputs by
-       73 mV, take the pair out of triode and steady the loop (kick_ratio 3.9e-4), so that case
-       stays a listed miss (miss:kick_grows_with_cmfb_tail_halved). Trials on the OTA are in
-       the table below.
+     - Built. Each load is split into fixed units at VBP and two CMFB units (one at slow-scan)
+       whose diodes are the CMFB's, sized by step 7 of the sizing (doc/design.rst, Common-mode
+       loop). Common-mode margins 68.4° (fast), 70.4° (typ) and 72.4° (slow) at the least state,
+       PH1 hold; 69.7° at worst over 20 samples. The kick in reset at the fast corner does not
+       ring: kick_ratio 8.3e-4 (tests/test_kick.py::test_kick_decays_in_reset, at 330f4d7). The
+       planted loss of the compensation (tests/cases/cmfb_split_removed.patch: the long loads on
+       the CMFB node, 4/1 µm CMFB pairs, 1/2 µm diodes) fails the kick test, kick_ratio 0.190,
+       and a CMFB sense delayed by 10 ns (tests/cases/cmfb_sense_delayed_long.patch) grows,
+       kick_ratio 3.66; the halved CMFB tails (0.012), the 4 ns delay (3.1e-3) and growth without
+       the compensation stay listed misses. The three arrangements tried are in the table below.
    * - DR-17
      - The probe's margin arithmetic. Unreduced, 180° plus the phase at the first crossing read
        408° for a loop whose margin is 48°; reduced modulo 360° it passes T = 1000/(1 + s/p)^5,
@@ -262,13 +267,19 @@ unless a test is named).
      - Capacitors that a candidate hangs on OUTP or OUTN are differential load: 150 fF of
        feed-forward per side took the slow corner's settling error from 0.024 % to 0.113 %.
      - The settling row of whichever arrangement is adopted, with its predicted τ in the report.
-     - Open, for the common-mode redesign.
+     - Met by choice: the adopted split load hangs no capacitor on OUTP or OUTN. Settling error
+       0.0135 % at worst (slow), against 0.0108 % predicted there.
    * - DR-19
      - A pole rule of three times the reset crossing is keyed to the wrong state and passes a
        loop with 53°.
      - The sizing's predicted margin per state against the probe, with at most 30° of lag from
        the non-dominant poles and zeros at the highest crossing of any state.
-     - Open, for the common-mode redesign.
+     - Built. Step 7 predicts each state's crossing and margin for both loops and keeps the
+       common-mode loop's lag at its highest crossing at 23°, 7° inside the budget; the report
+       holds each prediction within 45 % (crossing) and 15° (margin) of the sign-off's probe run
+       (tests/test_report.py, a factor of 2 either way failing). Predicted against measured at the
+       fast corner: common mode in PH1 hold 33.7 MHz and 68.0° against 38.1 MHz and 68.4°;
+       differential in reset 240 MHz and 69.6° against 188 MHz and 66.0°.
    * - DR-20
      - The summing nodes settle away from the charge-balance level and out of the span where the
        OTA's pair and tail stay saturated.
@@ -278,10 +289,13 @@ unless a test is named).
        the pair, cascodes and tail all keep |VDS| - VDSsat ≥ 0.05 V; the row summing_node_span
        holds the lesser distance inside it at or above 0. tests/test_saturation.py covers the
        span arithmetic and the lesser-of pick.
-     - Open. Settled at 1.038 and 1.462 V (typ), 0.988 and 1.418 V (slow), 1.107 and 1.523 V
-       (fast), against spans of 0.971 to 1.421 V, 1.019 to 1.407 V and 0.922 to 1.431 V:
-       -0.041, -0.030 and -0.093 V. The tail sets the low end and the pair the high end; at
-       slow the span is 0.39 V wide, under the 0.5 V that the column needs.
+     - Built. Step 8 of the sizing predicts each corner's span and settled levels from the tables,
+       widens the span's top with the VBNC diode's length (MB4 2/2 µm), halves the tail's VDSsat
+       with a 4 µm NMOS mirror unit, offsets part of the summing switch's charge with a top switch
+       as wide, and centres VCMI (1.20 V). Settled at 1.061 and 1.471 V (typ), 1.022 and 1.441 V
+       (slow), 1.121 and 1.519 V (fast), against spans of 0.918 to 1.518 V, 0.946 to 1.491 V and
+       0.885 to 1.541 V: 0.047, 0.049 and 0.022 V inside. The sizing predicted 1.085 to 1.502 V at
+       fast, 0.03 V under the bench at the top end.
    * - DR-21
      - In reset the summing nodes sit at VCMO, so the pair is in triode and the reset margins
        describe a broken amplifier.
@@ -291,9 +305,9 @@ unless a test is named).
        and op_saturation_mc hold it at or above 0.05 V. It finds the devices by role from the
        ota subcircuit's connectivity, so it reads the schematic and an extracted netlist alike
        (tests/test_saturation.py, with a hand-written extracted-style stand-in).
-     - Open. Reset gives -0.086 V (typ), -0.094 V (slow) and -0.079 V (fast), the pair at
-       26 to 48 mV against 105 to 142 mV of VDSsat; -0.094 V at worst over 20 samples. PH2 and
-       PH1 hold keep 0.149 V at worst (slow, tail).
+     - Built. VCMO lies inside every corner's span (1.40 V, step 8), so reset keeps the pair
+       saturated: least margin 0.122 V (slow, reset, M1), 0.144 V (typ), 0.164 V (fast); 0.119 V
+       at worst over 20 samples.
 
 Trials on the first OTA for DR-16, each on a copy of its netlist with the named devices changed
 by a script: CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°, PH2 33° to
