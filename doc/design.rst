@@ -319,10 +319,12 @@ the corner where the figure is worst:
 
 Among the designs that meet every step, the one with the least current wins, and a larger Cs must
 save at least a fifth of a unit. Slow-scan keeps at least survey's pair area, because its band
-starts at the same 20 Hz. The search takes 26 s for survey and 39 s for slow-scan on one core
-(run alone at commit cd5e1e8); each table keeps its answers by their exact arguments, since the
-search asks the same lookup about two times in three, which took it from 56 s and 94 s with the
-same sizes.json to the byte. Each step's choice and the binding corner of each figure are printed, and build/CONFIG/
+starts at the same 20 Hz. The CMFB shares are tried in turn, two units of each load first; at
+slow-scan, whose current row is 30 µA, two do not fit and one is kept. The search took 26 s for
+survey and 39 s for slow-scan on one core before the CMFB's split (run alone at commit cd5e1e8);
+its time in today's CI run is in doc/ci_cost.rst. Each table keeps its answers by their exact
+arguments, since the search asks the same lookup about two times in three, which took it from
+56 s and 94 s with the same sizes.json to the byte. Each step's choice and the binding corner of each figure are printed, and build/CONFIG/
 sizes.json holds every device with its nets, the capacitors, each corner's predicted figures
 and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).

@@ -137,7 +137,7 @@ def test_halved_cmfb_tails_grow(halved, tmp_path):
     assert figures["kick_ratio"] > 1
 
 
-# The split load is the common-mode loop's compensation (DR-16); without it the kick must grow.
+# The split load is the common-mode loop's compensation (DR-16); without it the kick test must fail.
 def test_patch_removes_the_split_and_strengthens_the_cmfb_pairs_alone(split_removed, netlists):
     clean, planted = netlists[0].read_text().splitlines(), split_removed[0].read_text().splitlines()
     changed = {a.split()[0]: (a.split(), b.split()) for a, b in zip(clean, planted) if a != b}
