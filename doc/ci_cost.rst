@@ -381,3 +381,30 @@ the later two, and 54.6 core-minutes leaves less margin than that spread. The se
 row and the halved-pair fault, six each, about 14 core-minutes alone, the fast corner's twice the
 typical one's while its common-mode loop rings) and the probe's 23 runs (about 11) remain the
 largest parts.
+
+Common-mode redesign
+--------------------
+
+The redesign of the common-mode loop adds to the tables two quantities (junction and overlap
+capacitance), to the sizing steps 7 and 8 and a second pass of the switches and levels, and to
+pytest the kick cases of the new planted patches, the wider fine swing sweep (421 points) and the
+state and report tests. A run of ``bash .ci/run`` with an empty HOME on a clean clone of main
+at commit e9e15f8 gave:
+
+.. list-table:: Steps of .ci/run
+   :header-rows: 1
+
+   * - Commit
+     - make venv
+     - make all
+     - make test
+     - Total
+   * - e9e15f8 (split-load CMFB, steps 7 and 8)
+     - 0.5 (31 s)
+     - 3.6 (118 s)
+     - 51.0 (1292 s; pytest 533 s, spec 348 s and faults 399 s of wall time)
+     - 55.1 core-minutes, 1441 s
+
+That is within the 60 core-minutes set for CI, by less than the fifth that the machine's other
+load has moved a run before. The sizing tries two CMFB shares at slow-scan, the first of which
+fails on the 30 µA current row, so slow-scan's search runs about twice.
