@@ -27,7 +27,8 @@ class StatesError(ValueError):
 
 
 def vdsat(device, current, vds, vsb=0.0):
-    """Saturation voltage from gm/ID: 2 ID/gm, which meets the PSP value within about 0.03 V here."""
+    """Saturation voltage from gm/ID: 2 ID/gm, within 0.03 V of PSP's vdss for the first design's pair,
+    NMOS cascode and tail at the fast corner."""
     return 2.0 / device.at("gm_id", current, vds, vsb)
 
 
@@ -42,7 +43,7 @@ def source_c(device, current, vsb):
     return device.at("cjd", current, gmid.VDS[0], vsb) + device.at("cgdol", current, gmid.VDS[0], vsb)
 
 
-def node_caps(op, cs, cf, cp_cm, c_out, load):
+def node_caps(cs, cf, cp_cm, c_out, load):
     """Capacitance on each output in the common mode, by state."""
     return {"ph2": cf * (cs + cp_cm) / (cf + cs + cp_cm) + c_out,
             "ph1": cf * cp_cm / (cf + cp_cm) + c_out,
@@ -52,11 +53,10 @@ def node_caps(op, cs, cf, cp_cm, c_out, load):
 
 def cm_loop(op, caps):
     """Common-mode loop: transconductance, its non-dominant poles in Hz, and per state the crossing
-    and margin. caps holds cs, cf, cp_cm (summing node less the pair's gates, which the tail
-    bootstraps in the common mode), c_out and the second stage's load."""
+    and margin. caps holds cs, cf, cp_cm (the summing node in the common mode, where the tail
+    bootstraps part of the pair's gates), c_out and the second stage's load."""
     d, v, vdd = op["dev"], op["v"], op["vdd"]
     ic, i10 = op["ic_a"], op["i10_a"]
-    vcmo = op["levels"]["vcmo"]
     ct, cmfb = v["CT1"], v["CMFB"]
     # a pair device at half its tail; the CMFB diode carries both pairs' halves, ic
     gm_c = d["MC1"].at("gm", ic / 2, cmfb - ct, ct)
@@ -70,7 +70,7 @@ def cm_loop(op, caps):
     g_ct = 2 * (d["MC1"].at("gm", ic / 2, cmfb - ct, ct) + d["MC1"].at("gmb", ic / 2, cmfb - ct, ct))
     poles_hz = {"cmfb": gm_d / (2 * math.pi * c_cmfb), "ct": g_ct / (2 * math.pi * c_ct),
                 "y": y_pole(op) / (2 * math.pi)}
-    return g_cm, poles_hz, margins(g_cm, node_caps(op, **caps), poles_hz)
+    return g_cm, poles_hz, margins(g_cm, node_caps(**caps), poles_hz)
 
 
 def y_pole(op):
@@ -154,13 +154,6 @@ def span(op):
     tail = vdsat(d["M9"], op["tail_a"], max(v["TAIL"], gmid.VDS[0])) + SPAN_MARGIN_V
     low = tail + d["M1"].vgs(i, max(x1 - tail, gmid.VDS[0]), tail)
     return low, high
-
-
-def cascode_floor(op):
-    """Lowest output level at which the NMOS cascode keeps SPAN_MARGIN_V beyond VDSsat."""
-    d, v, i = op["dev"], op["v"], op["id1_a"]
-    vcmo = op["levels"]["vcmo"]
-    return v["X1"] + vdsat(d["M3"], i, max(vcmo - v["X1"], gmid.VDS[0]), v["X1"]) + SPAN_MARGIN_V
 
 
 def grid_levels(low, high):
