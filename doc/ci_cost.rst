@@ -404,7 +404,13 @@ at commit e9e15f8 gave:
      - 3.6 (118 s)
      - 51.0 (1292 s; pytest 533 s, spec 348 s and faults 399 s of wall time)
      - 55.1 core-minutes, 1441 s
+   * - 3a7fc16 (a refactor of leash.states and documents since e9e15f8)
+     - 0.6 (35 s)
+     - 3.9 (131 s)
+     - 54.7 (1379 s; pytest 492 s, spec 377 s and faults 496 s of wall time)
+     - 59.2 core-minutes, 1545 s
 
-That is within the 60 core-minutes set for CI, by less than the fifth that the machine's other
-load has moved a run before. The sizing tries two CMFB shares at slow-scan, the first of which
+Both are within the 60 core-minutes set for CI, the second by 0.8, less than the fifth that the
+machine's other load has moved a run before; the two differ by 4.1 core-minutes with the same
+benches and tests. The sizing tries two CMFB shares at slow-scan, the first of which
 fails on the 30 µA current row, so slow-scan's search runs about twice.
