@@ -227,7 +227,7 @@ def with_vbnc_diode(sizes, length_um):
 
 
 def level_figures(sizes, tables, document, vdds):
-    """Each corner's span, predicted settled ends and cascode floor at the sizes' levels."""
+    """Each corner's span, predicted settled ends and operating point at the sizes' levels."""
     levels = sizing.bench_levels(sizes)
     figures = {}
     for name, table in sorted(tables.items()):
@@ -240,8 +240,8 @@ def level_figures(sizes, tables, document, vdds):
 def choose_levels(sizes, tables, document, config, log=print):
     """Step 8: the shortest VBNC diode (MB4) whose span takes the settled summing-node levels of every
     corner with LEVEL_MARGIN_V to spare, VCMO as far inside every span as the swing row allows (the
-    reset state puts the summing nodes there), and VCMI centred on the settled levels. Writes sizes["levels"], MB4 and the
-    predictions again; returns sizes."""
+    reset state puts the summing nodes there), and VCMI centred on the settled levels. Writes
+    sizes["levels"], MB4 and the predictions again; returns sizes."""
     vdds = {c["name"]: c["vdd"] for c in document["corners"]}
     gain_limit = sizing.limits(config)["dc_gain"]["min"]
     swing_target = sizing.limits(config)["output_swing"]["min"] * sizing.SWING_MARGIN

@@ -310,3 +310,46 @@ def test_settling_bench_just_past_and_just_inside_the_limit(tmp_path):
 def test_settling_bench_without_a_step_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
         standin_settling(tmp_path, stepped="0")
+
+
+# step 8's charge model against hand calculations on a stand-in table of constant capacitances
+
+class Flat:
+    """cgg of 2 fF per um whatever the bias, cdd of cdd_ff per um, and a unit capacitor of 30 fF."""
+
+    def __init__(self, cdd_ff=0.0):
+        self.cdd_ff = cdd_ff
+
+    def lookup(self, kind, quantity, l_um, vds, vsb=0.0, vgs=None, **_):
+        return {"cgg": 2e-15, "cdd": self.cdd_ff * 1e-15}[quantity]
+
+    def cmim_ff(self, w_um, l_um):
+        return 30.0
+
+
+def test_gate_charge_by_hand():
+    # 10 um at 2 fF/um from VDD - v = 2 V down to 0: 40 fC
+    assert integrator.gate_charge_c(Flat(), 10.0, 3.3, 1.3) == pytest.approx(40e-15, rel=1e-9)
+    assert integrator.gate_charge_c(Flat(), 10.0, 3.3, 3.4) == 0.0
+
+
+@pytest.mark.parametrize("cdd_ff", [0.0, 1.0])
+def test_settled_ends_by_hand(cdd_ff):
+    document = {"pixel": {"signal_swing_v": 1.0}}
+    sizes = {"capacitors": {"unit_count": 16, "cf_units": 16, "unit_side_um": 5.0},
+             "integrator": {"devices": {"summing_n": {"w_um": 0.0}, "top_n": {"w_um": 0.0}}}}
+    # switches of no width: the charge balance alone, a quarter of the swing either way
+    low, high, shift = integrator.settled_ends(sizes, Flat(cdd_ff), document, 3.3, 1.2)
+    assert (low, high, shift) == (pytest.approx(-0.25), pytest.approx(0.25), 0.0)
+    # 20 um each, summing and top: Ctp = 40 um x cdd; the summing switch's whole gate charge less half
+    # the top switch's, W x 2 fF x (VDD - V), over Cs + Ctp (480 fF + Ctp), drawn in as V rises
+    sizes["integrator"]["devices"] = {"summing_n": {"w_um": 20.0}, "top_n": {"w_um": 20.0}}
+    cs, ctp = 480e-15, 40 * cdd_ff * 1e-15
+    low, high, shift = integrator.settled_ends(sizes, Flat(cdd_ff), document, 3.3, 1.2)
+    assert shift == pytest.approx((40e-15 * 2.1 - 20e-15 * 2.1) / (cs + ctp), rel=1e-6)
+    spread = 0.25 * cs / (cs + ctp)
+    for sign, end in ((-1, low), (1, high)):
+        # the fixed point of V = 1.2 + sign spread + (40 fF (3.3 - V) - 42 fC) / (cs + ctp)
+        k = 40e-15 / (cs + ctp)
+        level = (1.2 + sign * spread + (40e-15 * 3.3 - 20e-15 * 2.1) / (cs + ctp)) / (1 + k)
+        assert 1.2 + end == pytest.approx(level, abs=1e-4)
