@@ -1,7 +1,10 @@
 OTA linear output swing
 * The servo of the gain bench holds the differential output at each target; the open-loop
 * gain is read at 1 Hz at every step, and the span around zero where it stays at or above
-* 60 dB is the linear swing.
+* 60 dB is the linear swing. Each step's outputs, their common mode and the CMFB node are
+* printed on a "point:" line. Over the steps inside the swing, cm_drop_v is the output common
+* mode's largest fall under its level at zero, cm_rise_v its largest rise, and cm_departure_v
+* the greater of the two.
 .param ibias=5u
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
@@ -45,6 +48,13 @@ let vod = 0
 let gain = 0
 let centre_gain = 0
 let ends = vector(2)
+let outp = 0
+let outn = 0
+let cm = 0
+let cmfb = 0
+let cm_rest = 0
+let cm_drop_v = 0
+let cm_rise_v = 0
 
 * cold operating point at zero
 op
@@ -83,17 +93,25 @@ while side < 2
     foreach net $ota_nets
       let const.guess_$net = v(xdut.$net)
     end
-    destroy
   else
     alter vt dc = const.vod
+    op
   end
+  let const.outp = v(outp)
+  let const.outn = v(outn)
+  let const.cm = (v(outp) + v(outn)) / 2
+  let const.cmfb = v(xdut.cmfb)
+  destroy
+  setplot const
   ac lin 1 1 1
   let const.gain = vdb(outp,outn)
   destroy
   setplot const
 
+  echo "point: vod $&vod gain $&gain outp $&outp outn $&outn cm $&cm cmfb $&cmfb"
   if side < 0
     let centre_gain = gain
+    let cm_rest = cm
     print centre_gain
     foreach net $bench_nets $ota_nets
       let centre_$net = guess_$net
@@ -105,6 +123,14 @@ while side < 2
       let side = 2
     end
   else
+    if gain >= limit
+      if cm_rest - cm > cm_drop_v
+        let cm_drop_v = cm_rest - cm
+      end
+      if cm - cm_rest > cm_rise_v
+        let cm_rise_v = cm - cm_rest
+      end
+    end
     if halving < 0
       if gain < limit
         let outside = vod
@@ -153,5 +179,13 @@ else
   let linear_swing_vppd = ends[0] - ends[1]
 end
 print linear_swing_vppd
+let cm_departure_v = cm_drop_v
+if cm_rise_v > cm_drop_v
+  let cm_departure_v = cm_rise_v
+end
+print cm_rest
+print cm_drop_v
+print cm_rise_v
+print cm_departure_v
 .endc
 .end

@@ -122,7 +122,7 @@ Bias comes from IBIAS, sunk by the diode MB0, whose gate is the IBIAS port itsel
 mirrors feed the tail, both CMFB tails, the PMOS cascode bias and VBP; the NMOS mirror unit is
 4 µm / 2 µm, twice the PMOS unit's width, which lowers the tail's VDSsat. The PMOS cascode gate
 VBPC is the gate of a long diode (MB2, 2 µm / 6 µm) at the loads' current density, which leaves
-at least 0.3 V across the loads at every corner. A narrow diode would do the same, but the
+at least 0.4 V across the loads at every corner, 0.15 V or more beyond their VDSsat (DR-23). A narrow diode would do the same, but the
 tables, drawn with 5 µm fingers, predict a 0.6 µm device's VSG about 45 mV wrong. MB3 mirrors
 MB2 into two stacked NMOS diodes (MB4 on MB5) that set the NMOS cascode gate VBNC; MB4's length
 sets how high the pair's drains sit, and with it the top of the span over which the pair stays
@@ -236,12 +236,118 @@ crossing within 15 % and its margin within 5° (none of it, or all of it, put PH
 at the fast corner 39 % low or 78 % high). The step takes, of the CMFB units (4/2, 2/1 and
 2/0.5 µm, each used twice on each side at survey and once at slow-scan) and the CMFB pairs (4/1
 down to 1/4 µm), the quietest unit and the strongest pair whose poles lag at most 23° at the
-highest crossing of any state at every corner, 7° inside the 30° budget (DR-19), and whose PH2
-crossing puts two of the loop's time constants into the settling window at every corner (8 MHz
-at survey), so that the common-mode kick at the start of PH2 has died down by the window's end
-(the slow settling tail, DR-16). The search keeps only designs whose predicted differential
+highest crossing of any state at every corner, 7° inside the 30° budget (DR-19), whose PH2
+crossing puts 1.5 of the loop's time constants into the settling window at every corner (6.0
+MHz at survey), so that the common-mode kick at the start of PH2 has died down by the window's
+end (the slow settling tail, DR-16), and whose sense pairs hold the common mode over the swing
+(below). The search keeps only designs whose predicted differential
 margin is at least 65° in every state. The report holds each state's crossing within 45 % and its margin within 15° of the
 sign-off's probe run (tests/test_report.py, with a factor of 2 either way failing).
+
+Common mode over the swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CMFB holds the sum of the sense pairs' currents, not the output common mode. Each pair
+compares one output with VCMO; while both pairs are linear, a differential output moves no
+current into the CMFB diode, and the CMFB node stays where the loads need it. A sample whose
+loads need a little more or less current than the matched design leaves both pairs unbalanced
+at rest, and then their curvature moves the common mode with the square of the swing; near full
+steering the move grows steeply, and beyond it the common mode is held by nothing. Where it
+falls, the lower output meets the NMOS cascode's floor and the gain drops under 60 dB; where it
+rises, the PMOS side has room and the gain holds. That is why the swing over mismatch fell into
+clusters at commit 4cec52a (1.32 to 3.49 Vppd over the 20 samples, against 2.84 to 4.03 Vppd at
+the corners): the sense pairs' range, not the output stage, set it (DR-23).
+
+A pair counts as fully steered where the two pairs together keep a quarter of their balanced
+common-mode transconductance, gm1 gm2 / (gm1 + gm2) of each side (``leash.states.sense_range``,
+from the tables at each device's own current and source voltage). benches/ota_sense.sp measures
+the same: it drives SENP and SENN apart by ±x with one volt of AC common mode on both, holds the
+outputs at VCMO, and reads the AC at the CMFB node against its value at x = 0; the report holds
+the two within 10 %, and tests/test_benches.py within 3 % at typ.
+
+.. list-table:: Sense range on each side against the swing row's single-ended swing (0.30 V at
+   1.2 Vppd, 0.375 V at the 1.5 Vppd aim). Predicted from the tables; measured by
+   benches/ota_sense.sp on the schematic
+   :header-rows: 1
+
+   * - Sense pairs
+     - typ
+     - slow
+     - fast
+   * - 2/2 µm (commit 4cec52a), predicted
+     - 0.321 V
+     - 0.366 V
+     - 0.283 V
+   * - 2/2 µm, measured
+     - 0.321 V
+     - 0.368 V
+     - 0.279 V
+   * - 2/4 µm (today), predicted
+     - 0.436 V
+     - 0.497 V
+     - 0.383 V
+   * - 2/4 µm, measured
+     - 0.443 V
+     - 0.505 V
+     - 0.387 V
+
+The swing bench prints every step's outputs, common mode and CMFB node. On the worst of the
+20 samples of commit 4cec52a's design (typ, signoff's default draw, sample 20, seed 20; ``signoff
+sim`` of the swing bench on the schematic) the CMFB node never moves while the common mode falls
+and the gain follows it:
+
+.. list-table:: Swing sweep of sample 20, 2/2 µm sense pairs, VCMO 1.40 V (typ)
+   :header-rows: 1
+
+   * - Differential output
+     - Gain at 1 Hz
+     - Output common mode
+     - CMFB node
+   * - 0
+     - 72.1 dB
+     - 1.381 V
+     - 2.3775 V
+   * - 0.4 V
+     - 71.2 dB
+     - 1.374 V
+     - 2.3775 V
+   * - 0.5 V
+     - 70.1 dB
+     - 1.366 V
+     - 2.3775 V
+   * - 0.6 V
+     - 66.6 dB
+     - 1.349 V
+     - 2.3775 V
+   * - 0.644 V (end of the linear swing)
+     - 60.4 dB
+     - 1.319 V
+     - 2.3775 V
+   * - 0.7 V
+     - 55.3 dB
+     - 1.312 V
+     - 2.3775 V
+
+The swing bench prints cm_drop_v, the common mode's largest fall under its rest level over the
+steps inside the swing, cm_rise_v its largest rise, and cm_departure_v the greater. The row
+output_cm_drop (and its _mc twin) holds the fall to 0.08 V: the room that the NMOS cascodes leave
+under the lower output at the swing row's ends at the slow corner, VCMO less 0.3 V less the
+cascode's drain floor (X1, its VDSsat and 0.05 V), which the sizing predicts as cm_drop_room_v
+(0.080 V slow, 0.095 V typ, 0.110 V fast); tests/test_sizing.py holds the row's bound under
+that room. The rise is printed and not held: beyond the sense range the matched design's common
+mode rises, 0.44 V at typ over a 3.5 Vppd swing, with the gain intact, since the PMOS side keeps
+0.6 V of room at the row's ends.
+
+Step 7 now also asks the sense range at every corner to be 1.2 times the swing row's
+single-ended swing plus three sigma of the pair's offset from the kit's VT mismatch (A = 7 mV µm,
+``leash.mismatch``), 0.370 V for 2/4 µm pairs, and the sense tail to keep 0.05 V beyond VDSsat at
+that range's end, where the VCMO side carries the whole tail. Longer pairs steer over a wider
+range but sit lower on the tail: the headroom at the slow corner, not the range, limits them,
+and VCMO rises to 1.45 V for it (step 8 takes no VCMO at which the sense tail would leave
+saturation). The slower common-mode loop (PH2 crossing 6.4 MHz at slow, 9.7 MHz at fast) puts 1.6
+of its time constants into the window, and the step now asks 1.5 (6.0 MHz). The swing that step
+8 weighs is the one the CMFB holds: the common mode at its rest level, the swing ending at the
+sense range; held, the NMOS cascode sets the lower output's floor, so the swing grows with VCMO.
 
 gm/ID tables
 ------------
@@ -298,7 +404,8 @@ the corner where the figure is worst:
 6. The cascodes take the shortest length whose gain is at least 10 dB above the row, whose
    swing is 1.25 times the row's, and whose predicted differential margin is at least 65° in
    every loop state. The PMOS cascode bias diode is 2 µm wide, and its length is the shortest
-   that leaves 0.3 V across the PMOS loads at every corner. The CMFB tails and the other bias
+   that leaves 0.4 V across the PMOS loads at every corner (0.3 V left them 0.04 V beyond their
+   VDSsat at slow, DR-23). The CMFB tails and the other bias
    branches are one 2.5 µA unit each.
 7. The CMFB unit and the CMFB pair, by the common-mode loop's lag budget (Common-mode loop).
 8. After the switches, VBNC, VCMO and VCMI (``leash.integrator.choose_levels``). Each corner's
@@ -311,8 +418,8 @@ the corner where the figure is worst:
    ends together. MB4 takes the shortest length (2 µm wide) whose spans hold the settled levels
    of every corner with 0.05 V to spare for some VCMI; VCMO is, on a 0.05 V grid inside every
    span with 0.05 V to spare (the reset state puts the summing nodes there, DR-21), the one
-   farthest inside whose worst predicted swing is at least 1.25 times the row's and nine tenths
-   of the best candidate's; VCMI, on a 10 mV grid, the one whose least distance of the settled
+   farthest inside whose worst held swing (Common mode over the swing) is at least 1.25 times the
+   row's and nine tenths of the best candidate's; VCMI, on a 10 mV grid, the one whose least distance of the settled
    levels inside the spans is greatest. Both go to sizes.json (levels), and ``leash netlist``
    writes them to build/CONFIG/netlist/levels.spice as .param lines, which every bench takes
    through signoff's [spice] include and leash's own runs through their header.

@@ -377,3 +377,41 @@ sizing therefore gives the CMFB two units of each load (one at slow-scan, whose 
 window (8.0 MHz at survey) as well as keeping the lag budget. Its shortest unit, 2/0.5 µm, is
 the last it tries: with two of them on each side the noise row read 67 µVrms at the slow corner
 (trial, CMFB pairs 2/1 µm).
+
+Findings of the swing over mismatch
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - ID
+     - Failing case
+     - Measured by
+     - State
+   * - DR-23
+     - Over mismatch the CMFB lets go of the output common mode beyond about 0.5 V of
+       differential output: at commit 4cec52a the swing row read 1.32 to 3.49 Vppd over the 20
+       samples (2.84 to 4.03 Vppd at the corners), and a draw of 200 samples with another seed
+       gave 1.20 Vppd, the row's limit. The 2/2 µm sense pairs are fully steered by 0.28 V
+       (fast) to 0.37 V (slow) on each side, and with a sample's loads off balance their
+       curvature moves the common mode with the swing until the lower output meets the NMOS
+       cascode. The saturation row covered only the pair, cascodes and tail, while the fixed
+       loads kept 0.04 V beyond VDSsat at slow (0.068 V at fast).
+     - The swing bench prints each step's outputs, common mode and CMFB node, and cm_drop_v,
+       cm_rise_v and cm_departure_v; the rows output_cm_drop and output_cm_drop_mc hold the fall
+       to 0.08 V, the room under the lower output at the swing row's ends (doc/design.rst,
+       Common mode over the swing). benches/ota_sense.sp measures the sense range, which the
+       report holds within 10 % of the prediction. The saturation command now holds every device
+       of the OTA in each static state. tests/test_benches.py checks the figures on a stand-in
+       whose fall is 0.0805 V and 0.0795 V, against the bench's own node voltages on the
+       schematic, and without a CMFB node.
+     - Built. Step 7 asks the sense range to cover 1.2 times the row's single-ended swing plus
+       three sigma of the pair's VT offset with the sense tail saturated: 2/4 µm pairs (0.383 V
+       at fast against 0.370 V), VCMO 1.45 V, and a 2/6 µm VBPC diode for 0.4 V across the
+       loads. On the schematic (``signoff sim`` of every bench, see doc/design.rst, Results): the
+       swing 1.59 Vppd at worst over the 20 samples and 1.575 Vppd over 60 samples of seed 2027
+       (sample 20270040), the common mode's fall 0.052 V at worst, every device 0.084 V beyond
+       VDSsat at least (slow, reset, the input pair; the fixed loads 0.15 V or more, 0.16 V at fast). The slower
+       common-mode loop doubles the settling error (0.030 % at fast against 0.05 %), and the
+       noise row reads 58.3 µVrms at slow against 60.

@@ -35,7 +35,7 @@ def main(argv=None):
     reporting.add_argument("--spec", default="specs/readout.toml")
     reporting.add_argument("--build", default="build")
     reporting.add_argument("--corner", action="append", help="only this corner; may be repeated")
-    reporting.add_argument("--bench", action="append", help="only this bench (op, gain, supply, swing, "
+    reporting.add_argument("--bench", action="append", help="only this bench (op, gain, supply, swing, sense, "
                            "noise); may be repeated")
     reporting.add_argument("--jobs", type=int, default=None, help="simulations at a time, nproc by default")
     saturation = commands.add_parser("saturation", help="saturation margins of the OTA's pair, cascodes and tail "
@@ -78,11 +78,17 @@ def main(argv=None):
             try:
                 tables = gmid.load(args.tables)
                 sizes = sizing.size(document, args.config, tables, floor=floor)
-                sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
-                sizes = integrator.choose_levels(sizes, tables, document, args.config)
-                # the switches again at the chosen levels, and the levels at those switches
-                sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
-                sizes = integrator.choose_levels(sizes, tables, document, args.config)
+                # the switches at the levels, and the levels at those switches, until the levels and
+                # the devices come back unchanged: the switches are then sized at the final levels
+                for _ in range(integrator.LEVEL_PASSES):
+                    before = (sizes.get("levels"), sizes["devices"])
+                    sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
+                    sizes = integrator.choose_levels(sizes, tables, document, args.config)
+                    if (sizes["levels"], sizes["devices"]) == before:
+                        break
+                else:
+                    raise integrator.IntegratorError(f"{args.config}: the levels still move after "
+                                                     f"{integrator.LEVEL_PASSES} passes of switches and levels")
                 sizes["integrator"]["predicted"] = integrator.predict(sizes, tables, document, args.config)
             except (gmid.GmidError, sizing.SizingError, integrator.IntegratorError) as error:
                 print(f"leash: {error}", file=sys.stderr)

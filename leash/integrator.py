@@ -38,6 +38,10 @@ ROLES = {
 }
 
 
+# passes of switch sizing and step 8 that the sizing allows before the levels must stand still
+LEVEL_PASSES = 4
+
+
 class IntegratorError(ValueError):
     pass
 
@@ -243,8 +247,9 @@ def choose_levels(sizes, tables, document, config, log=print):
     reset state puts the summing nodes there), and VCMI centred on the settled levels. Writes
     sizes["levels"], MB4 and the predictions again; returns sizes."""
     vdds = {c["name"]: c["vdd"] for c in document["corners"]}
-    gain_limit = sizing.limits(config)["dc_gain"]["min"]
-    swing_target = sizing.limits(config)["output_swing"]["min"] * sizing.SWING_MARGIN
+    rows = sizing.limits(config)
+    gain_limit = rows["dc_gain"]["min"]
+    swing_target = rows["output_swing"]["min"] * sizing.SWING_MARGIN
     for length in sizing.BIAS_LENGTHS_UM:
         trial = with_vbnc_diode(sizes, length)
         try:
@@ -253,14 +258,18 @@ def choose_levels(sizes, tables, document, config, log=print):
                 spans = {name: f["span_v"] for name, f in figures.items()}
 
                 def worst_swing(vcmo):
-                    # a VCMO at which a bias leaves the tables swings nothing
+                    # the swing that the CMFB holds; a VCMO at which a bias leaves the tables, or the
+                    # sense tail leaves saturation at the sense range's end, swings nothing (DR-23)
                     try:
                         ops = level_figures(dict(trial, levels=dict(sizing.bench_levels(trial), vcmo=vcmo)), tables,
                                             document, vdds)
+                        held = [sizing.sense_figures(f["op"], sizing.pair_gm(f["op"]), vcmo, gain_limit, rows)
+                                for f in ops.values()]
                     except gmid.GmidError:
                         return 0.0
-                    return min(sizing.linear_swing(f["op"], sizing.pair_gm(f["op"]), vcmo, gain_limit)
-                               for f in ops.values())
+                    if min(f["sense_tail_v"] for f in held) < states.SPAN_MARGIN_V:
+                        return 0.0
+                    return min(f["held_swing_vppd"] for f in held)
                 vcmo = states.choose_vcmo(spans, worst_swing, swing_target)
                 trial = dict(trial, levels=dict(sizing.bench_levels(trial), vcmo=vcmo))
                 figures = level_figures(trial, tables, document, vdds)

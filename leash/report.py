@@ -26,6 +26,7 @@ BENCHES = {
     "supply": ROOT / "benches" / "ota_supply.sp",
     "swing": ROOT / "benches" / "ota_swing.sp",
     "noise": ROOT / "benches" / "ota_noise.sp",
+    "sense": ROOT / "benches" / "ota_sense.sp",
 }
 NOISE_LOW_HZ = 20.0             # the noise bench's own lower edge
 
@@ -50,6 +51,7 @@ FIGURES = [
     Figure("dc_gain_ends_db", "gain", "dc_gain_db", "gain_db"),
     Figure("swing_vppd", "swing", "linear_swing_vppd", "swing_relative"),
     Figure("ota_noise_uvrms", "noise", "ota_noise_uvrms", "noise_relative"),
+    Figure("sense_range_v", "sense", "sense_range_v", "sense_relative"),
     # the planted input-pair fault: the gain bench on a schematic with the pair's width halved
     Figure("halved_dc_gain_db", "halved_gain", "dc_gain_db", "gain_db"),
 ]

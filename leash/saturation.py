@@ -1,4 +1,5 @@
-"""Saturation of the OTA's input pair, cascodes and tail in the integrator's static loop states.
+"""Saturation of the OTA's devices in the integrator's static loop states, and the summing-node
+span over which its pair, cascodes and tail stay saturated.
 
 The devices are found by role from the ota subcircuit's connectivity, so that one piece of code
 reads the schematic and an extracted netlist, whose devices are renamed and split into fingers
@@ -19,8 +20,11 @@ from leash import ota, spice
 ROOT = Path(__file__).resolve().parent.parent
 PROBE = ROOT / "benches" / "integrator_probe.sp"
 
-# pair, cascodes and tail
+# pair, cascodes and tail, which set the summing-node span
 ROLE_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M9")
+# every device of the OTA, which the static states hold: the signal path, the loads, the CMFB
+# amplifier and the bias branches (DR-23)
+STATE_DEVICES = tuple(ota.DEVICES)
 KINDS = {model: kind for kind, model in ota.MODELS.items()}
 
 # the op_saturation row's limit, which the span keeps too
@@ -137,11 +141,11 @@ def base_net(net):
     return net.split("__", 1)[0].upper()
 
 
-def find_devices(cells, source):
-    """Every finger of the pair, cascodes and tail in the ota subcircuit, by role."""
+def find_devices(cells, source, names=ROLE_DEVICES):
+    """Every finger of the named devices of leash.ota in the ota subcircuit, by role."""
     if "ota" not in cells:
         raise SaturationError(f"{source}: no .subckt ota")
-    found = {name: [] for name in ROLE_DEVICES}
+    found = {name: [] for name in names}
     for element in cells["ota"].elements:
         if element.model in cells:
             raise SaturationError(f"{source}:{element.line}: {element.name} is an instance of {element.model}; "
@@ -153,7 +157,7 @@ def find_devices(cells, source):
             raise SaturationError(f"{source}:{element.line}: {element.name} has {len(element.nodes)} nodes, "
                                   f"an {element.model} has four")
         drain, gate, source_net, bulk = map(base_net, element.nodes)
-        for name in ROLE_DEVICES:
+        for name in names:
             want_kind, want_drain, want_gate, want_source, want_bulk, role = ota.DEVICES[name]
             # an extracted finger may have its drain and source the other way round
             if (kind, gate, bulk) == (want_kind, want_gate, want_bulk) and \
@@ -162,7 +166,7 @@ def find_devices(cells, source):
     missing = [f"{name} ({ota.DEVICES[name][5]})" for name, devices in found.items() if not devices]
     if missing:
         raise SaturationError(f"{source}: the ota subcircuit has no {', '.join(missing)}")
-    return [device for name in ROLE_DEVICES for device in found[name]]
+    return [device for name in names for device in found[name]]
 
 
 def instance_of(cell, model, source, where):
@@ -197,9 +201,9 @@ class Circuit:
         return [device.vector(self.path, quantity) for device in self.devices for quantity in ("vds", "vdss")]
 
 
-def circuit(netlist, probe=PROBE):
+def circuit(netlist, probe=PROBE, names=ROLE_DEVICES):
     cells = read_netlist(netlist)
-    devices = find_devices(cells, netlist)
+    devices = find_devices(cells, netlist, names)
     if "integrator" not in cells:
         raise SaturationError(f"{netlist}: no .subckt integrator")
     top = subcircuits(probe_circuit(probe), probe)[""]
@@ -353,7 +357,7 @@ def summary(by_state):
 
 
 def run_states(header, netlist, folder, probe=PROBE):
-    work = circuit(netlist, probe)
+    work = circuit(netlist, probe, STATE_DEVICES)
     folder = Path(folder)
     for state in STATES:
         (folder / f"{state}.raw").unlink(missing_ok=True)

@@ -12,7 +12,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from leash import check, gmid, grid, ota, settling, states
+from leash import check, gmid, grid, mismatch, ota, settling, states
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,11 +30,19 @@ NMOS_UNIT_W_UM = 4.0
 # shortest, whose gates are smallest.
 CMFB_SHARES = (2, 1)
 CM_GATE_SHARE = 0.5             # of the pair's cgg that the summing node shows in the common mode
-# the common-mode loop's PH2 crossing at least this many of its time constants into the window
-CM_SETTLE_TAUS = 2.0
+# the common-mode loop's PH2 crossing at least this many of its time constants into the window:
+# 2.0 until the sense pairs were lengthened for their range (DR-23), whose 1.6 time constants
+# doubled the settling error to 0.024 % (fast) against the row's 0.05 %
+CM_SETTLE_TAUS = 1.5
 CMFB_UNITS_UM = ((4.0, 2.0), (2.0, 1.0), (2.0, 0.5))
-# CMFB pair devices tried in step 7, from the strongest common-mode loop down
-CMFB_PAIRS_UM = ((4.0, 1.0), (2.0, 1.0), (2.0, 2.0), (2.0, 4.0), (1.0, 4.0))
+# CMFB pair devices tried in step 7, from the strongest common-mode loop down; the longer ones
+# steer over a wider range of output (DR-23)
+CMFB_PAIRS_UM = ((4.0, 1.0), (2.0, 1.0), (2.0, 2.0), (2.0, 3.0), (2.0, 4.0), (2.0, 5.0), (1.5, 4.0),
+                 (1.0, 4.0))
+# the sense range at every corner: this share of the swing row's single-ended swing, plus the
+# pair's offset at SENSE_SIGMAS from the kit's VT mismatch (DR-23)
+SENSE_MARGIN = 1.2
+SENSE_SIGMAS = 3.0
 PAIR_FINGERS = 4                # per input device, ABBA over BAAB
 WIRING_PF = 0.02                # summing-node wiring
 CL_PF = 0.08                    # CMFB sense and wiring on each output in PH2
@@ -45,7 +53,10 @@ NOISE_MARGIN = 0.8              # predicted noise at most 80 % of the budget
 ERROR_MARGIN = 0.5              # settling error at most half the limit
 GAIN_MARGIN_DB = 10.0           # mismatch, extraction and both input common-mode ends
 SWING_MARGIN = 1.25
-VSD_LOAD = 0.3                  # across the PMOS loads at every corner
+# across the PMOS loads at every corner: PSP gives their 2/2 um units at 2.5 uA a VDSsat of 0.25 V
+# (fast) to 0.33 V (slow), which 0.3 V left 0.04 V beyond at slow (DR-23); 2 ID/gm reads them
+# 0.37 to 0.52 V, too high to size by
+VSD_LOAD = 0.4
 TAIL_HEADROOM = 0.15            # tail's VDS at the benches' input common mode
 DIFF_MARGIN_DEG = 65.0          # predicted differential margin in every loop state (60 deg row, extraction)
 BINDING = (("inband_uvrms", True), ("error_pct", True), ("dc_gain_db", False), ("swing_vppd", False),
@@ -248,9 +259,11 @@ def gain_db(op, gm1, vout):
     return 20 * math.log10(gm1 * half_output_resistance(op, vout))
 
 
-def linear_swing(op, gm1, vcmo, limit_db, step=0.05):
+def linear_swing(op, gm1, vcmo, limit_db, step=0.05, held=False):
     """Differential span around zero where the gain stays at or above limit_db, each side at its own
-    output voltage. A side's gm1 and output resistance are worked out on a grid of output voltages,
+    output voltage. Without held, as the matched OTA of the swing bench gives it, whose common mode
+    rises once a sense pair has switched; with held, as the CMFB guarantees it on every mismatch
+    sample: the common mode at its rest level, within the sense pairs' range. A side's gm1 and output resistance are worked out on a grid of output voltages,
     only where the search reaches, and interpolated; they are zero where a device leaves the tables."""
     grid_points = {}
 
@@ -270,9 +283,14 @@ def linear_swing(op, gm1, vcmo, limit_db, step=0.05):
 
     # the CMFB holds the common mode at its rest level, A = (gm_a + gm_b) (R_a || R_b), until the
     # lower output reaches its floor under VCMO, where the upper one takes the rest; the span is
-    # taken symmetric
+    # taken symmetric. Held, the common mode stays at its rest level, and the swing ends where the
+    # sense pairs are fully steered (sense_range_v of op)
     def gain(vod):
-        lower = max(vcmo + op.get("cmfb_rest_offset_v", 0.0) - vod / 2, vcmo - op["cmfb_switched_v"])
+        if held and vod / 2 > op["sense_range_v"]:
+            return -math.inf
+        lower = vcmo + op.get("cmfb_rest_offset_v", 0.0) - vod / 2
+        if not held:
+            lower = max(lower, vcmo - op["cmfb_switched_v"])
         (ra, ga), (rb, gb) = at(lower + vod), at(lower)
         a = (ga + gb) * ra * rb / (ra + rb) if ra > 0 and rb > 0 else 0.0
         return 20 * math.log10(a) if a > 0 else -math.inf
@@ -310,9 +328,10 @@ def ota_noise_v2(op, gm1, low_hz, high_hz):
     return 2 * (pair + load)
 
 
-def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
+def predict(sizes, table, document, config, halved=True, swing=True, ends=True, sense=True):
     """One corner's predicted figures, in the units of the rows and benches. With ends, the gain
-    at both ends of the summing nodes' common mode too, as the gain bench measures it."""
+    at both ends of the summing nodes' common mode too, as the gain bench measures it; with sense,
+    the CMFB sense pairs' figures (sense_figures)."""
     corner = next(c for c in document["corners"] if c["name"] == table.corner)
     vdd, temp = corner["vdd"], corner["temp"]
     rows = limits(config)
@@ -355,11 +374,41 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True):
     }
     figures.update(loop_states(op, settle, table, document))
     figures["diff_pm_deg"] = min(figures[f"diff_pm_{state}_deg"] for state in states.STATES)
+    if sense:
+        figures.update(sense_figures(op, gm1, vcmo, gain_limit, rows))
     if ends:
         figures["dc_gain_ends_db"] = gain_at_ends(sizes, table, vdd, document)
     if halved:
         figures.update(predict_halved(sizes, table, document, config, vdd))
     return figures
+
+
+def sense_figures(op, gm1, vcmo, gain_limit, rows):
+    """The CMFB sense pairs' range and their tail's headroom there (states.sense_range), the swing
+    that the CMFB holds within that range, and the room that the NMOS cascode leaves under the
+    lower output at the swing row's ends: VCMO less a quarter of the row, less the cascode's
+    drain floor (X1, its VDSsat and the saturation row's margin). A sense pair steered past its
+    tables is a GmidError."""
+    try:
+        sense_range, tail = states.sense_range(op)
+    except states.StatesError as error:
+        raise gmid.GmidError(str(error)) from None
+    d, v, i = op["dev"], op["v"], op["id1_a"]
+    floor = v["X1"] + states.vdsat(d["M3"], i, max(vcmo - v["X1"], gmid.VDS[0]), v["X1"]) + states.SPAN_MARGIN_V
+    return {"sense_range_v": sense_range, "sense_tail_v": tail,
+            "held_swing_vppd": linear_swing(dict(op, sense_range_v=sense_range), gm1, vcmo, gain_limit, held=True),
+            "cm_drop_room_v": vcmo - rows["output_swing"]["min"] / 4 - floor}
+
+
+def sense_need(sizes, config):
+    """The sense range that step 7 asks at every corner: SENSE_MARGIN of the swing row's
+    single-ended swing, plus SENSE_SIGMAS of the pair's offset from the kit's VT mismatch."""
+    mc = sizes["devices"]["MC1"]
+    try:
+        offset = mismatch.pair_offset_sigma(mc["kind"], mc["w_um"], mc["l_um"])
+    except mismatch.MismatchError as error:
+        raise SizingError(str(error)) from None
+    return SENSE_MARGIN * limits(config)["output_swing"]["min"] / 4 + SENSE_SIGMAS * offset
 
 
 def loop_states(op, settle, table, document):
@@ -497,6 +546,20 @@ def assemble(pair_w, pair_l, tail_units, cascode_l, cascode_w, bias_l, caps, con
     return {"config": config, "sizing": "gmid", "ibias_ua": IBIAS_UA, "devices": devices, "capacitors": caps}
 
 
+# step 7's figures: the worst corner of each is the greatest (True) or the least
+CMFB_FIGURES = {"cm_lag_budget_deg": True, "cm_fu_ph2_mhz": False, "sense_range_v": False, "sense_tail_v": False}
+
+
+def cmfb_meets(figures, need, least_speed_mhz):
+    """Whether a CMFB unit and pair meet step 7 over the corners' figures: the lag within
+    LAG_DESIGN_DEG, the PH2 crossing at least least_speed_mhz, the sense range at least need and
+    the sense tail SPAN_MARGIN_V beyond VDSsat. Returns that and each figure's worst (corner, value)."""
+    picks = {key: gmid.worst(figures, lambda f, key=key: f[key], greatest) for key, greatest in CMFB_FIGURES.items()}
+    meets = (picks["cm_lag_budget_deg"][1] <= states.LAG_DESIGN_DEG and picks["cm_fu_ph2_mhz"][1] >= least_speed_mhz
+             and picks["sense_range_v"][1] >= need and picks["sense_tail_v"][1] >= states.SPAN_MARGIN_V)
+    return meets, picks
+
+
 def first_meeting(candidates, meets):
     """The first candidate that meets, by bisection over a list along which meeting is monotonic."""
     low, high = 0, len(candidates) - 1
@@ -572,7 +635,8 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
         figures = {}
         for name, table in sorted(tables.items()):
             try:
-                figures[name] = predict(sizes, table, document, config, halved=False, swing=swing, ends=False)
+                figures[name] = predict(sizes, table, document, config, halved=False, swing=swing, ends=False,
+                                        sense=False)
             except gmid.GmidError:
                 return None
         return figures
@@ -638,7 +702,8 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
         raise SizingError(f"{config}: no OTA meets the noise, settling, gain, swing and current rows together "
                           f"within {MIM_STEPS} unit capacitor sizes")
     # step 7: the quietest CMFB unit, and with it the strongest CMFB pair, whose common-mode loop keeps
-    # the lag budget at every corner and settles PH2's common-mode kick in the window
+    # the lag budget at every corner and settles PH2's common-mode kick in the window, and whose sense
+    # pairs hold the common mode over the swing row's swing with their tail saturated (DR-23)
     least_speed_mhz = CM_SETTLE_TAUS / (2 * math.pi * document["configuration"][config]["settle_window_ns"] * 1e-9) * 1e-6
 
     def step7():
@@ -649,20 +714,22 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
                 try:
                     figures = {name: predict(trial, table, document, config, halved=False, swing=False, ends=False)
                                for name, table in sorted(tables.items())}
-                    lags = {name: f["cm_lag_budget_deg"] for name, f in figures.items()}
-                    speeds = {name: f["cm_fu_ph2_mhz"] for name, f in figures.items()}
                 except gmid.GmidError as error:
                     detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: {error}")
                     continue
-                worst_lag = gmid.worst(lags, lambda lag: lag, True)
-                slowest = gmid.worst(speeds, lambda f: f, False)
+                need = sense_need(trial, config)
+                meets, picks = cmfb_meets(figures, need, least_speed_mhz)
+                worst_lag, slowest, narrowest, tightest = (picks[key] for key in CMFB_FIGURES)
                 detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: lag {worst_lag[1]:.1f} deg "
-                       f"at the highest crossing ({worst_lag[0]}), PH2 crossing {slowest[1]:.1f} MHz ({slowest[0]})")
-                if worst_lag[1] <= states.LAG_DESIGN_DEG and slowest[1] >= least_speed_mhz:
-                    return trial, pair, unit, worst_lag
+                       f"at the highest crossing ({worst_lag[0]}), PH2 crossing {slowest[1]:.1f} MHz ({slowest[0]}), "
+                       f"sense range {narrowest[1]:.3f} V ({narrowest[0]}) against {need:.3f} V, sense tail "
+                       f"{tightest[1]:.3f} V beyond VDSsat ({tightest[0]})")
+                if meets:
+                    return trial, pair, unit, worst_lag, narrowest
         raise SizingError(f"{config}: no CMFB unit and pair keep the common-mode loop's lag within "
-                          f"{states.LAG_DESIGN_DEG} deg with a PH2 crossing of {least_speed_mhz:.1f} MHz")
-    best["sizes"], best["cmfb_pair"], best["cmfb_unit"], best["cmfb_lag"] = step7()
+                          f"{states.LAG_DESIGN_DEG} deg with a PH2 crossing of {least_speed_mhz:.1f} MHz and a sense "
+                          "range over the swing row's swing")
+    best["sizes"], best["cmfb_pair"], best["cmfb_unit"], best["cmfb_lag"], best["sense"] = step7()
     sizes = best["sizes"]
     log(f"step 1: unit capacitor {best['side']} um square, Cs = Cf = {units} units")
     m1 = sizes["devices"]["M1"]
@@ -681,7 +748,8 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
     log(f"step 7: {share} CMFB units of {best['cmfb_unit'][0]}/{best['cmfb_unit'][1]} um per side, CMFB pair {best['cmfb_pair'][0]}/"
         f"{best['cmfb_pair'][1]} um, the common-mode loop's non-dominant "
         f"poles lag {best['cmfb_lag'][1]:.1f} deg at its highest crossing ({best['cmfb_lag'][0]}) against "
-        f"{states.LAG_DESIGN_DEG:g} deg of the {states.LAG_BUDGET_DEG:g} deg budget")
+        f"{states.LAG_DESIGN_DEG:g} deg of the {states.LAG_BUDGET_DEG:g} deg budget; sense range "
+        f"{best['sense'][1]:.3f} V at its narrowest ({best['sense'][0]}) against {sense_need(sizes, config):.3f} V")
     for key, (corner, value) in best["figures"].items():
         log(f"binding corner of {key}: {corner} ({value:.4g})")
 

@@ -28,7 +28,7 @@ SECTIONS = {
               "signal_swing_v": NUMBER, "read_window_us": NUMBER},
     # tolerances of the report's predicted figures against simulated ones
     "report": {"gm1_relative": NUMBER, "current_relative": NUMBER, "swing_relative": NUMBER,
-               "noise_relative": NUMBER, "voltage_v": NUMBER, "gain_db": NUMBER,
+               "noise_relative": NUMBER, "sense_relative": NUMBER, "voltage_v": NUMBER, "gain_db": NUMBER,
                "crossing_relative": NUMBER, "margin_deg": NUMBER},
 }
 CONFIGURATION = {"clock_hz": NUMBER, "borrow": NUMBER, "tdly2_ns": NUMBER,
@@ -40,7 +40,7 @@ POSITIVE = {"a1", "a2", "b1", "b2", "c1", "c2", "osr", "overload", "full_scale_v
             "budget_uvrms", "ktc_share", "unit_count", "second_stage_cs_ratio", "pd_cap_ff",
             "column_rows", "column_cap_per_row_ff", "signal_swing_v", "read_window_us",
             "clock_hz", "tdly2_ns", "settle_window_ns", "settle_step_lsb", "gm1_relative",
-            "current_relative", "swing_relative", "noise_relative", "voltage_v", "gain_db",
+            "current_relative", "swing_relative", "noise_relative", "sense_relative", "voltage_v", "gain_db",
             "crossing_relative", "margin_deg"}
 
 

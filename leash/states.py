@@ -20,6 +20,10 @@ LEVEL_MARGIN_V = 0.05           # least distance of VCMO and of the settled leve
 LEVEL_STEP_V = 0.01
 SWING_SHARE = 0.9               # of the best candidate's predicted swing that a VCMO must keep
 VCMO_STEP_V = 0.05              # VCMO's grid
+# a CMFB sense pair counts as fully steered where its common-mode transconductance has fallen to
+# a quarter of its balanced value: the output common mode then moves four times as far for a
+# given error of the loads' currents, and soon after the CMFB lets go of it
+SENSE_GM_SHARE = 0.25
 
 
 class StatesError(ValueError):
@@ -139,6 +143,55 @@ def budget_lag_deg(states, poles_hz):
     return lag_deg(max(s["fu_hz"] for s in states.values()), poles_hz)
 
 
+def sense_split(op, x):
+    """A CMFB sense pair with its sense input x above VCMO: (common-mode transconductance, tail
+    node). Each device's share of the tail is found by bisection, the tail node from the VCMO
+    side; the transconductance is gm1 gm2 / (gm1 + gm2), what the VCMO side's current takes
+    from a change at the sense input."""
+    d, v = op["dev"], op["v"]
+    mc, ic, vcmo = d["MC1"], op["ic_a"], op["levels"]["vcmo"]
+
+    def state(share):
+        ct = v["CT1"]
+        for _ in range(6):
+            ct = vcmo - mc.vgs((1 - share) * ic, max(v["CMFB"] - ct, gmid.VDS[0]), max(ct, 0.0))
+        vds, vsb = max(v["CMFB"] - ct, gmid.VDS[0]), max(ct, 0.0)
+        dx = mc.vgs(share * ic, vds, vsb) - mc.vgs((1 - share) * ic, vds, vsb)
+        g1, g2 = mc.at("gm", share * ic, vds, vsb), mc.at("gm", (1 - share) * ic, vds, vsb)
+        return dx, g1 * g2 / (g1 + g2), ct
+
+    low, high = 0.005, 0.995
+    if not state(low)[0] <= x <= state(high)[0]:
+        raise StatesError(f"a sense input {x * 1e3:.0f} mV from VCMO steers the pair past {high:.1%} of its tail")
+    for _ in range(40):
+        mid = (low + high) / 2
+        low, high = (mid, high) if state(mid)[0] < x else (low, mid)
+    _, g, ct = state((low + high) / 2)
+    return g, ct
+
+
+def sense_range(op):
+    """The differential output, on each side, at which the two sense pairs together (one at +x, the
+    other at -x) keep SENSE_GM_SHARE of their balanced common-mode transconductance, and the
+    headroom of the sense tail there: (range in V, tail's VDS less VDSsat in V)."""
+    balanced = 2 * sense_split(op, 0.0)[0]
+
+    def share(x):
+        return (sense_split(op, x)[0] + sense_split(op, -x)[0]) / balanced
+    low, high = 0.0, 0.05
+    while share(high) > SENSE_GM_SHARE:
+        low, high = high, high + 0.05
+        if high > 1.0:
+            raise StatesError("the sense pairs hold their share of transconductance beyond 1 V")
+    for _ in range(20):
+        mid = (low + high) / 2
+        low, high = (mid, high) if share(mid) > SENSE_GM_SHARE else (low, mid)
+    x = (low + high) / 2
+    ct = sense_split(op, -x)[1]
+    tail = op["dev"]["MC5"]
+    return x, ct - vdsat(tail, op["ic_a"], max(ct, gmid.VDS[0]))
+
+
 def span(op):
     """Summing-node levels between which the pair and the tail keep SPAN_MARGIN_V beyond VDSsat,
     at the operating point's X1 and currents: (low, high) in V."""
@@ -171,26 +224,20 @@ def best_level(candidates, margin_of):
 def choose_vcmo(spans, swing_of, swing_target):
     """VCMO: inside every corner's span, since the reset state puts the summing nodes there (DR-21),
     with a worst predicted swing (swing_of(vcmo)) of at least swing_target and within SWING_SHARE of
-    the best candidate's, at VCMO and a grid step under it; of those, on a 0.05 V grid, the one
-    farthest inside the spans. The swing falls off a cliff below the VCMO at which the lower
-    output, a CMFB pair's switching range under VCMO, meets the NMOS cascode, and mismatch moves
-    the cliff, so a VCMO keeps a grid step above it. spans is by corner."""
+    the best candidate's; of those, on a 0.05 V grid, the one farthest inside the spans. The swing
+    is the one that the CMFB holds (DR-23): it grows with VCMO while the NMOS cascode sets the
+    lower output's floor, and is none where the sense tail leaves saturation. spans is by corner."""
     low = max(s[0] for s in spans.values()) + LEVEL_MARGIN_V
     high = min(s[1] for s in spans.values()) - LEVEL_MARGIN_V
     candidates = [v for v in grid_levels(low, high) if round(v * 100) % 5 == 0]
     if not candidates:
         raise StatesError(f"no VCMO fits every span: at least {low:.3f} V and at most {high:.3f} V")
-    swings = {}
-    for v in [round(candidates[0] - VCMO_STEP_V, 3)] + candidates:
-        swings[v] = swing_of(v)
-    if max(swings[v] for v in candidates) < swing_target:
+    swings = {v: swing_of(v) for v in candidates}
+    best = max(swings.values())
+    if best < swing_target:
         raise StatesError(f"no VCMO from {candidates[0]:.2f} to {candidates[-1]:.2f} V swings {swing_target:g} Vppd")
-    floor = max(swing_target, SWING_SHARE * max(swings[v] for v in candidates))
-    swinging = [v for v in candidates if min(swings[v], swings[round(v - VCMO_STEP_V, 3)]) >= floor]
-    if not swinging:
-        raise StatesError(f"no VCMO from {candidates[0]:.2f} to {candidates[-1]:.2f} V keeps {floor:.2f} Vppd a grid "
-                          "step under it too")
-    return best_level(swinging, lambda v: min(v - low, high - v))
+    floor = max(swing_target, SWING_SHARE * best)
+    return best_level([v for v in candidates if swings[v] >= floor], lambda v: min(v - low, high - v))
 
 
 def choose_vcmi(spans, ends):

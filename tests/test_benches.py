@@ -139,3 +139,81 @@ def test_swing_bench_fails_when_the_gain_holds_to_the_sweeps_end(tmp_path):
     log = (tmp_path / "run" / "run.log").read_text()
     assert "error: the gain stays at or above 60 dB" in log
     assert not re.search(r"^\s*linear_swing_vppd", log, re.M)
+
+
+# the swing bench's common-mode figures
+
+SWING_STANDIN = ROOT / "tests/cases/ota_swing_standin.spice"
+POINT = re.compile(r"^point: vod (\S+) gain (\S+) outp (\S+) outn (\S+) cm (\S+) cmfb (\S+)$", re.M)
+
+
+def row_max(name):
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff/integrator_survey.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
+def swing_standin(tmp_path, k):
+    text = SWING_STANDIN.read_text()
+    assert text.count(".param k=-0.1183") == 1
+    path = tmp_path / "ota.spice"
+    path.write_text(text.replace(".param k=-0.1183", f".param k={k}"))
+    return path
+
+
+def common_mode_by_hand(log):
+    """cm_drop_v and cm_rise_v from the bench's point lines: each point's common mode from its two
+    outputs, against the first point's (zero), over the points at or above 60 dB."""
+    points = [tuple(map(float, match)) for match in POINT.findall(log)]
+    assert points and points[0][0] == 0
+    rest = (points[0][2] + points[0][3]) / 2
+    inside = [(outp + outn) / 2 - rest for vod, gain, outp, outn, cm, cmfb in points[1:] if gain >= 60]
+    return max([0.0] + [-d for d in inside]), max([0.0] + inside)
+
+
+@pytest.mark.parametrize("k, drop", [(-0.1183, 0.0805), (-0.1168, 0.0795)], ids=["past", "within"])
+def test_cm_drop_just_past_and_within_the_row(k, drop, tmp_path):
+    # the stand-in's last step inside the swing is at 0.825 V, where K 0.825^2 is the drop
+    figures = spice.bench(ROOT / "benches/ota_swing.sp", "typ", swing_standin(tmp_path, k), tmp_path / "run")
+    assert figures["linear_swing_vppd"] == pytest.approx(1.65, abs=0.01)
+    assert figures["cm_drop_v"] == pytest.approx(drop, abs=3e-4)
+    assert (figures["cm_drop_v"] > row_max("output_cm_drop")) == (k == -0.1183)
+    assert figures["cm_rise_v"] == 0 and figures["cm_departure_v"] == figures["cm_drop_v"]
+
+
+def test_cm_rise_is_not_a_drop(tmp_path):
+    figures = spice.bench(ROOT / "benches/ota_swing.sp", "typ", swing_standin(tmp_path, 0.1183), tmp_path / "run")
+    assert figures["cm_drop_v"] == 0
+    assert figures["cm_rise_v"] == pytest.approx(0.0805, abs=3e-4)
+    assert figures["cm_departure_v"] == figures["cm_rise_v"]
+
+
+def test_swing_bench_without_the_cmfb_node_fails(tmp_path):
+    path = swing_standin(tmp_path, -0.1183)
+    path.write_text(path.read_text().replace("R6 cmfb 0 1k\n", ""))
+    with pytest.raises(spice.SimulationError):
+        spice.bench(ROOT / "benches/ota_swing.sp", "typ", path, tmp_path / "run")
+    assert not re.search(r"^\s*cm_drop_v", (tmp_path / "run" / "run.log").read_text(), re.M)
+
+
+def test_cm_figures_against_the_sweeps_node_voltages(schematic, tmp_path):
+    figures = spice.bench(ROOT / "benches/ota_swing.sp", "typ", schematic, tmp_path / "bench")
+    drop, rise = common_mode_by_hand((tmp_path / "bench" / "run.log").read_text())
+    assert figures["cm_drop_v"] == pytest.approx(drop, abs=2e-5)
+    assert figures["cm_rise_v"] == pytest.approx(rise, abs=2e-5)
+    assert figures["cm_departure_v"] == max(figures["cm_drop_v"], figures["cm_rise_v"])
+
+
+def test_sense_bench_against_the_sizing(schematic, tmp_path):
+    # a second simulation of the predicted sense range, at typ
+    predicted = sizing.read_sizes(built_sizes())["predicted"]["typ"]["sense_range_v"]
+    figures = spice.bench(ROOT / "benches/ota_sense.sp", "typ", schematic, tmp_path / "bench")
+    assert figures["sense_range_v"] == pytest.approx(predicted, rel=0.03)
+
+
+def test_sense_bench_without_a_cmfb_response_fails(tmp_path):
+    # the gain stand-in's CMFB node is a resistor to ground, with no response
+    with pytest.raises(spice.SimulationError):
+        spice.bench(ROOT / "benches/ota_sense.sp", "typ", standin(tmp_path), tmp_path / "run")
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "error: no common-mode response" in log and not re.search(r"^\s*sense_range_v", log, re.M)

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from leash import saturation, sizing, spice
+from leash import ota, saturation, sizing, spice
 from leash.__main__ import main as leash_main
 from conftest import ROOT, built_sizes
 
@@ -411,7 +411,7 @@ def test_states_at_typ(states_run):
     assert figures["sat_margin_ph1_v"] == pytest.approx(figures["sat_margin_ph2_v"], abs=0.01)
     text = [line for line in lines if "=" not in line]
     state = min(saturation.STATES, key=lambda name: figures[f"sat_margin_{name}_v"])
-    assert re.fullmatch(rf"least margin of all states -?\d\.\d{{4}} V, {state} state, M[1-69] \(.*\) XM[1-69]",
+    assert re.fullmatch(rf"least margin of all states -?\d\.\d{{4}} V, {state} state, (M[BC]?\d+) \(.*\) X\1",
                         text[-2])
     assert text[-1].startswith("ngspice CPU time")
     printed = dict(line.split(" = ") for line in lines if "=" in line)
@@ -456,4 +456,15 @@ def test_span_at_typ(span_run, states_run, cells):
     level = float(ph2["v(sump)"][0] + ph2["v(sumn)"][0]) / 2
     nearest = min(range(len(levels)), key=lambda i: abs(levels[i] - level))
     assert abs(levels[nearest] - level) < 1e-3
-    assert least_margins[nearest] == pytest.approx(states_run[0]["sat_margin_ph2_v"], abs=2e-3)
+    ph2_roles = saturation.margins(saturation.read_vectors(states_run[2] / "ph2.raw", work.vectors(), points=1), work)
+    assert least_margins[nearest] == pytest.approx(min(m[0] for m in ph2_roles.values()), abs=2e-3)
+
+
+def test_states_hold_every_device_of_the_ota(cells, states_run):
+    # the signal path, the loads, the CMFB amplifier and the bias branches (DR-23), one finger each
+    work = saturation.circuit(cells, names=saturation.STATE_DEVICES)
+    assert by_role(work.devices) == {name: [f"X{name}"] for name in ota.DEVICES}
+    by_state = saturation.state_margins(states_run[2], work)
+    assert all(len(by_device) == len(ota.DEVICES) for by_device in by_state.values())
+    assert states_run[0]["sat_margin_v"] == pytest.approx(
+        min(values[0] for by_device in by_state.values() for values in by_device.values()), abs=1e-5)

@@ -251,3 +251,63 @@ def test_missing_or_garbled_limits_fail(tmp_path, text):
         limits.write_text(text)
     with pytest.raises(spice.SimulationError, match="cannot read its corners"):
         spice.header("typ", limits)
+
+
+# step 7's CMFB figures (DR-23)
+
+FIT = {"cm_lag_budget_deg": 20.0, "cm_fu_ph2_mhz": 7.0, "sense_range_v": 0.40, "sense_tail_v": 0.10}
+LEAST_SPEED_MHZ = 6.0
+
+
+@pytest.mark.parametrize("key, value", [("cm_lag_budget_deg", 23.01), ("cm_fu_ph2_mhz", 5.99),
+                                        ("sense_range_v", 0.3699), ("sense_tail_v", 0.0499)])
+@pytest.mark.parametrize("first", [True, False])
+def test_cmfb_just_past_each_limit_at_either_corner(key, value, first):
+    # one corner just past the limit, the other well inside; the need is 0.37 V
+    bad = dict(FIT, **{key: value})
+    figures = {"fast": bad, "slow": FIT} if first else {"fast": FIT, "slow": bad}
+    meets, picks = sizing.cmfb_meets(figures, 0.37, LEAST_SPEED_MHZ)
+    assert not meets
+    assert picks[key] == ("fast" if first else "slow", value)
+
+
+def test_cmfb_at_each_limit_meets():
+    at = {"cm_lag_budget_deg": 23.0, "cm_fu_ph2_mhz": 6.0, "sense_range_v": 0.37, "sense_tail_v": 0.05}
+    assert sizing.cmfb_meets({"typ": at, "slow": FIT}, 0.37, LEAST_SPEED_MHZ)[0]
+
+
+def test_cmfb_garbled_figures_fail():
+    with pytest.raises(KeyError):
+        sizing.cmfb_meets({"typ": {"cm_lag_budget_deg": 20.0}}, 0.37, LEAST_SPEED_MHZ)
+
+
+def test_sense_need_by_hand(sizes):
+    # 1.2 of a quarter of the 1.2 Vppd row, plus 3 sigma of the sense pair's VT offset
+    mc = sizes["survey"]["devices"]["MC1"]
+    offset = math.sqrt(2) * 0.007 / math.sqrt(mc["w_um"] * mc["l_um"])
+    assert sizing.sense_need(sizes["survey"], "survey") == pytest.approx(1.2 * 1.2 / 4 + 3 * offset, rel=1e-9)
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_built_sense_pairs_meet_step_7(sizes, config):
+    predicted = sizes[config]["predicted"]
+    need = sizing.sense_need(sizes[config], config)
+    assert min(p["sense_range_v"] for p in predicted.values()) >= need
+    assert min(p["sense_tail_v"] for p in predicted.values()) >= 0.05
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_held_swing_ends_within_the_sense_range(sizes, corner):
+    # the sense pairs see half the differential output each; the swing's search steps by 0.05 V
+    p = sizes["survey"]["predicted"][corner]
+    assert p["held_swing_vppd"] <= 4 * p["sense_range_v"] + 1e-9
+    assert p["held_swing_vppd"] <= p["swing_vppd"] + 1e-9
+
+
+def test_cm_drop_row_from_the_design(sizes):
+    # the row's bound is the least room under the lower output at the swing row's ends, rounded down
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff/integrator_survey.toml").read_text())["spec"]
+    bound = next(row["max"] for row in rows if row["name"] == "output_cm_drop")
+    room = min(p["cm_drop_room_v"] for p in sizes["survey"]["predicted"].values())
+    assert room - 0.01 < bound <= room

@@ -83,18 +83,17 @@ def test_vcmo_gives_way_to_the_swing():
     assert states.choose_vcmo({"typ": (0.9, 1.7)}, lambda v: 2.0 if v <= 1.2 + 1e-9 else 1.4, 1.5) == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("swing, expected", [(2.71, 1.3), (2.69, 1.55)])
-def test_vcmo_keeps_nine_tenths_of_the_best_swing_a_step_under_it_too(swing, expected):
-    # 3.0 Vppd from 1.5 V up, the given swing below: nine tenths of 3.0 is 2.7, and 1.5 V has
-    # 1.45 V a step under it
+@pytest.mark.parametrize("swing, expected", [(2.71, 1.3), (2.69, 1.5)])
+def test_vcmo_keeps_nine_tenths_of_the_best_swing(swing, expected):
+    # 3.0 Vppd from 1.5 V up, the given swing below: nine tenths of 3.0 is 2.7
     spans = {"typ": (0.9, 1.75)}
     assert states.choose_vcmo(spans, lambda v: 3.0 if v >= 1.5 - 1e-9 else swing, 1.5) == pytest.approx(expected)
 
 
-def test_vcmo_a_step_above_the_cliff_is_not_taken():
-    # the cliff between 1.30 and 1.35 V: 1.35 V swings, but 1.30 V under it does not
+def test_vcmo_where_the_sense_tail_leaves_saturation_is_not_taken():
+    # the held swing is none under 1.45 V, where the sense tail would leave saturation
     spans = {"typ": (0.9, 1.55)}
-    assert states.choose_vcmo(spans, lambda v: 2.6 if v >= 1.35 - 1e-9 else 1.3, 1.5) == pytest.approx(1.4)
+    assert states.choose_vcmo(spans, lambda v: 1.6 if v >= 1.45 - 1e-9 else 0.0, 1.5) == pytest.approx(1.45)
 
 
 def test_vcmo_just_short_of_the_swing_fails():
