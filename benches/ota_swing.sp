@@ -6,11 +6,16 @@ OTA linear output swing
 * mode's largest fall under its level at zero, cm_rise_v its largest rise, and cm_departure_v
 * the greater of the two.
 .param ibias=5u
+* cm_hold=1 holds the outputs' common mode at VCMO with an ideal servo of 1 mS into each output,
+* for the report's swing of the output stage alone; the sign-off runs it at 0, without the servo
+.param cm_hold=0
 VDD vdd 0 {vdd}
 VIB vref 0 {vdd}
 IB vref ib {ibias}
 XDUT vdd 0 inp inn outp outn outp outn cmo ib ota
 VCMO cmo 0 {vcmo}
+GHP outp 0 value={cm_hold*1e-3*((v(outp)+v(outn))/2-v(cmo))}
+GHN outn 0 value={cm_hold*1e-3*((v(outp)+v(outn))/2-v(cmo))}
 
 * offset servo to the target VT
 VT tgt 0 0

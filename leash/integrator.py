@@ -241,6 +241,17 @@ def level_figures(sizes, tables, document, vdds):
     return figures
 
 
+def level_swing(held):
+    """Step 8's swing at one VCMO, from each corner's sense figures (sizing.sense_figures): the
+    least held swing over the corners, and none where any corner's sense tail keeps less than
+    SPAN_MARGIN_V beyond VDSsat."""
+    if not held:
+        raise IntegratorError("no corner's swing to weigh")
+    if min(f["sense_tail_v"] for f in held.values()) < states.SPAN_MARGIN_V:
+        return 0.0
+    return min(f["held_swing_vppd"] for f in held.values())
+
+
 def choose_levels(sizes, tables, document, config, log=print):
     """Step 8: the shortest VBNC diode (MB4) whose span takes the settled summing-node levels of every
     corner with LEVEL_MARGIN_V to spare, VCMO as far inside every span as the swing row allows (the
@@ -263,13 +274,11 @@ def choose_levels(sizes, tables, document, config, log=print):
                     try:
                         ops = level_figures(dict(trial, levels=dict(sizing.bench_levels(trial), vcmo=vcmo)), tables,
                                             document, vdds)
-                        held = [sizing.sense_figures(f["op"], sizing.pair_gm(f["op"]), vcmo, gain_limit, rows)
-                                for f in ops.values()]
+                        held = {name: sizing.sense_figures(f["op"], sizing.pair_gm(f["op"]), vcmo, gain_limit, rows)
+                                for name, f in ops.items()}
                     except gmid.GmidError:
                         return 0.0
-                    if min(f["sense_tail_v"] for f in held) < states.SPAN_MARGIN_V:
-                        return 0.0
-                    return min(f["held_swing_vppd"] for f in held)
+                    return level_swing(held)
                 vcmo = states.choose_vcmo(spans, worst_swing, swing_target)
                 trial = dict(trial, levels=dict(sizing.bench_levels(trial), vcmo=vcmo))
                 figures = level_figures(trial, tables, document, vdds)
@@ -297,5 +306,8 @@ def choose_levels(sizes, tables, document, config, log=print):
             f"{f['sum_high_v']:.3f} V (charge shift {f['shift_v'] * 1e3:.0f} mV)")
     predicted = {name: sizing.predict(sizes, table, document, config) for name, table in sorted(tables.items())}
     sizes["predicted"] = {name: {k: round(v, 6) for k, v in figs.items()} for name, figs in predicted.items()}
+    # the binding corners at the chosen levels, which the search's own levels may differ from
+    sizes["binding"] = {key: gmid.worst(sizes["predicted"], lambda f, key=key: f[key], greatest)[0]
+                        for key, greatest in sizing.BINDING}
     grid.check_sizes(sizes)
     return sizes

@@ -259,11 +259,12 @@ def gain_db(op, gm1, vout):
     return 20 * math.log10(gm1 * half_output_resistance(op, vout))
 
 
-def linear_swing(op, gm1, vcmo, limit_db, step=0.05, held=False):
+def linear_swing(op, gm1, vcmo, limit_db, step=0.05, held=False, sense_range=math.inf):
     """Differential span around zero where the gain stays at or above limit_db, each side at its own
     output voltage. Without held, as the matched OTA of the swing bench gives it, whose common mode
-    rises once a sense pair has switched; with held, as the CMFB guarantees it on every mismatch
-    sample: the common mode at its rest level, within the sense pairs' range. A side's gm1 and output resistance are worked out on a grid of output voltages,
+    rises once a sense pair has switched; with held, the common mode at its rest level, as the
+    swing bench's common-mode servo holds it, and the span ends where each output is sense_range
+    from it (the sense pairs fully steered), as the CMFB holds it on every mismatch sample. A side's gm1 and output resistance are worked out on a grid of output voltages,
     only where the search reaches, and interpolated; they are zero where a device leaves the tables."""
     grid_points = {}
 
@@ -286,7 +287,7 @@ def linear_swing(op, gm1, vcmo, limit_db, step=0.05, held=False):
     # taken symmetric. Held, the common mode stays at its rest level, and the swing ends where the
     # sense pairs are fully steered (sense_range_v of op)
     def gain(vod):
-        if held and vod / 2 > op["sense_range_v"]:
+        if held and vod / 2 > sense_range:
             return -math.inf
         lower = vcmo + op.get("cmfb_rest_offset_v", 0.0) - vod / 2
         if not held:
@@ -357,7 +358,10 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True, 
         "iq_ua": op["iq_a"] * 1e6,
         "v_tail": v["TAIL"], "v_x1": v["X1"], "v_vbnc": v["VBNC"], "v_vbpc": v["VBPC"], "v_cmfb": v["CMFB"],
         "dc_gain_db": gain_db(op, gm1, vcmo),
-        "swing_vppd": linear_swing(op, gm1, vcmo, gain_limit) if swing else math.nan,
+        # the output stage's swing with the common mode held at rest (the report's bench holds it
+        # with a servo), and the matched OTA's, whose common mode rises past the sense range
+        "swing_vppd": linear_swing(op, gm1, vcmo, gain_limit, held=True) if swing else math.nan,
+        "nominal_swing_vppd": linear_swing(op, gm1, vcmo, gain_limit) if swing else math.nan,
         "vsd7": vdd - v["Y1"],
         "ota_noise_uvrms": math.sqrt(ota_v2) * 1e6,
         "noise_gain": noise_gain,
@@ -396,7 +400,7 @@ def sense_figures(op, gm1, vcmo, gain_limit, rows):
     d, v, i = op["dev"], op["v"], op["id1_a"]
     floor = v["X1"] + states.vdsat(d["M3"], i, max(vcmo - v["X1"], gmid.VDS[0]), v["X1"]) + states.SPAN_MARGIN_V
     return {"sense_range_v": sense_range, "sense_tail_v": tail,
-            "held_swing_vppd": linear_swing(dict(op, sense_range_v=sense_range), gm1, vcmo, gain_limit, held=True),
+            "held_swing_vppd": linear_swing(op, gm1, vcmo, gain_limit, held=True, sense_range=sense_range),
             "cm_drop_room_v": vcmo - rows["output_swing"]["min"] / 4 - floor}
 
 

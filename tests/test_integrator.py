@@ -358,3 +358,41 @@ def test_settled_ends_by_hand(cdd_ff):
         k = 40e-15 / (cs + ctp)
         level = (1.2 + sign * spread + (40e-15 * 3.3 - 20e-15 * 2.1) / (cs + ctp)) / (1 + k)
         assert 1.2 + end == pytest.approx(level, abs=1e-4)
+
+
+# step 8's swing at one VCMO: the least held swing over the corners (DR-23)
+
+@pytest.mark.parametrize("first", [True, False])
+def test_level_swing_is_the_least_corner_in_either_order(first):
+    narrow = {"held_swing_vppd": 1.53, "sense_tail_v": 0.20}
+    wide = {"held_swing_vppd": 1.94, "sense_tail_v": 0.06}
+    held = {"fast": narrow, "slow": wide} if first else {"fast": wide, "slow": narrow}
+    assert integrator.level_swing(held) == 1.53
+
+
+def test_level_swing_is_none_where_a_sense_tail_leaves_saturation():
+    held = {"fast": {"held_swing_vppd": 1.53, "sense_tail_v": 0.20},
+            "slow": {"held_swing_vppd": 1.94, "sense_tail_v": 0.0499}}
+    assert integrator.level_swing(held) == 0.0
+    held["slow"]["sense_tail_v"] = 0.05
+    assert integrator.level_swing(held) == 1.53
+
+
+def test_level_choice_follows_the_worst_corner():
+    # by corner, a swing that rises with VCMO at different rates: the least corner (fast) reaches
+    # 1.5 Vppd only at 1.45 V, the greatest (slow) at 1.30 V
+    def held(v):
+        return {"slow": {"held_swing_vppd": 1.5 + 4 * (v - 1.30), "sense_tail_v": 0.1},
+                "fast": {"held_swing_vppd": 1.5 + 4 * (v - 1.45), "sense_tail_v": 0.1}}
+    spans = {"typ": (0.9, 1.50)}
+    assert states_choice(spans, held) == pytest.approx(1.45)
+
+
+def states_choice(spans, held):
+    from leash import states
+    return states.choose_vcmo(spans, lambda v: integrator.level_swing(held(v)), 1.5)
+
+
+def test_level_swing_of_no_corner_fails():
+    with pytest.raises(integrator.IntegratorError):
+        integrator.level_swing({})

@@ -13,7 +13,9 @@ BENCH = ROOT / "benches" / "integrator_kick.sp"
 STANDIN = ROOT / "tests" / "cases" / "kick_standin.spice"
 FIGURES = ("kick_level_v", "kick_peak_v", "kick_period_s", "kick_ratio")
 LIMIT = 0.1
-PERIODS = int(re.search(r"^\.param periods=(\d+) ", BENCH.read_text(), re.M).group(1))
+# the design's count (DR-16): the ratio is read five of the ringing's own periods in; the hand
+# ratios below use this count, not the bench's, so that a bench reading another count fails them
+PERIODS = 5
 LONGEST = float(re.search(r"^\.param periods=\d+ longest=(\d+)n$", BENCH.read_text(), re.M).group(1)) * 1e-9
 
 # writes ota.spice and integrator.spice with the leash package of the working folder
@@ -24,6 +26,10 @@ sizes = sizing.read_sizes(sys.argv[1])
 netlist.write_netlist(sys.argv[2], sizes)
 netlist.write_integrator(sys.argv[3], sizes)
 """
+
+
+def test_bench_reads_five_periods():
+    assert re.findall(r"^\.param periods=(\d+) ", BENCH.read_text(), re.M) == [str(PERIODS)]
 
 
 def vcmo():

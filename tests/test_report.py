@@ -207,6 +207,22 @@ def test_noise_deck_without_its_band_edge_fails(tmp_path, monkeypatch):
         report.noise_deck(156250.0, tmp_path / "run")
 
 
+# the swing bench with its common-mode servo, against which the report holds the held swing
+
+def test_held_swing_deck_turns_the_servo_on(tmp_path):
+    deck = report.held_swing_deck(tmp_path).read_text()
+    assert ".param cm_hold=1\n" in deck and ".param cm_hold=0" not in deck
+    assert ".param cm_hold=1" not in report.BENCHES["swing"].read_text()
+
+
+def test_held_swing_deck_without_its_servo_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "ota_swing.sp"
+    deck.write_text(report.BENCHES["swing"].read_text().replace(".param cm_hold=0\n", ""))
+    monkeypatch.setitem(report.BENCHES, "swing", deck)
+    with pytest.raises(report.ReportError, match="cm_hold"):
+        report.held_swing_deck(tmp_path / "run")
+
+
 # schematic runs
 
 def test_failed_run_fails(tmp_path):
@@ -258,7 +274,8 @@ def read_extracted(root, required=False, config="survey"):
 def test_extracted_figures_by_corner(signoff_root):
     found = read_extracted(signoff_root, required=True)
     assert found.status == "read"
-    assert found.values["slow"] == {"dc_gain_ends_db": 79.686111978, "iq_ua": 43.486872645, "swing_vppd": 1.89375}
+    assert found.values["slow"] == {"dc_gain_ends_db": 79.686111978, "iq_ua": 43.486872645,
+                                    "nominal_swing_vppd": 1.89375}
     # the schematic row of values.csv is not taken
     assert found.values["typ"]["dc_gain_ends_db"] == 80.132104476
 
@@ -271,6 +288,26 @@ def test_signed_schematic_figures_by_corner(signoff_root):
     assert found.signed["slow"]["cm_fu_ph1_mhz"] == pytest.approx(41.392339939)
     assert found.signed["typ"]["diff_pm_reset_deg"] == pytest.approx(64.296179856)
     assert len(found.signed["fast"]) == 1 + len(report.PROBE_FIGURES)
+
+
+# every probe figure from its own line of the stand-in, whose sixteen values all differ; written
+# out here by reading each line, not through the report's own table
+PROBE_STANDIN = {
+    "diff_pm_ph2_deg": 85.798737041, "diff_pm_ph1_deg": 64.61211455, "diff_pm_ph1_load_deg": 77.48306667,
+    "diff_pm_reset_deg": 64.296179856, "cm_pm_ph2_deg": 87.646744655, "cm_pm_ph1_deg": 79.304143187,
+    "cm_pm_ph1_load_deg": 89.265059489, "cm_pm_reset_deg": 82.424840082,
+    "diff_fu_ph2_mhz": 45.205869459, "diff_fu_ph1_mhz": 234.01223675, "diff_fu_ph1_load_mhz": 110.08639323,
+    "diff_fu_reset_mhz": 232.6777049, "cm_fu_ph2_mhz": 8.2012324338, "cm_fu_ph1_mhz": 41.392339939,
+    "cm_fu_ph1_load_mhz": 12.851095579, "cm_fu_reset_mhz": 39.072864614,
+}
+
+
+def test_every_probe_figure_from_its_own_line(signoff_root):
+    assert len(set(PROBE_STANDIN.values())) == len(PROBE_STANDIN) == len(report.PROBE_FIGURES)
+    found = read_extracted(signoff_root, required=True)
+    for corner in CORNERS:
+        signed = {key: value for key, value in found.signed[corner].items() if key in report.PROBE_FIGURES}
+        assert signed == pytest.approx(PROBE_STANDIN, rel=1e-9)
 
 
 # each loop state's predicted crossing within 45 % of the probe's, so that a factor of 2 either way
@@ -429,7 +466,7 @@ def test_measured_row_without_values_fails(signoff_root):
 def test_missing_corner_fails_only_when_required(signoff_root):
     edit_values(signoff_root, "output_swing,fast,3.26875,Vpp,layout\n", "")
     found = read_extracted(signoff_root)
-    assert "swing_vppd" not in found.values["fast"] and found.values["slow"]["swing_vppd"] == 1.89375
+    assert "nominal_swing_vppd" not in found.values["fast"] and found.values["slow"]["nominal_swing_vppd"] == 1.89375
     with pytest.raises(report.ReportError, match="no layout value of output_swing at fast"):
         read_extracted(signoff_root, required=True)
 
