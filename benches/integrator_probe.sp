@@ -5,9 +5,8 @@ Integrator loop phase margins, by Tian's probe
 .param ibias=5u
 * typical column level and reference common mode; a static small-signal state hardly depends on them
 .param vin=2.17 refcm=1.92
-* second stage's load, 0.31 Cs per side; Cs is 16 cap_cmim units of 4.81 um square (survey
-* sizes), 0.5676 pF at the typical corner
-.param cload=0.176p
+* the second stage's load on each side, cload, comes from levels.spice: the sizing's 0.31 Cs at the
+* typical corner, the same capacitance that its prediction of the PH1-hold-with-load state takes
 .csparam vdd={vdd}
 .csparam vcmo={vcmo}
 .csparam cload={cload}

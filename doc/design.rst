@@ -241,8 +241,14 @@ crossing puts 1.5 of the loop's time constants into the settling window at every
 MHz at survey), so that the common-mode kick at the start of PH2 has died down by the window's
 end (the slow settling tail, DR-16), and whose sense pairs hold the common mode over the swing
 (below). The search keeps only designs whose predicted differential
-margin is at least 65° in every state. The report holds each state's crossing within 45 % and its margin within 15° of the
-sign-off's probe run (tests/test_report.py, with a factor of 2 either way failing).
+margin is at least 65° in every state. The report holds each state's crossing within 25 % and its margin within 15° of the
+sign-off's probe run (tests/test_report.py, with a factor of 1.5 either way failing). The
+differential crossings came out 18 to 26 % above the probe until the integrator's summing, top
+and reset switches were counted on the summing node (``leash.sizing.switch_cp_pf``, once the
+switches are sized; DR-24); with them every crossing of both loops lies within 15 % of the
+probe at every corner (the probe bench on the schematic at each corner, commit of this change).
+The common-mode loop leaves the switches out: its fitted share of the pair's cgg stands in for
+them, because step 7 runs before the switches exist.
 
 Common mode over the swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -373,7 +379,7 @@ the coarse VSB steps; a gm/ID is first turned into the ID/W that gives it. A que
 grid is an error that names the quantity and its value. Interpolating at a fixed VGS is much
 worse: the current moves exponentially with VSB between the 0.5 V steps, and a device at an
 off-grid VSB and length misses the simulated current by 3 to 14 % (tests/test_gmid.py, listed as
-``miss:gmid_lookup_at_vgs``). The sizing therefore looks every device up at its own current.
+``miss:operating_point_matches_table``). The sizing therefore looks every device up at its own current.
 
 Sizing
 ------
@@ -861,7 +867,7 @@ lower: the common-mode kick at the start of PH2 (the outputs' common mode is pus
 summing nodes' common-mode step through Cf) decays with the common-mode loop's PH2 crossing, and
 the differential output follows it through the OTA's gain, which depends on the output common
 mode. With a common-mode loop of a 6.7 MHz PH2 crossing (fast) that floor was 0.064 % (DR-16);
-at 13 MHz it is under 0.01 %. It is listed (miss:settling_prediction_at_typ_and_fast). The
+at 13 MHz it is under 0.01 %. It is listed (miss:settling_end_against_the_prediction). The
 noise row holds with 2.4 µVrms to spare at slow, where the sizing predicted 49.3 µVrms: its OTA
 term, 46.3 µVrms, is 1.34 times the sizing's OTA noise times its noise gain, and the same ratio
 at typ was 1.2 with the first design; the sizing's noise step therefore aims at 80 % of the row.

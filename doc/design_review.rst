@@ -35,7 +35,7 @@ signoff/pending.
        (k·exp(-t/tau) with slewing), so that a factor of 2 fails: in ``signoff run`` at commit
        7afe989 the +0.25 V end left 0.0095 % (0.88 times) and the -0.25 V end 0.0135 % (1.25
        times). At typ and fast the ends leave 0.008 % to 0.012 % against 0.0016 % and 0.0001 %
-       predicted, the common-mode kick's floor (miss:settling_prediction_at_typ_and_fast); the
+       predicted, the common-mode kick's floor (miss:settling_end_against_the_prediction); the
        row is met at every corner on the schematic.
    * - DR-2
      - The phase-margin probe had nowhere to cut either loop: the OTA output, Cf and the CMFB
@@ -105,7 +105,7 @@ signoff/pending.
        transient term is within 10 % of the hand value on the input port's capacitance (test_ktc_
        tran_term_against_port_capacitance) but 16 to 19 % under it on Cs alone, because Rn also
        charges the bottom plates' parasitics and the switches' noise is not in a transient
-       (miss:ktc_term_against_hand in signoff/pending). With the larger term the input_noise row
+       (miss:ktc_tran_term_against_hand in signoff/pending). With the larger term the input_noise row
        read 56.3 µVrms at slow, not 53.7, on the first design; on the redesigned one it reads
        57.6 µVrms (``signoff run`` at commit 7afe989).
    * - DR-8
@@ -181,7 +181,7 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
        worst on the extracted OTA). The settling bench runs both ends with the sizing's estimate
        of the column level; the summing nodes settle inside the saturated span at every corner
        (DR-20) and the row is met. The joint bench of column and integrator is not built yet
-       (miss:review2_column_common_mode).
+       (leash:pixel_column_cell in signoff/pending).
    * - DR-13
      - Without a row-select device a column of more than one pixel cannot be read: a freshly
        reset pixel drives the line over any pixel being read.
@@ -205,7 +205,7 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
      - The bench measures the variance of the differential sampled voltage with independent
        sources on the two sides, and the hand check and the report predict 2n kT/(Cs OSR).
      - Built (benches/integrator_noise.sp); a planted one-sided term falls outside the hand
-       check (tests/test_integrator_noise.py::test_one_sided_ktc_term_falls_outside_hand).
+       check (tests/test_integrator_noise.py::test_planted_ktc_noise_term_falls_outside_hand (the one-sided and one-event patches)).
 
 Findings of the integrator's benches
 ------------------------------------
@@ -276,8 +276,8 @@ in signoff/pending only for the integrator's missing layout.
        the non-dominant poles and zeros at the highest crossing of any state.
      - Built. Step 7 predicts each state's crossing and margin for both loops and keeps the
        common-mode loop's lag at its highest crossing at 23°, 7° inside the budget; the report
-       holds each prediction within 45 % (crossing) and 15° (margin) of the sign-off's probe run
-       (tests/test_report.py, a factor of 2 either way failing). Predicted against measured at the
+       holds each prediction within 25 % (crossing) and 15° (margin) of the sign-off's probe run
+       (tests/test_report.py, a factor of 1.5 either way failing). Predicted against measured at the
        fast corner: common mode in PH1 hold 33.7 MHz and 68.0° against 38.1 MHz and 68.4°;
        differential in reset 240 MHz and 69.6° against 188 MHz and 66.0°.
    * - DR-20

@@ -81,10 +81,10 @@ def main(argv=None):
                 # the switches at the levels, and the levels at those switches, until the levels and
                 # the devices come back unchanged: the switches are then sized at the final levels
                 for _ in range(integrator.LEVEL_PASSES):
-                    before = (sizes.get("levels"), sizes["devices"])
+                    before = (sizes.get("levels"), sizes["devices"], sizes.get("integrator", {}).get("devices"))
                     sizes["integrator"] = integrator.size_switches(sizes, tables, document, args.config)
                     sizes = integrator.choose_levels(sizes, tables, document, args.config)
-                    if (sizes["levels"], sizes["devices"]) == before:
+                    if (sizes["levels"], sizes["devices"], sizes["integrator"]["devices"]) == before:
                         break
                 else:
                     raise integrator.IntegratorError(f"{args.config}: the levels still move after "

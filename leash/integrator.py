@@ -112,8 +112,9 @@ def size_switches(sizes, tables, document, config, log=print):
     integrator's part of sizes.json."""
     budget = clock.budget(config, document["configuration"][config])
     corners = {c["name"]: c for c in document["corners"]}
+    # the OTA's own tau, without the switches' capacitance, so that the switches do not size themselves
     settle_corner = sizes["binding"]["error_pct"]
-    tau_ns = sizes["predicted"][settle_corner]["tau_ns"]
+    tau_ns = sizes["predicted"][settle_corner]["tau_ota_ns"]
     units = sizes["capacitors"]["unit_count"]
     side = sizes["capacitors"]["unit_side_um"]
     unit_pf = max(t.cmim_ff(side, side) for t in tables.values()) * 1e-3
@@ -170,16 +171,11 @@ def size_switches(sizes, tables, document, config, log=print):
 def predict(sizes, tables, document, config):
     """Closed-loop figures of the integrator at each corner with the switches' capacitance on the
     summing node added to the OTA's Cp."""
-    switch = sizes["integrator"]["devices"]
-    vcmi = sizing.bench_levels(sizes)["vcmi"]
     figures = {}
     for name, table in sorted(tables.items()):
         vdd = next(c for c in document["corners"] if c["name"] == name)["vdd"]
-        # summing switch and reset switch on, at VCMI
-        cdd = (table.lookup("nmos", "cdd", SWITCH_L_UM, VDS_ON, vcmi, vgs=vdd - vcmi)
-               * (switch["summing_n"]["w_um"] + switch["reset_n"]["w_um"]))
         settle = sizing.closed_loop(sizing.operating_point(sizes, table, vdd), sizes, table, document, config,
-                                    cdd * 1e12)
+                                    sizing.switch_cp_pf(sizes, table, vdd))
         figures[name] = {"cp_pf": round(settle["cp_pf"], 5), "beta": round(settle["beta"], 5),
                          "k": round(settle["k"], 5), "tau_ns": round(settle["tau_ns"], 5),
                          "error_pct": round(settle["error_pct"], 7)}

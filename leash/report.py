@@ -180,11 +180,35 @@ def held_swing_deck(folder):
 
 
 def run_bench(bench, corner, netlist, folder, fband_hz, levels=None):
+    """One schematic run, or its figures from the same folder when the same run made them: the
+    deck as ngspice would read it (header, netlist and levels included) is the key, so that the
+    report against the extracted OTA does not repeat make's schematic runs."""
+    folder = Path(folder)
     if bench == "op":
-        return operating.ota_bias(netlist, corner, folder, levels)
-    decks = {"noise": lambda: noise_deck(fband_hz, folder), "swing": lambda: held_swing_deck(folder)}
-    deck = decks[bench]() if bench in decks else BENCHES[bench]
-    return spice.bench(deck, corner, netlist, folder, levels)
+        key = digest_text(bench, spice.bench_deck(operating.SUPPLY_BENCH, corner, netlist, levels),
+                          Path(netlist).read_text(), Path(levels or spice.LEVELS).read_text(), sorted(operating.NODES.items()))
+        run = lambda: operating.ota_bias(netlist, corner, folder, levels)
+    else:
+        decks = {"noise": lambda: noise_deck(fband_hz, folder), "swing": lambda: held_swing_deck(folder)}
+        deck = decks[bench]() if bench in decks else BENCHES[bench]
+        key = digest_text(bench, spice.bench_deck(deck, corner, netlist, levels), Path(netlist).read_text(),
+                          Path(levels or spice.LEVELS).read_text())
+        run = lambda: spice.bench(deck, corner, netlist, folder, levels)
+    kept = folder / "figures.json"
+    try:
+        cached = json.loads(kept.read_text())
+        if cached.get("key") == key and isinstance(cached.get("figures"), dict):
+            return cached["figures"]
+    except (OSError, json.JSONDecodeError):
+        pass
+    kept.unlink(missing_ok=True)
+    figures = run()
+    kept.write_text(json.dumps({"key": key, "figures": figures}))
+    return figures
+
+
+def digest_text(*parts):
+    return hashlib.sha256("\0".join(str(part) for part in parts).encode()).hexdigest()
 
 
 def simulate(netlist, corners, benches, folder, fband_hz, jobs, log=print, levels=None):

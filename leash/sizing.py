@@ -345,8 +345,8 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True, 
     vcmo = op["levels"]["vcmo"]
     gain_limit = rows["dc_gain"]["min"]
 
-    # integrator around the OTA
-    settle = closed_loop(op, sizes, table, document, config)
+    # integrator around the OTA, with its switches' capacitance on the summing node once they are sized
+    settle = closed_loop(op, sizes, table, document, config, switch_cp_pf(sizes, table, vdd))
     gm1, cgg1, cs, cf, cp = (settle[key] for key in ("gm1", "cgg1", "cs_pf", "cf_pf", "cp_pf"))
     ota_v2 = ota_noise_v2(op, gm1, low_hz, high_hz)
     noise_gain = (cs + cf + cp) / cs
@@ -370,13 +370,15 @@ def predict(sizes, table, document, config, halved=True, swing=True, ends=True, 
         "cs_pf": cs, "cp_pf": cp,
         "beta": settle["beta"], "cl_eff_pf": settle["cl_eff_pf"], "k": settle["k"],
         "tau_ns": settle["tau_ns"], "error_pct": settle["error_pct"],
+        # without the switches' capacitance, which the switches' own sizing takes
+        "tau_ota_ns": closed_loop(op, sizes, table, document, config)["tau_ns"],
         "vds1": vds1,
         "tail_headroom_v": v["TAIL"],
         "cmfb_range_ua": op["cmfb_range_a"] * 1e6,
         # with the summing nodes a quarter of the signal swing low, as the column can put them
         "tail_headroom_low_v": v["TAIL"] - quarter_swing(document),
     }
-    figures.update(loop_states(op, settle, table, document))
+    figures.update(loop_states(op, settle, sizes))
     figures["diff_pm_deg"] = min(figures[f"diff_pm_{state}_deg"] for state in states.STATES)
     if sense:
         figures.update(sense_figures(op, gm1, vcmo, gain_limit, rows))
@@ -415,7 +417,14 @@ def sense_need(sizes, config):
     return SENSE_MARGIN * limits(config)["output_swing"]["min"] / 4 + SENSE_SIGMAS * offset
 
 
-def loop_states(op, settle, table, document):
+def second_stage_load_pf(document, units, side_um, typ_table):
+    """The second stage's sampling capacitor on each output in the PH1-hold-with-load state:
+    second_stage_cs_ratio of Cs at the typical corner, one capacitance at every corner, which
+    levels.spice gives the probe bench as cload."""
+    return round(document["integrator"]["second_stage_cs_ratio"] * units * typ_table.cmim_ff(side_um, side_um) * 1e-3, 6)
+
+
+def loop_states(op, settle, sizes):
     """Step 7's predictions: each loop state's crossing and margin, common mode and differential,
     and the common-mode loop's lag at its highest crossing."""
     d, v, i = op["dev"], op["v"], op["id1_a"]
@@ -425,12 +434,14 @@ def loop_states(op, settle, table, document):
              + states.drain_c(d["M5"], i, v["Y1"] - vcmo, op["vdd"] - v["Y1"])
              + d["MC1"].at("cgg", op["ic_a"] / 2, v["CMFB"] - v["CT1"], v["CT1"]) + WIRING_PF * 1e-12 / 4)
     # in the common mode the tail node follows the inputs and bootstraps the pair's gate-source
-    # capacitance, though not wholly at the crossings: half the pair's cgg counts (set from the
-    # sign-off's probe run of the split-load design at commit c23c1ed, whose crossings it meets
-    # within 15 % and margins within 5 deg; none of it, or all, put PH1 hold's crossing 39 % low
-    # or 78 % high at the fast corner)
-    caps = {"cs": cs, "cf": cf, "cp_cm": cp - CM_GATE_SHARE * settle["cgg1"], "c_out": c_out,
-            "load": document["integrator"]["second_stage_cs_ratio"] * cs}
+    # capacitance, though not wholly at the crossings: half the pair's cgg counts, and the
+    # switches on the summing node do not (set from the sign-off's probe run of the split-load
+    # design at commit c23c1ed, before the switches were counted; it meets today's probe within
+    # 13 %). The switches counted with a fifth of the pair's cgg fit as well, but step 7 runs
+    # before the switches exist and would then see a faster loop than the built one (DR-24).
+    caps = {"cs": cs, "cf": cf, "cp_cm": cp - settle["switch_cp_pf"] * 1e-12 - CM_GATE_SHARE * settle["cgg1"],
+            "c_out": c_out,
+            "load": sizes["capacitors"]["load_pf"] * 1e-12}
     _, cm_poles, cm = states.cm_loop(op, caps)
     _, diff = states.diff_loop(op, settle["gm1"], caps, cp)
     figures = {"cm_lag_budget_deg": states.budget_lag_deg(cm, cm_poles)}
@@ -439,6 +450,20 @@ def loop_states(op, settle, table, document):
             figures[f"{name}_fu_{state}_mhz"] = f["fu_hz"] * 1e-6
             figures[f"{name}_pm_{state}_deg"] = f["pm_deg"]
     return figures
+
+
+def switch_cp_pf(sizes, table, vdd):
+    """The integrator's switches on each summing node, in pF: the summing, top and reset switches,
+    each at its on-state drain capacitance with the channel at VCMI; none before the switches are
+    sized. Without them the predicted differential crossings came out 18 to 26 % above the probe's
+    (DR-24)."""
+    if "integrator" not in sizes:
+        return 0.0
+    from leash import integrator
+    switch = sizes["integrator"]["devices"]
+    vcmi = bench_levels(sizes)["vcmi"]
+    cdd = table.lookup("nmos", "cdd", integrator.SWITCH_L_UM, integrator.VDS_ON, vcmi, vgs=vdd - vcmi)
+    return cdd * sum(switch[name]["w_um"] for name in ("summing_n", "top_n", "reset_n")) * 1e12
 
 
 def closed_loop(op, sizes, table, document, config, extra_cp_pf=0.0):
@@ -455,7 +480,7 @@ def closed_loop(op, sizes, table, document, config, extra_cp_pf=0.0):
     step = configuration["settle_step_lsb"] * lsb * cs / cf
     window = configuration["settle_window_ns"]
     settle = settling.figures(cs, cf, cp, CL_PF, gm1 * 1e6, op["tail_a"] * 1e6, window, step)
-    return dict(settle, gm1=gm1, cgg1=cgg1, cs_pf=cs, cf_pf=cf, cp_pf=cp)
+    return dict(settle, gm1=gm1, cgg1=cgg1, cs_pf=cs, cf_pf=cf, cp_pf=cp, switch_cp_pf=extra_cp_pf)
 
 
 def quarter_swing(document):
@@ -490,7 +515,7 @@ def predict_halved(sizes, table, document, config, vdd):
     the lower of the two ends of the summing nodes' common mode."""
     halved = halve_pair(sizes)
     op = operating_point(halved, table, vdd)
-    settle = closed_loop(op, halved, table, document, config)
+    settle = closed_loop(op, halved, table, document, config, switch_cp_pf(halved, table, vdd))
     return {"halved_dc_gain_db": gain_at_ends(halved, table, vdd, document),
             "halved_error_pct": settle["error_pct"], "halved_tau_ns": settle["tau_ns"]}
 
@@ -619,7 +644,8 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
 
     def candidate(side, area, pair_l, tail_units, cascode_l=1.0, bias_l=4.0, cmfb_pair=CMFB_PAIRS_UM[2],
                   cmfb_unit=CMFB_UNITS_UM[0]):
-        caps = {"unit_count": units, "cf_units": cf_units, "unit_side_um": side}
+        caps = {"unit_count": units, "cf_units": cf_units, "unit_side_um": side,
+                "load_pf": second_stage_load_pf(document, units, side, tables["typ"])}
         pair_w = snap_fingers(max(area, least_area) / pair_l, PAIR_FINGERS)
         id1 = tail_units * UNIT_UA / 2 * 1e-6
         cascode_w = snap_fingers(id1 / tables["typ"].lookup("nmos", "ids", cascode_l, 0.5, 0.5, gm_id=CASCODE_GM_ID), 2)
@@ -716,6 +742,15 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
                 trial = candidate(best["side"], best["area"], best["pair_l"], best["tail"], best["cascode_l"],
                                   best["bias_l"], cmfb_pair=pair, cmfb_unit=unit)
                 try:
+                    # the loop's lag and speed first; the sense pairs' figures only where those hold
+                    figures = {name: predict(trial, table, document, config, halved=False, swing=False, ends=False,
+                                             sense=False) for name, table in sorted(tables.items())}
+                    lag = max(f["cm_lag_budget_deg"] for f in figures.values())
+                    speed = min(f["cm_fu_ph2_mhz"] for f in figures.values())
+                    if lag > states.LAG_DESIGN_DEG or speed < least_speed_mhz:
+                        detail(f"CMFB unit {unit[0]}/{unit[1]} um, pair {pair[0]}/{pair[1]} um: lag {lag:.1f} deg, "
+                               f"PH2 crossing {speed:.1f} MHz")
+                        continue
                     figures = {name: predict(trial, table, document, config, halved=False, swing=False, ends=False)
                                for name, table in sorted(tables.items())}
                 except gmid.GmidError as error:

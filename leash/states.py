@@ -151,9 +151,9 @@ def sense_split(op, x):
     d, v = op["dev"], op["v"]
     mc, ic, vcmo = d["MC1"], op["ic_a"], op["levels"]["vcmo"]
 
-    def state(share):
+    def state(share, passes=3):
         ct = v["CT1"]
-        for _ in range(6):
+        for _ in range(passes):
             ct = vcmo - mc.vgs((1 - share) * ic, max(v["CMFB"] - ct, gmid.VDS[0]), max(ct, 0.0))
         vds, vsb = max(v["CMFB"] - ct, gmid.VDS[0]), max(ct, 0.0)
         dx = mc.vgs(share * ic, vds, vsb) - mc.vgs((1 - share) * ic, vds, vsb)
@@ -163,10 +163,11 @@ def sense_split(op, x):
     low, high = 0.005, 0.995
     if not state(low)[0] <= x <= state(high)[0]:
         raise StatesError(f"a sense input {x * 1e3:.0f} mV from VCMO steers the pair past {high:.1%} of its tail")
-    for _ in range(40):
+    for _ in range(20):
         mid = (low + high) / 2
         low, high = (mid, high) if state(mid)[0] < x else (low, mid)
-    _, g, ct = state((low + high) / 2)
+    # the tail node to within a microvolt at the share found
+    _, g, ct = state((low + high) / 2, passes=8)
     return g, ct
 
 
@@ -183,7 +184,7 @@ def sense_range(op):
         low, high = high, high + 0.05
         if high > 1.0:
             raise StatesError("the sense pairs hold their share of transconductance beyond 1 V")
-    for _ in range(20):
+    for _ in range(12):
         mid = (low + high) / 2
         low, high = (mid, high) if share(mid) > SENSE_GM_SHARE else (low, mid)
     x = (low + high) / 2

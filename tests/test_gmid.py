@@ -305,7 +305,7 @@ def simulated(tmp_path_factory):
 # at a fixed VGS the lookup interpolates between the grid's lengths and its 0.5 V steps of VSB,
 # and misses the device at L = 1.2 um; only the nmos cgg holds 2 %
 LOOKUP_AT_VGS = pytest.mark.xfail(strict=True, reason=(
-    "miss:gmid_lookup_at_vgs: a lookup at a fixed VGS between grid lengths (1.0 and 1.5 um) and VSB steps "
+    "miss:operating_point_matches_table: a lookup at a fixed VGS between grid lengths (1.0 and 1.5 um) and VSB steps "
     "(0.5 V) misses the device's ids, gm, gds and pmos cgg by 2.5 to 59 %"))
 
 
@@ -450,7 +450,7 @@ def test_input_device_bias(input_device, corner):
 
 # M1's fingers of 12.21 um against the tables' 5 um: gm at fast, gds and cgg at every corner miss the 2 % tolerance
 FINGER_WIDTH = pytest.mark.xfail(strict=True, reason=(
-    "miss:gmid_finger_width: the tables are drawn from 5 um fingers, and M1's 17.25 um fingers "
+    "miss:sized_input_device_matches_table: the tables are drawn from 5 um fingers, and M1's 17.25 um fingers "
     "differ from them by 3.2 to 4.1 % in gds (every corner) and 2.2 to 2.8 % in cgg (typ, fast)"))
 FINGER_WIDTH_MISSES = {("gds", corner) for corner in CORNERS} | {("cgg", "typ"), ("cgg", "fast")}
 QUANTITIES_AT_BIAS = ("vgs", "gm", "gds", "cgg")

@@ -102,8 +102,9 @@ def test_each_switch_meets_its_target_at_its_worst_corner(sizes):
 
 
 def test_charge_path_targets_by_hand(sizes, tables):
-    # 5 % of tau shared by the unit REF switch (with one unit) and the summing switch (with Cs)
-    tau = sizes["predicted"][sizes["binding"]["error_pct"]]["tau_ns"]
+    # 5 % of the OTA's tau (without the switches) shared by the unit REF switch (with one unit) and
+    # the summing switch (with Cs)
+    tau = sizes["predicted"][sizes["binding"]["error_pct"]]["tau_ota_ns"]
     side = sizes["capacitors"]["unit_side_um"]
     unit_pf = max(t.cmim_ff(side, side) for t in tables.values()) * 1e-3
     switches = sizes["integrator"]["switches"]

@@ -136,7 +136,7 @@ def test_patch_halves_the_cmfb_tails_alone(halved, netlists):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:kick_grows_with_cmfb_tail_halved: halving MC5 and MC6 leaves the redesigned reset loop at "
+    "miss:halved_cmfb_tails_grow: halving MC5 and MC6 leaves the redesigned reset loop at "
     "the fast corner without ringing, kick_ratio 0.012 against the growth the case asks"))
 def test_halved_cmfb_tails_grow(halved, tmp_path):
     figures = spice.bench(BENCH, "fast", halved, tmp_path)
@@ -250,7 +250,7 @@ def test_patch_delays_the_cmfb_sense_alone(delayed, netlists):
 
 # The halved tails above steady the loop, so a second weakness delays the CMFB's sense instead.
 @pytest.mark.xfail(strict=True, raises=(AssertionError, spice.SimulationError), reason=(
-    "miss:kick_grows_with_cmfb_sense_delayed: a 4 ns delay in the CMFB's sense leaves the redesigned "
+    "miss:delayed_cmfb_sense_grows: a 4 ns delay in the CMFB's sense leaves the redesigned "
     "reset loop at the fast corner stable, ringing at 22.8 ns and decaying to kick_ratio 3.1e-3; a "
     "10 ns delay grows (test_long_delayed_cmfb_sense_grows)"))
 def test_delayed_cmfb_sense_grows(delayed, tmp_path):

@@ -1,11 +1,12 @@
+import copy
 import math
 import re
 
 import numpy as np
 import pytest
 
-from leash import spice
-from conftest import ROOT
+from leash import sizing, spice
+from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_probe.sp"
 STATES = ["ph2", "ph1", "ph1_load", "reset"]
@@ -76,7 +77,7 @@ def test_bench_at_typ(probe):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:probe_outputs_near_vcmo_at_typ: the PH2 outputs sit 14.2 mV from VCMO at typ against "
+    "miss:outputs_near_vcmo_at_typ: the PH2 outputs sit 14.2 mV from VCMO at typ against "
     "the 10 mV this case allows: the 2/4 um sense pairs have about half the 2/2 um pairs' gm, so "
     "the loads' current error at rest moves the common mode twice as far (DR-23); the row "
     "ph2_output_distance holds 0.1 V"))
@@ -99,9 +100,10 @@ def test_bench_against_open_loop(probe, open_loop):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:probe_cm_crossing_against_open_loop: with the split-load CMFB the open loop's own T "
-    "crosses the PH2 common-mode unity about 1 % under the probe (7.60 against 7.67 MHz at typ), "
-    "outside the 1 % this case allows; the two-port margins still agree within 0.1 deg"))
+    "miss:cm_crossing_against_open_loop: with the split-load CMFB the open loop's own T crosses "
+    "the PH2 common-mode unity 1.0 % under the probe at typ (7.60 against 7.67 MHz), just outside "
+    "the 1 % this case allows, and came inside it on one sizing of the switches (30.56 against "
+    "29.04 um); the two-port margins agree within 0.1 deg"))
 def test_cm_crossing_against_open_loop(probe, open_loop):
     assert probe["fu_cm_ph2_hz"] == pytest.approx(open_loop["fu_cm_ph2_hz"], rel=0.01)
 
@@ -325,3 +327,29 @@ def test_output_distance_takes_the_larger_side(outp, outn, distance, tmp_path):
         ".end",
         ""])
     assert spice.run_printed(deck, tmp_path)["out_dist_v"] == pytest.approx(distance, abs=1e-9)
+
+
+# one load for the probe bench and the sizing's PH1-hold-with-load state
+
+def test_probe_takes_the_sizings_load():
+    from leash import gmid, spec
+    sizes = sizing.read_sizes(built_sizes())
+    caps = sizes["capacitors"]
+    typ = gmid.load(ROOT / "build" / "gmid", corners=["typ"])["typ"]
+    document = spec.read(ROOT / "specs" / "readout.toml")
+    by_hand = 0.31 * caps["unit_count"] * typ.cmim_ff(caps["unit_side_um"], caps["unit_side_um"]) * 1e-3
+    assert caps["load_pf"] == pytest.approx(by_hand, rel=1e-5)
+    levels = (ROOT / "build" / "survey" / "netlist" / "levels.spice").read_text()
+    assert re.findall(r"\bcload=(\S+)p\b", levels) == [f"{caps['load_pf']:.6g}"]
+    bench = (ROOT / "benches" / "integrator_probe.sp").read_text()
+    assert not re.search(r"^\s*\.param\b.*\bcload\s*=", bench, re.M | re.I)
+    assert ".csparam cload={cload}" in bench
+    # the prediction of PH1 hold with load moves with load_pf, and no other state does
+    doubled = copy.deepcopy(sizes)
+    doubled["capacitors"]["load_pf"] *= 2
+    one, two = (sizing.predict(s, typ, document, "survey", halved=False, ends=False, sense=False)
+                for s in (sizes, doubled))
+    assert two["cm_fu_ph1_load_mhz"] < 0.8 * one["cm_fu_ph1_load_mhz"]
+    assert two["diff_fu_ph1_load_mhz"] < 0.9 * one["diff_fu_ph1_load_mhz"]
+    for state in ("ph2", "ph1", "reset"):
+        assert two[f"cm_fu_{state}_mhz"] == one[f"cm_fu_{state}_mhz"]

@@ -232,6 +232,24 @@ def test_failed_run_fails(tmp_path):
         report.simulate(netlist, ["slow"], ["gain"], tmp_path / "runs", 156250.0, 1, log=lambda text: None)
 
 
+def test_a_run_is_kept_for_the_same_deck_only(tmp_path, monkeypatch):
+    # the gain stand-in of the bench tests: a real run first, then its figures from the folder
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text((CASES / "ota_gain_standin.spice").read_text())
+    folder = tmp_path / "run"
+    first = report.run_bench("gain", "typ", netlist, folder, 156250.0)
+    ran = []
+    monkeypatch.setattr(report.spice, "bench", lambda *args: ran.append(args) or {"dc_gain_db": -1.0})
+    assert report.run_bench("gain", "typ", netlist, folder, 156250.0) == first and not ran
+    # another corner, another netlist, or a garbled record runs again
+    assert report.run_bench("gain", "slow", netlist, folder, 156250.0) == {"dc_gain_db": -1.0}
+    netlist.write_text(netlist.read_text() + "* changed\n")
+    report.run_bench("gain", "slow", netlist, folder, 156250.0)
+    (folder / "figures.json").write_text("{garbled")
+    report.run_bench("gain", "slow", netlist, folder, 156250.0)
+    assert len(ran) == 3
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(report.ReportError, match="no such netlist"):
         report.simulate(tmp_path / "ota.spice", ["slow"], ["op"], tmp_path / "runs", 156250.0, 1)
@@ -310,10 +328,10 @@ def test_every_probe_figure_from_its_own_line(signoff_root):
         assert signed == pytest.approx(PROBE_STANDIN, rel=1e-9)
 
 
-# each loop state's predicted crossing within 45 % of the probe's, so that a factor of 2 either way
-# fails, and its margin within 15 deg
-@pytest.mark.parametrize("factor, fails", [(1.0, False), (1.44, False), (1.46, True), (2.0, True), (0.56, False),
-                                           (0.54, True), (0.5, True)])
+# each loop state's predicted crossing within 25 % of the probe's, so that a factor of 1.5 either
+# way fails, and its margin within 15 deg
+@pytest.mark.parametrize("factor, fails", [(1.0, False), (1.24, False), (1.26, True), (1.5, True), (0.76, False),
+                                           (0.74, True), (1 / 1.5, True)])
 def test_predicted_crossing_against_the_probe(signoff_root, limits, factor, fails):
     found = read_extracted(signoff_root, required=True)
     predicted = {"slow": {"cm_fu_ph1_mhz": 41.392339939 * factor}}
