@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all check tables loop sizes netlist gds report venv test clean
+.PHONY: all check tables loop sizes netlist gds report figures venv test clean
 
 all: check tables loop netlist gds report
 
@@ -59,6 +59,12 @@ build/%/netlist/ota.spice build/%/netlist/integrator.spice build/%/netlist/level
 build/%/gds/ota.gds: build/%/sizes.json leash/ota.py $(wildcard leash/layout/*.py)
 	@mkdir -p $(@D)/tmp
 	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/ota.py -rd sizes=build/$*/sizes.json -rd out=$@
+
+# the build's own figures as tables for the documents, committed under doc/figures; not part of
+# all, so that the tests compare the build with the committed tables
+figures: doc/figures/survey.rst doc/figures/slow_scan.rst
+doc/figures/%.rst: build/%/sizes.json build/%/loop.md build/%/netlist/ota.spice leash/figures.py
+	$(PYTHON) -m leash figures --config $*
 
 # predicted figures against the schematic (and the extracted netlist, once signoff has run)
 report: build/survey/report.md build/slow_scan/report.md

@@ -50,10 +50,10 @@ after 512 of warm-up, a coherent sine in bin 257 and a periodic Hann window, and
 from 20 Hz to fs/(2 OSR). One pass of the time loop carries every amplitude and every variant as
 a vector of lanes, so a report takes about 12 s on one core.
 
-The ideal loop peaks at 87.1 dB SQNR at -0.5 dBFS, beside the reference's 88 dB, which is never
-used as a pass mark. At the overload level of 0.9 the first integrator swings to 0.150 of full
-scale and the second to 0.165, and the first integrator's largest step in one cycle is 1.74 LSB,
-under the 2 LSB step of the settling bench.
+The ideal loop's peak SQNR (doc/figures, the loop's table) stands beside the reference's 88 dB,
+which is never used as a pass mark. build/CONFIG/loop.md gives the integrators' swing at the
+overload level of 0.9 and the first integrator's largest step in one cycle, under the 2 LSB step
+of the settling bench.
 
 The non-ideal runs give only the first integrator circuit effects: finite OTA gain as a leaky
 integrator, linear settling from an initial error of k steps (with slewing where the initial
@@ -62,34 +62,15 @@ two events of differential kT/C noise per cycle at 85 °C, and unit-capacitor mi
 kit's cap_cmim model (1 %·µm over the unit's side) with a fixed seed. The integrator is the
 sized one of build/CONFIG/sizes.json at the corner that binds its settling (slow), with its DC
 gain at the gain row's 60 dB rather than its predicted 71 dB, so that the loop shows the least
-gain the rows allow. At survey that is Cs = Cf = 0.623 pF, β = 0.476, C_L,eff = 0.407 pF,
-gm = 229 µS and a 24 µA tail, which gives τ = 3.92 ns with 5 % for the PH2 switches and
-k = 1.73 from the capacitors.
-
-.. list-table:: SNDR at 0.9 of full scale, survey (``make`` at commit e35a8b5)
-   :header-rows: 1
-
-   * - Non-ideality
-     - SNDR
-   * - none
-     - 87.1 dB
-   * - finite DC gain (60 dB)
-     - 87.5 dB
-   * - settling and slewing
-     - 86.8 dB
-   * - kT/C noise
-     - 83.6 dB
-   * - unit mismatch
-     - 77.2 dB
-   * - all four
-     - 76.7 dB
+gain the rows allow. Its capacitors, β, τ and k, the SNDR of each non-ideality alone and of all
+four, and the borrow study are in doc/figures/survey.rst and doc/figures/slow_scan.rst, which
+``make figures`` writes from the build (tests/test_figures.py fails when they differ from it).
 
 Mismatch of the 16 units dominates. D[15:0] takes the units in thermometer order, so the DAC's
 static error reaches the output unshaped as harmonics. DWA, which would shape it, belongs to the
-next release. The larger units of the sized integrator (39 fF rather than 25 fF) match better
-than the estimate's, which is worth about 1.7 dB. With this OTA the borrow hardly moves the SNDR:
-the error of a 2 LSB step falls from 0.010 % at zero borrow to 0.0030 % at 0.12 and 0.0017 % at
-0.18, and settling alone costs nothing measurable at any of them. The borrow matters for the
+next release. The sized integrator's units are larger than the survey estimate's 25 fF and
+match better. With this OTA the borrow hardly moves the SNDR: the error of a 2 LSB step falls
+with the borrow, and settling alone costs nothing measurable at any of them (the borrow table). The borrow matters for the
 settling row and for the clock invariant, which fails at zero borrow, more than for the loop's
 SNDR. Slow-scan, with four times the time, settles fully at every borrow.
 
@@ -231,11 +212,12 @@ no differential signal (the load gates sit at VBP and at the CMFB node). Each cr
 the single-pole gain, rolled off further by those poles, falls to 1, and the margin is 90° less
 the poles' lag there. In the common mode the tail node follows the inputs and bootstraps the
 pair's gate-source capacitance, though not wholly at the crossings: half the pair's cgg counts,
-a share set from the sign-off's probe run at commit c23c1ed, on which it put every state's
-crossing within 15 % and its margin within 5° (none of it, or all of it, put PH1 hold's crossing
-at the fast corner 39 % low or 78 % high). The step takes, of the CMFB units (4/2, 2/1 and
+a share set from the sign-off's probe run at commit c23c1ed (none of it, or all of it, put PH1
+hold's crossing at the fast corner 39 % low or 78 % high). In the CI run at commit e56e173 the
+common-mode predictions lie within 13 % of the probe's crossings and within 9° of its margins,
+reset's margin the farthest (70.8° predicted against 79.7° at slow). The step takes, of the CMFB units (4/2, 2/1 and
 2/0.5 µm, each used twice on each side at survey and once at slow-scan) and the CMFB pairs (4/1
-down to 1/4 µm), the quietest unit and the strongest pair whose poles lag at most 23° at the
+down to 1/4 µm, the longer ones added for the sense range), the quietest unit and the strongest pair whose poles lag at most 23° at the
 highest crossing of any state at every corner, 7° inside the 30° budget (DR-19), whose PH2
 crossing puts 1.5 of the loop's time constants into the settling window at every corner (6.0
 MHz at survey), so that the common-mode kick at the start of PH2 has died down by the window's
@@ -273,7 +255,8 @@ the two within 10 %, and tests/test_benches.py within 3 % at typ.
 
 .. list-table:: Sense range on each side against the swing row's single-ended swing (0.30 V at
    1.2 Vppd, 0.375 V at the 1.5 Vppd aim). Predicted from the tables; measured by
-   benches/ota_sense.sp on the schematic
+   benches/ota_sense.sp on the schematic (the 2/4 µm pairs in the report of the CI run at commit
+   e56e173, the 2/2 µm pairs in leash's own runs of commit 4cec52a's sizes)
    :header-rows: 1
 
    * - Sense pairs
@@ -396,7 +379,7 @@ the corner where the figure is worst:
 1. Cs per side starts from the noise invariant (0.358 pF at 85 °C), 16 square unit cap_cmim,
    and grows in 0.25 µm steps of the unit's side. Cf equals Cs.
 2. The pair's gate area is the least, for each pair length from 0.6 µm to 3 µm, whose
-   predicted in-band noise meets 85 % of the noise row. The prediction uses the noise bench's own
+   predicted in-band noise meets 80 % of the noise row (NOISE_MARGIN). The prediction uses the noise bench's own
    terms: the OTA's input-referred noise from the tables' sid and sfl (both pair devices and both
    PMOS loads, each load's VBP part and CMFB unit), times the noise gain (Cs + Cf + Cp)/Cs, added
    in power to 2n kT/(Cs OSR) with n = 2 at the corner's temperature and capacitor corner. Flicker
@@ -442,57 +425,16 @@ sizes.json holds every device with its nets, the capacitors, each corner's predi
 and the binding corners. Every size is on the 5 nm grid and inside the model and PCell ranges
 (``leash.grid``).
 
-.. list-table:: The sized OTA (``make`` at commit 7afe989)
-   :header-rows: 1
+The sized OTA and integrator of each configuration, with each corner's predicted figures, are in
+doc/figures/survey.rst and doc/figures/slow_scan.rst.
 
-   * - Figure
-     - Survey
-     - Slow-scan
-   * - Unit capacitor, Cs per side (slow)
-     - 4.31 µm square, 0.502 pF
-     - 4.56 µm square, 0.561 pF
-   * - Input pair
-     - 69.0 µm / 1.0 µm, 4 fingers (69.0 µm²)
-     - 46.0 µm / 1.5 µm, 4 fingers (69.0 µm²)
-   * - Tail, cascodes
-     - 25 µA, L = 0.5 µm
-     - 10 µA, L = 0.5 µm
-   * - CMFB units per side, CMFB pair, VBNC diode
-     - 2 × 2/1 µm, pair 2/2 µm, MB4 2/2 µm
-     - 1 × 2/1 µm, pair 2/1 µm, MB4 2/3 µm
-   * - VCMI, VCMO
-     - 1.20 V, 1.40 V
-     - 1.24 V, 1.30 V
-   * - Quiescent current, worst (fast)
-     - 47.1 µA
-     - 27.6 µA
-   * - DC gain at VCMI, worst
-     - 71.1 dB (slow)
-     - 72.9 dB (slow)
-   * - DC gain, lower of VCMI ± 0.25 V, worst
-     - 65.0 dB (slow)
-     - 66.4 dB (slow)
-   * - In-band noise at the integrator's input, worst (slow)
-     - 49.3 µVrms (kT/C 35.1 µVrms, OTA 15.2 µVrms × 2.27)
-     - 51.0 µVrms (kT/C 33.2 µVrms, OTA 17.2 µVrms × 2.25)
-   * - τ, k and error after the window, worst (slow)
-     - 4.03 ns, 1.61, 0.0086 %
-     - 10.72 ns, 1.64, under 0.0001 %
-   * - Step 7: least differential margin; common-mode lag at the highest crossing; least PH2 common-mode crossing
-     - differential 67.7°, common-mode lag 22.5°, PH2 common-mode crossing 9.0 MHz
-     - differential 74.3°, common-mode lag 20.3°, PH2 common-mode crossing 7.6 MHz
-   * - Halved pair: gain (lower of VCMI ± 0.25 V) and error, slow
-     - 65.0 dB, 0.025 %
-     - 66.6 dB, under 0.001 %
-
-The pair is large (69.0 µm² at 1.0 µm): the noise row, with the kT/C term of
-the smallest Cs that the search allows and the noise step aiming at 80 % of the row, asks for
-little flicker noise, and the predicted differential margin of 65° in PH1 hold and reset, where
-the crossing is three to four times PH2's, asks for a pair of moderate gm/ID. The halved pair's
-gain at the two input common-mode ends lies within 0.1 dB of the clean one's (survey, slow,
-predicted 65.0 dB both), so the gain entry of the planted input-pair fault cannot catch it
-(DR-9); its predicted
-settling error at the slow corner, 0.025 %, is under the 0.05 % row too. The report runs the
+The pair is large: the noise row, with the kT/C term of the smallest Cs that the search allows
+and the noise step aiming at 80 % of the row, asks for little flicker noise, and the predicted
+differential margin of 65° in PH1 hold and reset, where the crossing is three to four times
+PH2's, asks for a pair of moderate gm/ID. The halved pair's predicted gain at the two input
+common-mode ends stays above the row, so the gain entry of the planted input-pair fault cannot
+catch it (DR-9); its predicted settling error at the slow corner is under the 0.05 % row too
+(sizes.json, halved_dc_gain_db and halved_error_pct). The report runs the
 gain bench on the halved pair's schematic and holds the prediction to it within 3 dB.
 
 First integrator
@@ -509,9 +451,8 @@ switches, and one gating block serves a bit's P and N units. D high takes the P 
 the N unit to REFN. The summing node of the INP side drives the OTA's INN input, so that its
 output OTAP comes back through Cf to the same node. A reset switch lies across each Cf; only
 PH1's complement is made inside the cell, because every other switch is NMOS or gated. The cell
-has 424 transistors, 34 cap_cmim and one ota subcircuit (447 transistors with the OTA's 23), with
-no element other than sg13_hv_nmos, sg13_hv_pmos, cap_cmim and the ota subcircuit (survey
-netlist at commit c07deb6).
+has no element other than sg13_hv_nmos, sg13_hv_pmos, cap_cmim and the ota subcircuit; the
+device counts are in doc/figures.
 
 The sizing (``leash.integrator.size_switches``) gives each switch the largest on-resistance
 that its time-constant target allows, read from the tables at VDS = 50 mV over the voltages
@@ -530,47 +471,9 @@ conducts, never rises above VCMO, and a PMOS half would put an NWell junction on
 node, whose leakage shot noise the static noise bench integrates on Cf (2 × 19 µVrms of output
 noise at the slow corner in a trial with a CMOS reset switch).
 
-.. list-table:: Switches of the survey integrator (``make`` at commit 7afe989); all 0.45 µm long
-   :header-rows: 1
-
-   * - Switch
-     - Width
-     - Passes (slow)
-     - On-resistance, worst corner
-     - Target
-   * - Reference, per unit (CMOS)
-     - 2.285 µm NMOS, 4.565 µm PMOS
-     - 1.12 V to 2.12 V
-     - 3.21 kΩ (slow)
-     - 3.21 kΩ, 2.5 % of τ with one unit
-   * - Summing node, per side (NMOS, PH2E)
-     - 31.22 µm in 7 fingers
-     - 0.96 V to 1.46 V
-     - 201 Ω (slow)
-     - 201 Ω, 2.5 % of τ with Cs
-   * - Input, per unit (CMOS)
-     - 0.5 µm NMOS, 1.0 µm PMOS (least width)
-     - 0.87 V to 1.87 V
-     - 14.39 kΩ (slow)
-     - 68.78 kΩ
-   * - Top plates to VCMI (NMOS, PH1E)
-     - 31.22 µm in 7 fingers, the summing switch's width
-     - 1.21 V
-     - 134 Ω (slow)
-     - 4.30 kΩ
-   * - Reset (NMOS)
-     - 0.65 µm
-     - 0.96 V to 1.40 V
-     - 8.57 kΩ (slow)
-     - 8.60 kΩ
-   * - Gating gates, phase inverters
-     - 0.5 and 1.0 µm; 2 and 4 µm
-     -
-     -
-     -
-
-With the switches' drain capacitance on the summing node, Cp grows from 138 fF to 156 fF at slow
-and the predicted τ from 4.03 ns to 4.13 ns (k 1.60, error 0.0108 % after 40 ns).
+Every switch is 0.45 µm long. Their widths, the levels each passes, their on-resistance at the
+worst corner against its target, and Cp and τ with and without the switches' capacitance are in
+doc/figures.
 
 The column that drives INP and INN is not built yet, so the sizing estimates its reset level at
 each corner: an NMOS follower at gm/ID = 10 and L = 0.45 µm, its gate at VDD after the PMOS
@@ -595,7 +498,13 @@ within the noise tolerance, to the sign-off's input_noise row, which runs the in
 bench on its schematic, once ``signoff run`` has left its report (``--extracted``). The other
 integrator figures (τ, error, kT/C and the halved pair's error) are printed as "not compared":
 the report does not run the integrator benches itself, and their figures stand beside the
-predictions under Results.
+predictions under Results. The swing is held with the common mode held at VCMO (the swing
+bench with cm_hold=1) against the sizing's swing at the common mode's rest level; the matched
+OTA's own swing, which the sign-off's swing row reads, rises with the common mode past the
+sense range and is printed, not compared (miss:nominal_swing_against_the_bench; DR-23). The
+sense range is held to benches/ota_sense.sp within 10 %. Each schematic run keeps its figures
+in its folder with a digest of its deck, netlist and levels, and a run of the same deck takes
+them from there, so the report against the extracted OTA repeats none of make's runs.
 
 The OTA's noise bench (benches/ota_noise.sp) serves the report only: it is the gain bench with
 a .noise analysis from the differential output to the input, integrated from 20 Hz to the
@@ -643,7 +552,18 @@ that ngspice uses each value where it should).
        above 60 dB; 0.1 V strides from zero on each side, then five halvings (3 mV). A side
        whose gain holds to 2.5 V voids the run. Each step's
        operating point starts from a nearby solved one (.nodeset on every net of the OTA and the
-       servo), which takes it from 500 to 1300 Newton iterations to about twenty
+       servo), which takes it from 500 to 1300 Newton iterations to about twenty. Each step
+       prints its outputs, their common mode and the CMFB node; cm_drop_v, cm_rise_v and
+       cm_departure_v are the common mode's largest fall, rise and either over the steps inside
+       the swing, and the project's rows output_cm_drop and output_cm_drop_mc hold the fall to
+       0.08 V (DR-23). With cm_hold=1, which the report sets, a 1 mS servo holds the common
+       mode at VCMO
+   * - sense
+     - benches/ota_sense.sp
+     - sense_range_v, the CMFB sense pairs' range on each side: SENP and SENN at VCMO ± x with
+       one volt of AC common mode on both and the outputs held at VCMO, x in 10 mV steps until
+       the CMFB node's AC falls to a quarter of its value at x = 0 (no specification row; the
+       report's)
    * - ota_supply
      - benches/ota_supply.sp
      - iq_ua, the OTA's current from VDD plus IBIAS (no specification row; the report's)
@@ -673,7 +593,8 @@ that ngspice uses each value where it should).
    * - probe
      - benches/integrator_probe.sp
      - pm_diff_deg and pm_cm_deg, the lowest of four states' margins by Tian's double injection
-       (PH2; PH1 hold without and with 0.176 pF, 0.31 Cs, on each output; reset with PH1), each
+       (PH2; PH1 hold without and with the second stage's load, cload of levels.spice, 0.31 Cs at
+       typ, on each output; reset with PH1), each
        state's margin, its crossing and its number of unity crossings; out_dist_v, the larger
        distance of OUTP and OUTN from VCMO in the PH2 state's operating point. The phase is
        unwrapped from 10 Hz and never reduced; a crossing's margin is 180° less the phase's
@@ -723,15 +644,13 @@ when they are built.
 Results
 -------
 
-The figures below are from ``signoff run signoff/integrator_survey.toml`` at commit 7afe989,
-run in the working tree of this machine (the clean-clone CI run is in doc/ci_cost.rst). The OTA's
-rows are judged on Magic's extracted netlist with R and C (parasitics = "rc"). The integrator has
-no layout yet, so its rows are judged on its schematic, and each stands in signoff/pending until
-the layout exists. Note that a bench's netlist holds only the cells that it names, so the
-integrator benches run the integrator's schematic with the OTA's schematic inside it, not the
-extracted OTA (the cells file of each run in build/signoff/integrator_survey/spec shows it).
-Every row holds at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples
-at the typical corner.
+The figures below are from ``signoff run signoff/integrator_survey.toml`` in the clean-clone CI
+run at commit e56e173 (doc/ci_cost.rst). The OTA's rows are judged on Magic's extracted netlist
+with R and C (parasitics = "rc"). The integrator has no layout yet, so its rows are judged on its
+schematic, and each stands in signoff/pending until the layout exists. A bench's netlist holds
+only the cells that it names, so the integrator benches run the integrator's schematic with the
+OTA's schematic inside it, not the extracted OTA. Every row holds at the typical, slow and fast
+corners, and the _mc rows over 20 mismatch samples at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -743,37 +662,42 @@ at the typical corner.
      - Verdict
    * - DC gain (lower of the two input common-mode ends)
      - at least 60 dB
-     - 66.7 dB (slow)
-     - 67.6 dB
+     - 67.5 dB (slow)
+     - 68.3 dB
      - met
    * - Linear output swing
      - at least 1.2 Vppd
-     - 2.84 Vppd (slow)
-     - 1.32 Vppd
+     - 2.97 Vppd (slow)
+     - 1.65 Vppd
+     - met
+   * - Output common mode's fall over the swing (project row)
+     - at most 0.08 V
+     - 0 V
+     - 0.049 V
      - met
    * - Quiescent current, integrator static in PH2
      - at most 60 µA
-     - 47.2 µA (fast)
-     - 48.1 µA
+     - 47.1 µA (fast)
+     - 48.0 µA
      - met on the schematic
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.0135 % (slow)
+     - 0.0223 % (fast)
      - no _mc row
      - met on the schematic
    * - Differential phase margin
      - at least 60°
-     - 66.0° (fast, reset)
-     - 66.6°
+     - 66.4° (fast, reset)
+     - 67.2°
      - met on the schematic
    * - Common-mode phase margin
      - at least 60°
-     - 68.4° (fast, PH1 hold)
-     - 69.7°
+     - 72.8° (fast, PH1 hold)
+     - 73.6°
      - met on the schematic
    * - In-band noise
      - at most 60 µVrms
-     - 57.6 µVrms (slow)
+     - 57.7 µVrms (slow)
      - no _mc row
      - met on the schematic
    * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA)
@@ -783,17 +707,17 @@ at the typical corner.
      - met
    * - PH2 outputs from VCMO (project row)
      - at most 0.1 V
-     - 10.2 mV (fast)
-     - 39.5 mV
+     - 13.8 mV (typ)
+     - 49.5 mV
      - met on the schematic
-   * - Pair, cascodes and tail beyond VDSsat in every probe state (project row)
+   * - Every device of the OTA beyond VDSsat in every probe state (project row)
      - at least 0.05 V
-     - 0.122 V (slow, reset)
-     - 0.119 V
+     - 0.084 V (slow, reset, the input pair)
+     - 0.077 V
      - met on the schematic
    * - Settled summing nodes inside the saturated input span (project row)
      - at least 0 V
-     - 0.022 V (fast)
+     - 0.025 V (fast)
      - no _mc row
      - met on the schematic
 
@@ -805,72 +729,60 @@ at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.0080 % / 0.0119 %
-     - 0.0095 % / 0.0135 %
-     - 0.0078 % / 0.0090 %
-   * - Predicted settling error, k·exp(-40 ns/τ)
-     - 0.0016 %
-     - 0.0108 %
-     - 0.0001 %
+     - 0.0147 % / 0.0214 %
+     - 0.0153 % / 0.0222 %
+     - 0.0152 % / 0.0223 %
    * - Summing nodes settled, lower / higher end (VCMI 1.20 V)
-     - 1.061 V / 1.471 V
-     - 1.022 V / 1.441 V
-     - 1.121 V / 1.519 V
+     - 1.059 V / 1.469 V
+     - 1.023 V / 1.441 V
+     - 1.116 V / 1.516 V
    * - Saturated input span of the summing nodes
      - 0.918 V to 1.518 V
-     - 0.946 V to 1.491 V
-     - 0.885 V to 1.541 V
+     - 0.947 V to 1.490 V
+     - 0.885 V to 1.542 V
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
      - 36.1; 32.7, 26.7; 48.7 µVrms
-     - 46.3; 34.3, 28.4; 57.6 µVrms
-     - 31.1; 30.0, 24.3; 43.3 µVrms
-   * - Noise margin against 60 µVrms
-     - 11.3 µVrms
-     - 2.4 µVrms
-     - 16.7 µVrms
-   * - kT/C by hand, 2n kT/(Cs OSR) on Cs alone
-     - 33.7 µVrms
-     - 35.1 µVrms
-     - 31.2 µVrms
+     - 46.4; 34.3, 28.4; 57.7 µVrms
+     - 29.8; 30.0, 24.3; 42.3 µVrms
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 83.8°, 67.5°, 78.9°, 66.6°
-     - 84.8°, 67.5°, 78.9°, 67.1°
-     - 82.7°, 67.4°, 78.8°, 66.0°
+     - 83.9°, 68.5°, 77.9°, 67.2°
+     - 84.9°, 68.5°, 77.9°, 67.9°
+     - 82.9°, 68.5°, 77.9°, 66.4°
    * - Differential crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 49, 170, 80, 170 MHz
-     - 41, 155, 73, 154 MHz
-     - 59, 187, 88, 188 MHz
+     - 48, 162, 87, 161 MHz
+     - 40, 147, 79, 145 MHz
+     - 58, 177, 96, 179 MHz
    * - Common-mode margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 83.0°, 70.4°, 82.6°, 75.6°
-     - 83.8°, 72.4°, 83.1°, 77.4°
-     - 82.1°, 68.4°, 82.1°, 73.5°
+     - 83.7°, 74.4°, 82.4°, 77.9°
+     - 84.5°, 76.0°, 83.0°, 79.7°
+     - 82.9°, 72.8°, 81.8°, 76.2°
    * - Common-mode crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 10.6, 32.2, 11.2, 28.2 MHz
-     - 8.5, 27.3, 9.7, 25.0 MHz
-     - 13.3, 38.1, 13.1, 32.5 MHz
-   * - Outputs from VCMO (1.40 V) in PH2
-     - 9.3 mV
-     - 7.8 mV
-     - 10.2 mV
-   * - Least |VDS| - VDSsat: PH2, PH1 hold, reset
-     - 0.286, 0.286, 0.144 V
-     - 0.259, 0.260, 0.122 V
-     - 0.313, 0.314, 0.164 V
-   * - Common-mode kick in reset (tests/test_kick.py, at 330f4d7)
-     - not run
-     - not run
-     - no ringing, kick_ratio 8.3e-4
+     - 7.7, 21.9, 9.3, 19.0 MHz
+     - 6.2, 18.8, 8.0, 16.8 MHz
+     - 9.5, 25.6, 10.7, 21.8 MHz
+   * - Outputs from VCMO (1.45 V) in PH2
+     - 13.8 mV
+     - 11.7 mV
+     - 13.6 mV
+   * - Least |VDS| - VDSsat of every device: PH2 and PH1 hold (the loads), reset (the pair)
+     - 0.151, 0.151, 0.105 V
+     - 0.150, 0.150, 0.084 V
+     - 0.152, 0.152, 0.125 V
 
-The settling error now matches the single-pole prediction at slow (0.88 and 1.25 times), where
-the row binds, and sits on a floor of about 0.008 % at typ and fast, where the prediction is
-lower: the common-mode kick at the start of PH2 (the outputs' common mode is pushed up by the
-summing nodes' common-mode step through Cf) decays with the common-mode loop's PH2 crossing, and
-the differential output follows it through the OTA's gain, which depends on the output common
-mode. With a common-mode loop of a 6.7 MHz PH2 crossing (fast) that floor was 0.064 % (DR-16);
-at 13 MHz it is under 0.01 %. It is listed (miss:settling_end_against_the_prediction). The
-noise row holds with 2.4 µVrms to spare at slow, where the sizing predicted 49.3 µVrms: its OTA
-term, 46.3 µVrms, is 1.34 times the sizing's OTA noise times its noise gain, and the same ratio
-at typ was 1.2 with the first design; the sizing's noise step therefore aims at 80 % of the row.
+The sizing's predictions beside these (doc/figures, and the report's table against the probe)
+hold every crossing of both loops within 15 %, the common-mode margins within 9° and the
+differential ones within 8°. The settling error sits on a floor of about 0.015 % to 0.022 % at
+every corner: the common-mode kick at the start of PH2 (the summing nodes' common-mode step
+through Cf) decays with the common-mode loop's PH2 crossing, 6.2 to 9.5 MHz since the sense pairs
+were lengthened (DR-23), and the differential output follows it through the OTA's gain, which
+depends on the output common mode. The single-pole prediction leaves that kick out, so it
+predicts the slow corner's -0.25 V end 1.7 times low and typ and fast far lower
+(miss:settling_end_against_the_prediction). The noise row holds with 2.3 µVrms to spare at
+slow; the OTA term there is 1.34 times the sizing's OTA noise times its noise gain, as with the
+first design, which is why the sizing's noise step aims at 80 % of the row. Over mismatch the
+swing's worst sample moved from 1.32 Vppd (commit 4cec52a) to 1.65 Vppd, and a run of 60 samples
+of seed 2027 on the schematic (``signoff sim`` of the swing bench at commit d2dddf9's design)
+gave 1.575 Vppd at worst (sample 20270040) and a common-mode fall of 0.052 V at worst.
 
-The OTA's layout measures 28.4 µm by 97.6 µm and passes the kit's DRC deck and LVS with
-29 devices; Magic extracts 239 fF of wiring.
+The OTA's layout measures 30.7 µm by 97.9 µm and passes the kit's DRC deck and LVS with 29
+devices; Magic extracts 236 fF of wiring capacitance (the same run).

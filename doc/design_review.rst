@@ -46,8 +46,10 @@ signoff/pending.
      - The integrator brings OTAP and OTAN out apart from OUTP and OUTN
        (tests/test_integrator.py::test_ports_match_the_design_and_the_signoff_configuration).
        The probe bench cuts both loops there; tests/test_probe.py::test_bench_against_open_loop
-       holds its PH2 margins against a loop opened with a 1 TH inductor (86.6° against 85.9°
-       differential, 25.1° against 22.4° common mode), and a swapped injection voids the run.
+       holds its PH2 margins against a loop opened with a 1 TH inductor (83.9° against 85.2°
+       differential, 83.7° against 84.9° common mode at typ, the probe and the open-loop deck
+       run by leash on the schematic at commit e56e173's design), and a swapped injection voids
+       the run.
    * - DR-3
      - Benches in the PH2 state with the summing nodes tied to VCMI through 1 GΩ left the OTA
        open-loop at DC, so about 82 % of mismatch samples railed their outputs, and the 1 GΩ path
@@ -69,10 +71,11 @@ signoff/pending.
      - high
      - Choose the pair's gate area from the flicker and thermal densities, iterate Cp and β, and
        never shrink it at slow-scan. The gm/ID sizing chose 69.0 µm² per device at 1.0 µm with
-       Cs = 0.50 pF, which predicts 49.3 µVrms at slow (survey); the bench reads 57.6 µVrms.
+       Cs = 0.50 pF, which predicts 50.2 µVrms at slow (survey); the bench reads 57.7 µVrms (CI
+       run at commit e56e173).
      - tests/test_gmid.py::test_inband_noise_matches_table holds one device's .noise against the
        tables' prediction (+3.1 %); the report holds the OTA's predicted noise against its .noise
-       bench at every corner (8 to 14 % high); tests/test_sizing.py::test_slow_scan_pair_area_at_
+       bench at every corner (0.4 to 0.8 % high in the CI run at commit e56e173); tests/test_sizing.py::test_slow_scan_pair_area_at_
        least_survey. The noise row runs on the integrator's schematic: 53.7 µVrms at worst (slow)
        in the clean-clone run at commit 4800b8d, against 60 µVrms.
    * - DR-5
@@ -98,16 +101,17 @@ signoff/pending.
      - benches/integrator_noise.sp reads kT/C twice in the static PH1 state, each time as the
        top plates less the mean of their bottom plates on a noiseless readout, and counts the
        larger. Its .noise term, every device of the cell and the bench resistors noisy from 1 Hz
-       to 100 GHz, is within 1 % of 4kT/(Cs·32) on Cs alone at every corner (30.0, 31.3 and
-       27.8 µVrms against 30.2, 31.5 and 28.0 at typ, slow and fast, the bench run alone at
-       commit 4faef4c), held within 10 % by tests/test_integrator_noise.py::test_ktc_noise_term_
+       to 100 GHz, lies 2.3 to 3.8 % under 4kT/(Cs·32) on Cs alone at every corner (32.7, 34.3
+       and 30.0 µVrms against 33.7, 35.1 and 31.2 at typ, slow and fast, the CI run at commit
+       e56e173), held within 10 % by tests/test_integrator_noise.py::test_ktc_noise_term_
        against_hand, where planted patches that read one side or count one event fail. The
        transient term is within 10 % of the hand value on the input port's capacitance (test_ktc_
-       tran_term_against_port_capacitance) but 16 to 19 % under it on Cs alone, because Rn also
+       tran_term_against_port_capacitance) but 19 to 22 % under it on Cs alone (26.7, 28.4 and
+       24.3 µVrms, the same run), because Rn also
        charges the bottom plates' parasitics and the switches' noise is not in a transient
        (miss:ktc_tran_term_against_hand in signoff/pending). With the larger term the input_noise row
-       read 56.3 µVrms at slow, not 53.7, on the first design; on the redesigned one it reads
-       57.6 µVrms (``signoff run`` at commit 7afe989).
+       read 56.3 µVrms at slow, not 53.7, on the first design; on today's it reads 57.7 µVrms (the
+       CI run at commit e56e173).
    * - DR-8
      - The prediction counted 5kT/(Cs OSR) while the bench measures the sampled kT/C terms plus
        .noise, so the report either fails everywhere or needs a tolerance too loose to catch a
@@ -128,15 +132,14 @@ signoff/pending.
      - The sizing predicts the halved pair's gain and error at each corner, the gain at both ends
        of the summing nodes' common mode as the gain bench reads it, and the report runs the gain
        bench on a schematic with the halved pair beside the clean one. The gain entry of the
-       fault (input_pair_halved_gain) does not catch: the halved pair measured 67.14, 65.87 and
-       67.62 dB at typ, slow and fast, all at the upper end (VCMI + 0.25 V), on its schematic
-       (``leash report`` at commit 7afe989) and 66.26 to 67.63 dB extracted (``signoff run`` at
-       7afe989), against a 60 dB row, so it stands in signoff/pending. The prediction at the two
-       ends reads 66.53, 65.03 and 67.23 dB, and the report holds it to the schematic within
-       3 dB. The settling entry
-       (input_pair_halved_settling) is in the configuration; its predicted error at slow is
-       0.029 %, under the 0.05 % row, and the clean design already misses the row at the fast
-       corner, so the entry has no passing item to turn.
+       fault (input_pair_halved_gain) does not catch: the halved pair measured 67.52, 66.62 and
+       67.72 dB extracted at typ, slow and fast, all at the upper end (VCMI + 0.25 V), in the CI
+       run at commit e56e173, against a 60 dB row, so it stands in signoff/pending. The
+       prediction at the two ends reads 67.21, 65.94 and 67.66 dB, and the report holds it to the
+       schematic within 3 dB. The settling entry (input_pair_halved_settling) is in the
+       configuration; its predicted error at slow is 0.0385 % and the bench reads 0.0334 %, both
+       under the 0.05 % row, while the clean design meets the row at every corner (0.0223 % at
+       worst, fast), so the entry has no passing item to turn either way.
    * - DR-10
      - An NMOS reset leaves the pixel node at 2.09 V at the slow corner, which pushes the
        follower into its least linear range.
@@ -238,8 +241,8 @@ in signoff/pending only for the integrator's missing layout.
        (test_decaying_ringing_against_hand and the cases just inside and just past 0.1).
      - Built. Each load is split into fixed units at VBP and two CMFB units (one at slow-scan)
        whose diodes are the CMFB's, sized by step 7 of the sizing (doc/design.rst, Common-mode
-       loop). Common-mode margins 68.4° (fast), 70.4° (typ) and 72.4° (slow) at the least state,
-       PH1 hold; 69.7° at worst over 20 samples. The kick in reset at the fast corner does not
+       loop). Common-mode margins 72.8° (fast), 74.4° (typ) and 76.0° (slow) at the least state,
+       PH1 hold; 73.6° at worst over 20 samples (the CI run at commit e56e173). The kick in reset at the fast corner does not
        ring: kick_ratio 8.3e-4 (tests/test_kick.py::test_kick_decays_in_reset, at 330f4d7). The
        planted loss of the compensation (tests/cases/cmfb_split_removed.patch: the long loads on
        the CMFB node, 4/1 µm CMFB pairs, 1/2 µm diodes) fails the kick test, kick_ratio 0.190,
@@ -292,10 +295,10 @@ in signoff/pending only for the integrator's missing layout.
      - Built. Step 8 of the sizing predicts each corner's span and settled levels from the tables,
        widens the span's top with the VBNC diode's length (MB4 2/2 µm), halves the tail's VDSsat
        with a 4 µm NMOS mirror unit, offsets part of the summing switch's charge with a top switch
-       as wide, and centres VCMI (1.20 V). Settled at 1.061 and 1.471 V (typ), 1.022 and 1.441 V
-       (slow), 1.121 and 1.519 V (fast), against spans of 0.918 to 1.518 V, 0.946 to 1.491 V and
-       0.885 to 1.541 V: 0.047, 0.049 and 0.022 V inside. The sizing predicted 1.085 to 1.502 V at
-       fast, 0.03 V under the bench at the top end.
+       as wide, and centres VCMI (1.20 V). In the CI run at commit e56e173: settled at 1.059 and
+       1.469 V (typ), 1.023 and 1.441 V (slow), 1.116 and 1.516 V (fast), against spans of 0.918
+       to 1.518 V, 0.947 to 1.490 V and 0.885 to 1.542 V: 0.049, 0.049 and 0.025 V inside. The
+       sizing predicted 1.085 to 1.486 V at fast, 0.030 V under the bench at the top end.
    * - DR-21
      - In reset the summing nodes sit at VCMO, so the pair is in triode and the reset margins
        describe a broken amplifier.
@@ -305,9 +308,10 @@ in signoff/pending only for the integrator's missing layout.
        and op_saturation_mc hold it at or above 0.05 V. It finds the devices by role from the
        ota subcircuit's connectivity, so it reads the schematic and an extracted netlist alike
        (tests/test_saturation.py, with a hand-written extracted-style stand-in).
-     - Built. VCMO lies inside every corner's span (1.40 V, step 8), so reset keeps the pair
-       saturated: least margin 0.122 V (slow, reset, M1), 0.144 V (typ), 0.164 V (fast); 0.119 V
-       at worst over 20 samples.
+     - Built. VCMO lies inside every corner's span (1.45 V, step 8), so reset keeps the pair
+       saturated: least margin 0.084 V (slow, reset, M1), 0.105 V (typ), 0.125 V (fast); 0.077 V
+       at worst over 20 samples (the CI run at commit e56e173, where the command holds every
+       device of the OTA since DR-23).
 
 Trials on the first OTA for DR-16, each on a copy of its netlist with the named devices changed
 by a script: CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°, PH2 33° to
@@ -409,9 +413,50 @@ Findings of the swing over mismatch
      - Built. Step 7 asks the sense range to cover 1.2 times the row's single-ended swing plus
        three sigma of the pair's VT offset with the sense tail saturated: 2/4 µm pairs (0.383 V
        at fast against 0.370 V), VCMO 1.45 V, and a 2/6 µm VBPC diode for 0.4 V across the
-       loads. On the schematic (``signoff sim`` of every bench, see doc/design.rst, Results): the
-       swing 1.59 Vppd at worst over the 20 samples and 1.575 Vppd over 60 samples of seed 2027
-       (sample 20270040), the common mode's fall 0.052 V at worst, every device 0.084 V beyond
-       VDSsat at least (slow, reset, the input pair; the fixed loads 0.15 V or more, 0.16 V at fast). The slower
-       common-mode loop doubles the settling error (0.030 % at fast against 0.05 %), and the
-       noise row reads 58.3 µVrms at slow against 60.
+       loads. In the CI run at commit e56e173 (doc/design.rst, Results): the swing 1.65 Vppd at
+       worst over the 20 samples on the extracted OTA, the common mode's fall 0.049 V at worst,
+       every device 0.084 V beyond VDSsat at least (slow, reset, the input pair; the fixed loads
+       0.15 V or more at every corner). On the schematic, 60 samples of seed 2027 gave 1.575
+       Vppd and 0.052 V at worst (sample 20270040). The slower common-mode loop raises the
+       settling error to 0.022 % (fast, against the 0.05 % row), and the noise row reads
+       57.7 µVrms at slow against 60.
+
+Repairs of the tests, the probe's load and the noise bench
+----------------------------------------------------------
+
+A reading of the tests with changes planted one at a time in a scratch copy, and of the
+documents against a clean clone's CI run, both at commit 4cec52a, found slips that no test
+caught. Each repair below names the command that now fails under its planted change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - ID
+     - Failing case
+     - Repair
+     - Planted change that now fails
+   * - DR-24
+     - The kick tests read the bench's own count of periods; the report's probe figures were
+       checked through the report's own table; step 8's worst swing over the corners had no
+       test; the probe bench hung 0.176 pF per side in PH1 hold with load while the sizing
+       predicted 0.31 Cs (0.142 pF); the predicted differential crossings sat 18 to 26 % above
+       the probe and the report allowed 45 %; the noise bench's operating points at the fast
+       corner fell back to ngspice's transient op, which left the summing nodes at 1.58 V
+       against 1.22 V.
+     - tests/test_kick.py holds five periods and computes its hand ratios from that count; every
+       probe figure of the report's stand-in is checked against its own line
+       (test_every_probe_figure_from_its_own_line); step 8's swing is
+       ``leash.integrator.level_swing``, the least corner, tested in both orders and on a choice
+       of VCMO; levels.spice gives the probe its load (cload) from sizes.json's load_pf, which the
+       prediction takes (tests/test_probe.py::test_probe_takes_the_sizings_load); the switches on
+       the summing node enter the differential loop's prediction (every crossing of both loops
+       within 15 % of the probe at every corner), and the report's crossing tolerance is 25 %;
+       the noise bench's DC path to the summing nodes is 10 G and 1 G, which pins them where the
+       circuit puts them and converges by gmin stepping at every corner (at fast the OTA term
+       31.6 µVrms before, 29.8 µVrms after, and the sum 43.6 against 42.3 µVrms; the bench on the
+       schematic, leash's own run).
+     - ``.param periods=1`` in benches/integrator_kick.sp: six kick tests fail. The PH2 and PH1
+       hold with load margins exchanged in leash/report.py's PROBE_FIGURES: the own-line test
+       fails. max in place of min in level_swing: four level tests fail. A ``.param cload`` of
+       the bench's own, or a load_pf that levels.spice does not carry: the load test fails.

@@ -38,6 +38,10 @@ def main(argv=None):
     reporting.add_argument("--bench", action="append", help="only this bench (op, gain, supply, swing, sense, "
                            "noise); may be repeated")
     reporting.add_argument("--jobs", type=int, default=None, help="simulations at a time, nproc by default")
+    figures = commands.add_parser("figures", help="writes doc/figures/CONFIG.rst from the build's sizes.json, "
+                                  "loop.json and netlists")
+    figures.add_argument("--config", required=True, choices=["survey", "slow_scan"])
+    figures.add_argument("--out", default=None)
     saturation = commands.add_parser("saturation", help="saturation margins of the OTA's pair, cascodes and tail "
                                      "in the probe bench's static states (states), or the saturated input span "
                                      "against the settling bench's summing-node levels (span); paths default to "
@@ -94,6 +98,13 @@ def main(argv=None):
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
             sizing.write_sizes(args.out or f"build/{args.config}/sizes.json", sizes)
+        elif args.command == "figures":
+            from leash import figures as generated
+            try:
+                print(generated.write(args.config, out=args.out or generated.ROOT / "doc" / "figures"))
+            except generated.FiguresError as error:
+                print(f"leash: {error}", file=sys.stderr)
+                return 1
         elif args.command == "netlist":
             from leash import netlist, sizing
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")

@@ -396,6 +396,17 @@ def write_report(document, name, out, sizes=None):
               in zip(budgets, fits, borrow_error, borrow_settling_sndr, borrow_sndr)]
     lines += ["", f"The PSD of the ideal and the non-ideal run at {AMPLITUDES_DBFS[peak]:g} dBFS is in loop_psd.png.", ""]
     (out / "loop.md").write_text("\n".join(lines))
+    # the figures that doc/figures takes (leash.figures)
+    (out / "loop.json").write_text(json.dumps({
+        "ideal_peak_db": round(float(ideal[peak]), 2), "ideal_peak_dbfs": AMPLITUDES_DBFS[peak],
+        "overload": loop["overload"],
+        "sndr_by_effect_db": [[", ".join(names[e] for e in EFFECTS if e in lane) or "none", round(float(x), 2)]
+                              for lane, x in zip(alone, alone_sndr)],
+        "borrow": [{"borrow": b.borrow, "integrate_ns": round(b.integrate_ns, 3), "clock": fit,
+                    "step_error_pct": float(f"{error * 100:.3g}"), "sndr_settling_db": round(float(x), 2),
+                    "sndr_all_db": round(float(y), 2)}
+                   for b, fit, error, x, y in zip(budgets, fits, borrow_error, borrow_settling_sndr, borrow_sndr)],
+    }, indent=1) + "\n")
 
     # PSD plot
     power = spectrum(np.vstack([v[peak], real_v[peak]]))

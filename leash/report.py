@@ -153,30 +153,28 @@ def band_edge_hz(document, config):
     return document["configuration"][config]["clock_hz"] / (2 * document["loop"]["osr"])
 
 
-def noise_deck(fband_hz, folder):
-    """The noise bench with its band edge set; returns the path of the rewritten deck."""
-    text = BENCHES["noise"].read_text()
-    pattern = re.compile(r"^\.param fband=\S+$", re.M)
+def rewritten_deck(bench, line, replacement, folder):
+    """A bench's deck with its one line `line` (a regular expression) replaced, written to folder;
+    returns its path."""
+    text = BENCHES[bench].read_text()
+    pattern = re.compile(rf"^{line}$", re.M)
     if len(pattern.findall(text)) != 1:
-        raise ReportError(f"{BENCHES['noise']}: expected one line '.param fband=...'")
+        raise ReportError(f"{BENCHES[bench]}: expected one line '{line}'")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "ota_noise.sp"
-    path.write_text(pattern.sub(f".param fband={fband_hz:.9g}", text))
+    path = folder / BENCHES[bench].name
+    path.write_text(pattern.sub(replacement, text))
     return path
+
+
+def noise_deck(fband_hz, folder):
+    """The noise bench with its band edge set; returns the path of the rewritten deck."""
+    return rewritten_deck("noise", r"\.param fband=\S+", f".param fband={fband_hz:.9g}", folder)
 
 
 def held_swing_deck(folder):
     """The swing bench with its common-mode servo on; returns the path of the rewritten deck."""
-    text = BENCHES["swing"].read_text()
-    pattern = re.compile(r"^\.param cm_hold=0$", re.M)
-    if len(pattern.findall(text)) != 1:
-        raise ReportError(f"{BENCHES['swing']}: expected one line '.param cm_hold=0'")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "ota_swing_held.sp"
-    path.write_text(pattern.sub(".param cm_hold=1", text))
-    return path
+    return rewritten_deck("swing", r"\.param cm_hold=0", ".param cm_hold=1", folder)
 
 
 def run_bench(bench, corner, netlist, folder, fband_hz, levels=None):

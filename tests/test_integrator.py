@@ -278,6 +278,19 @@ def test_settling_end_against_the_prediction(offset, settling_slow, sizes):
     assert predicted / 1.5 < settling_slow[offset] < predicted * 1.5
 
 
+# the same at typ and fast, where the common-mode kick's floor lies ten to a hundred times above
+# the single-pole prediction
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "miss:settling_end_against_the_prediction: at typ and fast the settling bench leaves 0.0214 % "
+    "and 0.0223 % against 0.0020 % and 0.0002 % predicted; the common-mode kick of PH2's start, "
+    "which the single-pole prediction leaves out, sets a floor at every corner"))
+@pytest.mark.parametrize("corner", ["typ", "fast"])
+def test_settling_end_against_the_prediction_at_typ_and_fast(corner, netlists, sizes, tmp_path):
+    predicted = sizes["integrator"]["predicted"][corner]["error_pct"]
+    figures = spice.bench(ROOT / "benches" / "integrator_settling.sp", corner, netlists, tmp_path / "run")
+    assert predicted / 1.5 < figures["error_40ns_pct"] < predicted * 1.5
+
+
 def standin_settling(tmp_path, offsets="0.25 -0.25", **params):
     """The settling bench run on the stand-in integrator of tests/cases, with its parameters set."""
     text = (ROOT / "benches" / "integrator_settling.sp").read_text()
