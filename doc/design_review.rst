@@ -245,10 +245,10 @@ in signoff/pending only for the integrator's missing layout.
        PH1 hold; 73.6° at worst over 20 samples (the CI run at commit e56e173). The kick in reset at the fast corner does not
        ring: kick_ratio 8.3e-4 (tests/test_kick.py::test_kick_decays_in_reset, at 330f4d7). The
        planted loss of the compensation (tests/cases/cmfb_split_removed.patch: the long loads on
-       the CMFB node, 4/1 µm CMFB pairs, 1/2 µm diodes) fails the kick test, kick_ratio 0.190,
-       and a CMFB sense delayed by 10 ns (tests/cases/cmfb_sense_delayed_long.patch) grows,
-       kick_ratio 3.66; the halved CMFB tails (0.012), the 4 ns delay (3.1e-3) and growth without
-       the compensation stay listed misses. The three arrangements tried are in the table below.
+       the CMFB node, 4/1 µm CMFB pairs, 1/2 µm diodes) fails the kick test, kick_ratio 0.223,
+       and a CMFB sense delayed by 10 ns (tests/cases/cmfb_sense_delayed_long.patch) grows; the
+       halved CMFB tails (0.056), the 4 ns delay (1.6e-5) and growth without the compensation stay
+       listed misses (leash's run of tests/test_kick.py at commit e8e3bb0's design). The three arrangements tried are in the table below.
    * - DR-17
      - The probe's margin arithmetic. Unreduced, 180° plus the phase at the first crossing read
        408° for a loop whose margin is 48°; reduced modulo 360° it passes T = 1000/(1 + s/p)^5,

@@ -66,7 +66,7 @@ def test_ktc_noise_term_against_hand(typical, netlists):
 # Rn charges Cs and its bottom plates' parasitics together, and the switches' own noise is not in
 # the transient, so the term reads under kT/Cs
 @pytest.mark.xfail(strict=True, reason=(
-    "miss:ktc_tran_term_against_hand: the transient kT/C term reads 16 to 19 % under 2n kT/(Cs OSR) on Cs alone; "
+    "miss:ktc_tran_term_against_hand: the transient kT/C term reads 19 to 22 % under 2n kT/(Cs OSR) on Cs alone; "
     "it is within 10 % of the hand value on the port's capacitance, which holds the bottom plates' parasitics"))
 def test_ktc_tran_term_against_hand(typical, netlists):
     hand = ktc_uvrms(sampling_capacitance_f(netlists[1], "typ"), "typ")

@@ -137,7 +137,7 @@ def test_patch_halves_the_cmfb_tails_alone(halved, netlists):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:halved_cmfb_tails_grow: halving MC5 and MC6 leaves the redesigned reset loop at "
-    "the fast corner without ringing, kick_ratio 0.012 against the growth the case asks"))
+    "the fast corner decaying, kick_ratio 0.056, against the growth the case asks"))
 def test_halved_cmfb_tails_grow(halved, tmp_path):
     figures = spice.bench(BENCH, "fast", halved, tmp_path)
     assert figures["kick_ratio"] > 1
@@ -171,8 +171,8 @@ def test_kick_test_fails_without_the_compensation(uncompensated):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:kick_grows_without_the_compensation: without the split load, with 4/1 um CMFB pairs and "
-    "1/2 um CMFB diodes, the reset loop at the fast corner rings at 17.6 ns and decays to kick_ratio "
-    "0.190 five periods on; it fails the kick test's 0.1 but does not grow"))
+    "1/2 um CMFB diodes, the reset loop at the fast corner decays to kick_ratio 0.223 five periods "
+    "on; it fails the kick test's 0.1 but does not grow"))
 def test_kick_grows_without_the_compensation(uncompensated):
     assert uncompensated["kick_ratio"] > 1
 
@@ -251,8 +251,8 @@ def test_patch_delays_the_cmfb_sense_alone(delayed, netlists):
 # The halved tails above steady the loop, so a second weakness delays the CMFB's sense instead.
 @pytest.mark.xfail(strict=True, raises=(AssertionError, spice.SimulationError), reason=(
     "miss:delayed_cmfb_sense_grows: a 4 ns delay in the CMFB's sense leaves the redesigned "
-    "reset loop at the fast corner stable, ringing at 22.8 ns and decaying to kick_ratio 3.1e-3; a "
-    "10 ns delay grows (test_long_delayed_cmfb_sense_grows)"))
+    "reset loop at the fast corner stable, decaying to kick_ratio 1.6e-5; a 10 ns delay grows "
+    "(test_long_delayed_cmfb_sense_grows)"))
 def test_delayed_cmfb_sense_grows(delayed, tmp_path):
     figures = spice.bench(BENCH, "fast", delayed, tmp_path)
     assert figures["kick_ratio"] > 1

@@ -353,3 +353,13 @@ def test_probe_takes_the_sizings_load():
     assert two["diff_fu_ph1_load_mhz"] < 0.9 * one["diff_fu_ph1_load_mhz"]
     for state in ("ph2", "ph1", "reset"):
         assert two[f"cm_fu_{state}_mhz"] == one[f"cm_fu_{state}_mhz"]
+
+
+def test_predicted_crossings_against_the_probe(probe):
+    # step 7's prediction of every state of both loops at typ within 20 % of the probe, which a
+    # second stage's load counted twice (38 % low in PH1 hold with load) fails
+    predicted = sizing.read_sizes(built_sizes())["predicted"]["typ"]
+    for loop in ("cm", "diff"):
+        for state in STATES:
+            assert predicted[f"{loop}_fu_{state}_mhz"] * 1e6 == pytest.approx(probe[f"fu_{loop}_{state}_hz"], rel=0.2), \
+                (loop, state)

@@ -25,7 +25,9 @@ On a fresh machine, from the repository's root:
 | `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, prints signoff/pending, then holds the report against the extracted OTA |
 
 `bash .ci/run` installs the Debian packages it needs and runs both, recording the time of each
-step.
+step. After a change to the sizing, `make figures` writes the build's own figures to
+doc/figures/, which the documents point at; the tests fail while the committed tables differ
+from the build.
 
 ## Tools
 
@@ -58,5 +60,5 @@ locked specification and are never edited here.
 | benches/ | ngspice decks of the OTA and of the integrator |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | views/ | committed views (none yet) |
-| doc/ | design description, design review table, CI cost |
+| doc/ | design description, design review table, CI cost, and the build's figures (doc/figures, generated) |
 | tests/ | pytest suites; tests/cases holds own inputs, tests/fixtures files taken from elsewhere, tests/faults the planted faults |
