@@ -11,28 +11,28 @@ their core time.
 Latest run
 ----------
 
-``bash .ci/run`` with an empty HOME on a clean clone of main at commit e56e173, on this 8-core
+``bash .ci/run`` with an empty HOME on a clean clone of main at commit 760024e, on this 8-core
 machine, the OTA extracted with R and C:
 
-.. list-table:: Steps of .ci/run at commit e56e173
+.. list-table:: Steps of .ci/run at commit 760024e
    :header-rows: 1
 
    * - Step
      - Wall time
      - Core-minutes
    * - make venv
-     - 32 s
-     - 0.5
+     - 41 s
+     - 0.7
    * - make all (tables, sizing of both configurations, loop, netlists, layout, report)
-     - 180 s
-     - 4.9
-   * - make test (pytest 491 s, spec 268 s and faults 384 s of wall time, then the report
+     - 160 s
+     - 4.3
+   * - make test (pytest 641 s, spec 270 s and faults 339 s of wall time, then the report
        against the extracted OTA)
-     - 1148 s
-     - 47.8
+     - 1255 s
+     - 49.4
    * - total
-     - 1360 s
-     - 53.2
+     - 1456 s
+     - 54.4
 
 .. list-table:: Spec rows by bench, the same run
    :header-rows: 1
@@ -42,34 +42,36 @@ machine, the OTA extracted with R and C:
      - Core-minutes
    * - probe (integrator schematic, 20 mismatch samples at typ)
      - 23
-     - 10.7
+     - 11.1
    * - settling, with its span script
      - 3
-     - 7.0
+     - 6.6
    * - swing (extracted OTA)
      - 23
-     - 4.6
+     - 4.4
    * - noise
      - 3
-     - 3.2
+     - 3.1
    * - saturation (the project's command)
      - 23
-     - 1.7
+     - 1.6
+   * - gain (extracted OTA)
+     - 23
+     - 1.5
    * - supply (integrator)
      - 23
      - 1.3
-   * - gain (extracted OTA)
-     - 23
-     - 1.2
    * - input_range, ota_supply
      - 6
      - 0.5
 
-pytest (671 tests and 34 expected failures) takes about 8 core-minutes in one process, and the
-faults, the halved input pair's sizing and its gain and settling rows among them, most of the
-rest. The run at commit 799bec0, before the sizing's sense-range search was made four times
-faster and before the report kept its schematic runs, took 68.5 core-minutes (build 8.7, test
-59.3), over the limit.
+pytest (678 tests and 36 expected failures) takes about 11 core-minutes in one process, of which
+the settling bench at typ and fast for the prediction's listed miss is about 3; the faults, the
+halved input pair's sizing and its gain and settling rows among them, take most of the rest.
+Earlier runs of this change: 68.5 core-minutes at commit 799bec0 (build 8.7, test 59.3), over
+the limit, before the sizing's sense-range search was made four times faster and before the
+report kept its schematic runs; 53.2 at e56e173; 56.5 at e8e3bb0, which added the settling
+test at typ and fast. Runs differ by a few core-minutes with the machine's other load.
 
 Tried and not adopted
 ---------------------
