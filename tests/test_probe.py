@@ -77,7 +77,7 @@ def test_bench_at_typ(probe):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:outputs_near_vcmo_at_typ: the PH2 outputs sit 14.2 mV from VCMO at typ against "
+    "miss:outputs_near_vcmo_at_typ: the PH2 outputs sit 13.8 mV from VCMO at typ against "
     "the 10 mV this case allows: the 2/4 um sense pairs have about half the 2/2 um pairs' gm, so "
     "the loads' current error at rest moves the common mode twice as far (DR-23); the row "
     "ph2_output_distance holds 0.1 V"))
@@ -102,8 +102,8 @@ def test_bench_against_open_loop(probe, open_loop):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "miss:cm_crossing_against_open_loop: with the split-load CMFB the open loop's own T crosses "
     "the PH2 common-mode unity 1.0 % under the probe at typ (7.60 against 7.67 MHz), just outside "
-    "the 1 % this case allows, and came inside it on one sizing of the switches (30.56 against "
-    "29.04 um); the two-port margins agree within 0.1 deg"))
+    "the 1 % this case allows; it came within it on a trial sizing with 29.04 um summing and top "
+    "switches against today's 30.56 um; the two-port margins agree within 0.1 deg"))
 def test_cm_crossing_against_open_loop(probe, open_loop):
     assert probe["fu_cm_ph2_hz"] == pytest.approx(open_loop["fu_cm_ph2_hz"], rel=0.01)
 
