@@ -53,6 +53,9 @@ def main(argv=None):
     saturation.add_argument("--dir", default=None, help="run folder; $SIGNOFF_DIR")
     saturation.add_argument("--log", default=None, help="for span, the settling bench's output; run.log in the "
                             "run folder")
+    guard = commands.add_parser("guard", help="guard-ring rule: each transistor in a closed, contacted tap ring "
+                                "tied to its supply, within the latch-up distance")
+    guard.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
 
     # check needs the standard library only, so that it runs before the venv exists
@@ -130,6 +133,22 @@ def main(argv=None):
                 saturation.main(args.action, args.header, args.netlist, args.dir, args.log)
             except (saturation.SaturationError, spice.SimulationError) as error:
                 print(f"leash: {error}", file=sys.stderr)
+                return 1
+        elif args.command == "guard":
+            from leash import guard as rings
+            failed = 0
+            for gds in args.gds:
+                try:
+                    devices = rings.check_guard_rings(gds)
+                    print(f"{gds}: every device in its guard ring ({len(devices)} checked)")
+                except rings.GuardError as error:
+                    failed += 1
+                    for violation in error.violations:
+                        print(f"{gds}: {violation}")
+                    if not error.violations:
+                        print(f"leash: {error}", file=sys.stderr)
+            if failed:
+                print(f"leash: {failed} of {len(args.gds)} layouts fail the guard-ring rule", file=sys.stderr)
                 return 1
     except (grid.GridError, spec.SpecError, invariants.InvariantError) as error:
         print(f"leash: {error}", file=sys.stderr)
