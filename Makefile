@@ -38,7 +38,7 @@ sizes: build/survey/sizes.json build/slow_scan/sizes.json
 netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
          build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice \
          build/survey/netlist/levels.spice build/slow_scan/netlist/levels.spice
-gds: build/survey/gds/ota.gds
+gds: build/survey/gds/ota.gds build/survey/gds/integrator.gds build/slow_scan/gds/ota.gds build/slow_scan/gds/integrator.gds
 
 SIZING := build/gmid/tables.done leash/sizing.py leash/settling.py leash/integrator.py leash/ota.py leash/grid.py \
           leash/gmid.py leash/states.py leash/__main__.py
@@ -56,9 +56,15 @@ build/%/netlist/ota.spice build/%/netlist/integrator.spice build/%/netlist/level
 # The kit's PCell library writes and deletes a fixed file in the temporary folder as it loads,
 # so two KLayout runs at once (the sign-off's planted faults build side by side) can remove it
 # under each other: each run gets a temporary folder of its own.
-build/%/gds/ota.gds: build/%/sizes.json leash/ota.py $(wildcard leash/layout/*.py)
+build/%/gds/ota.gds: build/%/sizes.json leash/ota.py leash/layout/ota.py leash/layout/draw.py
 	@mkdir -p $(@D)/tmp
 	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/ota.py -rd sizes=build/$*/sizes.json -rd out=$@
+
+# the integrator from its netlist, with the OTA's layout placed whole
+build/%/gds/integrator.gds: build/%/netlist/integrator.spice build/%/gds/ota.gds leash/layout/integrator.py \
+                            leash/layout/rows.py leash/layout/draw.py
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/integrator.py -rd netlist=$< -rd ota=build/$*/gds/ota.gds -rd out=$@
 
 # the build's own figures as tables for the documents, committed under doc/figures; not part of
 # all, so that the tests compare the build with the committed tables

@@ -59,10 +59,8 @@ def test_built_ota_passes():
     assert all(ring and distance <= 20 for _, ring, distance in devices)
 
 
-@pytest.mark.xfail(not INTEGRATOR.is_file(), reason="the integrator's layout is not drawn yet",
-                   raises=guard.GuardError, strict=True)
 def test_built_integrator_passes():
-    assert guard.check_guard_rings(INTEGRATOR)
+    assert guard.check_guard_rings(built(INTEGRATOR))
 
 
 @pytest.mark.parametrize("case, says", [

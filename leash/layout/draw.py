@@ -24,6 +24,14 @@ LAYERS = {
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 PIN = 2
 LABEL = 25
