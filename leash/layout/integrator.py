@@ -24,7 +24,7 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
 # capacitor array: rows of one net each, common-centroid in y, dummies all round
 PITCH = 12 * TRACK_PITCH            # Metal5 plates 5.51 um, M5.e 0.24 um apart
-ROW_PATTERN = ["CP", "CN", "FP", "FN", "FN", "FP", "CN", "CP"] * 2
+ROW_PATTERN = ["CN", "FN", "FN", "CN"] + ["CP", "FP", "FP", "CP"] * 2 + ["CN", "FN", "FN", "CN"]
 COLUMNS = 4
 PLATE = 600                         # the PCell's Metal5 beyond the MIM, MIM.c
 TOP_INSET = 265                     # the PCell's TopMetal1 inside the MIM
@@ -32,13 +32,17 @@ RING_EXTENSION = 1200               # dummy ring's Metal5 outside the plates, fo
 TOP_NETS = {"CP": "TP", "CN": "TN", "FP": "SUMP", "FN": "SUMN"}
 LINE_SLOTS = 11                     # Metal4 lines under one column
 
-# band over the array, from the bottom
-BAND = ["VSS", "VDD", "OUTP", "OUTN", "TP", "TN", "SUMP", "SUMN"]
+# band over the array and band under the OTA, from the bottom
+BAND = ["OUTP", "OUTN", "TP", "TN", "SUMP", "SUMN"]
+JOGS = ["VSS", "VDD", "OUTP", "OUTN", "SUMP", "SUMN"]
+# TopMetal2 collectors from the array's middle, each side's pair apart from the other's
+COLLECTORS = {"TP": -7000, "SUMP": -3000, "SUMN": 3000, "TN": 7000}
+# Cf rows' bottom plates reach the band through one Metal4 line each, in an outer column
+OUT_COLUMNS = {"OUTP": 1, "OUTN": COLUMNS}
 BAR_PITCH = 1000
 BAR_HEIGHT = 700                    # TopVia1 in Metal5, TV1.c
 TOP_PAD = 1900                      # TopMetal1 around TopVia2, TV2.c
 TOP_LINE = 2000                     # TopMetal2, TM2.a
-TOP_LINE_PITCH = 4200
 
 # OTA port: integrator net
 OTA_NETS = {"INP": "SUMN", "INN": "SUMP", "SENP": "OUTP", "SENN": "OUTN", "VSS": "VSS", "VDD": "VDD",
@@ -165,11 +169,6 @@ class Array:
         return pya.Box(x - PLATE, y - PLATE, right + self.side + PLATE, top + self.side + PLATE)
 
 
-def line(sheet, layer, x, first, second, width=TRACK):
-    """A vertical wire that ends WIRE_END past both of its vias."""
-    sheet.box(layer, x - width // 2, min(first, second) - WIRE_END, x + width // 2, max(first, second) + WIRE_END)
-
-
 def via3(sheet, x, y):
     sheet.square("Via3", x, y, 190)
 
@@ -181,7 +180,7 @@ def via4(sheet, x, y):
 
 
 def draw_array(sheet, array):
-    """Units, their top-plate bars and collectors, and the dummy ring.
+    """Units, their top-plate bars and collectors, the Cf rows' joined plates, and the dummy ring.
 
     Returns the TopMetal2 collectors as {net: (x, lowest TopVia2)}.
     """
@@ -193,16 +192,18 @@ def draw_array(sheet, array):
 
     # top plates: a TopMetal1 bar a row, a TopMetal2 collector a net
     middle = (array.mim(1, 1)[0] + array.mim(1, COLUMNS)[0] + array.side) // 2
-    collectors = {net: [middle + offset * TOP_LINE_PITCH // 2, None]
-                  for net, offset in (("TP", -3), ("SUMP", -1), ("SUMN", 1), ("TN", 3))}
+    collectors = {net: [middle + offset, None] for net, offset in COLLECTORS.items()}
     for row in range(1, array.rows - 1):
         left, y = array.mim(row, 1)
         right = array.mim(row, COLUMNS)[0] + array.side
         sheet.box("TopMetal1", left + TOP_INSET, y + TOP_INSET, right - TOP_INSET, y + array.side - TOP_INSET)
-        collector = collectors[array.units[(row, 1)][0]]
+        top, bottom = array.units[(row, 1)]
+        collector = collectors[top]
         centre = y + array.side // 2
         sheet.square("TopVia2", collector[0], centre, 900)
         collector[1] = centre if collector[1] is None else min(collector[1], centre)
+        if bottom in OUT_COLUMNS:
+            sheet.box("Metal5", left - PLATE, y - PLATE, right + PLATE, y + array.side + PLATE)
 
     # dummy ring: plates joined on Metal5, top plates on TopMetal1, shorted by TopVia1 outside the plates
     plates = array.plates
@@ -225,37 +226,44 @@ def draw_array(sheet, array):
     return {net: tuple(value) for net, value in collectors.items()}
 
 
-def line_slots(array, avoid):
-    """Metal4 slot of each bottom plate net in each column: Cs units first, then OUTP and OUTN
-    on slots that no wire leaving the band upwards takes."""
+def line_slots(array):
+    """Metal4 slot of each Cs unit's bottom plate in its column, in row order, and of the Cf rows'
+    line in its outer column, three slots past the last Cs line."""
     slots = {}
     for column in range(1, COLUMNS + 1):
         nets = [array.units[(row, column)][1] for row in range(1, array.rows - 1)]
-        singles = [net for net in nets if net not in ("OUTP", "OUTN")]
+        singles = [net for net in nets if net not in OUT_COLUMNS]
         for index, net in enumerate(singles):
             slots[(column, net)] = array.slot(column, index)
-        spare = [array.slot(column, index) for index in range(len(singles), LINE_SLOTS)]
-        spare = [x for x in spare if x not in avoid]
-        if len(spare) < 2:
-            raise ValueError(f"column {column}: no two slots for OUTP and OUTN")
-        slots[(column, "OUTP")], slots[(column, "OUTN")] = spare[-2], spare[-1]
+        for net, outer in OUT_COLUMNS.items():
+            if outer == column:
+                if len(singles) + 2 >= LINE_SLOTS:
+                    raise ValueError(f"column {column}: no slot for {net}")
+                slots[(column, net)] = array.slot(column, len(singles) + 2)
     return slots
 
 
 def read_ota(sheet, path):
-    """The OTA's layout as a subcell without its labels, and its port boxes."""
+    """The OTA's layout as a subcell without its labels, its port points and its trunks' lower ends."""
     source = pya.Layout()
     source.read(path)
     top = source.top_cell()
     cell = sheet.layout.create_cell("integrator_ota")
     cell.copy_tree(top)
+    metal3 = pya.Region(top.begin_shapes_rec(source.find_layer(30, 0))).merged()
     ports = {}
     for index in source.layer_indexes():
         info = source.get_info(index)
-        if info.datatype == 25:
-            for shape in top.shapes(index).each():
-                if shape.is_text():
-                    ports[shape.text.string] = shape.text.trans.disp
+        if info.datatype != 25:
+            continue
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            trunks = [polygon.bbox() for polygon in metal3.each() if polygon.bbox().contains(point)]
+            if info.layer != 30 or len(trunks) != 1:
+                raise ValueError(f"{path}: port {shape.text.string} is not on one Metal3 trunk")
+            ports[shape.text.string] = (point, trunks[0])
     for index in sheet.layout.layer_indexes():
         if sheet.layout.get_info(index).datatype in (2, 25):
             cell.shapes(index).clear()
@@ -270,6 +278,34 @@ def pin(sheet, name, metal, x, y):
     sheet.port(name, metal, pya.Box(x - TRACK // 2, y - PIN_LENGTH // 2, x + TRACK // 2, y + PIN_LENGTH // 2))
 
 
+def bars(names, bottom):
+    """y of each net's Metal5 bar in a band from bottom."""
+    return {net: bottom + BAR_HEIGHT // 2 + BAR_PITCH * index for index, net in enumerate(names)}
+
+
+def join(sheet, y, xs):
+    sheet.box("Metal5", min(xs) - 310, y - BAR_HEIGHT // 2, max(xs) + 310, y + BAR_HEIGHT // 2)
+
+
+class Wires:
+    """Vertical Metal4 wires, each named by its net, so that two nets on one x that overlap are caught."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+        self.drawn = []
+
+    def line(self, net, x, first, second):
+        low, high = min(first, second) - WIRE_END, max(first, second) + WIRE_END
+        self.sheet.box("Metal4", x - TRACK // 2, low, x + TRACK // 2, high)
+        self.drawn.append((net, x, low, high))
+
+    def check(self):
+        for index, (net, x, low, high) in enumerate(self.drawn):
+            for other, x2, low2, high2 in self.drawn[index + 1:]:
+                if other != net and abs(x - x2) < TRACK_PITCH and low < high2 + 300 and low2 < high + 300:
+                    raise ValueError(f"Metal4 wires of {net} and {other} meet at x = {x} nm")
+
+
 def main(netlist_path, ota_path, out_path):
     devices, capacitors = read_netlist(netlist_path)
     sheet = Sheet("integrator")
@@ -281,27 +317,16 @@ def main(netlist_path, ota_path, out_path):
     overall_left = array.plates.left - RING_EXTENSION
     overall_right = array.plates.right + RING_EXTENSION
     ota_x = overall_left + (overall_right - overall_left - ota_box.width()) // 2
-    offset = (ota_ports["INP"].x + ota_x) % TRACK_PITCH
-    ota_x -= offset
-    ota_x_of = {port: point.x + ota_x for port, point in ota_ports.items()}
-    upward = {OTA_NETS[port]: x for port, x in ota_x_of.items() if OTA_NETS[port] in BAND}
+    ota_x -= (ota_ports["INP"][0].x + ota_x) % TRACK_PITCH
 
-    # bottom-plate lines and the band's wires
-    slots = line_slots(array, set(upward.values()))
-    fixed_slices = {"VSS": 2 * TRACK_PITCH, "VDD": 4 * TRACK_PITCH}
+    # bottom-plate lines; the supplies run straight from the slices to the band under the OTA
+    slots = line_slots(array)
+    straight = {"VSS": 2 * TRACK_PITCH, "VDD": 4 * TRACK_PITCH}
+    fixed_slices = dict(straight)
     for (column, net), x in slots.items():
-        if net not in ("OUTP", "OUTN"):
+        if net not in OUT_COLUMNS:
             fixed_slices[net] = x
-    downward = {net: [x for (column, other), x in slots.items() if other == net] for net in ("OUTP", "OUTN")}
-    downward["VSS"] = [fixed_slices["VSS"]]
-    downward["VDD"] = [fixed_slices["VDD"]]
-    taken = {x for xs in downward.values() for x in xs} | set(upward.values())
-    collectors_x = {net: (array.mim(1, 1)[0] + array.mim(1, COLUMNS)[0] + array.side) // 2 + offset_ * TOP_LINE_PITCH // 2
-                    for net, offset_ in (("TP", -3), ("SUMP", -1), ("SUMN", 1), ("TN", 3))}
-    for net in ("TP", "TN"):
-        free = [TRACK_PITCH * index for index in range(1, width // TRACK_PITCH) if TRACK_PITCH * index not in taken]
-        upward[net] = min(free, key=lambda x: abs(x - collectors_x[net]))
-        taken.add(upward[net])
+    outs = {net: slots[(column, net)] for net, column in OUT_COLUMNS.items()}
 
     # unit slices, unit 0 nearest the array
     units = {}
@@ -321,38 +346,41 @@ def main(netlist_path, ota_path, out_path):
         x, low, _ = slice_trunks[net]
         pin(sheet, net, "Metal3", x, low + PIN_LENGTH // 2)
 
-    # capacitor array over the slices
+    # capacitor array over the slices, each Cs unit's line down to its slice's trunk
     array.bottom = slices_top + GAP + RING_EXTENSION + PLATE
     collectors = draw_array(sheet, array)
+    wires = Wires(sheet)
     for (row, column), (top, bottom) in array.units.items():
+        if bottom in OUT_COLUMNS:
+            continue
         x = slots[(column, bottom)]
         y = array.mim(row, column)[1] - PLATE // 2
-        via4(sheet, x, y)
-        if bottom in ("OUTP", "OUTN"):
-            continue
         _, _, high = slice_trunks[bottom]
+        via4(sheet, x, y)
         via3(sheet, x, high - WIRE_END)
-        line(sheet, "Metal4", x, high - WIRE_END, y)
+        wires.line(bottom, x, high - WIRE_END, y)
 
-    # band: a Metal5 bar a net, joining the wires from below to those going up
+    # top-plate, summing and reset switches over the band, their trunks clear of the lines through it
     band_bottom = array.plates.top + RING_EXTENSION + GAP
-    bar_y = {net: band_bottom + BAR_HEIGHT // 2 + BAR_PITCH * index for index, net in enumerate(BAND)}
-    reach = {net: [] for net in BAND}
-    for net in ("VSS", "VDD"):
-        x, _, high = slice_trunks[net]
-        via3(sheet, x, high - WIRE_END)
-        line(sheet, "Metal4", x, high - WIRE_END, bar_y[net])
+    bar_y = bars(BAND, band_bottom)
+    band_top = bar_y[BAND[-1]] + BAR_HEIGHT // 2 + GAP
+    top_regions = regions_of(sheet, top_devices, TOP_ORDER)
+    top_ports = ["VCMI", "PH1E", "PH2E", "RST"]
+    blocked = set(outs.values()) | set(straight.values())
+    top_trunks, switches_top = draw_regions(sheet, top_regions, width, band_top, top_ports + BAND,
+                                            {"VSS": straight["VSS"]}, blocked)
+    for net in top_ports:
+        x, _, high = top_trunks[net]
+        pin(sheet, net, "Metal3", x, high - PIN_LENGTH // 2)
+
+    # band: a Metal5 bar a net, from the Cf rows' lines and the collectors to the switches' trunks
+    for net, x in outs.items():
+        rows = [row for (row, column), (_, bottom) in array.units.items()
+                if bottom == net and column == OUT_COLUMNS[net]]
+        for row in rows:
+            via4(sheet, x, array.mim(row, 0)[1] - PLATE // 2)
+        wires.line(net, x, array.mim(min(rows), 0)[1] - PLATE // 2, bar_y[net])
         via4(sheet, x, bar_y[net])
-        reach[net].append(x)
-    # the dummy ring on VSS
-    via4(sheet, fixed_slices["VSS"], array.mim(0, 0)[1] + array.side // 2)
-    for (row, column), (top, bottom) in array.units.items():
-        if bottom in ("OUTP", "OUTN"):
-            x = slots[(column, bottom)]
-            line(sheet, "Metal4", x, array.mim(row, column)[1] - PLATE // 2, bar_y[bottom])
-            if x not in reach[bottom]:
-                via4(sheet, x, bar_y[bottom])
-                reach[bottom].append(x)
     for net, (x, lowest) in collectors.items():
         y = bar_y[net]
         sheet.box("TopMetal2", x - TOP_LINE // 2, lowest - TOP_LINE // 2, x + TOP_LINE // 2, y + TOP_LINE // 2)
@@ -360,45 +388,48 @@ def main(netlist_path, ota_path, out_path):
         sheet.square("TopMetal1", x, y, TOP_PAD)
         sheet.square("TopVia1", x, y, 420)
         sheet.square("Metal5", x, y, 620)
-        reach[net].append(x)
-    for net, x in upward.items():
-        via4(sheet, x, bar_y[net])
-        reach[net].append(x)
-    for net, xs in reach.items():
-        y = bar_y[net]
-        sheet.box("Metal5", min(xs) - 310, y - BAR_HEIGHT // 2, max(xs) + 310, y + BAR_HEIGHT // 2)
-    band_top = bar_y[BAND[-1]] + BAR_HEIGHT // 2 + GAP
-
-    # top-plate, summing and reset switches
-    top_regions = regions_of(sheet, top_devices, TOP_ORDER)
-    fixed_top = {net: upward[net] for net in ("VSS", "OUTP", "OUTN", "TP", "TN", "SUMP", "SUMN")}
-    top_ports = ["VCMI", "PH1E", "PH2E", "RST"]
-    top_trunks, switches_top = draw_regions(sheet, top_regions, width, band_top, top_ports, fixed_top)
-    for net in top_ports:
+    rising = {}
+    for net in BAND:
         x, _, high = top_trunks[net]
-        pin(sheet, net, "Metal3", x, high - PIN_LENGTH // 2)
+        rising[net] = x
+        via4(sheet, x, bar_y[net])
+        via3(sheet, x, high - WIRE_END)
+        join(sheet, bar_y[net], [outs[net] if net in outs else collectors[net][0], x])
+        if net in ("TP", "TN"):
+            wires.line(net, x, bar_y[net], high - WIRE_END)
+    for net in ("SUMP", "SUMN", "OUTP", "OUTN"):
+        pin(sheet, net, "Metal4", rising[net], band_top - GAP // 2)
 
-    # the OTA, placed whole, and the wires up to its ports
-    ota_y = switches_top + GAP - ota_box.bottom
+    # supplies straight up from the slices, through the switches' ring tie
+    for net, x in straight.items():
+        _, _, high = slice_trunks[net]
+        via3(sheet, x, high - WIRE_END)
+        rising[net] = x
+        bar_y[net] = high - WIRE_END
+    via4(sheet, straight["VSS"], array.mim(0, 0)[1] + array.side // 2)
+    via3(sheet, straight["VSS"], top_trunks["VSS"][2] - WIRE_END)
+
+    # band under the OTA: the OTA's trunks reached from their lower ends
+    jog_y = bars(JOGS, switches_top + GAP)
+    ota_y = jog_y[JOGS[-1]] + BAR_HEIGHT // 2 + GAP - ota_box.bottom
     sheet.place(ota_cell, pya.Trans(ota_x - ota_box.left, ota_y))
     for port, net in OTA_NETS.items():
-        x = ota_x_of[port] - ota_box.left
-        y = ota_ports[port].y + ota_y
-        via3(sheet, x, y)
-        if net in upward:
-            start = bar_y[net]
-            line(sheet, "Metal4", x, start, y)
-            if net in top_trunks:
-                via3(sheet, x, top_trunks[net][2] - WIRE_END)
-            if net in ("SUMP", "SUMN", "OUTP", "OUTN"):
-                pin(sheet, net, "Metal4", x, band_top - GAP // 2)
+        point, trunk = ota_ports[port]
+        x = point.x + ota_x - ota_box.left
+        if net in JOGS:
+            y = trunk.bottom + ota_y + WIRE_END
+            via3(sheet, x, y)
+            wires.line(net, x, jog_y[net], y)
+            via4(sheet, x, jog_y[net])
+            wires.line(net, rising[net], bar_y[net], jog_y[net])
+            via4(sheet, rising[net], jog_y[net])
+            join(sheet, jog_y[net], [x, rising[net]])
         else:
-            line(sheet, "Metal4", x, y - PIN_LENGTH // 2, y + PIN_LENGTH // 2)
+            y = point.y + ota_y
+            via3(sheet, x, y)
+            wires.line(net, x, y - PIN_LENGTH // 2, y + PIN_LENGTH // 2)
             pin(sheet, net, "Metal4", x, y)
-    for net in ("TP", "TN"):
-        x, _, high = top_trunks[net]
-        via3(sheet, x, high - WIRE_END)
-        line(sheet, "Metal4", x, bar_y[net], high - WIRE_END)
+    wires.check()
 
     origin = sheet.cell.bbox()
     sheet.cell.transform(pya.Trans(-origin.left, -origin.bottom))

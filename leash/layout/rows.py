@@ -104,10 +104,11 @@ def spans(regions):
     return found
 
 
-def assign_trunks(regions, width, ports, fixed):
+def assign_trunks(regions, width, ports, fixed, blocked=()):
     """x slot of each net that needs a trunk, with its span of channels (counted over all regions).
 
-    fixed maps a net to its x; every other trunk takes the free slot nearest the middle of its stubs.
+    fixed maps a net to its x; every other trunk takes the free slot, outside blocked, nearest the
+    middle of its stubs.
     """
     found = spans(regions)
     order = {}
@@ -128,6 +129,8 @@ def assign_trunks(regions, width, ports, fixed):
         first = min(channel for channel, _ in reach[net])
         last = max(channel for channel, _ in reach[net])
         free = [x for x in slots if all(x != other or last < low or first > high for other, low, high in taken)]
+        if net not in fixed:
+            free = [x for x in free if x not in blocked]
         if net in fixed:
             x = fixed[net]
             if x not in free:
@@ -214,7 +217,7 @@ def outer_margin(kind):
     return RING_GAP + TAP_WIDTH[kind] + (WELL_MARGIN if kind == "pmos" else 0)
 
 
-def draw_regions(sheet, regions, width, bottom, ports=(), fixed=None):
+def draw_regions(sheet, regions, width, bottom, ports=(), fixed=None, blocked=()):
     """Place, enclose and route the regions upwards from bottom.
 
     Returns the trunks as {net: (x, low, high)} in nm, and the top of the last ring or well.
@@ -222,7 +225,7 @@ def draw_regions(sheet, regions, width, bottom, ports=(), fixed=None):
     fixed = fixed or {}
     for region in regions:
         place_x(region, width)
-    trunks = assign_trunks(regions, width, ports, fixed)
+    trunks = assign_trunks(regions, width, ports, fixed, blocked)
     pack_tracks(regions, trunks)
 
     y = bottom
