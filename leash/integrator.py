@@ -13,6 +13,10 @@ from leash import clock, gmid, grid, settling, sizing, states
 PORTS = (["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMI", "VCMO", "IBIAS", "PH1", "PH1E", "PH2", "PH2E",
           "RST"] + [f"D{i}" for i in range(16)] + ["OTAP", "OTAN", "OUTP", "OUTN", "SUMP", "SUMN"])
 
+# the OTA's ports (leash.ota.PORTS) on the integrator's nets: each summing node drives the input
+# whose output comes back through its Cf
+OTA_NETS = ["VDD", "VSS", "SUMN", "SUMP", "OTAP", "OTAN", "OUTP", "OUTN", "VCMO", "IBIAS"]
+
 SWITCH_L_UM = 0.45              # both kinds, so that the halves of a CMOS switch inject alike
 PMOS_RATIO = 2.0                # PMOS over NMOS width in a CMOS switch
 LEAST_W_UM = 0.5

@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from leash import ota, spice
+from leash import integrator, ota, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE = ROOT / "benches" / "integrator_probe.sp"
@@ -141,12 +141,24 @@ def base_net(net):
     return net.split("__", 1)[0].upper()
 
 
+def ota_view(cells, source):
+    """The OTA's elements, the map from its nets to theirs, and whether it is a subcircuit: the ota
+    subcircuit, or else an integrator that extraction has flattened, whose OTA nets are XOTA_NET and
+    whose OTA ports are the integrator's own nets."""
+    if "ota" in cells:
+        return cells["ota"].elements, lambda net: net, True
+    if "integrator" in cells and not any(element.model == "ota" for element in cells["integrator"].elements):
+        ports = dict(zip(ota.PORTS, integrator.OTA_NETS))
+        return cells["integrator"].elements, lambda net: ports.get(net, f"XOTA_{net}"), False
+    raise SaturationError(f"{source}: no .subckt ota, and no flat integrator")
+
+
 def find_devices(cells, source, names=ROLE_DEVICES):
-    """Every finger of the named devices of leash.ota in the ota subcircuit, by role."""
-    if "ota" not in cells:
-        raise SaturationError(f"{source}: no .subckt ota")
+    """Every finger of the named devices of leash.ota in the ota subcircuit, or in the flat
+    extracted integrator, by role."""
+    elements, net_of, _ = ota_view(cells, source)
     found = {name: [] for name in names}
-    for element in cells["ota"].elements:
+    for element in elements:
         if element.model in cells:
             raise SaturationError(f"{source}:{element.line}: {element.name} is an instance of {element.model}; "
                                   "the ota subcircuit must be flat")
@@ -159,13 +171,15 @@ def find_devices(cells, source, names=ROLE_DEVICES):
         drain, gate, source_net, bulk = map(base_net, element.nodes)
         for name in names:
             want_kind, want_drain, want_gate, want_source, want_bulk, role = ota.DEVICES[name]
+            want_drain, want_gate, want_source, want_bulk = map(net_of, (want_drain, want_gate, want_source,
+                                                                         want_bulk))
             # an extracted finger may have its drain and source the other way round
             if (kind, gate, bulk) == (want_kind, want_gate, want_bulk) and \
                     {drain, source_net} == {want_drain, want_source}:
                 found[name].append(Device(name, role, element.name, element.model))
     missing = [f"{name} ({ota.DEVICES[name][5]})" for name, devices in found.items() if not devices]
     if missing:
-        raise SaturationError(f"{source}: the ota subcircuit has no {', '.join(missing)}")
+        raise SaturationError(f"{source}: the OTA has no {', '.join(missing)}")
     return [device for name in names for device in found[name]]
 
 
@@ -207,8 +221,9 @@ def circuit(netlist, probe=PROBE, names=ROLE_DEVICES):
     if "integrator" not in cells:
         raise SaturationError(f"{netlist}: no .subckt integrator")
     top = subcircuits(probe_circuit(probe), probe)[""]
-    path = (instance_of(top, "integrator", probe, "the probe bench") + "."
-            + instance_of(cells["integrator"], "ota", netlist, "the integrator"))
+    path = instance_of(top, "integrator", probe, "the probe bench")
+    if ota_view(cells, netlist)[2]:
+        path += "." + instance_of(cells["integrator"], "ota", netlist, "the integrator")
     return Circuit(Path(netlist), devices, path)
 
 

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from leash import ota, saturation, sizing, spice
+from leash import integrator, ota, saturation, sizing, spice
 from leash.__main__ import main as leash_main
 from conftest import ROOT, built_sizes
 
@@ -98,6 +98,51 @@ def test_first_definition_of_the_ota_holds(first, netlists, tmp_path):
     path.write_text("".join(parts) + integrator)
     expected = STANDIN_NAMES if first == "standin" else SCHEMATIC_NAMES
     assert by_role(saturation.circuit(path).devices) == expected
+
+
+def flat_integrator(tmp_path, drop=()):
+    """The stand-in's OTA flattened into an integrator as extraction leaves it: its inner nets
+    XOTA_NET in pieces, its ports on the integrator's nets, one switch beside it."""
+    ports = dict(zip(ota.PORTS, integrator.OTA_NETS))
+    lines = []
+    for line in STANDIN.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")) or words[0] in drop:
+            continue
+        if line.startswith("+"):
+            lines.append(line)
+            continue
+        nets = []
+        for net in words[1:5]:
+            base, _, piece = net.partition("__")
+            nets.append(ports.get(base.upper(), f"xota_{base}") + (f"__{piece}" if piece else ""))
+        lines.append(" ".join([words[0]] + nets + words[5:]))
+    path = tmp_path / "integrator.spice"
+    path.write_text(".subckt integrator " + " ".join(integrator.PORTS) + "\n" + "\n".join(lines)
+                    + "\nX99 tp__a_1_1t0 PH2E__label9xt0 SUMP__label3xt4 VSS sg13_hv_nmos w=4u l=0.45u\n"
+                    + ".ends integrator\n")
+    return path
+
+
+def test_finder_on_flat_extracted_integrator(tmp_path):
+    path = flat_integrator(tmp_path)
+    work = saturation.circuit(path)
+    assert by_role(work.devices) == STANDIN_NAMES
+    assert work.path == "xdut"
+    assert work.vectors()[:2] == ["@n.xdut.x0.nsg13_hv_nmos[vds]", "@n.xdut.x0.nsg13_hv_nmos[vdss]"]
+
+
+def test_flat_integrator_missing_a_role_fails(tmp_path):
+    path = flat_integrator(tmp_path, drop=("X8",))
+    with pytest.raises(saturation.SaturationError, match=r"has no M6 \(PMOS cascode\)$"):
+        saturation.circuit(path)
+
+
+def test_integrator_whose_ota_is_missing_fails(netlists, tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(netlists[1].read_text())
+    with pytest.raises(saturation.SaturationError, match="no .subckt ota, and no flat integrator"):
+        saturation.circuit(path)
 
 
 def test_standin_without_integrator_is_refused():
