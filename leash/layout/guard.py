@@ -41,6 +41,9 @@ CONTACT_GAP = 680
 DIAMOND = 0
 SQUARE = 2
 
+# side of the squares polygons are filed under for searches by box
+PITCH = 10000
+
 
 def um(value):
     return f"{value / 1000:.3f}"
@@ -69,6 +72,54 @@ def contour_distance(first, second):
     first, second = list(first), list(second)
     return min(min(edge.euclidian_distance(point) for edge in contour_edges(first) for point in second),
                min(edge.euclidian_distance(point) for edge in contour_edges(second) for point in first))
+
+
+class Grid:
+    """Polygons filed under the grid squares their boxes cover."""
+
+    def __init__(self, polygons):
+        self.polygons = list(polygons)
+        self.boxes = [polygon.bbox() for polygon in self.polygons]
+        self.squares = {}
+        for index, box in enumerate(self.boxes):
+            for square in self.covering(box):
+                self.squares.setdefault(square, []).append(index)
+
+    @staticmethod
+    def covering(box):
+        return [(x, y) for x in range(box.left // PITCH, box.right // PITCH + 1)
+                for y in range(box.bottom // PITCH, box.top // PITCH + 1)]
+
+    def near(self, box):
+        """Indices, in filing order, of the polygons whose boxes touch the box."""
+        squares = self.covering(box)
+        if len(squares) == 1:
+            found = self.squares.get(squares[0], ())
+        else:
+            found = sorted(set().union(*(self.squares.get(square, ()) for square in squares)))
+        return [index for index in found if self.boxes[index].touches(box)]
+
+    def touching(self, polygon):
+        """Indices of the polygons that overlap or touch the polygon, as Region.interacting finds them."""
+        return [index for index in self.near(polygon.bbox()) if self.polygons[index].touches(polygon)]
+
+
+class Nets:
+    """Conductor polygons, each as (level, index), joined into nets."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def root(self, node):
+        while self.parent.get(node, node) != node:
+            node = self.parent[node]
+        return node
+
+    def join(self, nodes):
+        roots = [self.root(node) for node in nodes]
+        for root in roots[1:]:
+            if root != roots[0]:
+                self.parent[root] = roots[0]
 
 
 class Device:
@@ -183,22 +234,25 @@ def flat(layout, top, layer):
 
 def find_devices(layout, top, activ, nwell, channels):
     """Devices by the Activ polygon their channels lie in, each named after the cell drawing most of it."""
-    drawn = []
+    cells, pieces = [], []
     index = layout.find_layer(*ACTIV)
     shapes = top.begin_shapes_rec(index)
     while not shapes.at_end():
         polygon = shapes.shape().polygon
         if polygon is not None:
-            drawn.append((shapes.cell().basic_name(), polygon.transformed(shapes.trans())))
+            cells.append(shapes.cell().basic_name())
+            pieces.append(polygon.transformed(shapes.trans()))
         shapes.next()
+    drawn = Grid(pieces)
 
     devices = []
     for polygon in activ.interacting(channels).each():
         region = pya.Region(polygon)
         areas = {}
-        for cell, piece in drawn:
+        for index in drawn.near(polygon.bbox()):
+            piece = pieces[index]
             if piece.bbox().overlaps(polygon.bbox()):
-                areas[cell] = areas.get(cell, 0) + (region & pya.Region(piece)).area()
+                areas[cells[index]] = areas.get(cells[index], 0) + (region & pya.Region(piece)).area()
         cell = max(areas, key=lambda cell: areas[cell])
         kind = "nmos" if region.interacting(nwell).is_empty() else "pmos"
         devices.append(Device(polygon, kind, cell))
@@ -216,19 +270,25 @@ def find_rings(taps):
 
 
 def tie(rings, layout, top, diffusion, poly):
-    """Check each ring's net, grown from the ring through the cuts and metals, for its supply's label."""
-    conductors = {"diffusion": diffusion, "GatPoly": poly}
-    cuts = {}
-    links = []
+    """Check each ring's net, joined from the ring through the cuts and metals, for its supply's label.
+
+    A cut joins the conductors it touches on the levels below and above it, if it touches both;
+    a cut touching only one side joins nothing. The nets of the whole layout are found once.
+    """
+    grids = {"diffusion": Grid(diffusion.each()), "GatPoly": Grid(poly.each())}
+    nets = Nets()
     below = ("diffusion", "GatPoly")
     for name, drawing, cut in METALS:
-        conductors[name] = flat(layout, top, drawing)
-        cuts[cut] = flat(layout, top, cut)
-        links += [(lower, cut, name) for lower in below]
+        grids[name] = Grid(flat(layout, top, drawing).each())
+        for polygon in flat(layout, top, cut).each():
+            lower = [(level, index) for level in below for index in grids[level].touching(polygon)]
+            upper = [(name, index) for index in grids[name].touching(polygon)]
+            if lower and upper:
+                nets.join(lower + upper)
         below = (name,)
 
     # labels of the top cell only
-    texts = []
+    labels = {}
     for name, drawing, _ in METALS:
         index = layout.find_layer(drawing[0], LABEL)
         if index is None:
@@ -236,20 +296,13 @@ def tie(rings, layout, top, diffusion, poly):
         for shape in top.shapes(index).each():
             if shape.is_text():
                 point = shape.text.trans.disp
-                probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                texts.append((name, shape.text.string, probe))
+                probe = pya.Polygon(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                for conductor in grids[name].touching(probe):
+                    labels.setdefault(nets.root((name, conductor)), set()).add(shape.text.string)
 
     for ring in rings:
-        net = {name: pya.Region() for name in conductors}
-        net["diffusion"] = diffusion.interacting(ring.region)
-        count, grown = -1, 0
-        while grown != count:
-            count = grown
-            for lower, cut, upper in links:
-                net[upper] = conductors[upper].interacting(net[upper] + cuts[cut].interacting(net[lower]))
-                net[lower] = conductors[lower].interacting(net[lower] + cuts[cut].interacting(net[upper]))
-            grown = sum(region.count() for region in net.values())
-        ring.check_tie({text for name, text, probe in texts if not net[name].interacting(probe).is_empty()})
+        roots = {nets.root(("diffusion", index)) for index in grids["diffusion"].touching(ring.polygon)}
+        ring.check_tie(set().union(*(labels.get(root, set()) for root in roots)))
 
 
 def enclosing(device, rings, nwell):
@@ -259,7 +312,8 @@ def enclosing(device, rings, nwell):
     """
     region = pya.Region(device.polygon)
     around = [ring for ring in rings
-              if ring.kind == TAP[device.kind] and not region.inside(pya.Region(ring.hole)).is_empty()]
+              if ring.kind == TAP[device.kind] and device.polygon.bbox().inside(ring.hole.bbox())
+              and not region.inside(pya.Region(ring.hole)).is_empty()]
     if device.kind == "pmos":
         well = nwell.interacting(region)
         inside = [ring for ring in around if not ring.region.inside(well).is_empty()]
