@@ -513,10 +513,64 @@ configuration's band edge, with the servo noiseless.
 Layout
 ------
 
-The layout is drawn by leash/layout/ota.py in KLayout from the SG13_dev PCells. The input pair
-is a common-centroid array, ABBA over BAAB, with a dummy finger at both ends of each row. The
-NMOS devices sit in one closed ptap ring and the PMOS devices in an ntap ring inside their
-NWell. Every port is labelled once on metal in the top cell.
+Layouts are drawn in KLayout from the SG13_dev PCells by scripts under leash/layout/, each
+port labelled once on metal in the top cell. The OTA (leash/layout/ota.py, from sizes.json)
+has its input pair as a common-centroid array, ABBA over BAAB, with a dummy finger at both ends
+of each row. Its NMOS devices sit in one closed ptap ring and its PMOS devices in an ntap ring
+inside their NWell.
+
+The integrator (leash/layout/integrator.py) is drawn from the netlist that leash writes from
+sizes.json, so that it places exactly the schematic's devices, and takes the OTA's own layout
+whole. Its floorplan is a column, with the signal flowing upwards:
+
+.. list-table:: Integrator floorplan, from the bottom edge
+   :header-rows: 1
+
+   * - Part
+     - Contents and wiring
+   * - Unit slices
+     - One slice per unit, unit 15 at the bottom edge: the D bit's gating (an inverter, two NANDs
+       and two inverters) and the P and N units' input and reference switches, NMOS in a ptap
+       ring under PMOS in an ntap ring. INP, INN, REFP, REFN, PH1, PH2, D0 to D15, VDD and VSS
+       enter at the bottom edge on Metal3 trunks; PH1's complement is made in the bottom slice.
+   * - Capacitor array
+     - 16 rows of 4 units in a ring of dummy units (18 by 6). Each row holds one net: the P
+       side's Cs and Cf rows fill the middle eight rows (CP FP FP CP twice) and the N side's the
+       four at each end (CN FN FN CN), so every group's centroid is the array's centre and no
+       P summing-node row lies next to an N one. Bottom plates face down (Metal5) and run on
+       Metal4 lines under their column to their slice; the Cf rows' plates are joined across
+       the row and reach the band on one line each, OUTP in the left column and OUTN in the
+       right. Top plates are joined per row on TopMetal1 and per net on four TopMetal2
+       collectors, the P pair left of centre and the N pair right. The dummies' plates are
+       shorted and tied to VSS.
+   * - Band
+     - A Metal5 bar per net joins the collectors and the Cf lines to the switches above.
+   * - Switches
+     - The top-plate (PH1E), summing (PH2E) and reset switches in one ptap ring, the P side's
+       at the left and the N side's at the right; VCMI, PH1E, PH2E and RST are labelled here,
+       SUMP, SUMN, OUTP and OUTN on their Metal4 lines just under it.
+   * - OTA
+     - Placed whole, its ports reached on Metal4 from a second band of Metal5 bars, each at
+       the lower end of the port's Metal3 trunk to keep the summing nodes' Metal4 short.
+       OTAP, OTAN, VCMO and IBIAS are labelled on the OTA's trunks.
+
+VDD and VSS run on Metal3 trunks through the slices and straight up Metal4 under the left
+dummy column to the OTA's band, tying every ring on the way. The width is set by the array:
+6 columns at a pitch of 5.76 µm (a 4.31 µm unit, its Metal5 plate and the M5.e space, on the
+0.48 µm grid of the Metal3 slots), with the dummy ring's Metal5 outside, 36.9 µm in all, and
+the slices are 33.6 µm inside their rings. The specification's stretch row asks for 20 µm (one
+column pitch). It is not reached: one active column of 64 units with a dummy column each side
+would be 19.4 µm wide, but it would stand 380 µm tall, put the farthest units 350 µm of Metal4
+from their slices, and need the OTA (30.7 µm) and the slices (13 devices in a row) drawn again
+in rows of at most 16 µm.
+
+The guard rings are held by the project's own layout rule (leash/layout/guard.py, ``python -m
+leash guard GDS...``), which ``make test`` runs on every layout: every NMOS lies inside a
+closed ptap ring tied to VSS, every PMOS inside a closed ntap ring tied to VDD in its NWell,
+each ring has contacts along every side with no gap over 0.68 µm (twice the PCells' pitch),
+and every point of a device's Activ lies within 20 µm of its ring (LU.a and LU.b of the
+kit's layout rules, section 7.2.2). Ties are followed through the contacts, metals and vias
+to the top cell's VDD and VSS labels.
 
 Benches
 -------

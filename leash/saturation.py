@@ -20,6 +20,9 @@ from leash import integrator, ota, spice
 ROOT = Path(__file__).resolve().parent.parent
 PROBE = ROOT / "benches" / "integrator_probe.sp"
 
+# the OTA's instance in the integrator's schematic (leash.netlist)
+OTA_INSTANCE = "xota"
+
 # pair, cascodes and tail, which set the summing-node span
 ROLE_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M9")
 # every device of the OTA, which the static states hold: the signal path, the loads, the CMFB
@@ -210,6 +213,7 @@ class Circuit:
     netlist: Path
     devices: list
     path: str
+    flat: bool = False
 
     def vectors(self):
         return [device.vector(self.path, quantity) for device in self.devices for quantity in ("vds", "vdss")]
@@ -222,9 +226,18 @@ def circuit(netlist, probe=PROBE, names=ROLE_DEVICES):
         raise SaturationError(f"{netlist}: no .subckt integrator")
     top = subcircuits(probe_circuit(probe), probe)[""]
     path = instance_of(top, "integrator", probe, "the probe bench")
-    if ota_view(cells, netlist)[2]:
-        path += "." + instance_of(cells["integrator"], "ota", netlist, "the integrator")
+    if not ota_view(cells, netlist)[2]:
+        return Circuit(Path(netlist), devices, path, flat=True)
+    path += "." + instance_of(cells["integrator"], "ota", netlist, "the integrator")
     return Circuit(Path(netlist), devices, path)
+
+
+def inner_nets(body, work):
+    """The bench's names of the OTA's inner nets, v(xdut.xota.x1), as the flat extracted
+    integrator has them, v(xdut.xota_x1)."""
+    if not work.flat:
+        return body
+    return re.sub(rf"\b({re.escape(work.path)})\.({OTA_INSTANCE})\.", r"\1.\2_", body, flags=re.I)
 
 
 def parameter_names(text):
@@ -254,7 +267,7 @@ def corner_parameters(header, circuit_text):
 def deck(title, header, work, probe, analyses):
     """A deck of the probe bench's circuit around the netlist, with the analyses' control lines."""
     vectors = work.vectors() + ["v(sump)", "v(sumn)"]
-    body = probe_circuit(probe).rstrip("\n")
+    body = inner_nets(probe_circuit(probe).rstrip("\n"), work)
     lines = [title,
              f".include {Path(header).resolve()}",
              f".include {work.netlist.resolve()}",

@@ -132,6 +132,13 @@ def test_finder_on_flat_extracted_integrator(tmp_path):
     assert work.vectors()[:2] == ["@n.xdut.x0.nsg13_hv_nmos[vds]", "@n.xdut.x0.nsg13_hv_nmos[vdss]"]
 
 
+def test_inner_nets_follow_the_flat_integrator(tmp_path, cells):
+    body = "V1 a 0 1\n.nodeset v(xdut.xota.x1)=0.9 v(xdut.xota.tail)=0.5 v(xdut.sump)=1.2\n"
+    flat = saturation.inner_nets(body, saturation.circuit(flat_integrator(tmp_path)))
+    assert flat == "V1 a 0 1\n.nodeset v(xdut.xota_x1)=0.9 v(xdut.xota_tail)=0.5 v(xdut.sump)=1.2\n"
+    assert saturation.inner_nets(body, saturation.circuit(cells)) == body
+
+
 def test_flat_integrator_missing_a_role_fails(tmp_path):
     path = flat_integrator(tmp_path, drop=("X8",))
     with pytest.raises(saturation.SaturationError, match=r"has no M6 \(PMOS cascode\)$"):

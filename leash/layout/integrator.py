@@ -18,19 +18,18 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
 from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet  # noqa: E402
-from rows import PIN_LENGTH, RING_GAP, TAP_WIDTH, WELL_MARGIN, DEVICE_GAP, EDGE, Part, Region, draw_regions, row_width  # noqa: E402
+from rows import EDGE, PIN_LENGTH, Part, Region, draw_regions, outer_margin, row_width  # noqa: E402
 
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
 # capacitor array: rows of one net each, common-centroid in y, dummies all round
-PITCH = 12 * TRACK_PITCH            # Metal5 plates 5.51 um, M5.e 0.24 um apart
+PLATE_SPACE = 250                   # between Metal5 plates, M5.e
 ROW_PATTERN = ["CN", "FN", "FN", "CN"] + ["CP", "FP", "FP", "CP"] * 2 + ["CN", "FN", "FN", "CN"]
 COLUMNS = 4
 PLATE = 600                         # the PCell's Metal5 beyond the MIM, MIM.c
 TOP_INSET = 265                     # the PCell's TopMetal1 inside the MIM
 RING_EXTENSION = 1200               # dummy ring's Metal5 outside the plates, for its TopVia1
 TOP_NETS = {"CP": "TP", "CN": "TN", "FP": "SUMP", "FN": "SUMN"}
-LINE_SLOTS = 11                     # Metal4 lines under one column
 
 # band over the array and band under the OTA, from the bottom
 BAND = ["OUTP", "OUTN", "TP", "TN", "SUMP", "SUMN"]
@@ -50,7 +49,6 @@ OTA_NETS = {"INP": "SUMN", "INN": "SUMP", "SENP": "OUTP", "SENN": "OUTN", "VSS":
 UNIT_ORDER = ["IDB", "NG", "IG", "NH", "IH", "SINP", "SRHP", "SRLP", "SINN", "SRHN", "SRLN"]
 TOP_ORDER = ["STOPP", "SSUMP", "SRSTP", "SRSTN", "SSUMN", "STOPN"]
 GAP = 1000
-REGION_WIDTH = 68 * TRACK_PITCH - 240
 
 
 def read_netlist(path):
@@ -100,7 +98,7 @@ def pack(parts, width):
     return rows
 
 
-def regions_of(sheet, devices, order):
+def regions_of(sheet, devices, order, width):
     """An NMOS region below a PMOS region, each of its devices in order."""
     regions = []
     for kind, supply in (("nmos", "VSS"), ("pmos", "VDD")):
@@ -109,7 +107,7 @@ def regions_of(sheet, devices, order):
             continue
         chosen.sort(key=lambda device: order_key(device["name"], order))
         parts = [Part(sheet, device) for device in chosen]
-        regions.append(Region(kind, pack(parts, REGION_WIDTH), supply))
+        regions.append(Region(kind, pack(parts, width), supply))
     return regions
 
 
@@ -155,11 +153,16 @@ class Array:
         self.rows = rows + 2
         self.columns = COLUMNS + 2
 
+        # column pitch on the slot grid; the Metal4 lines that fit under one plate
+        plate = self.side + 2 * PLATE
+        self.pitch = TRACK_PITCH * -(-(plate + PLATE_SPACE) // TRACK_PITCH)
+        self.line_slots = (self.side + PLATE + TRACK_PITCH // 2 - 100) // TRACK_PITCH + 1
+
     def mim(self, row, column):
-        return self.left + column * PITCH, self.bottom + row * PITCH
+        return self.left + column * self.pitch, self.bottom + row * self.pitch
 
     def slot(self, column, index):
-        return self.left - TRACK_PITCH // 2 + column * PITCH + index * TRACK_PITCH
+        return self.left - TRACK_PITCH // 2 + column * self.pitch + index * TRACK_PITCH
 
     @property
     def plates(self):
@@ -237,7 +240,7 @@ def line_slots(array):
             slots[(column, net)] = array.slot(column, index)
         for net, outer in OUT_COLUMNS.items():
             if outer == column:
-                if len(singles) + 2 >= LINE_SLOTS:
+                if len(singles) + 2 >= array.line_slots:
                     raise ValueError(f"column {column}: no slot for {net}")
                 slots[(column, net)] = array.slot(column, len(singles) + 2)
     return slots
@@ -313,7 +316,7 @@ def main(netlist_path, ota_path, out_path):
 
     # x frame: slots on the TRACK_PITCH grid from 0, the OTA's own slots on it too
     array = Array(capacitors, TRACK_PITCH // 2, 0)
-    width = REGION_WIDTH
+    width = (array.plates.right + RING_EXTENSION - outer_margin("pmos")) // TRACK_PITCH * TRACK_PITCH
     overall_left = array.plates.left - RING_EXTENSION
     overall_right = array.plates.right + RING_EXTENSION
     ota_x = overall_left + (overall_right - overall_left - ota_box.width()) // 2
@@ -339,7 +342,7 @@ def main(netlist_path, ota_path, out_path):
     top_devices = [device for device in others if not device["name"].startswith("IPH1")]
     slice_regions = []
     for unit in sorted(units, reverse=True):
-        slice_regions += regions_of(sheet, units[unit], UNIT_ORDER + ["IPH"])
+        slice_regions += regions_of(sheet, units[unit], UNIT_ORDER + ["IPH"], width)
     slice_ports = ["INP", "INN", "REFP", "REFN", "PH1", "PH2", "VDD", "VSS"] + [f"D{i}" for i in sorted(units)]
     slice_trunks, slices_top = draw_regions(sheet, slice_regions, width, 0, slice_ports, fixed_slices)
     for net in slice_ports:
@@ -364,7 +367,7 @@ def main(netlist_path, ota_path, out_path):
     band_bottom = array.plates.top + RING_EXTENSION + GAP
     bar_y = bars(BAND, band_bottom)
     band_top = bar_y[BAND[-1]] + BAR_HEIGHT // 2 + GAP
-    top_regions = regions_of(sheet, top_devices, TOP_ORDER)
+    top_regions = regions_of(sheet, top_devices, TOP_ORDER, width)
     top_ports = ["VCMI", "PH1E", "PH2E", "RST"]
     blocked = set(outs.values()) | set(straight.values())
     top_trunks, switches_top = draw_regions(sheet, top_regions, width, band_top, top_ports + BAND,
