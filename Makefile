@@ -38,7 +38,9 @@ sizes: build/survey/sizes.json build/slow_scan/sizes.json
 netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
          build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice \
          build/survey/netlist/levels.spice build/slow_scan/netlist/levels.spice
-gds: build/survey/gds/ota.gds build/survey/gds/integrator.gds build/slow_scan/gds/ota.gds build/slow_scan/gds/integrator.gds
+LAYOUTS := build/survey/gds/ota.gds build/survey/gds/integrator.gds build/slow_scan/gds/ota.gds \
+           build/slow_scan/gds/integrator.gds
+gds: $(LAYOUTS)
 
 SIZING := build/gmid/tables.done leash/sizing.py leash/settling.py leash/integrator.py leash/ota.py leash/grid.py \
           leash/gmid.py leash/states.py leash/__main__.py
@@ -77,8 +79,10 @@ report: build/survey/report.md build/slow_scan/report.md
 build/%/report.md: build/%/netlist/ota.spice leash/report.py leash/sizing.py $(wildcard benches/ota_*.sp) $(SPEC)
 	$(PYTHON) -m leash report --config $*
 
-# pytest, the whole sign-off, then the report against the extracted OTA; OPEN passes, FAIL stops
+# the guard-ring rule on every layout, pytest, the whole sign-off, then the report against the
+# extracted OTA; OPEN passes, FAIL stops
 test: all
+	$(PYTHON) -m leash guard $(LAYOUTS)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 	@status=0; signoff run signoff/integrator_survey.toml || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
