@@ -24,7 +24,9 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 
 # capacitor array: rows of one net each, common-centroid in y, dummies all round
 PLATE_SPACE = 250                   # between Metal5 plates, M5.e
-ROW_PATTERN = ["CN", "FN", "FN", "CN"] + ["CP", "FP", "FP", "CP"] * 2 + ["CN", "FN", "FN", "CN"]
+# the upper half is the lower one turned over with P and N exchanged, so that each side's rows
+# meet the dummy ring and the array's surroundings alike; every group's rows sum to 34
+ROW_PATTERN = ["CP", "CN", "FN", "FP", "FP", "FN", "CN", "CP", "CN", "CP", "FP", "FN", "FN", "FP", "CP", "CN"]
 COLUMNS = 4
 PLATE = 600                         # the PCell's Metal5 beyond the MIM, MIM.c
 TOP_INSET = 265                     # the PCell's TopMetal1 inside the MIM
