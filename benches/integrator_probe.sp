@@ -11,7 +11,7 @@ Integrator loop phase margins, by Tian's probe
 .csparam vcmo={vcmo}
 .csparam cload={cload}
 * gmin well under the DC path's 10 pS
-.option gmin=1e-15 klu
+.option gmin=1e-15
 
 * Starting guesses for the operating points: every net of the OTA and its ports, first from the
 * PH2 operating point at the typical corner (the nets near VDD follow it), then from the run's own

@@ -45,7 +45,7 @@ RFP outp sump 100G noisy=0
 RFN outn sumn 100G noisy=0
 RSP sump cmi 10G noisy=0
 RSN sumn cmi 10G noisy=0
-.option gmin=1e-15 klu
+.option gmin=1e-15
 
 .control
 op

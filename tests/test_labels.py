@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from leash import labels, ota
+from leash import integrator, labels, ota
 from conftest import ROOT
 
 
@@ -16,6 +16,11 @@ def cases(tmp_path_factory):
 
 def test_built_layout_labels_every_port_once():
     labels.check_port_labels(ROOT / "build/survey/gds/ota.gds", ota.PORTS)
+
+
+@pytest.mark.parametrize("config", ["survey", "slow_scan"])
+def test_built_integrator_labels_every_port_once(config):
+    labels.check_port_labels(ROOT / f"build/{config}/gds/integrator.gds", integrator.PORTS, top="integrator")
 
 
 def test_good_case_passes(cases):
