@@ -6,9 +6,9 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all check tables loop sizes netlist gds report figures venv test clean
+.PHONY: all check tables loop sizes netlist gds extracted report figures venv test clean
 
-all: check tables loop netlist gds report
+all: check tables loop netlist gds extracted report
 
 # project venv with the pinned packages
 venv: $(VENV)/.installed
@@ -67,6 +67,14 @@ build/%/gds/integrator.gds: build/%/netlist/integrator.spice build/%/gds/ota.gds
                             leash/layout/rows.py leash/layout/draw.py
 	@mkdir -p $(@D)/tmp
 	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/integrator.py -rd netlist=$< -rd ota=build/$*/gds/ota.gds -rd out=$@
+
+# the integrator's extracted netlist for the sign-off: Magic's R and C extraction, by signoff, with
+# the short and supply resistors merged (leash.extraction)
+extracted: build/survey/extracted/integrator.spice
+build/survey/extracted/integrator.spice: build/survey/gds/integrator.gds build/survey/netlist/integrator.spice \
+                                         build/survey/netlist/ota.spice leash/extraction.py
+	signoff extract signoff/integrator_layout_survey.toml integrator
+	$(PYTHON) -m leash extracted build/extracted/integrator.spice $@
 
 # the build's own figures as tables for the documents, committed under doc/figures; not part of
 # all, so that the tests compare the build with the committed tables

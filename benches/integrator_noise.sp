@@ -65,14 +65,14 @@ XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 + high high high high high high high high 0 0 0 0 0 0 0 0
 + outp outn outp outn sump sumn integrator
 
-* DC path to the summing nodes. The operating point does not converge with 10 T and 1 T ohms, so
-* DC sees 10 G and 1 G ohms while AC and .noise see the ac= values; tests check that .noise
-* uses the ac= value. With 100 G and 10 G the fast corner's operating points fell back to
+* DC path to the summing nodes. DC sees 10 M and 1 M ohms, which set the summing nodes' level well
+* over ngspice's current tolerance, while AC and .noise see the ac= values; tests check that
+* .noise uses the ac= value. With 100 G and 10 G the fast corner's operating points fell back to
 * ngspice's transient op, which left the summing nodes unsettled at 1.58 V against 1.22 V.
-RFP outp sump 10G ac=10T noisy=0
-RFN outn sumn 10G ac=10T noisy=0
-RSP sump cmi 1G ac=1T noisy=0
-RSN sumn cmi 1G ac=1T noisy=0
+RFP outp sump 10Meg ac=10T noisy=0
+RFN outn sumn 10Meg ac=10T noisy=0
+RSP sump cmi 1Meg ac=1T noisy=0
+RSN sumn cmi 1Meg ac=1T noisy=0
 
 * Readout of the sampled differential voltage, noiseless (a B source): each side's top plate
 * less the mean of its sixteen bottom plates, the charge that the top plates freeze over Cs

@@ -10,8 +10,10 @@ Integrator loop phase margins, by Tian's probe
 .csparam vdd={vdd}
 .csparam vcmo={vcmo}
 .csparam cload={cload}
-* gmin well under the DC path's 10 pS
-.option gmin=1e-15
+* gmin well under the DC path's conductance; a 1 T shunt at every node gives the extracted
+* integrator's high-impedance nodes (the NANDs' inner nodes) a level, and KLU solves its
+* operating points in a tenth of the time (DR-25)
+.option gmin=1e-15 rshunt=1e12 klu
 
 * Starting guesses for the operating points: every net of the OTA and its ports, first from the
 * PH2 operating point at the typical corner (the nets near VDD follow it), then from the run's own
@@ -55,13 +57,14 @@ IPRP 0 outp 0 ac 0
 VPRN outn otan 0 ac 0
 IPRN 0 outn 0 ac 0
 
-* DC path to the summing nodes, 10:1. The operating point does not converge with 10 T and 1 T,
-* so the resistors are 100 G and 10 G at DC and 10 T and 1 T in the AC analysis: ngspice takes
-* ac= in AC analyses only, which the probe tests check on an RC deck.
-RFP outp sump 100G ac=10T noisy=0
-RSP sump cmi 10G ac=1T noisy=0
-RFN outn sumn 100G ac=10T noisy=0
-RSN sumn cmi 10G ac=1T noisy=0
+* DC path to the summing nodes, 10:1. The resistors are 10 M and 1 M at DC, so that the summing
+* nodes' level is set well over ngspice's current tolerance (with 100 G and 10 G the extracted
+* integrator's operating point wandered by 0.3 V), and 10 T and 1 T in the AC analysis: ngspice
+* takes ac= in AC analyses only, which the probe tests check on an RC deck.
+RFP outp sump 10Meg ac=10T noisy=0
+RSP sump cmi 1Meg ac=1T noisy=0
+RFN outn sumn 10Meg ac=10T noisy=0
+RSN sumn cmi 1Meg ac=1T noisy=0
 
 * load, switched in by the control block
 CLP outp cmi 0

@@ -41,11 +41,12 @@ VLO dlo 0 0
 XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 + dhi dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo dlo
 + outp outn outp outn sump sumn integrator
-RFP outp sump 100G noisy=0
-RFN outn sumn 100G noisy=0
-RSP sump cmi 10G noisy=0
-RSN sumn cmi 10G noisy=0
-.option gmin=1e-15
+* DC path to the summing nodes, as the probe's
+RFP outp sump 10Meg noisy=0
+RFN outn sumn 10Meg noisy=0
+RSP sump cmi 1Meg noisy=0
+RSN sumn cmi 1Meg noisy=0
+.option gmin=1e-15 rshunt=1e12 klu
 
 .control
 op

@@ -53,6 +53,10 @@ def main(argv=None):
     saturation.add_argument("--dir", default=None, help="run folder; $SIGNOFF_DIR")
     saturation.add_argument("--log", default=None, help="for span, the settling bench's output; run.log in the "
                             "run folder")
+    extracted = commands.add_parser("extracted", help="the project's extracted netlist from Magic's: short and "
+                                    "supply resistors merged")
+    extracted.add_argument("source")
+    extracted.add_argument("target")
     guard = commands.add_parser("guard", help="guard-ring rule: each transistor in a closed, contacted tap ring "
                                 "tied to its supply, within the latch-up distance")
     guard.add_argument("gds", nargs="+")
@@ -134,6 +138,15 @@ def main(argv=None):
             except (saturation.SaturationError, spice.SimulationError) as error:
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
+        elif args.command == "extracted":
+            from leash import extraction
+            try:
+                counts = extraction.write_reduced(args.source, args.target)
+            except extraction.ExtractionError as error:
+                print(f"leash: {error}", file=sys.stderr)
+                return 1
+            print(f"{args.target}: {counts['nodes']} nodes, {counts['R']} resistors, {counts['C']} capacitors, "
+                  f"{counts['X']} devices; {counts['dropped C']} capacitors within a merged node dropped")
         elif args.command == "guard":
             from leash import guard as rings
             failed = 0
