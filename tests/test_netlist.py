@@ -53,3 +53,11 @@ def test_built_netlist_is_the_sizes(config):
         pytest.fail(f"{path} is missing; run make netlist before the tests")
     sizes = sizing.read_sizes(ROOT / "build" / config / "sizes.json")
     assert path.read_text() == netlist.ota_subckt(sizes), f"{path} is older than its sizes.json"
+
+
+def test_integrator_connects_the_ota_as_its_nets_say(sizes):
+    # the saturation finder reads the flat extracted integrator through integrator.OTA_NETS
+    from leash import integrator
+    lines = netlist.integrator_subckt(sizes).splitlines()
+    assert "XOTA " + " ".join(integrator.OTA_NETS) + " ota" in lines
+    assert len(integrator.OTA_NETS) == len(ota.PORTS)
