@@ -64,7 +64,7 @@ PROBE_FIGURES = {f"{loop}_{kind}_{state}_{unit}": (f"{kind}_{loop}_{state}_{prin
                  for kind, unit, printed, scale, tolerance in (("fu", "mhz", "hz", 1e-6, "crossing_relative"),
                                                                ("pm", "deg", "deg", 1.0, "margin_deg"))}
 # integrator figures, printed beside the others; the report does not run the integrator benches,
-# and compares those of SIGNED_SCHEMATIC with the sign-off's run once it has left its report
+# and compares those of INTEGRATOR_ROWS and the probe with the sign-off's runs once it has left its report
 # nominal_swing_vppd: the matched OTA's swing, whose common mode rises once the sense pairs are
 # steered; at slow the bench's gain dips to within 0.6 dB of the row there, so its figure is 1.9 or
 # 3.0 Vppd by that margin, and it is printed, not compared (miss:nominal_swing_against_the_bench)
@@ -74,10 +74,10 @@ NOT_COMPARED = ["nominal_swing_vppd", "ktc_uvrms", "inband_uvrms", "tau_ns", "er
 # rows of the sign-off report: predicted key, unit in values.csv
 EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
              "output_swing": ("nominal_swing_vppd", "Vpp")}
-# integrator rows that the sign-off judges on the integrator's schematic until its layout exists,
-# under the item ROW/schematic; the report compares them in its schematic column, with the
-# tolerance of the figure named
-SIGNED_SCHEMATIC = {"input_noise": ("inband_uvrms", "uVrms", "noise_relative")}
+# integrator rows that the sign-off judges on the integrator's extracted netlist; the report
+# compares them, and the probe run's figures, in its extracted column with the tolerance of the
+# figure named
+INTEGRATOR_ROWS = {"input_noise": ("inband_uvrms", "uVrms", "noise_relative")}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -115,7 +115,7 @@ def tolerances(document):
     units = {"voltage_v": "V", "gain_db": "dB"}
     out = {}
     named = [(figure.key, figure.tolerance) for figure in FIGURES]
-    named += [(key, tolerance) for key, _, tolerance in SIGNED_SCHEMATIC.values()]
+    named += [(key, tolerance) for key, _, tolerance in INTEGRATOR_ROWS.values()]
     named += [(key, tolerance) for key, (_, _, tolerance) in PROBE_FIGURES.items()]
     units["margin_deg"] = "deg"
     for key, name in named:
@@ -256,7 +256,7 @@ class Extracted:
     status: str                     # "read", "not run", "stale" or "no sign-off configuration"
     values: dict                    # {corner: {key: value}}
     source: str = ""
-    signed: dict = dataclasses.field(default_factory=dict)   # SIGNED_SCHEMATIC's, {corner: {key: value}}
+    integrator: dict = dataclasses.field(default_factory=dict)   # INTEGRATOR_ROWS' and the probe's, {corner: {key: value}}
 
 
 def digest(path):
@@ -280,7 +280,7 @@ def read_signoff_report(path):
         if not (isinstance(item, dict) and all(isinstance(item.get(k), str) for k in ("name", "status", "text"))):
             raise ReportError(f"{path}: a spec item without name, status and text: {item!r}")
         rows[item["name"]] = item
-    for name in list(EXTRACTED) + [f"{row}/schematic" for row in SIGNED_SCHEMATIC]:
+    for name in list(EXTRACTED) + list(INTEGRATOR_ROWS):
         if name not in rows:
             raise ReportError(f"{path}: checks.spec.items has no row {name}")
     return rows, inputs
@@ -369,11 +369,11 @@ def extracted(config, build, corners, required=False, root=ROOT):
         return Extracted("not run", {})
     rows, inputs = read_signoff_report(report_path)
     values = read_values(report_path.parent / "spec" / "values.csv", corners)
-    signed = read_values(report_path.parent / "spec" / "values.csv", corners, SIGNED_SCHEMATIC, "schematic")
+    integrator = read_values(report_path.parent / "spec" / "values.csv", corners, INTEGRATOR_ROWS)
     for row in EXTRACTED:
         check_worst(report_path, rows[row], values[row])
-    for row in SIGNED_SCHEMATIC:
-        check_worst(report_path, rows[f"{row}/schematic"], signed[row])
+    for row in INTEGRATOR_ROWS:
+        check_worst(report_path, rows[row], integrator[row])
 
     # figures of another netlist, layout or bench are not comparable
     netlist = os.path.relpath(Path(build) / config / "netlist" / "ota.spice", root)
@@ -398,16 +398,16 @@ def extracted(config, build, corners, required=False, root=ROOT):
                 figures[corner][key] = values[row][corner]
             elif required:
                 raise ReportError(f"{report_path}: no layout value of {row} at {corner}")
-    signed_figures = {corner: {} for corner in corners}
-    for row, (key, _, _) in SIGNED_SCHEMATIC.items():
+    integrator_figures = {corner: {} for corner in corners}
+    for row, (key, _, _) in INTEGRATOR_ROWS.items():
         for corner in corners:
-            if corner in signed[row]:
-                signed_figures[corner][key] = signed[row][corner]
+            if corner in integrator[row]:
+                integrator_figures[corner][key] = integrator[row][corner]
             elif required:
-                raise ReportError(f"{report_path}: no schematic value of {row} at {corner}")
+                raise ReportError(f"{report_path}: no layout value of {row} at {corner}")
     for corner in corners:
-        signed_figures[corner].update(probe_figures(report_path.parent / "spec" / "probe" / corner / "run.log"))
-    return Extracted("read", figures, str(report_path), signed_figures)
+        integrator_figures[corner].update(probe_figures(report_path.parent / "spec" / "probe" / corner / "run.log"))
+    return Extracted("read", figures, str(report_path), integrator_figures)
 
 
 def probe_figures(log):
@@ -480,15 +480,15 @@ def compare(predicted, schematic, extracted_figures, limits, corners):
             if key not in predicted[corner]:
                 continue
             p = predicted[corner][key]
-            s = extracted_figures.signed.get(corner, {}).get(key) if extracted_figures.status == "read" else None
-            if s is None:
+            e = extracted_figures.integrator.get(corner, {}).get(key) if extracted_figures.status == "read" else None
+            if e is None:
                 rows.append(Row(key, corner, p, "not compared", "not compared", "", "not compared", False))
                 continue
-            # the sign-off's own run of the integrator's schematic
+            # the sign-off's own run of the extracted integrator
             tolerance = limits[key]
-            failed = not tolerance.holds(p, s)
-            rows.append(Row(key, corner, p, s, "no layout", tolerance.text(),
-                            "FAIL schematic" if failed else "pass", failed))
+            failed = not tolerance.holds(p, e)
+            rows.append(Row(key, corner, p, "not run", e, tolerance.text(),
+                            "FAIL extracted" if failed else "pass", failed))
     return rows
 
 
@@ -504,10 +504,10 @@ def table(rows):
 def write(path, config, rows, corners, benches, extracted_figures, command):
     failed = sum(row.failed for row in rows)
     compared = sum(row.verdict != "not compared" for row in rows)
-    source = {"read": f"Extracted figures come from {extracted_figures.source}; the schematic figures of "
-                      f"{', '.join(key for key, _, _ in SIGNED_SCHEMATIC.values())} are its rows "
-                      f"{', '.join(f'{row}/schematic' for row in SIGNED_SCHEMATIC)}, judged on the "
-                      f"integrator's schematic.",
+    source = {"read": f"Extracted figures come from {extracted_figures.source}; those of "
+                      f"{', '.join(key for key, _, _ in INTEGRATOR_ROWS.values())} and the probe's are its "
+                      f"rows {', '.join(INTEGRATOR_ROWS)} and its probe runs, on the integrator's extracted "
+                      f"netlist.",
               "not run": "signoff run has left no report for this configuration, so no extracted figure is compared.",
               "stale": f"The sign-off report is stale ({extracted_figures.source}), so no extracted figure is compared.",
               "no sign-off configuration": "This configuration has no sign-off configuration, so no extracted figure exists."}

@@ -298,14 +298,14 @@ def test_extracted_figures_by_corner(signoff_root):
     assert found.values["typ"]["dc_gain_ends_db"] == 80.132104476
 
 
-def test_signed_schematic_figures_by_corner(signoff_root):
+def test_integrator_figures_by_corner(signoff_root):
     found = read_extracted(signoff_root, required=True)
-    assert found.signed["slow"]["inband_uvrms"] == 53.736783661
-    assert found.signed["fast"]["inband_uvrms"] == 39.660324684
+    assert found.integrator["slow"]["inband_uvrms"] == 53.736783661
+    assert found.integrator["fast"]["inband_uvrms"] == 39.660324684
     # the probe's figures, in the predicted units
-    assert found.signed["slow"]["cm_fu_ph1_mhz"] == pytest.approx(41.392339939)
-    assert found.signed["typ"]["diff_pm_reset_deg"] == pytest.approx(64.296179856)
-    assert len(found.signed["fast"]) == 1 + len(report.PROBE_FIGURES)
+    assert found.integrator["slow"]["cm_fu_ph1_mhz"] == pytest.approx(41.392339939)
+    assert found.integrator["typ"]["diff_pm_reset_deg"] == pytest.approx(64.296179856)
+    assert len(found.integrator["fast"]) == 1 + len(report.PROBE_FIGURES)
 
 
 # every probe figure from its own line of the stand-in, whose sixteen values all differ; written
@@ -324,8 +324,8 @@ def test_every_probe_figure_from_its_own_line(signoff_root):
     assert len(set(PROBE_STANDIN.values())) == len(PROBE_STANDIN) == len(report.PROBE_FIGURES)
     found = read_extracted(signoff_root, required=True)
     for corner in CORNERS:
-        signed = {key: value for key, value in found.signed[corner].items() if key in report.PROBE_FIGURES}
-        assert signed == pytest.approx(PROBE_STANDIN, rel=1e-9)
+        probed = {key: value for key, value in found.integrator[corner].items() if key in report.PROBE_FIGURES}
+        assert probed == pytest.approx(PROBE_STANDIN, rel=1e-9)
 
 
 # each loop state's predicted crossing within 25 % of the probe's, so that a factor of 1.5 either
@@ -362,14 +362,14 @@ def test_probe_log_missing_or_garbled_fails(signoff_root, edit):
         read_extracted(signoff_root, required=True)
 
 
-# the in-band noise predicted against the sign-off's run of the integrator's schematic, within the
+# the in-band noise predicted against the sign-off's run of the extracted integrator, within the
 # noise tolerance of 15 % of the measured figure
 @pytest.mark.parametrize("predicted, fails", [(53.52, False), (53.7368 * 1.149, False), (53.7368 * 1.151, True),
                                               (53.7368 * 0.851, False), (53.7368 * 0.849, True)])
-def test_inband_noise_against_the_signed_figure(signoff_root, limits, predicted, fails):
+def test_inband_noise_against_the_extracted_figure(signoff_root, limits, predicted, fails):
     found = read_extracted(signoff_root, required=True)
     rows = rows_of({"slow": {"inband_uvrms": predicted}}, {"slow": {}}, limits, found, corners=("slow",))
-    assert [(row.figure, row.schematic, row.failed) for row in rows] == [("inband_uvrms", 53.736783661, fails)]
+    assert [(row.figure, row.extracted, row.failed) for row in rows] == [("inband_uvrms", 53.736783661, fails)]
 
 
 def test_missing_report_is_not_run_unless_required(signoff_root):
@@ -427,9 +427,9 @@ def set_text(name, text):
     (lambda text: text.replace('"inputs"', '"input"'), "no checks.spec.items or inputs section"),
     (lambda text: text.replace('"items"', '"rows"'), "no checks.spec.items or inputs section"),
     (drop_row("output_swing"), "has no row output_swing"),
-    (drop_row("input_noise/schematic"), "has no row input_noise/schematic"),
-    (set_text("input_noise/schematic", "53.7 uVrms (at most 60) at slow; 3 values"), "states 53.7"),
-    (set_text("input_noise/schematic", "integrator has no layout yet; met on the schematic"), "unparsed text"),
+    (drop_row("input_noise"), "has no row input_noise"),
+    (set_text("input_noise", "53.7 uVrms (at most 60) at slow; 3 values"), "states 53.7"),
+    (set_text("input_noise", "integrator has no layout yet; met on the schematic"), "unparsed text"),
     (lambda text: text.replace('"text": "43.86532', '"words": "43.86532'), "without name, status and text"),
     (set_text("dc_gain", "about 80 dB"), "unparsed text"),
     (set_text("dc_gain", "80.13210 dB (at least 60) at typ; 3 values"), "worst at typ"),
