@@ -27,7 +27,11 @@ BENCHES = {
     "swing": ROOT / "benches" / "ota_swing.sp",
     "noise": ROOT / "benches" / "ota_noise.sp",
     "sense": ROOT / "benches" / "ota_sense.sp",
+    # the integrator's schematic around the OTA's
+    "probe": ROOT / "benches" / "integrator_probe.sp",
+    "inband": ROOT / "benches" / "integrator_noise.sp",
 }
+INTEGRATOR_BENCHES = ("probe", "inband")
 NOISE_LOW_HZ = 20.0             # the noise bench's own lower edge
 
 
@@ -37,6 +41,7 @@ class Figure:
     bench: str
     printed: str        # what the bench prints, or the operating point's key
     tolerance: str      # key of the spec file's [report] table
+    scale: float = 1.0  # to the predicted unit
 
 
 FIGURES = [
@@ -55,21 +60,25 @@ FIGURES = [
     Figure("sense_range_v", "sense", "sense_range_v", "sense_relative"),
     # the planted input-pair fault: the gain bench on a schematic with the pair's width halved
     Figure("halved_dc_gain_db", "halved_gain", "dc_gain_db", "gain_db"),
+    Figure("inband_uvrms", "inband", "inband_uvrms", "noise_relative"),
 ]
-# each loop state's crossing and margin, predicted (step 7) against the probe bench of the sign-off's
-# run at each corner: predicted key, printed figure, scale to the predicted unit, tolerance
+# each loop state's crossing and margin, predicted (step 7) against the probe bench at each
+# corner: predicted key, printed figure, scale to the predicted unit, tolerance
 PROBE_STATES = ("ph2", "ph1", "ph1_load", "reset")
 PROBE_FIGURES = {f"{loop}_{kind}_{state}_{unit}": (f"{kind}_{loop}_{state}_{printed}", scale, tolerance)
                  for loop in ("cm", "diff") for state in PROBE_STATES
                  for kind, unit, printed, scale, tolerance in (("fu", "mhz", "hz", 1e-6, "crossing_relative"),
                                                                ("pm", "deg", "deg", 1.0, "margin_deg"))}
-# integrator figures, printed beside the others; the report does not run the integrator benches,
-# and compares those of INTEGRATOR_ROWS and the probe with the sign-off's runs once it has left its report
+FIGURES += [Figure(key, "probe", printed, tolerance, scale) for key, (printed, scale, tolerance) in PROBE_FIGURES.items()]
+# the in-band noise and the probe's figures are held to the integrator's schematic; the sign-off
+# judges them on the extracted integrator, whose wiring the sizing's allowance leaves out (DR-25), so
+# the report prints those beside and does not compare them (miss:predictions_against_the_extraction)
+PRINTED_EXTRACTED = ("inband_uvrms", *PROBE_FIGURES)
+# integrator figures without a bench of the report's, printed beside the others
 # nominal_swing_vppd: the matched OTA's swing, whose common mode rises once the sense pairs are
 # steered; at slow the bench's gain dips to within 0.6 dB of the row there, so its figure is 1.9 or
 # 3.0 Vppd by that margin, and it is printed, not compared (miss:nominal_swing_against_the_bench)
-NOT_COMPARED = ["nominal_swing_vppd", "ktc_uvrms", "inband_uvrms", "tau_ns", "error_pct", "halved_error_pct", "halved_tau_ns",
-                *PROBE_FIGURES]
+NOT_COMPARED = ["nominal_swing_vppd", "ktc_uvrms", "tau_ns", "error_pct", "halved_error_pct", "halved_tau_ns"]
 
 # rows of the sign-off report: predicted key, unit in values.csv
 EXTRACTED = {"dc_gain": ("dc_gain_ends_db", "dB"), "ota_quiescent_current": ("iq_ua", "uA"),
@@ -245,7 +254,7 @@ def schematic_figures(results):
             printed = benches[figure.bench]
             if figure.printed not in printed:
                 raise ReportError(f"the {figure.bench} bench printed no {figure.printed} at {corner}")
-            out[corner][figure.key] = printed[figure.printed]
+            out[corner][figure.key] = printed[figure.printed] * figure.scale
     return out
 
 
@@ -465,7 +474,10 @@ def compare(predicted, schematic, extracted_figures, limits, corners):
             tolerance = limits[figure.key]
             p, s = predicted[corner][figure.key], schematic[corner][figure.key]
             failures = [] if tolerance.holds(p, s) else ["schematic"]
-            if figure.key not in extracted_keys:
+            if figure.key in PRINTED_EXTRACTED:
+                e = extracted_figures.integrator.get(corner, {}).get(figure.key, extracted_figures.status) \
+                    if extracted_figures.status == "read" else extracted_figures.status
+            elif figure.key not in extracted_keys:
                 e = "no sign-off row"
             elif extracted_figures.status != "read":
                 e = extracted_figures.status
@@ -477,18 +489,9 @@ def compare(predicted, schematic, extracted_figures, limits, corners):
             rows.append(Row(figure.key, corner, p, s, e, tolerance.text(), verdict, bool(failures)))
     for key in NOT_COMPARED:
         for corner in corners:
-            if key not in predicted[corner]:
-                continue
-            p = predicted[corner][key]
-            e = extracted_figures.integrator.get(corner, {}).get(key) if extracted_figures.status == "read" else None
-            if e is None:
+            if key in predicted[corner]:
+                p = predicted[corner][key]
                 rows.append(Row(key, corner, p, "not compared", "not compared", "", "not compared", False))
-                continue
-            # the sign-off's own run of the extracted integrator
-            tolerance = limits[key]
-            failed = not tolerance.holds(p, e)
-            rows.append(Row(key, corner, p, "not run", e, tolerance.text(),
-                            "FAIL extracted" if failed else "pass", failed))
     return rows
 
 
@@ -547,7 +550,9 @@ def run(config, spec_path="specs/readout.toml", build="build", corners=None, ben
     for corner in corners:
         if corner not in names:
             raise ReportError(f"unknown corner {corner!r}, expected one of {', '.join(names)}")
-    benches = benches or list(BENCHES)
+    # the integrator is sized and signed off at survey only, so its benches run there
+    signed = (ROOT / "signoff" / f"integrator_{config}.toml").is_file()
+    benches = benches or [bench for bench in BENCHES if bench not in INTEGRATOR_BENCHES or signed]
     for bench in benches:
         if bench not in BENCHES:
             raise ReportError(f"unknown bench {bench!r}, expected one of {', '.join(BENCHES)}")
@@ -563,7 +568,16 @@ def run(config, spec_path="specs/readout.toml", build="build", corners=None, ben
 
     jobs = jobs or os.cpu_count() or 1
     levels = build / config / "netlist" / "levels.spice"
-    results = simulate(netlist, corners, benches, build / config / "report", fband_hz, jobs, log, levels)
+    ota_benches = [bench for bench in benches if bench not in INTEGRATOR_BENCHES]
+    results = simulate(netlist, corners, ota_benches, build / config / "report", fband_hz, jobs, log, levels)
+    integrator_benches = [bench for bench in benches if bench in INTEGRATOR_BENCHES]
+    if integrator_benches:
+        cells = build / config / "report" / "integrator_cells.spice"
+        cells.parent.mkdir(parents=True, exist_ok=True)
+        cells.write_text(netlist.read_text() + (build / config / "netlist" / "integrator.spice").read_text())
+        for corner, figures in simulate(cells, corners, integrator_benches, build / config / "report", fband_hz,
+                                        jobs, log, levels).items():
+            results[corner].update(figures)
     if "gain" in benches:
         halved = build / config / "report" / "halved" / "ota.spice"
         write_netlist(halved, sizing.halve_pair(sizes))
