@@ -87,13 +87,11 @@ report: build/survey/report.md build/slow_scan/report.md
 build/%/report.md: build/%/netlist/ota.spice leash/report.py leash/sizing.py $(wildcard benches/ota_*.sp) $(SPEC)
 	$(PYTHON) -m leash report --config $*
 
-# the guard-ring rule on every layout, pytest, the integrator's layout checks (DRC, LVS and
-# extraction), the whole sign-off, then the report against the extracted OTA; OPEN and PARTIAL
-# pass, FAIL stops
+# the guard-ring rule on every layout, pytest, the whole sign-off, then the report against the
+# extracted figures; OPEN passes, FAIL stops
 test: all
 	$(PYTHON) -m leash guard $(LAYOUTS)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
-	signoff run signoff/integrator_layout_survey.toml --only drc,lvs,pex
 	@status=0; signoff run signoff/integrator_survey.toml || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	if [ $$status -eq 0 ]; then $(PYTHON) -m leash report --config survey --extracted || status=$$?; fi; \

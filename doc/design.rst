@@ -493,12 +493,13 @@ netlist, layout and benches, against the extracted ones (``leash.report``, build
 report.md). The predictions are made again from the tables, so a changed table shows even when
 sizes.json is not rebuilt. The tolerances are in the spec file's [report] table; a comparison
 outside its tolerance makes the command exit non-zero. The halved pair's gain is held to the
-gain bench run on a schematic with the pair's width halved. The predicted in-band noise is held,
-within the noise tolerance, to the sign-off's input_noise row, which runs the integrator's noise
-bench on its schematic, once ``signoff run`` has left its report (``--extracted``). The other
-integrator figures (τ, error, kT/C and the halved pair's error) are printed as "not compared":
-the report does not run the integrator benches itself, and their figures stand beside the
-predictions under Results. The swing is held with the common mode held at VCMO (the swing
+gain bench run on a schematic with the pair's width halved. The predicted in-band noise and each
+loop state's crossing and margin are held to the integrator's noise and probe benches, which the
+report runs on the integrator's schematic at survey; the sign-off's figures of the same benches
+on the extracted integrator are printed beside them and not compared, since the sizing's wiring
+allowance is under the extraction's (miss:predictions_against_the_extraction; DR-25). The other
+integrator figures (τ, error, kT/C and the halved pair's error) are printed as "not compared",
+and their figures stand beside the predictions under Results. The swing is held with the common mode held at VCMO (the swing
 bench with cm_hold=1) against the sizing's swing at the common mode's rest level; the matched
 OTA's own swing, which the sign-off's swing row reads, rises with the common mode past the
 sense range and is printed, not compared (miss:nominal_swing_against_the_bench; DR-23). The
@@ -572,6 +573,49 @@ and every point of a device's Activ lies within 20 µm of its ring (LU.a and LU.
 kit's layout rules, section 7.2.2). Ties are followed through the contacts, metals and vias
 to the top cell's VDD and VSS labels.
 
+The integrator's rows run on the project's own extracted netlist, build/survey/extracted/
+integrator.spice, which signoff takes through the cell's extracted key. ``make extracted`` has
+signoff extract the layout with R and C (Magic, through integrator_layout_survey.toml) and
+``python -m leash extracted`` merges the resistors under 100 Ω and every resistor of VDD and
+VSS, and keeps every capacitor. On Magic's own netlist each operating point of the integrator
+needed ngspice's gmin stepping, 20 to 60 s each with KLU and 4 minutes without it, and some
+states fell through to true gmin stepping, so that a probe run took over 20 minutes and the noise
+bench did not finish in signoff's 30 minutes. Magic splits the nets into pieces joined by
+resistors of a few milliohms and ties the device bulks to the supplies through the taps and wells
+at up to megohms; with those merged, and with the benches' DC paths to the summing nodes at
+10 MΩ and 1 MΩ (they were 100 GΩ and 10 GΩ, which left the summing nodes' level to ngspice's
+current tolerance: one extracted operating point put them at 1.54 V against 1.22 V) and a 1 TΩ
+shunt at every node in the probe and supply benches, the operating points converge directly in
+about 3 s. A merged 100 Ω with the under
+100 fF of a piece is a time constant under 10 ps. The merging is not free, though: on the same
+layout at the slow corner the settling bench reads 0.1397 % and 0.0536 % on the project's netlist
+against 0.1549 % and 0.0694 % on Magic's own (leash's runs of ``signoff sim``), 10 and 23 % lower.
+Merging only the resistors under 100 Ω, and keeping the supplies', read 0.1420 % and 0.0538 %,
+so the short resistors of the signal nets carry the difference; keeping them brought gmin
+stepping back (10 to 16 s an operating point). Magic's extraction of one GDS also varies from run
+to run (12,454 and 12,592 coupling capacitors in two runs), so the extracted figures move by a
+little between runs.
+
+.. list-table:: Wiring capacitance of the integrator's main nets on Magic's netlist (fF; the layout at commit c917f7b, leash's run of signoff extract)
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - Largest parts
+     - Sizing's allowance
+   * - SUMP, SUMN
+     - 79.5, 81.0
+     - to the other summing node 28.5, to VSS 15.7 and 14.4, to its top plates 13.4 and 13.0
+     - 20 (WIRING_PF)
+   * - TP, TN (top plates)
+     - 49.4, 49.0
+     - to the summing node 13.4 and 13.0, to VSS 9.8 and 9.6, to each other 9.2
+     - none
+   * - OUTP, OUTN
+     - 83.8, 88.4
+     - to each other 21.1, to VSS 18.8 and 21.9, to the summing node 7.8 and 8.2
+     - 80 with the CMFB's sense (CL_PF)
+
 Benches
 -------
 
@@ -584,9 +628,9 @@ The integrator benches join OTAP to OUTP and OTAN to OUTN (the probe through its
 static ones give the summing nodes a DC path of a noiseless resistor across each Cf and one to
 VCMI, 10:1, with gmin at 1 fS. The design description asks for 10 TΩ and 1 TΩ, but ngspice's
 operating point of the integrator does not converge with them (gmin and source stepping fail,
-and the pseudo-transient leaves the summing nodes at 1.72 V); with 100 GΩ and 10 GΩ it
-converges in about 5 s and puts the summing nodes within 1 mV of the divider's level. The
-resistors are therefore 100 GΩ and 10 GΩ at DC and take 10 TΩ and 1 TΩ through ngspice's ac=
+and the pseudo-transient leaves the summing nodes at 1.72 V), and on the extracted integrator
+even 100 GΩ and 10 GΩ leave the summing nodes' level to ngspice's current tolerance (Layout).
+The resistors are therefore 10 MΩ and 1 MΩ at DC and take 10 TΩ and 1 TΩ through ngspice's ac=
 value in the AC and noise analyses (tests/test_probe.py and tests/test_integrator_noise.py check
 that ngspice uses each value where it should).
 
@@ -698,13 +742,14 @@ when they are built.
 Results
 -------
 
-The figures below are from ``signoff run signoff/integrator_survey.toml`` in the clean-clone CI
-run at commit e56e173 (doc/ci_cost.rst). The OTA's rows are judged on Magic's extracted netlist
-with R and C (parasitics = "rc"). The integrator has no layout yet, so its rows are judged on its
-schematic, and each stands in signoff/pending until the layout exists. A bench's netlist holds
-only the cells that it names, so the integrator benches run the integrator's schematic with the
-OTA's schematic inside it, not the extracted OTA. Every row holds at the typical, slow and fast
-corners, and the _mc rows over 20 mismatch samples at the typical corner.
+The figures below are from ``signoff run signoff/integrator_survey.toml -j 8``, run on this
+machine at commit db358fb (leash's own run; the CI run is in doc/ci_cost.rst). The OTA's rows are
+judged on Magic's extracted netlist with R and C (parasitics = "rc"), the integrator's on the
+project's netlist from Magic's R and C extraction of the integrator's layout, with its short and
+supply resistors merged (Layout, above). A bench's netlist holds only the cells that it names, so
+the OTA benches run the extracted OTA and the integrator benches the extracted integrator, whose
+OTA is extracted with it. Every row holds at the typical, slow and fast corners, and the _mc rows
+over 20 mismatch samples at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -731,29 +776,29 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - met
    * - Quiescent current, integrator static in PH2
      - at most 60 µA
-     - 47.1 µA (fast)
-     - 48.0 µA
-     - met on the schematic
+     - 47.2 µA (fast)
+     - 48.1 µA
+     - met
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.0223 % (fast)
+     - 0.140 % (slow; 0.077 % fast, 0.055 % typ)
      - no _mc row
-     - met on the schematic
+     - missed
    * - Differential phase margin
      - at least 60°
-     - 66.4° (fast, reset)
-     - 67.2°
-     - met on the schematic
+     - 69.2° (fast, reset)
+     - 70.0°
+     - met
    * - Common-mode phase margin
      - at least 60°
-     - 72.8° (fast, PH1 hold)
-     - 73.6°
-     - met on the schematic
+     - 80.9° (fast, PH1 hold)
+     - 81.1°
+     - met
    * - In-band noise
      - at most 60 µVrms
-     - 57.7 µVrms (slow)
+     - 60.5 µVrms (slow)
      - no _mc row
-     - met on the schematic
+     - missed
    * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA)
      - at most 0.95 V, at least 1.45 V (VCMI ± 0.25 V)
      - 0.7 V, 1.5 V
@@ -761,21 +806,26 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - met
    * - PH2 outputs from VCMO (project row)
      - at most 0.1 V
-     - 13.8 mV (typ)
-     - 49.5 mV
-     - met on the schematic
+     - 12.1 mV (fast)
+     - 41.0 mV
+     - met
    * - Every device of the OTA beyond VDSsat in every probe state (project row)
      - at least 0.05 V
-     - 0.084 V (slow, reset, the input pair)
-     - 0.077 V
-     - met on the schematic
+     - 0.099 V (slow)
+     - 0.091 V
+     - met
    * - Settled summing nodes inside the saturated input span (project row)
      - at least 0 V
-     - 0.025 V (fast)
+     - 0.068 V (slow)
      - no _mc row
-     - met on the schematic
+     - met
+   * - Integrator's width (stretch row)
+     - at most 20 µm
+     - 36.9 µm
+     - no _mc row
+     - missed, gates nothing
 
-.. list-table:: Integrator benches on the schematic at each corner (the same run)
+.. list-table:: Integrator benches on the extracted integrator at each corner (the same run)
    :header-rows: 1
 
    * - Figure
@@ -783,60 +833,54 @@ corners, and the _mc rows over 20 mismatch samples at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.0147 % / 0.0214 %
-     - 0.0153 % / 0.0222 %
-     - 0.0152 % / 0.0223 %
-   * - Summing nodes settled, lower / higher end (VCMI 1.20 V)
-     - 1.059 V / 1.469 V
-     - 1.023 V / 1.441 V
-     - 1.116 V / 1.516 V
-   * - Saturated input span of the summing nodes
-     - 0.918 V to 1.518 V
-     - 0.947 V to 1.490 V
-     - 0.885 V to 1.542 V
+     - 0.0013 % / 0.0545 %
+     - 0.1397 % / 0.0536 %
+     - 0.0384 % / 0.0765 %
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
-     - 36.1; 32.7, 26.7; 48.7 µVrms
-     - 46.4; 34.3, 28.4; 57.7 µVrms
-     - 29.8; 30.0, 24.3; 42.3 µVrms
+     - 39.1; 33.3, 13.2; 51.4 µVrms
+     - 49.1; 35.4, 14.3; 60.5 µVrms
+     - 32.7; 30.0, 11.7; 44.4 µVrms
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 83.9°, 68.5°, 77.9°, 67.2°
-     - 84.9°, 68.5°, 77.9°, 67.9°
-     - 82.9°, 68.5°, 77.9°, 66.4°
+     - 84.7°, 76.2°, 80.5°, 70.1°
+     - 85.3°, 76.1°, 80.3°, 72.1°
+     - 84.2°, 76.3°, 80.6°, 69.2°
    * - Differential crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 48, 162, 87, 161 MHz
-     - 40, 147, 79, 145 MHz
-     - 58, 177, 96, 179 MHz
+     - 32, 77, 53, 83 MHz
+     - 27, 69, 48, 71 MHz
+     - 37, 86, 59, 98 MHz
    * - Common-mode margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 83.7°, 74.4°, 82.4°, 77.9°
-     - 84.5°, 76.0°, 83.0°, 79.7°
-     - 82.9°, 72.8°, 81.8°, 76.2°
+     - 84.7°, 81.8°, 84.8°, 84.6°
+     - 85.3°, 82.7°, 85.3°, 85.9°
+     - 84.0°, 80.9°, 84.4°, 83.6°
    * - Common-mode crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 7.7, 21.9, 9.3, 19.0 MHz
-     - 6.2, 18.8, 8.0, 16.8 MHz
-     - 9.5, 25.6, 10.7, 21.8 MHz
-   * - Outputs from VCMO (1.45 V) in PH2
-     - 13.8 mV
-     - 11.7 mV
-     - 13.6 mV
-   * - Least |VDS| - VDSsat of every device: PH2 and PH1 hold (the loads), reset (the pair)
-     - 0.151, 0.151, 0.105 V
-     - 0.150, 0.150, 0.084 V
-     - 0.152, 0.152, 0.125 V
+     - 6.3, 12.3, 7.0, 10.8 MHz
+     - 5.1, 10.6, 6.1, 9.5 MHz
+     - 7.7, 14.4, 8.1, 12.4 MHz
 
-The sizing's predictions beside these (doc/figures, and the report's table against the probe)
-hold every crossing of both loops within 15 %, the common-mode margins within 9° and the
-differential ones within 8°. The settling error sits on a floor of about 0.015 % to 0.022 % at
-every corner: the common-mode kick at the start of PH2 (the summing nodes' common-mode step
-through Cf) decays with the common-mode loop's PH2 crossing, 6.2 to 9.5 MHz since the sense pairs
-were lengthened (DR-23), and the differential output follows it through the OTA's gain, which
-depends on the output common mode. The single-pole prediction leaves that kick out, so it
-predicts the slow corner's -0.25 V end 1.7 times low and typ and fast far lower
-(miss:settling_end_against_the_prediction). The noise row holds with 2.3 µVrms to spare at
-slow; the OTA term there is 1.34 times the sizing's OTA noise times its noise gain, as with the
-first design, which is why the sizing's noise step aims at 80 % of the row. Over mismatch the
-swing's worst sample moved from 1.32 Vppd (commit 4cec52a) to 1.65 Vppd, and a run of 60 samples
-of seed 2027 on the schematic (``signoff sim`` of the swing bench at commit d2dddf9's design)
-gave 1.575 Vppd at worst (sample 20270040) and a common-mode fall of 0.052 V at worst.
+On its schematic the integrator met every row in the clean-clone CI run at commit e56e173: the
+settling error 0.0223 % at worst, the noise 57.7 µVrms, the differential crossings in PH2 40 to
+58 MHz and in PH1 hold 147 to 177 MHz (the earlier version of this section, in git). The extracted
+wiring, 80 fF on each summing node and 84 fF on each output against the sizing's allowance of 20
+and 80 fF, halves the PH1-hold crossings and lowers the PH2 ones by a third, so the settling
+time constant grows about 1.5 times (3.7 ns on the schematic and 5.5 ns on Magic's own netlist at
+slow, read off the bench's waveform at INcm - REFcm = +0.25 V in leash's runs) and the settling row
+is missed at every corner. The summing nodes' wiring also raises
+the OTA term's noise gain, by 6 %, which takes the noise row 0.5 µVrms over. The kT/C term by
+transient falls from 28.4 to 14.3 µVrms at slow, which was not investigated; the .noise term,
+which counts, moves from 34.3 to 35.4 µVrms. Both misses stand in signoff/pending with these
+figures (DR-25).
+
+One trial resized the OTA with the extraction's wiring in the sizing (50 fF to fixed nets and
+75 fF to the other side on each summing node, 120 fF and 40 fF on each output): a pair of
+122 µm, 12 tail units and 4.06 µm units, 51.9 µA predicted. On its own extracted layout it read
+0.047 % of settling error and 58.4 µVrms at slow, and 63.5° of differential margin at fast
+(leash's runs of ``signoff sim`` on a scratch copy; other rows and corners were not run). It was
+not adopted in this change: its predicted PH2 differential crossing at fast still lies 44 % above
+its extracted probe (69.4 against 48.1 MHz), and the settling error reads 10 to 23 % lower on the
+project's netlist than on Magic's own (Layout), which leaves 0.047 % without a margin.
 
 The OTA's layout measures 30.7 µm by 97.9 µm and passes the kit's DRC deck and LVS with 29
-devices; Magic extracts 236 fF of wiring capacitance (the same run).
+devices; Magic extracts 236 fF of wiring capacitance. The integrator's measures 36.9 µm by
+624 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
+parallel units) and 36 ports, and Magic extracts 3.98 pF of wiring capacitance in it (the same
+run).

@@ -460,3 +460,28 @@ caught. Each repair below names the command that now fails under its planted cha
        hold with load margins exchanged in leash/report.py's PROBE_FIGURES: the own-line test
        fails. max in place of min in level_swing: four level tests fail. A ``.param cload`` of
        the bench's own, or a load_pf that levels.spice does not carry: the load test fails.
+   * - DR-25
+     - The integrator's layout, extracted by Magic with R and C, could not be judged within the
+       CI budget: each operating point of the extracted integrator needed ngspice's gmin stepping
+       (20 to 60 s with KLU, 4 minutes without), a probe run took over 20 minutes and the noise
+       bench did not finish in signoff's 30 minutes; with 100 GΩ and 10 GΩ DC paths the summing
+       nodes' level sat on ngspice's current tolerance (1.54 V against 1.22 V). Once judged, the
+       extracted integrator misses the settling row (0.140 % at slow) and the noise row
+       (60.5 µVrms) that its schematic met, since the extraction's wiring (80 fF on each summing
+       node, 84 fF on each output) is above the sizing's allowance (20 and 80 fF); its predicted
+       crossings lie up to twice the extracted probe's.
+     - The sign-off takes the project's extracted netlist (``leash.extraction``): Magic's, with
+       the resistors under 100 Ω and those of the supplies merged and every capacitor kept; the
+       benches' DC paths to the summing nodes are 10 MΩ and 1 MΩ, and the probe and supply
+       benches have a 1 TΩ shunt at every node and KLU, so the operating points converge in about
+       3 s and the probe runs in under a minute. The settling bench reads 10 to 23 % lower on the
+       project's netlist than on Magic's (doc/design.rst, Layout). The report holds the
+       predictions to the integrator's schematic benches and prints the extracted figures
+       beside (miss:predictions_against_the_extraction). The settling and noise misses stand in
+       signoff/pending with their figures; a resizing with the extraction's wiring met both on
+       its own extraction at slow and was not adopted (doc/design.rst, Results).
+     - A resistor of 99.9 Ω kept or one of 100.1 Ω merged, or a supply resistor kept:
+       tests/test_extraction.py fails. An extracted integrator without one of the OTA's devices:
+       the saturation finder fails, naming it. The integrator's switch ring left open
+       (tests/faults/integrator_guard_ring_open.patch): the guard-ring rule names each of its
+       devices, and signoff's fault entry holds it.

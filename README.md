@@ -11,9 +11,11 @@ sg13_hv devices at every corner, the behavioural loop at both configurations, an
 integrator's central cell, the fully differential telescopic OTA with its CMFB amplifier and
 bias, and the first integrator's schematic around it: sampling and DAC capacitors, switches and
 their gating. The OTA and the integrator's switches are sized from the tables at both
-configurations (build/CONFIG/sizes.json), from which LEASH writes the SPICE netlists and draws
-the OTA's survey layout with the kit's own PCells, and a report holds the sizing's predictions
-against simulation. The integrator has no layout yet. Open items are listed in signoff/pending.
+configurations (build/CONFIG/sizes.json), from which LEASH writes the SPICE netlists, and a
+report holds the sizing's predictions against simulation. LEASH draws the OTA's and the
+integrator's layouts at both configurations with the kit's own PCells,
+checks their guard rings with a rule of its own (`python -m leash guard`), and writes the
+integrator's extracted netlist for the sign-off. Open items are listed in signoff/pending.
 
 ## Commands
 
@@ -21,8 +23,8 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | makes the project venv, checks the spec file's invariants, builds the gm/ID tables, sizes the OTA and the integrator's switches at both configurations, runs the behavioural loop, writes the netlists, draws the survey layout and writes the predicted-versus-simulated report under build/ |
-| `make test` | runs pytest and `signoff run signoff/integrator_survey.toml`, prints signoff/pending, then holds the report against the extracted OTA |
+| `make` | makes the project venv, checks the spec file's invariants, builds the gm/ID tables, sizes the OTA and the integrator's switches at both configurations, runs the behavioural loop, writes the netlists, draws the layouts, writes the integrator's extracted netlist and the predicted-versus-simulated report under build/ |
+| `make test` | runs the guard-ring rule on every layout, pytest and `signoff run signoff/integrator_survey.toml`, prints signoff/pending, then holds the report against the extracted figures |
 
 `bash .ci/run` installs the Debian packages it needs and runs both, recording the time of each
 step. After a change to the sizing, `make figures` writes the build's own figures to
@@ -45,7 +47,7 @@ Every package the project uses is served by PyPI or Debian, so none is replaced.
 
 `signoff run signoff/integrator_survey.toml` judges what `make` built: DRC, LVS and extraction
 of the layout, and every specification row at three corners and over mismatch on the extracted
-netlist (on the integrator's schematic until its layout exists). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+netlist (the integrator's from Magic's R and C extraction with its short and supply resistors merged). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason; the block is not signed off then.
 
 The limits in signoff/*.limits.toml and the first part of signoff/pending are copies of the
