@@ -18,9 +18,12 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
 from draw import (  # noqa: E402
-    STUB, TRACK, TRACK_PITCH, WIRE_END, Sheet, Transistor, nm, snap_down, tap_ring, tap_side_length,
+    STUB, TRACK, TRACK_PITCH, WIRE_END, Sheet, Transistor, nm, snap_down,
 )
 from leash.ota import PORTS  # noqa: E402
+from rows import (  # noqa: E402
+    CLEARANCE, DEVICE_GAP, EDGE, PIN_LENGTH, RING_GAP, TAP_WIDTH, WELL_MARGIN, WELL_SPACE, enclose,
+)
 
 # row groups of each region from the bottom, by role
 ROW_GROUPS = {
@@ -40,17 +43,6 @@ ROW_GROUPS = {
 BESIDE = {"CMFB-driven load": "PMOS load"}
 PAIR_ROLE = "input pair"
 PAIR_PATTERN = "ABBA"
-TAP_PCELLS = {"nmos": "ptap1", "pmos": "ntap1"}
-
-# spacings in nm
-DEVICE_GAP = 600
-EDGE = 620                  # region edge to Activ, past the PCells' own oxide and well
-CLEARANCE = 330             # channel edge to its nearest track centre
-RING_GAP = 300              # region oxide to the ring's Activ, TGO.b
-TAP_WIDTH = {"nmos": 400, "pmos": 1000}     # the ntap's nBuLay needs 1 um, NBL.a
-WELL_MARGIN = 240           # NW.e
-WELL_SPACE = 1000           # ptap ring to NWell
-PIN_LENGTH = 500
 
 # row widths tried, from a pair row (or DEFAULT_ROW) to all devices of a kind in one row
 ROW_STEPS = 20
@@ -231,20 +223,6 @@ def place(region, width):
             net = part.nets["g"]
             region.stubs[index + 1].append((net, placed.gate_x, placed.gate_bottom, over[("gate", net)]))
             x += part.width + DEVICE_GAP
-
-
-def enclose(sheet, region, width):
-    """Oxide and implant over the region, its tap ring, and the NWell for PMOS."""
-    sheet.box("ThickGateOx", 0, region.bottom, width, region.top)
-    if region.kind == "pmos":
-        sheet.box("pSD", 0, region.bottom, width, region.top)
-    bottom = region.bottom - RING_GAP
-    top = bottom + tap_side_length(region.top + RING_GAP - bottom)
-    inner = pya.Box(-RING_GAP, bottom, width + RING_GAP, top)
-    region.ring = tap_ring(sheet, TAP_PCELLS[region.kind], inner, TAP_WIDTH[region.kind])
-    if region.kind == "pmos":
-        well = region.ring.enlarged(WELL_MARGIN, WELL_MARGIN)
-        sheet.box("NWell", well.left, well.bottom, well.right, well.top)
 
 
 def bulk_net(devices, kind):
