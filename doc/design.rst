@@ -535,10 +535,10 @@ whole. Its floorplan is a column, with the signal flowing upwards:
        ring under PMOS in an ntap ring. INP, INN, REFP, REFN, PH1, PH2, D0 to D15, VDD and VSS
        enter at the bottom edge on Metal3 trunks; PH1's complement is made in the bottom slice.
    * - Capacitor array
-     - 16 rows of 4 units in a ring of dummy units (18 by 6). Each row holds one net: the P
-       side's Cs and Cf rows fill the middle eight rows (CP FP FP CP twice) and the N side's the
-       four at each end (CN FN FN CN), so every group's centroid is the array's centre and no
-       P summing-node row lies next to an N one. Bottom plates face down (Metal5) and run on
+     - 16 rows of 4 units in a ring of dummy units (18 by 6). Each row holds one net, from the
+       bottom CP CN FN FP FP FN CN CP, then the same turned over with P and N exchanged (CN CP FP
+       FN FN FP CP CN), so that every group's centroid is the array's centre and each side's
+       rows meet the dummy ring alike (CP for Cs and FP for Cf of the P side). Bottom plates face down (Metal5) and run on
        Metal4 lines under their column to their slice; the Cf rows' plates are joined across
        the row and reach the band on one line each, OUTP in the left column and OUTN in the
        right. Top plates are joined per row on TopMetal1 and per net on four TopMetal2
