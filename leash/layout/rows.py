@@ -9,7 +9,7 @@ on one grid of TRACK_PITCH from x = 0, so that wires of other layers can land on
 
 import pya
 
-from draw import STUB, TRACK, TRACK_PITCH, WIRE_END, Transistor, nm, snap_down, tap_ring, tap_side_length
+from draw import GATE_CONT_BOTTOM, STUB, TRACK_PITCH, WIRE_END, Transistor, nm, snap_down, tap_ring, tap_side_length
 
 TAP_PCELLS = {"nmos": "ptap1", "pmos": "ntap1"}
 DEVICE_GAP = 600
@@ -257,7 +257,7 @@ def draw_regions(sheet, regions, width, bottom, ports=(), fixed=None, blocked=()
                 sheet.stub(x, row_bottom + STUB, y)
             else:
                 row_bottom = region.row_bottom[channel - 1]
-                gate_bottom = row_bottom + part.transistor.activ.height() + 200
+                gate_bottom = row_bottom + part.transistor.activ.height() + GATE_CONT_BOTTOM
                 sheet.stub(x, gate_bottom, y)
             sheet.via1(x, y)
             lines.setdefault((channel, group, net), []).append(x)
