@@ -371,7 +371,10 @@ def main(netlist_path, ota_path, out_path):
     band_top = bar_y[BAND[-1]] + BAR_HEIGHT // 2 + GAP
     top_regions = regions_of(sheet, top_devices, TOP_ORDER, width)
     top_ports = ["VCMI", "PH1E", "PH2E", "RST"]
-    blocked = set(outs.values()) | set(straight.values())
+    # clear of the array's lines and the supplies, and of the OTA's ports, whose wires leave the
+    # band under the OTA upwards where the switches' wires arrive
+    ota_ports_x = {ota_ports[port][0].x + ota_x - ota_box.left for port, net in OTA_NETS.items() if net in JOGS}
+    blocked = set(outs.values()) | set(straight.values()) | ota_ports_x
     top_trunks, switches_top = draw_regions(sheet, top_regions, width, band_top, top_ports + BAND,
                                             {"VSS": straight["VSS"]}, blocked)
     for net in top_ports:
