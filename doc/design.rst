@@ -743,7 +743,9 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/integrator_survey.toml -j 8``, run on this
-machine at commit db358fb (leash's own run; the CI run is in doc/ci_cost.rst). The OTA's rows are
+machine at commit db358fb (leash's own run). The clean-clone CI run at commit 9c99aa0
+(doc/ci_cost.rst) read the same rows within the last digit shown, 0.1398 % of settling error and
+60.56 µVrms at slow among them. The OTA's rows are
 judged on Magic's extracted netlist with R and C (parasitics = "rc"), the integrator's on the
 project's netlist from Magic's R and C extraction of the integrator's layout, with its short and
 supply resistors merged (Layout, above). A bench's netlist holds only the cells that it names, so
