@@ -77,7 +77,7 @@ def test_bench_at_typ(probe):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "miss:outputs_near_vcmo_at_typ: the PH2 outputs sit 13.8 mV from VCMO at typ against "
+    "miss:outputs_near_vcmo_at_typ: the PH2 outputs sit 10.4 mV from VCMO at typ against "
     "the 10 mV this case allows: the 2/4 um sense pairs have about half the 2/2 um pairs' gm, so "
     "the loads' current error at rest moves the common mode twice as far (DR-23); the row "
     "ph2_output_distance holds 0.1 V"))
