@@ -37,13 +37,15 @@ build/%/loop.md: build/%/sizes.json leash/loop.py signoff/integrator_survey.limi
 sizes: build/survey/sizes.json build/slow_scan/sizes.json
 netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
          build/survey/netlist/integrator.spice build/slow_scan/netlist/integrator.spice \
+         build/survey/netlist/pixel_column.spice build/slow_scan/netlist/pixel_column.spice \
          build/survey/netlist/levels.spice build/slow_scan/netlist/levels.spice
 LAYOUTS := build/survey/gds/ota.gds build/survey/gds/integrator.gds build/slow_scan/gds/ota.gds \
            build/slow_scan/gds/integrator.gds
 gds: $(LAYOUTS)
 
-SIZING := build/gmid/tables.done leash/sizing.py leash/settling.py leash/integrator.py leash/ota.py leash/grid.py \
-          leash/gmid.py leash/states.py leash/__main__.py
+SIZING := build/gmid/tables.done leash/ota/sizing.py leash/ota/topology.py leash/integrator/settling.py \
+          leash/integrator/sizing.py leash/integrator/states.py leash/pixel/sizing.py leash/pixel/topology.py \
+          leash/grid.py leash/gmid.py leash/__main__.py
 build/survey/sizes.json: $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config survey
 
@@ -51,22 +53,24 @@ build/survey/sizes.json: $(SIZING)
 build/slow_scan/sizes.json: build/survey/sizes.json $(SIZING)
 	$(PYTHON) -m leash size $(SPEC) --config slow_scan --floor build/survey/sizes.json
 
-# one run writes both netlists
-build/%/netlist/ota.spice build/%/netlist/integrator.spice build/%/netlist/levels.spice: build/%/sizes.json leash/netlist.py leash/integrator.py
+# one run writes every netlist
+build/%/netlist/ota.spice build/%/netlist/integrator.spice build/%/netlist/pixel_column.spice \
+build/%/netlist/levels.spice: build/%/sizes.json leash/netlist.py leash/ota/netlist.py leash/integrator/netlist.py \
+                              leash/pixel/netlist.py
 	$(PYTHON) -m leash netlist --config $*
 
 # The kit's PCell library writes and deletes a fixed file in the temporary folder as it loads,
 # so two KLayout runs at once (the sign-off's planted faults build side by side) can remove it
 # under each other: each run gets a temporary folder of its own.
-build/%/gds/ota.gds: build/%/sizes.json leash/ota.py leash/layout/ota.py leash/layout/draw.py
+build/%/gds/ota.gds: build/%/sizes.json leash/ota/topology.py leash/ota/layout.py leash/layout/draw.py leash/layout/rows.py
 	@mkdir -p $(@D)/tmp
-	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/ota.py -rd sizes=build/$*/sizes.json -rd out=$@
+	TMPDIR=$(@D)/tmp klayout -zz -r leash/ota/layout.py -rd sizes=build/$*/sizes.json -rd out=$@
 
 # the integrator from its netlist, with the OTA's layout placed whole
-build/%/gds/integrator.gds: build/%/netlist/integrator.spice build/%/gds/ota.gds leash/layout/integrator.py \
+build/%/gds/integrator.gds: build/%/netlist/integrator.spice build/%/gds/ota.gds leash/integrator/layout.py \
                             leash/layout/rows.py leash/layout/draw.py
 	@mkdir -p $(@D)/tmp
-	TMPDIR=$(@D)/tmp klayout -zz -r leash/layout/integrator.py -rd netlist=$< -rd ota=build/$*/gds/ota.gds -rd out=$@
+	TMPDIR=$(@D)/tmp klayout -zz -r leash/integrator/layout.py -rd netlist=$< -rd ota=build/$*/gds/ota.gds -rd out=$@
 
 # the integrator's extracted netlist for the sign-off: Magic's R and C extraction, by signoff, with
 # the short and supply resistors merged (leash.extraction)
@@ -84,7 +88,7 @@ doc/figures/%.rst: build/%/sizes.json build/%/loop.md build/%/netlist/ota.spice 
 
 # predicted figures against the schematic (and the extracted netlist, once signoff has run)
 report: build/survey/report.md build/slow_scan/report.md
-build/%/report.md: build/%/netlist/ota.spice leash/report.py leash/sizing.py $(wildcard benches/ota_*.sp) $(SPEC)
+build/%/report.md: build/%/netlist/ota.spice leash/report.py leash/ota/sizing.py $(wildcard benches/ota_*.sp) $(SPEC)
 	$(PYTHON) -m leash report --config $*
 
 # the guard-ring rule on every layout, pytest, the whole sign-off, then the report against the

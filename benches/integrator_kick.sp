@@ -1,7 +1,7 @@
 Integrator common-mode kick in reset
 .param ibias=5u
-* typical column level and reference common mode, as in the probe bench
-.param vin=2.17 refcm=1.92
+* the column's reset level and the reference common mode, as in the probe bench
+.param vin={col_rst} refcm={col_rst - col_swing/4}
 * 2 uA for 2 ns into each output
 .param kick=2u start=2n width=2n edge=10p
 .param kick_end={start + width + edge}

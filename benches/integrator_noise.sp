@@ -4,8 +4,8 @@ Integrator in-band input-referred noise
 * of the sampled differential voltage: .noise of every device of the cell, and transient noise of
 * two bench resistors at the inputs. inband_uvrms adds the larger to the OTA's term in power.
 .param ibias=5u
-* typical-corner estimates of the column's reset level and of the references' middle
-.param vin=2.17 refcm=1.92
+* the column's reset level at the corner (levels.spice, leash.pixel.sizing) and the references' middle
+.param vin={col_rst} refcm={col_rst - col_swing/4}
 * 10 MHz clock over 2 OSR
 .param fband=156.25k
 .param osr=32 events=2

@@ -3,8 +3,9 @@ Integrator loop phase margins, by Tian's probe
 * differential and the common-mode loop in four static states: PH2, PH1 hold with and without
 * the second stage's load, and reset. Each mode and state takes a voltage run and a current run.
 .param ibias=5u
-* typical column level and reference common mode; a static small-signal state hardly depends on them
-.param vin=2.17 refcm=1.92
+* the column's reset level at the corner (levels.spice, leash.pixel.sizing) and the reference common
+* mode a quarter of the swing under it; a static small-signal state hardly depends on them
+.param vin={col_rst} refcm={col_rst - col_swing/4}
 * the second stage's load on each side, cload, comes from levels.spice: the sizing's 0.31 Cs at the
 * typical corner, the same capacitance that its prediction of the PH1-hold-with-load state takes
 .csparam vdd={vdd}

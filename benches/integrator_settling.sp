@@ -7,9 +7,8 @@ Integrator settling, 40 ns into PH2
 * the swing under the column's reset level. The summing nodes' settled common mode at the two ends
 * gives sum_low_v and sum_high_v, which the post script holds to the OTA's saturated input span.
 .param ibias=5u swing=1.0 vref=1.0
-* column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
-* picked by the corner's supply, until the pixel column exists
-.param vrst={vdd < 3.15 ? 1.873 : (vdd < 3.45 ? 2.173 : 2.482)}
+* the column's reset level at the corner (levels.spice, leash.pixel.sizing)
+.param vrst={col_rst}
 .param refcm={vrst - swing/4}
 .param incm_offset=0.25
 .param incm={refcm + incm_offset}

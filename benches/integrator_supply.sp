@@ -2,10 +2,9 @@ Integrator quiescent current, static in PH2
 * The resistors give the summing nodes a DC path: 100 GOhm across each Cf and 10 GOhm to VCMI.
 * The 10 TOhm and 1 TOhm of the design description leave ngspice without an operating point.
 .param ibias=5u
-* column reset level per corner: an estimate of the sizing (NMOS follower, pixel reset to VDD),
-* picked by the corner's supply, until the pixel column exists
-.param vrst={vdd < 3.15 ? 1.873 : (vdd < 3.45 ? 2.173 : 2.482)}
-.param refcm={vrst - 0.25}
+* the column's reset level at the corner (levels.spice, leash.pixel.sizing)
+.param vrst={col_rst}
+.param refcm={vrst - col_swing/4}
 * Starting guesses for the operating point, as in the probe bench: every net of the OTA and its
 * ports at the typical corner's PH2 operating point, the nets near VDD following it. They take the
 * operating point from about 900 iterations of gmin stepping to about 70.

@@ -226,7 +226,7 @@ end (the slow settling tail, DR-16), and whose sense pairs hold the common mode 
 margin is at least 65° in every state. The report holds each state's crossing within 25 % and its margin within 15° of the
 sign-off's probe run (tests/test_report.py, with a factor of 1.5 either way failing). The
 differential crossings came out 18 to 26 % above the probe until the integrator's summing, top
-and reset switches were counted on the summing node (``leash.sizing.switch_cp_pf``, once the
+and reset switches were counted on the summing node (``leash.ota.sizing.switch_cp_pf``, once the
 switches are sized; DR-24); with them every crossing of both loops lies within 15 % of the
 probe at every corner (the probe bench on the schematic at each corner, commit of this change).
 The common-mode loop leaves the switches out: its fitted share of the pair's cgg stands in for
@@ -247,7 +247,7 @@ clusters at commit 4cec52a (1.32 to 3.49 Vppd over the 20 samples, against 2.84 
 the corners): the sense pairs' range, not the output stage, set it (DR-23).
 
 A pair counts as fully steered where the two pairs together keep a quarter of their balanced
-common-mode transconductance, gm1 gm2 / (gm1 + gm2) of each side (``leash.states.sense_range``,
+common-mode transconductance, gm1 gm2 / (gm1 + gm2) of each side (``leash.integrator.states.sense_range``,
 from the tables at each device's own current and source voltage). benches/ota_sense.sp measures
 the same: it drives SENP and SENN apart by ±x with one volt of AC common mode on both, holds the
 outputs at VCMO, and reads the AC at the CMFB node against its value at x = 0; the report holds
@@ -368,7 +368,7 @@ Sizing
 ------
 
 ``python -m leash size specs/readout.toml --config survey`` (and ``slow_scan``) runs the sizing
-steps of the OTA over every corner (``leash.sizing``). ``predict`` works out one corner's
+steps of the OTA over every corner (``leash.ota.sizing``). ``predict`` works out one corner's
 operating point from its table: the IBIAS diode, the mirror currents at their own drain
 voltages, the cascode bias diodes, the tail and cascode nodes at the benches' VCMI and VCMO
 (1.15 V and 1.3 V while the search runs, then step 8's), the loads' VBP part and their CMFB unit,
@@ -397,7 +397,7 @@ the corner where the figure is worst:
    VDSsat at slow, DR-23). The CMFB tails and the other bias
    branches are one 2.5 µA unit each.
 7. The CMFB unit and the CMFB pair, by the common-mode loop's lag budget (Common-mode loop).
-8. After the switches, VBNC, VCMO and VCMI (``leash.integrator.choose_levels``). Each corner's
+8. After the switches, VBNC, VCMO and VCMI (``leash.integrator.sizing.choose_levels``). Each corner's
    saturated span is worked out from the tables: its top where the pair keeps 0.05 V beyond its
    VDSsat (2 ID/gm) under the cascode's source, its bottom where the tail does. The settled
    summing-node levels at the two ends of INcm - REFcm are VCMI plus ±0.25 V scaled by
@@ -440,7 +440,7 @@ gain bench on the halved pair's schematic and holds the prediction to it within 
 First integrator
 ----------------
 
-The integrator (build/CONFIG/netlist/integrator.spice, written by ``leash.netlist`` from
+The integrator (build/CONFIG/netlist/integrator.spice, written by ``leash.integrator.netlist`` from
 sizes.json) holds the OTA, 16 unit cap_cmim per side that sample the input in PH1 and serve as
 the DAC in PH2, and one feedback capacitor of 16 units per side. Sampling is bottom-plate: the
 top plates of a side's units form one node, which goes to VCMI on PH1E and to the summing node
@@ -454,7 +454,7 @@ PH1's complement is made inside the cell, because every other switch is NMOS or 
 has no element other than sg13_hv_nmos, sg13_hv_pmos, cap_cmim and the ota subcircuit; the
 device counts are in doc/figures.
 
-The sizing (``leash.integrator.size_switches``) gives each switch the largest on-resistance
+The sizing (``leash.integrator.sizing.size_switches``) gives each switch the largest on-resistance
 that its time-constant target allows, read from the tables at VDS = 50 mV over the voltages
 that the switch passes at each corner (from VCMI, VCMO and the column's level), and keeps the
 worst corner. The PH2 charge path, the unit reference switches with one unit and the
@@ -515,12 +515,12 @@ Layout
 ------
 
 Layouts are drawn in KLayout from the SG13_dev PCells by scripts under leash/layout/, each
-port labelled once on metal in the top cell. The OTA (leash/layout/ota.py, from sizes.json)
+port labelled once on metal in the top cell. The OTA (leash/ota/layout.py, from sizes.json)
 has its input pair as a common-centroid array, ABBA over BAAB, with a dummy finger at both ends
 of each row. Its NMOS devices sit in one closed ptap ring and its PMOS devices in an ntap ring
 inside their NWell.
 
-The integrator (leash/layout/integrator.py) is drawn from the netlist that leash writes from
+The integrator (leash/integrator/layout.py) is drawn from the netlist that leash writes from
 sizes.json, so that it places exactly the schematic's devices, and takes the OTA's own layout
 whole. Its floorplan is a column, with the signal flowing upwards:
 

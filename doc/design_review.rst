@@ -29,7 +29,7 @@ signoff/pending.
      - tests/test_sizing.py::test_initial_error_against_hand and test_settling_against_hand
        recompute k, β, C_L,eff and tau by hand for one capacitor set; test_error_at_the_window_
        without_slewing holds the error to k·exp(-t/tau). The integrator's switches take the 5 %
-       at the slow corner (leash.integrator). tests/test_integrator.py::test_settling_end_against_
+       at the slow corner (leash.integrator.sizing). tests/test_integrator.py::test_settling_end_against_
        the_prediction runs the settling bench on the integrator's schematic at the slow corner and
        holds each end of INcm - REFcm within a factor of 1.5 of the sizing's predicted 0.0108 %
        (k·exp(-t/tau) with slewing), so that a factor of 2 fails: in ``signoff run`` at commit
@@ -447,7 +447,7 @@ caught. Each repair below names the command that now fails under its planted cha
      - tests/test_kick.py holds five periods and computes its hand ratios from that count; every
        probe figure of the report's stand-in is checked against its own line
        (test_every_probe_figure_from_its_own_line); step 8's swing is
-       ``leash.integrator.level_swing``, the least corner, tested in both orders and on a choice
+       ``leash.integrator.sizing.level_swing``, the least corner, tested in both orders and on a choice
        of VCMO; levels.spice gives the probe its load (cload) from sizes.json's load_pf, which the
        prediction takes (tests/test_probe.py::test_probe_takes_the_sizings_load); the switches on
        the summing node enter the differential loop's prediction (every crossing of both loops

@@ -16,7 +16,7 @@ def main(argv=None):
     tables = commands.add_parser("tables", help="gm/ID tables at every corner, writes build/gmid/CORNER.npz")
     tables.add_argument("spec")
     tables.add_argument("--out", default="build/gmid")
-    size = commands.add_parser("size", help="gm/ID sizing of the OTA and the integrator's switches, "
+    size = commands.add_parser("size", help="gm/ID sizing of the OTA, the integrator's switches and the pixel column, "
                                 "writes build/CONFIG/sizes.json")
     size.add_argument("spec")
     size.add_argument("--config", required=True, choices=["survey", "slow_scan"])
@@ -24,7 +24,7 @@ def main(argv=None):
     size.add_argument("--floor", default=None, help="sizes.json whose pair area the sizing keeps (survey's, "
                       "for slow-scan)")
     size.add_argument("--out", default=None)
-    net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice, integrator.spice and levels.spice "
+    net = commands.add_parser("netlist", help="writes build/CONFIG/netlist/ota.spice, integrator.spice, pixel_column.spice and levels.spice "
                                  "from sizes.json")
     net.add_argument("--config", default="survey", choices=["survey", "slow_scan"])
     reporting = commands.add_parser("report", help="predicted against simulated figures of the OTA, "
@@ -83,12 +83,20 @@ def main(argv=None):
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
         elif args.command == "size":
-            from leash import gmid, integrator, sizing
+            from leash import gmid
+            from leash.integrator import sizing as integrator
+            from leash.ota import sizing
+            from leash.pixel import sizing as pixel
             document = invariants.run(args.spec, out=lambda text: None)
             floor = sizing.read_sizes(args.floor) if args.floor else None
             try:
                 tables = gmid.load(args.tables)
                 sizes = sizing.size(document, args.config, tables, floor=floor)
+                # the pixel column drives one side's sampling capacitors; its levels set the switches' ranges
+                caps = sizes["capacitors"]
+                sample_pf = caps["unit_count"] * max(t.cmim_ff(caps["unit_side_um"], caps["unit_side_um"])
+                                                     for t in tables.values()) * 1e-3
+                sizes["pixel_column"] = pixel.size(document, tables, sample_pf)
                 # the switches at the levels, and the levels at those switches, until the levels and
                 # the devices come back unchanged: the switches are then sized at the final levels
                 for _ in range(integrator.LEVEL_PASSES):
@@ -101,7 +109,7 @@ def main(argv=None):
                     raise integrator.IntegratorError(f"{args.config}: the levels still move after "
                                                      f"{integrator.LEVEL_PASSES} passes of switches and levels")
                 sizes["integrator"]["predicted"] = integrator.predict(sizes, tables, document, args.config)
-            except (gmid.GmidError, sizing.SizingError, integrator.IntegratorError) as error:
+            except (gmid.GmidError, sizing.SizingError, integrator.IntegratorError, pixel.PixelError) as error:
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
             sizing.write_sizes(args.out or f"build/{args.config}/sizes.json", sizes)
@@ -113,13 +121,18 @@ def main(argv=None):
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
         elif args.command == "netlist":
-            from leash import netlist, sizing
+            from leash.integrator import netlist as integrator_netlist
+            from leash.ota import netlist as ota_netlist
+            from leash.ota import sizing
+            from leash.pixel import netlist as pixel_netlist
             sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")
-            netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
-            netlist.write_integrator(f"build/{args.config}/netlist/integrator.spice", sizes)
-            netlist.write_levels(f"build/{args.config}/netlist/levels.spice", sizes)
+            ota_netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
+            pixel_netlist.write_pixel_column(f"build/{args.config}/netlist/pixel_column.spice", sizes)
+            integrator_netlist.write_integrator(f"build/{args.config}/netlist/integrator.spice", sizes)
+            integrator_netlist.write_levels(f"build/{args.config}/netlist/levels.spice", sizes)
         elif args.command == "report":
-            from leash import gmid, report, sizing, spice
+            from leash import gmid, report, spice
+            from leash.ota import sizing
             try:
                 if args.jobs is not None and args.jobs < 1:
                     raise report.ReportError(f"--jobs {args.jobs}: expected at least 1")
@@ -132,7 +145,8 @@ def main(argv=None):
                 print(f"leash: {report.count(failed)} outside tolerance", file=sys.stderr)
                 return 1
         elif args.command == "saturation":
-            from leash import saturation, spice
+            from leash import spice
+            from leash.ota import saturation
             try:
                 saturation.main(args.action, args.header, args.netlist, args.dir, args.log)
             except (saturation.SaturationError, spice.SimulationError) as error:

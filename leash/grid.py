@@ -3,6 +3,7 @@
 import math
 
 GRID_NM = 5
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 MIN_L_UM = {"nmos": 0.45, "pmos": 0.40}
 MIN_FINGER_W_UM = 0.30
 MIN_MIM_SIDE_UM = 1.14

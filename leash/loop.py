@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from leash import check, clock, grid, settling, spec, spice
+from leash import check, clock, grid, spec, spice
+from leash.integrator import settling
 
 POINTS = 65536
 WARMUP = 512

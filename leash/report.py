@@ -17,7 +17,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from leash import operating, spice
+from leash import spice
+from leash.ota import operating
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {
@@ -136,7 +137,7 @@ def tolerances(document):
 
 def predictions(sizes, tables, document, config, corners):
     """Predicted figures at each corner, from that corner's table."""
-    from leash import sizing
+    from leash.ota import sizing
     out = {}
     for corner in corners:
         if corner not in tables:
@@ -533,15 +534,16 @@ def write(path, config, rows, corners, benches, extracted_figures, command):
 
 
 def write_netlist(path, sizes):
-    from leash import netlist
+    from leash.ota import netlist as ota_netlist
     path.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_netlist(path, sizes)
+    ota_netlist.write_netlist(path, sizes)
 
 
 def run(config, spec_path="specs/readout.toml", build="build", corners=None, benches=None,
         jobs=None, required=False, command=None, log=None):
     """The report of one configuration; prints and writes it, returns the number of failed rows."""
-    from leash import gmid, sizing, spec
+    from leash import gmid, spec
+    from leash.ota import sizing
     log = log or (lambda text: print(text, file=sys.stderr, flush=True))
     build = Path(build)
     document = spec.read(spec_path)

@@ -28,12 +28,14 @@ def edited_spec(tmp_path, old, new):
 def integrator_netlists(folder, config="survey"):
     """ota.spice and integrator.spice written from the built sizes.json into folder, in the order
     that a bench includes them."""
-    from leash import netlist, sizing
+    from leash.integrator import netlist as integrator_netlist
+    from leash.ota import netlist as ota_netlist
+    from leash.ota import sizing
     sizes = sizing.read_sizes(built_sizes(config))
     folder = Path(folder)
     ota, integrator = folder / "ota.spice", folder / "integrator.spice"
-    netlist.write_netlist(ota, sizes)
-    netlist.write_integrator(integrator, sizes)
+    ota_netlist.write_netlist(ota, sizes)
+    integrator_netlist.write_integrator(integrator, sizes)
     return [ota, integrator]
 
 

@@ -2,13 +2,15 @@ import re
 
 import pytest
 
-from leash import netlist, sizing, spice
+from leash import spice
+from leash.ota import netlist as ota_netlist
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     path = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    netlist.write_netlist(path, sizing.read_sizes(built_sizes()))
+    ota_netlist.write_netlist(path, sizing.read_sizes(built_sizes()))
     return path
 
 
@@ -61,7 +63,7 @@ def test_swing_bench_against_fine_sweep(schematic, tmp_path):
 
 def test_supply_bench_against_device_currents(schematic, tmp_path):
     # the sinks' drain currents plus IBIAS, summed device by device
-    from leash import operating
+    from leash.ota import operating
     figure = spice.bench(ROOT / "benches/ota_supply.sp", "typ", schematic, tmp_path / "bench")
     point = operating.ota_operating_point(schematic, "typ", tmp_path / "op")
     assert figure["iq_ua"] == pytest.approx(point["sinks_ua"], rel=1e-3)

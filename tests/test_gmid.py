@@ -3,7 +3,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, built_sizes
-from leash import gmid, sizing, spice
+from leash import gmid, spice
+from leash.ota import sizing
 
 CORNERS = ("typ", "slow", "fast")
 KINDS = ("nmos", "pmos")

@@ -3,7 +3,8 @@ import json
 
 import pytest
 
-from leash import grid, sizing
+from leash import grid
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")

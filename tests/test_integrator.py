@@ -4,7 +4,10 @@ import tomllib
 
 import pytest
 
-from leash import check, gmid, grid, integrator, netlist, sizing, spice
+from leash import check, gmid, grid, spice
+from leash.integrator import netlist as integrator_netlist
+from leash.integrator import sizing as integrator
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 
@@ -25,7 +28,7 @@ def document():
 
 @pytest.fixture(scope="module")
 def cell(sizes):
-    return netlist.integrator_subckt(sizes)
+    return integrator_netlist.integrator_subckt(sizes)
 
 
 def instances(text):
@@ -86,10 +89,10 @@ def test_every_device_on_the_grid(cell):
 def test_netlist_without_integrator_part_fails(tmp_path, sizes):
     bare = {key: value for key, value in sizes.items() if key != "integrator"}
     with pytest.raises(grid.GridError, match="no 'integrator' part"):
-        netlist.write_integrator(tmp_path / "integrator.spice", bare)
+        integrator_netlist.write_integrator(tmp_path / "integrator.spice", bare)
     garbled = dict(sizes, integrator=dict(sizes["integrator"], devices={"summing_n": {"kind": "nmos"}}))
     with pytest.raises(grid.GridError, match="summing_n"):
-        netlist.write_integrator(tmp_path / "integrator.spice", garbled)
+        integrator_netlist.write_integrator(tmp_path / "integrator.spice", garbled)
 
 
 # switch sizing
@@ -403,7 +406,7 @@ def test_level_choice_follows_the_worst_corner():
 
 
 def states_choice(spans, held):
-    from leash import states
+    from leash.integrator import states
     return states.choose_vcmo(spans, lambda v: integrator.level_swing(held(v)), 1.5)
 
 

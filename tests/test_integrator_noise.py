@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-from leash import gmid, report, sizing, spice
+from leash import gmid, report, spice
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_noise.sp"

@@ -6,7 +6,10 @@ import sys
 
 import pytest
 
-from leash import netlist, sizing, spice
+from leash import netlist, spice
+from leash.integrator import netlist as integrator_netlist
+from leash.ota import netlist as ota_netlist
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_kick.sp"
@@ -21,10 +24,12 @@ LONGEST = float(re.search(r"^\.param periods=\d+ longest=(\d+)n$", BENCH.read_te
 # writes ota.spice and integrator.spice with the leash package of the working folder
 WRITER = """
 import sys
-from leash import netlist, sizing
+from leash.integrator import netlist as integrator_netlist
+from leash.ota import netlist as ota_netlist
+from leash.ota import sizing
 sizes = sizing.read_sizes(sys.argv[1])
-netlist.write_netlist(sys.argv[2], sizes)
-netlist.write_integrator(sys.argv[3], sizes)
+ota_netlist.write_netlist(sys.argv[2], sizes)
+integrator_netlist.write_integrator(sys.argv[3], sizes)
 """
 
 

@@ -2,7 +2,9 @@ import subprocess
 
 import pytest
 
-from leash import integrator, labels, ota
+from leash import labels
+from leash.integrator import sizing as integrator
+from leash.ota import topology as ota
 from conftest import ROOT
 
 

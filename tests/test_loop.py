@@ -7,7 +7,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from leash import check, clock, loop, settling, spec
+from leash import check, clock, loop, spec
+from leash.integrator import settling
 from conftest import ROOT, built_sizes
 
 SPEC = ROOT / "specs/readout.toml"

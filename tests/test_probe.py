@@ -5,7 +5,8 @@ import re
 import numpy as np
 import pytest
 
-from leash import sizing, spice
+from leash import spice
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_probe.sp"

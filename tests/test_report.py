@@ -548,14 +548,16 @@ def leash(*arguments, path=ROOT):
 @pytest.fixture
 def build(tmp_path):
     """A build folder with the tables, the current sizes.json and its netlist, and no sign-off."""
-    from leash import netlist, sizing
+    from leash.integrator import netlist as integrator_netlist
+    from leash.ota import netlist as ota_netlist
+    from leash.ota import sizing
     folder = tmp_path / "build"
     (folder / "survey").mkdir(parents=True)
     (folder / "gmid").symlink_to(ROOT / "build" / "gmid")
     sizes = sizing.read_sizes(ROOT / "build/survey/sizes.json")
     sizing.write_sizes(folder / "survey/sizes.json", sizes)
-    netlist.write_netlist(folder / "survey/netlist/ota.spice", sizes)
-    netlist.write_levels(folder / "survey/netlist/levels.spice", sizes)
+    ota_netlist.write_netlist(folder / "survey/netlist/ota.spice", sizes)
+    integrator_netlist.write_levels(folder / "survey/netlist/levels.spice", sizes)
     return folder
 
 
@@ -600,7 +602,8 @@ def test_command_refuses_unknown_choices(build, arguments, message):
 # the sizing's own predictions against the schematic
 
 def test_exchanged_tables_fail_on_bias_voltages_and_gm(build, document, limits, tmp_path):
-    from leash import gmid, sizing
+    from leash import gmid
+    from leash.ota import sizing
     sizes = sizing.read_sizes(build / "survey/sizes.json")
     tables = gmid.load(build / "gmid", ["slow", "fast"])
     results = report.simulate(build / "survey/netlist/ota.spice", ["slow", "fast"], ["op"], tmp_path / "runs",
@@ -648,7 +651,7 @@ def test_doubled_noise_term_is_caught(build, tmp_path):
                    reason="the sizing's wiring allowance is under the extracted integrator's")
 def test_predictions_against_the_extraction(limits):
     from conftest import built_sizes
-    from leash import sizing
+    from leash.ota import sizing
     predicted = sizing.read_sizes(built_sizes())["predicted"]["fast"]
     extracted = report.probe_figures(ROOT / "tests/fixtures/extracted_probe_fast_run.txt")
     outside = [key for key in report.PROBE_FIGURES if not limits[key].holds(predicted[key], extracted[key])]

@@ -5,7 +5,11 @@ import tomllib
 
 import pytest
 
-from leash import integrator, ota, saturation, sizing, spice
+from leash import spice
+from leash.integrator import sizing as integrator
+from leash.ota import topology as ota
+from leash.ota import saturation
+from leash.ota import sizing
 from leash.__main__ import main as leash_main
 from conftest import ROOT, built_sizes
 

@@ -3,7 +3,11 @@ import math
 
 import pytest
 
-from leash import compare, gmid, grid, netlist, operating, settling, sizing, spice
+from leash import compare, gmid, grid, spice
+from leash.ota import netlist as ota_netlist
+from leash.ota import operating
+from leash.integrator import settling
+from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 CONFIGS = ("survey", "slow_scan")
@@ -185,7 +189,7 @@ def schematic_bias(sizes, tmp_path_factory):
     path = ROOT / "build" / "survey" / "netlist" / "ota.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make netlist before the tests")
-    assert path.read_text() == netlist.ota_subckt(sizes["survey"]), f"{path} is older than its sizes.json"
+    assert path.read_text() == ota_netlist.ota_subckt(sizes["survey"]), f"{path} is older than its sizes.json"
     runs = {}
 
     def bias(corner):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from leash import states
+from leash.integrator import states
 
 SPANS = {"fast": (0.90, 1.55), "slow": (1.00, 1.60)}
 

@@ -12,9 +12,12 @@ import math
 import tomllib
 from pathlib import Path
 
-from leash import check, gmid, grid, mismatch, ota, settling, states
+from leash import check, gmid, grid, mismatch
+from leash.ota import topology as ota
+from leash.integrator import settling
+from leash.integrator import states
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 UNIT_UA = 2.5                   # current of one mirror unit
 IBIAS_UA = 5.0
@@ -459,7 +462,7 @@ def switch_cp_pf(sizes, table, vdd):
     (DR-24)."""
     if "integrator" not in sizes:
         return 0.0
-    from leash import integrator
+    from leash.integrator import sizing as integrator
     switch = sizes["integrator"]["devices"]
     vcmi = bench_levels(sizes)["vcmi"]
     cdd = table.lookup("nmos", "cdd", integrator.SWITCH_L_UM, integrator.VDS_ON, vcmi, vgs=vdd - vcmi)
@@ -820,6 +823,7 @@ def read_sizes(path):
     except json.JSONDecodeError as bad:
         raise grid.GridError(f"{path}: not valid JSON ({bad})") from None
     grid.check_sizes(sizes)
-    if "integrator" in sizes:
-        grid.check_sizes(sizes["integrator"])
+    for block in ("integrator", "pixel_column"):
+        if block in sizes:
+            grid.check_sizes(sizes[block])
     return sizes

@@ -8,12 +8,15 @@ across each Cf.
 
 import math
 
-from leash import clock, gmid, grid, settling, sizing, states
+from leash import clock, gmid, grid
+from leash.integrator import settling
+from leash.ota import sizing
+from leash.integrator import states
 
 PORTS = (["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMI", "VCMO", "IBIAS", "PH1", "PH1E", "PH2", "PH2E",
           "RST"] + [f"D{i}" for i in range(16)] + ["OTAP", "OTAN", "OUTP", "OUTN", "SUMP", "SUMN"])
 
-# the OTA's ports (leash.ota.PORTS) on the integrator's nets: each summing node drives the input
+# the OTA's ports (leash.ota.topology.PORTS) on the integrator's nets: each summing node drives the input
 # whose output comes back through its Cf
 OTA_NETS = ["VDD", "VSS", "SUMN", "SUMP", "OTAP", "OTAN", "OUTP", "OUTN", "VCMO", "IBIAS"]
 
@@ -25,8 +28,6 @@ LOGIC = {"nmos": 0.5, "pmos": 1.0}      # W of the gating gates, um
 DRIVER = {"nmos": 2.0, "pmos": 4.0}     # W of the phase complements' inverters, um
 SAMPLE_SHARE = 0.1              # sampling and reset time constants, of PH1
 LEVELS = 11                     # voltages tried across each switch's range
-FOLLOWER_GM_ID = 10.0           # pixel follower of the column estimate, moderate inversion
-FOLLOWER_L_UM = 0.45
 VDS_ON = 0.05                   # the tables' least VDS: a switch's on-resistance is read there
 
 # role: kind (cmos or nmos), what it serves
@@ -48,17 +49,6 @@ LEVEL_PASSES = 4
 
 class IntegratorError(ValueError):
     pass
-
-
-def column_level(table, vdd):
-    """Estimate of the column's reset level: an NMOS follower from a pixel reset to VDD, at
-    FOLLOWER_GM_ID, with its body at VSS; no row-select drop. Used until the pixel column exists."""
-    level = vdd - 1.0
-    for _ in range(20):
-        vgs = table.lookup("nmos", "vgs", FOLLOWER_L_UM, max(vdd - level, gmid.VDS[0]), level,
-                           gm_id=FOLLOWER_GM_ID)
-        level = vdd - vgs
-    return level
 
 
 def levels(document, corner, level, vcmi, vcmo):
@@ -133,9 +123,10 @@ def size_switches(sizes, tables, document, config, log=print):
         "top": ph1_share / cs_pf * 1e3,
         "reset": 2 * ph1_share / cf_pf * 1e3,
     }
-    estimate = {name: column_level(table, corners[name]["vdd"]) for name, table in sorted(tables.items())}
-    log("column level estimate (NMOS follower, pixel reset to VDD): "
-        + ", ".join(f"{name} {v:.3f} V" for name, v in estimate.items()))
+    if "pixel_column" not in sizes:
+        raise IntegratorError("sizes: no 'pixel_column' part; the column's levels set the switches' ranges")
+    estimate = {name: sizes["pixel_column"]["predicted"][name]["reset_v"] for name in sorted(tables)}
+    log("column reset level (leash.pixel.sizing): " + ", ".join(f"{name} {v:.3f} V" for name, v in estimate.items()))
 
     devices, switches = {}, {}
     bench = sizing.bench_levels(sizes)
@@ -169,7 +160,7 @@ def size_switches(sizes, tables, document, config, log=print):
                                                  "phase complement inverter", ng=1)
     grid.check_sizes({"devices": devices})
     return {"devices": devices, "switches": switches,
-            "column_level_estimate_v": {name: round(v, 4) for name, v in estimate.items()}}
+            "column_level_v": {name: round(v, 4) for name, v in estimate.items()}}
 
 
 def predict(sizes, tables, document, config):

@@ -1,6 +1,6 @@
 """Layout of the fully differential telescopic OTA, drawn by KLayout from sizes.json.
 
-Run as klayout -zz -r leash/layout/ota.py -rd sizes=SIZES -rd out=GDS. The NMOS devices
+Run as klayout -zz -r leash/ota/layout.py -rd sizes=SIZES -rd out=GDS. The NMOS devices
 stand in rows inside a ptap guard ring, the PMOS devices in rows inside an NWell with an
 ntap ring above them. Under each row runs a channel of Metal2 tracks for its sources and
 drains and over it one for its gates; Metal1 stubs reach the tracks, and Metal3 trunks over
@@ -14,13 +14,13 @@ import sys
 import pya
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "layout"))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
 from draw import (  # noqa: E402
     STUB, TRACK, TRACK_PITCH, WIRE_END, Sheet, Transistor, nm, snap_down,
 )
-from leash.ota import PORTS  # noqa: E402
+from leash.ota.topology import PORTS  # noqa: E402
 from rows import (  # noqa: E402
     CLEARANCE, DEVICE_GAP, EDGE, PIN_LENGTH, RING_GAP, TAP_WIDTH, WELL_MARGIN, WELL_SPACE, enclose,
 )

@@ -45,8 +45,6 @@ DEVICES = {
     "MB8": ("pmos", "VBP", "VBPC", "YB", "VDD", "PMOS load bias"),
 }
 
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-
 # conditions of the OTA benches before the sizing has chosen VCMI and VCMO, which it writes to
 # sizes.json ("levels") for the benches
 BENCH = {"vcmi": 1.15, "vcmo": 1.45, "ibias_ua": 5.0}

@@ -15,12 +15,14 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from leash import integrator, ota, spice
+from leash import grid, spice
+from leash.integrator import sizing as integrator
+from leash.ota import topology as ota
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 PROBE = ROOT / "benches" / "integrator_probe.sp"
 
-# the OTA's instance in the integrator's schematic (leash.netlist)
+# the OTA's instance in the integrator's schematic (leash.integrator.netlist)
 OTA_INSTANCE = "xota"
 
 # pair, cascodes and tail, which set the summing-node span
@@ -28,7 +30,7 @@ ROLE_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M9")
 # every device of the OTA, which the static states hold: the signal path, the loads, the CMFB
 # amplifier and the bias branches (DR-23)
 STATE_DEVICES = tuple(ota.DEVICES)
-KINDS = {model: kind for kind, model in ota.MODELS.items()}
+KINDS = {model: kind for kind, model in grid.MODELS.items()}
 
 # the op_saturation row's limit, which the span keeps too
 MARGIN_V = 0.05
@@ -71,7 +73,7 @@ class Subcircuit:
 
 @dataclass
 class Device:
-    name: str       # M1 ... M9 of leash.ota
+    name: str       # M1 ... M9 of leash.ota.topology
     role: str
     instance: str   # the element in the netlist, one finger of an extracted device
     model: str
@@ -157,7 +159,7 @@ def ota_view(cells, source):
 
 
 def find_devices(cells, source, names=ROLE_DEVICES):
-    """Every finger of the named devices of leash.ota in the ota subcircuit, or in the flat
+    """Every finger of the named devices of leash.ota.topology in the ota subcircuit, or in the flat
     extracted integrator, by role."""
     elements, net_of, _ = ota_view(cells, source)
     found = {name: [] for name in names}

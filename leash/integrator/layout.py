@@ -1,6 +1,6 @@
 """Layout of the first integrator, drawn by KLayout from its netlist and the OTA's own layout.
 
-Run as klayout -zz -r leash/layout/integrator.py -rd netlist=SPICE -rd ota=GDS -rd out=GDS. From the
+Run as klayout -zz -r leash/integrator/layout.py -rd netlist=SPICE -rd ota=GDS -rd out=GDS. From the
 bottom up stand the sixteen unit slices (each unit's gating and bottom-plate switches, NMOS and
 PMOS in rings of their own), the capacitor array in its ring of dummies, a band of Metal5 bars
 that joins the array to what lies above, the top-plate, summing and reset switches, and the OTA,
@@ -15,7 +15,7 @@ import sys
 import pya
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "layout"))
 
 from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet  # noqa: E402
 from rows import EDGE, PIN_LENGTH, Part, Region, draw_regions, outer_margin, row_width  # noqa: E402

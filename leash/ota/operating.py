@@ -5,7 +5,7 @@ from pathlib import Path
 from leash import spice
 
 # the supply bench's circuit, with an operating point in place of its control block
-SUPPLY_BENCH = Path(__file__).resolve().parent.parent / "benches" / "ota_supply.sp"
+SUPPLY_BENCH = Path(__file__).resolve().parents[2] / "benches" / "ota_supply.sp"
 
 
 # every current from VDD ends in one of these

@@ -57,7 +57,8 @@ locked specification and are never edited here.
 
 | Folder | Contents |
 |---|---|
-| leash/ | the package: spec reader, invariants, clock budget, gm/ID tables, behavioural loop, topology, sizing, kit grid, netlist, layout scripts, report |
+| leash/ | the shared core: spec reader, invariants, clock budget, gm/ID tables, kit grid, ngspice runs, netlist helpers, behavioural loop, report, figures, extraction, guard-ring and label checks; leash/layout/ holds the layout helpers |
+| leash/ota/, leash/integrator/, leash/pixel/ | one room per block: topology, sizing, netlist and layout |
 | specs/ | readout.toml, the spec file of both blocks and both configurations |
 | benches/ | ngspice decks of the OTA and of the integrator |
 | signoff/ | sign-off configuration, locked limits, pending list |
