@@ -40,7 +40,7 @@ netlist: build/survey/netlist/ota.spice build/slow_scan/netlist/ota.spice \
          build/survey/netlist/pixel_column.spice build/slow_scan/netlist/pixel_column.spice \
          build/survey/netlist/levels.spice build/slow_scan/netlist/levels.spice
 LAYOUTS := build/survey/gds/ota.gds build/survey/gds/integrator.gds build/slow_scan/gds/ota.gds \
-           build/slow_scan/gds/integrator.gds
+           build/slow_scan/gds/integrator.gds build/survey/gds/pixel_column.gds build/slow_scan/gds/pixel_column.gds
 gds: $(LAYOUTS)
 
 SIZING := build/gmid/tables.done leash/ota/sizing.py leash/ota/topology.py leash/integrator/settling.py \
@@ -68,9 +68,15 @@ build/%/gds/ota.gds: build/%/sizes.json leash/ota/topology.py leash/ota/layout.p
 
 # the integrator from its netlist, with the OTA's layout placed whole
 build/%/gds/integrator.gds: build/%/netlist/integrator.spice build/%/gds/ota.gds leash/integrator/layout.py \
-                            leash/layout/rows.py leash/layout/draw.py
+                            leash/layout/schematic.py leash/layout/rows.py leash/layout/draw.py
 	@mkdir -p $(@D)/tmp
 	TMPDIR=$(@D)/tmp klayout -zz -r leash/integrator/layout.py -rd netlist=$< -rd ota=build/$*/gds/ota.gds -rd out=$@
+
+# the pixel column from its netlist
+build/%/gds/pixel_column.gds: build/%/netlist/pixel_column.spice leash/pixel/layout.py leash/pixel/topology.py \
+                              leash/layout/schematic.py leash/layout/rows.py leash/layout/draw.py
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(@D)/tmp klayout -zz -r leash/pixel/layout.py -rd netlist=$< -rd out=$@
 
 # the integrator's extracted netlist for the sign-off: Magic's R and C extraction, by signoff, with
 # the short and supply resistors merged (leash.extraction)

@@ -616,6 +616,66 @@ little between runs.
      - to each other 21.1, to VSS 18.8 and 21.9, to the summing node 7.8 and 8.2
      - 80 with the CMFB's sense (CL_PF)
 
+The pixel column (leash/pixel/layout.py) is drawn from its netlist in the same way, with the
+regions and channels of leash/layout/rows.py, its parts stacked in one column. The column's current
+source sets the width (four fingers of 2 µm length, 9.8 µm of Activ), so the regions are 11.5 µm
+wide inside their rings and the cell is 14.6 µm wide, under the 20 µm column pitch of the
+specification's stretch row.
+
+.. list-table:: Pixel column floorplan, from the bottom edge
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - Column NMOS
+     - The current source MCS in the lower row and the bias diode MB, the inverter's MIN and the
+       sample switch's MSN above it, in one ptap ring
+   * - Column PMOS
+     - The inverter's MIP and the sample switch's MSP in an ntap ring inside their NWell
+   * - Pixel 1
+     - MSEL1 and MSF1 in a ptap ring, with the photodiode stand-in CPD1 over them
+   * - Reset devices
+     - MRST1 and MRST0 in one ntap ring, so that the two pixels share one NWell
+   * - Pixel 0
+     - MSEL0 and MSF0 in a ptap ring, with CPD0 over them
+
+Nets run on Metal2 tracks in the channels and on Metal3 trunks, and COL takes one trunk from the
+current source's drains up to pixel 0's select device. Each photodiode's Metal5 plate is tied to
+the VSS trunk through Metal4, so it screens the top plate from the wiring below, and its TopMetal1
+reaches the PD trunk through a Metal5 island left of the MIM. Every port is labelled once, at the
+lower end of its trunk. Both configurations size the pixel column alike, so their layouts are
+the same (a KLayout XOR of the two is empty).
+
+.. list-table:: Pixel column layout checks (leash's runs of signoff and of the guard-ring rule)
+   :header-rows: 1
+
+   * - Check
+     - Survey
+     - Slow-scan
+   * - Width by height
+     - 14.60 by 43.68 µm
+     - 14.60 by 43.68 µm
+   * - DRC, the kit's full KLayout deck
+     - no violation
+     - no violation
+   * - LVS, pins and device sizes
+     - 14 devices and 12 ports match
+     - 14 devices and 12 ports match
+   * - Wiring capacitance (pex, R and C)
+     - 37.68 fF
+     - 37.68 fF
+   * - Guard-ring rule
+     - 12 devices in their rings
+     - 12 devices in their rings
+
+The sizes are those of the GDS as written. The survey checks come from ``signoff run
+signoff/pixel_column_survey.toml --only drc,lvs,pex -v``, the slow-scan ones from the same run of a
+copy of that configuration pointed at build/slow_scan, which is not kept in the repository, and
+the guard-ring rows from ``python -m leash guard`` on both GDS. The benches of the pixel column's
+configuration did not run on the extracted netlist, so its spec rows, the layout width row among
+them, are not judged here. The lock, lef and fault steps were not run either, and signoff runs
+neither the density nor the antenna rules on this cell.
+
 Benches
 -------
 

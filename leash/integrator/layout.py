@@ -18,9 +18,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "layout"))
 
 from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet  # noqa: E402
-from rows import EDGE, PIN_LENGTH, Part, Region, draw_regions, outer_margin, row_width  # noqa: E402
-
-MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+from rows import PIN_LENGTH, Part, Region, draw_regions, outer_margin, pack  # noqa: E402
+from schematic import read_netlist  # noqa: E402
 
 # capacitor array: rows of one net each, common-centroid in y, dummies all round
 PLATE_SPACE = 250                   # between Metal5 plates, M5.e
@@ -53,31 +52,6 @@ TOP_ORDER = ["STOPP", "SSUMP", "SRSTP", "SRSTN", "SSUMN", "STOPN"]
 GAP = 1000
 
 
-def read_netlist(path):
-    """Transistors and capacitors of the integrator subcircuit, the OTA left out."""
-    devices, capacitors = [], []
-    with open(path) as file:
-        for line in file:
-            words = line.split()
-            if not words or not words[0].startswith("X") or words[0] == "XOTA":
-                continue
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            name = words[0][1:]
-            if "cap_cmim" in words:
-                capacitors.append({"name": name, "top": words[1], "bottom": words[2],
-                                   "m": int(values.get("m", "1")), "side_um": float(values["w"].rstrip("u"))})
-                continue
-            model = words[5]
-            if model not in MODELS:
-                raise ValueError(f"{path}: unknown model {model} in {line.strip()}")
-            devices.append({"name": name, "kind": MODELS[model], "d": words[1], "g": words[2], "s": words[3],
-                            "b": words[4], "w_um": float(values["w"].rstrip("u")),
-                            "l_um": float(values["l"].rstrip("u")), "ng": int(values["ng"])})
-    if not devices or not capacitors:
-        raise ValueError(f"{path}: no devices or no capacitors read")
-    return devices, capacitors
-
-
 def unit_of(name):
     match = re.match(r"^(IDB|NG|IG|NH|IH)(\d+)", name) or re.match(r"^(SIN|SRH|SRL)[PN](\d+)", name)
     return int(match.group(2)) if match else None
@@ -88,16 +62,6 @@ def order_key(name, order):
         if re.sub(r"\d+", "", name).startswith(prefix):
             return (index, name)
     raise ValueError(f"device {name} has no place in the row order")
-
-
-def pack(parts, width):
-    rows = []
-    for part in parts:
-        if rows and row_width(rows[-1] + [part]) <= width - 2 * EDGE:
-            rows[-1].append(part)
-        else:
-            rows.append([part])
-    return rows
 
 
 def regions_of(sheet, devices, order, width):
@@ -312,7 +276,7 @@ class Wires:
 
 
 def main(netlist_path, ota_path, out_path):
-    devices, capacitors = read_netlist(netlist_path)
+    devices, capacitors = read_netlist(netlist_path, skip=("XOTA",))
     sheet = Sheet("integrator")
     ota_cell, ota_box, ota_ports = read_ota(sheet, ota_path)
 

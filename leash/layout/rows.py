@@ -66,6 +66,17 @@ def row_width(row):
     return sum(part.width for part in row) + DEVICE_GAP * (len(row) - 1)
 
 
+def pack(parts, width):
+    """The parts in order, in rows that fit a region of width."""
+    rows = []
+    for part in parts:
+        if rows and row_width(rows[-1] + [part]) <= width - 2 * EDGE:
+            rows[-1].append(part)
+        else:
+            rows.append([part])
+    return rows
+
+
 def place_x(region, width):
     """x of each part, centred in width, and the stubs that each row sends to its two channels."""
     region.width = width
