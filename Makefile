@@ -1,5 +1,5 @@
-# LEASH build: invariants, gm/ID tables, sizing of the OTA and the integrator's switches at both configurations, behavioural loop, netlists,
-# the survey layout and the predicted-versus-simulated report.
+# LEASH build: invariants, gm/ID tables, sizing of the OTA, the integrator's switches and the pixel column at both configurations,
+# behavioural loop, netlists, layouts, the integrator's extraction and the predicted-versus-simulated report.
 SPEC := specs/readout.toml
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
@@ -89,7 +89,8 @@ build/survey/extracted/integrator.spice: build/survey/gds/integrator.gds build/s
 # the build's own figures as tables for the documents, committed under doc/figures; not part of
 # all, so that the tests compare the build with the committed tables
 figures: doc/figures/survey.rst doc/figures/slow_scan.rst
-doc/figures/%.rst: build/%/sizes.json build/%/loop.md build/%/netlist/ota.spice leash/figures.py
+doc/figures/%.rst: build/%/sizes.json build/%/loop.md build/%/netlist/ota.spice build/%/netlist/pixel_column.spice \
+                   leash/figures.py
 	$(PYTHON) -m leash figures --config $*
 
 # predicted figures against the schematic (and the extracted netlist, once signoff has run)
@@ -103,6 +104,7 @@ test: all
 	$(PYTHON) -m leash guard $(LAYOUTS)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 	@status=0; signoff run signoff/integrator_survey.toml || status=$$?; \
+	signoff run signoff/pixel_column_survey.toml || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	if [ $$status -eq 0 ]; then $(PYTHON) -m leash report --config survey --extracted || status=$$?; fi; \
 	exit $$status

@@ -18,6 +18,10 @@ VSAMP samp 0 {vdd}
 XDUT vdd 0 pd0 pd1 rstb0 rstb1 rs0 rs1 col smp samp ib pixel_column
 CCOL col 0 {ccol}
 CSMP smp 0 {csmp}
+* starting guesses at the dark level (the unselected pixel's follower source near VDD less a threshold),
+* without which the tight tolerances leave the operating point at the fast corner to
+* ngspice's transient fallback
+.nodeset v(col)={col_rst} v(smp)={col_rst} v(xdut.x0)={col_rst + 0.05} v(xdut.x1)={vdd - 0.8}
 .option reltol=1e-6 vntol=1e-9
 
 .control

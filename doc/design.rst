@@ -475,14 +475,112 @@ Every switch is 0.45 µm long. Their widths, the levels each passes, their on-re
 worst corner against its target, and Cp and τ with and without the switches' capacitance are in
 doc/figures.
 
-The column that drives INP and INN is not built yet, so the sizing estimates its reset level at
-each corner: an NMOS follower at gm/ID = 10 and L = 0.45 µm, its gate at VDD after the PMOS
-reset, its body at ground, no row-select drop. The estimate is 1.873 V at slow, 2.173 V at typ
-and 2.482 V at fast (a direct operating point of such a follower agrees within 20 mV,
-tests/test_integrator.py). The settling and supply benches carry these levels as parameters,
-picked by the corner's supply and named as the sizing's estimate; a test holds them to
-sizes.json. REFcm is the level less a quarter of the 1 V signal swing, and INcm is the level
-(dark) or the level less half the swing (full signal), so INcm - REFcm is ±0.25 V.
+The column's reset (dark) level at each corner comes from the pixel column's sizing (below),
+and the integrator's benches take it from levels.spice as ``col_rst``, picked by the corner's
+supply. REFcm is the level less a quarter of the 1 V signal swing, and INcm is the level (dark)
+or the level less half the swing (full signal), so INcm - REFcm is ±0.25 V.
+
+Pixel column
+------------
+
+The pixel column (build/CONFIG/netlist/pixel_column.spice, written by ``leash.pixel.netlist``)
+holds two pixels on one column line, the column's current source and its sample switch. Each
+pixel is an sg13_hv_pmos reset that takes the photodiode node fully to VDD, a cap_cmim of
+pd_cap_ff standing in for the photodiode (bottom plate on VSS), an sg13_hv_nmos source follower
+and an sg13_hv_nmos row-select device between the follower's source and the line. The benches
+read pixel 0, and pixel 1 stands on the same line at its reset level, unselected, as every other
+row of a real column would (DR-13). The column's current is a long NMOS mirror of four units fed
+from IBIAS, and a CMOS switch with its own gate inverter samples the line onto SMP. The line's
+capacitance (column_rows × column_cap_per_row, 1.024 pF) and the sample load are bench elements.
+
+.. list-table:: Ports of pixel_column
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - PD0, PD1
+     - inout
+     - photodiode nodes of pixels 0 and 1 (the benches drive or leave them)
+   * - RSTB0, RSTB1
+     - input
+     - reset of each pixel to VDD, active low
+   * - RS0, RS1
+     - input
+     - row select of each pixel, active high
+   * - COL
+     - inout
+     - the column line
+   * - SMP
+     - output
+     - the sampled line, to the integrator's INP or INN
+   * - SAMP
+     - input
+     - sample switch closed while high
+   * - IBIAS
+     - input
+     - column bias current in, a quarter of the column current
+
+The sizing (``leash.pixel.sizing``) runs after the OTA's, since its sample load is one side's
+sampling capacitance. The column current is first set by the slew of the line and the sample
+load through the whole swing in 40 % of the read window. The follower and the row-select device
+are then sized together. Every candidate (follower L from 0.45 to 1 µm, gm/ID from 6 to 14 at
+mid-swing, select width one to four times the follower's) is solved through the swing at every
+corner from the tables: the follower's source from its current at that source's VDS and VSB, and
+the line from the select device's current, taken as a resistor under the tables' least VDS. The
+smallest gate area whose gain at mid-swing stays at 0.82 or more and whose endpoint INL stays at
+0.3 % or less at every corner wins (rows of 0.8 and 0.5 %, less the tables' interpolation). A
+falling step slews the line at I/C until it is I/g from its end and then settles with τ = C/g,
+g being the follower and select device in series; if it does not reach a quarter of the settling
+row within the window, the current steps up by 0.25 µA. The sample switch's worst on-resistance
+over the line's levels times the sample load, and the reset's over the swing times the
+photodiode, are each held under a tenth of the window. The current source keeps 0.1 V beyond
+VDSsat at the lowest line level. Each worst corner is printed and kept in sizes.json, and the
+sizes, levels and predictions are in doc/figures. The column's reset and full-signal levels per
+corner go to levels.spice (``col_rst``, ``col_sig``) with its bias current and loads, and set the
+integrator's switch ranges in place of the earlier estimate.
+
+The pixel benches (signoff/pixel_column_survey.toml) read pixel 0 through its row select with
+pixel 1 reset and unselected on the line, the sample switch closed onto the sample load.
+
+.. list-table:: Pixel column benches
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - What it prints
+   * - follower
+     - benches/pixel_follower.sp
+     - A DC sweep of PD0 from VDD less the swing up to VDD in 100 steps. gain is the slope at
+       mid-swing over ±50 mV; inl_pct is the largest distance of the line from the straight line
+       through the sweep's ends, in % of the output span
+   * - column
+     - benches/pixel_column.sp
+     - PD0 steps down by the swing and back up 4 µs later (1 ns edges). settle_error_1us_pct is
+       the largest error of the line and of the sample 1 µs after either step, against the level
+       4 µs after it, in % of the step; settle_error_500ns_pct is the sample's at half the window
+   * - supply
+     - benches/pixel_supply.sp
+     - icol_ua, the current from VDD and from the bias reference while a dark pixel is read
+
+The joint bench (benches/joint.sp, a bench of signoff/integrator_survey.toml) drives the
+integrator from three pixel columns of leash's schematic. The reset column's pixel stays dark and
+gives INP, the signal column's pixel gives INN, and a dark reference column less a quarter of the
+swing gives REFcm, from which an ideal buffer with 50 Ω and 10 pF of decoupling makes REFP and
+REFN. Three runs start from their operating points, each with one reset cycle. In the dark run
+six cycles of a balanced code follow, then a reset of two cycles. In the signal run the pixel is
+a full swing under dark and D0 to D14 are high, which balances 0.8125 to 0.875 V of input (the
+deck stops if the column's input falls outside). The summing nodes' common mode at the end of the
+sixth cycle's PH2 gives sum_low_v (dark) and sum_high_v (signal), and the settling bench's post
+script holds them to the OTA's saturated input span (row joint_summing_node_span). In the
+saturated run the pixel is 2 V under dark, which overloads the integrator for six cycles, and the
+same two-cycle reset follows. The row joint_reset_recovery holds SUMP, SUMN, OUTP and OUTN at the
+end of that reset's last PH1 within 10 mV of their levels at the same point of the dark run
+(DR-22). The dead time after a PH2 in reset is no place to compare them, because the summing
+switch's charge, as PH2E falls, kicks the common mode there by about 0.35 V.
 
 Report
 ------
@@ -786,18 +884,6 @@ that ngspice uses each value where it should).
        over 300 time constants after 10, which sees only those resistors. ktc_term_uvrms is the
        larger of the two and inband_uvrms adds it to the OTA's term in power, so that the row is
        never optimistic
-
-Rules for the parts not built yet
----------------------------------
-
-These rules come from the second review of the plan (doc/design_review.rst) and bind the parts
-when they are built.
-
-- Pixel column: each pixel has a row-select transistor and its port. The follower is sized and
-  benched through it, with at least one unselected pixel at the reset level on the same line.
-- Column and integrator: once the column exists, its corner results replace the sizing's
-  estimate of the column level in the integrator benches, and a joint bench holds the summing
-  nodes' common mode inside the OTA's input range (0.7 V to 1.5 V or beyond today) at every corner.
 
 Results
 -------

@@ -1,7 +1,8 @@
 """The figures that the build computes, as reStructuredText tables under doc/figures, one file per
 configuration: the sizes, capacitors and closed-loop figures, the levels and spans, the
 predictions of each loop state, the CMFB sense figures, the behavioural loop's SNDR and borrow
-study, and the device counts. doc/design.rst points at these files and does not restate them."""
+study, the pixel column's sizes and predictions, and the device counts. doc/design.rst points at
+these files and does not restate them."""
 
 import json
 import re
@@ -41,11 +42,13 @@ def render(config, build=ROOT / "build"):
         loop = json.loads((build / "loop.json").read_text())
         ota = (build / "netlist" / "ota.spice").read_text()
         integrator = (build / "netlist" / "integrator.spice").read_text()
+        column_text = (build / "netlist" / "pixel_column.spice").read_text()
         predicted, switched = sizes["predicted"], sizes["integrator"]["predicted"]
+        column, column_predicted = sizes["pixel_column"], sizes["pixel_column"]["predicted"]
         caps, levels, spans = sizes["capacitors"], sizes["levels"], sizes["level_prediction"]
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise FiguresError(f"{build}: cannot read the build's figures ({error})") from None
-    if any(corner not in predicted or corner not in switched or corner not in spans for corner in CORNERS):
+    if any(corner not in part for part in (predicted, switched, spans, column_predicted) for corner in CORNERS):
         raise FiguresError(f"{build}/sizes.json: a corner of {', '.join(CORNERS)} is missing")
     heading = f"Figures of the build, {config.replace('_', '-')}"
     out = [heading, "=" * len(heading), "",
@@ -114,6 +117,24 @@ def render(config, build=ROOT / "build"):
             ["Room under the lower output at the row's swing", *by_corner(predicted, "cm_drop_room_v", "{:.3f} V")],
             ["Loads' VSD", *by_corner(predicted, "vsd7", "{:.3f} V")]]
     out += [table("CMFB sense and swing (DR-23)", head, rows), ""]
+
+    col_t, col_c = devices(column_text)
+    rows = [[name, d["about"], f"{d['w_um']:g} / {d['l_um']:g} µm", str(d["ng"])] for name, d in column["devices"].items()]
+    rows.append(["CPD0, CPD1", "photodiode stand-in", f"{column['pd_side_um']:g} µm square", "1"])
+    out += [table(f"Pixel column: {col_t} transistors and {col_c} cap_cmim instances", ["Device", "Role", "W / L",
+                                                                                     "Fingers"], rows), ""]
+    rows = [["Column current, bias current", *(f"{column['icol_ua']:g} µA, {column['ibias_ua']:g} µA" for _ in CORNERS)],
+            ["Line, sample load", *(f"{column['line_pf']:g} pF, {column['sample_pf']:g} pF" for _ in CORNERS)],
+            ["Reset (dark) level on the line", *by_corner(column_predicted, "reset_v", "{:.3f} V")],
+            ["Full-signal level on the line", *by_corner(column_predicted, "signal_v", "{:.3f} V")],
+            ["Follower gain at mid-swing", *by_corner(column_predicted, "gain", "{:.4f}")],
+            ["Endpoint INL over the swing", *by_corner(column_predicted, "inl_pct", "{:.3f} %")],
+            ["Slew, then τ", *(f"{column_predicted[c]['slew_ns']:.0f} ns, {column_predicted[c]['tau_ns']:.1f} ns"
+                               for c in CORNERS)],
+            ["Settling error at 500 ns", *by_corner(column_predicted, "error_500ns_pct", "{:.3g} %")],
+            ["Time to 0.025 %", *by_corner(column_predicted, "settle_ns", "{:.0f} ns")]]
+    out += [table("Pixel column, predicted (leash.pixel.sizing); worst corners: " + ", ".join(
+        f"{figure} {corner}" for figure, corner in column["binding"].items()), head, rows), ""]
 
     rows = [[effect, f"{sndr:.1f} dB"] for effect, sndr in loop["sndr_by_effect_db"]]
     out += [table(f"Behavioural loop at {loop['overload']:g} of full scale, SNDR by non-ideality (ideal peak "

@@ -29,13 +29,19 @@ def test_a_changed_figure_shows(tmp_path):
     assert figures.render("survey", tmp_path / "build") != figures.render("survey")
 
 
-@pytest.mark.parametrize("edit", ["missing", "garbled", "no corner"])
+@pytest.mark.parametrize("edit", ["missing", "garbled", "no corner", "no pixel corner", "no pixel netlist"])
 def test_missing_or_garbled_build_fails(edit, tmp_path):
     build = copy_build(tmp_path)
     if edit == "missing":
         (build / "loop.json").unlink()
     elif edit == "garbled":
         (build / "sizes.json").write_text("{garbled")
+    elif edit == "no pixel netlist":
+        (build / "netlist" / "pixel_column.spice").unlink()
+    elif edit == "no pixel corner":
+        sizes = json.loads((build / "sizes.json").read_text())
+        del sizes["pixel_column"]["predicted"]["fast"]
+        (build / "sizes.json").write_text(json.dumps(sizes))
     else:
         sizes = json.loads((build / "sizes.json").read_text())
         del sizes["predicted"]["fast"]

@@ -197,7 +197,8 @@ def test_size_switches_takes_the_worst_voltage_of_a_range(slope, document, sizes
         end, other = (low, high) if slope > 0 else (high, low)
         w = part["devices"][f"{role}_n"]["w_um"]
         ron = integrator.VDS_ON / (2e-5 * (1 + slope * (end - 1.0))) / w
-        assert switch["ron_ohm"][worst] == pytest.approx(ron, rel=1e-3), role
+        # sizes.json keeps the range to 1 mV, which moves the stand-in's current by up to 0.25 %
+        assert switch["ron_ohm"][worst] == pytest.approx(ron, rel=3e-3), role
         # the other end conducts better by over 10 %, so a pick of it would show
         assert integrator.VDS_ON / (2e-5 * (1 + slope * (other - 1.0))) / w < 0.9 * ron, role
 
@@ -218,31 +219,6 @@ def test_on_resistance_against_a_direct_operating_point(tmp_path, sizes, tables)
             ".control\nop\nlet ron_ohm = 0.05 / -i(vd)\nprint ron_ohm\n.endc\n.end\n")
     measured = spice.run_printed(deck, tmp_path)["ron_ohm"]
     assert predicted == pytest.approx(measured, rel=0.1)
-
-
-def test_column_level_against_a_simulated_follower(tmp_path, tables):
-    # the follower at the estimate's current density: its source sits at the estimate
-    corner, vdd = "typ", 3.3
-    level = integrator.column_level(tables[corner], vdd)
-    id_w = tables[corner].lookup("nmos", "ids", integrator.FOLLOWER_L_UM, vdd - level, level,
-                                 gm_id=integrator.FOLLOWER_GM_ID)
-    deck = (f"follower\n{spice.header(corner)}VDD d 0 {{vdd}}\n"
-            f"XM d d s 0 sg13_hv_nmos w=10u l={integrator.FOLLOWER_L_UM}u ng=1\n"
-            f"IS s 0 {id_w * 10:.6e}\n.control\nop\nlet level_v = v(s)\nprint level_v\n.endc\n.end\n")
-    measured = spice.run_printed(deck, tmp_path)["level_v"]
-    assert level == pytest.approx(measured, abs=0.02)
-
-
-@pytest.mark.parametrize("bench", ["integrator_settling.sp", "integrator_supply.sp"])
-def test_benches_carry_the_sizing_column_estimate(bench, sizes):
-    text = (ROOT / "benches" / bench).read_text()
-    match = re.search(r"\.param vrst=\{vdd < 3\.15 \? (\S+) : \(vdd < 3\.45 \? (\S+) : (\S+)\)\}", text)
-    assert match, bench
-    estimate = sizes["integrator"]["column_level_estimate_v"]
-    for corner, value in zip(("slow", "typ", "fast"), match.groups()):
-        assert float(value) == pytest.approx(estimate[corner], abs=1e-3), corner
-    corners = {c["name"]: c["vdd"] for c in tomllib.loads((ROOT / "specs" / "readout.toml").read_text())["corner"]}
-    assert corners["slow"] < 3.15 < corners["typ"] < 3.45 < corners["fast"]
 
 
 # settling bench

@@ -40,6 +40,7 @@ POINTS = 11                             # levels across the swing for the INL
 GAIN_STEP_V = 0.05
 HEADROOM_V = 0.1                        # the source's VDS beyond VDSsat at the lowest line level
 SOLVE_STEPS = 40
+HALF_WINDOW_NS = 500.0                  # where the column bench prints its margin
 
 
 class PixelError(ValueError):
@@ -111,6 +112,23 @@ def curve(table, follower, select_w, current, vdd, swing):
              - transfer(table, follower, select_w, current, mid - GAIN_STEP_V / 2, vdd)) / GAIN_STEP_V)
     return {"signal_v": outputs[0], "reset_v": outputs[-1], "gain": gain,
             "inl_pct": endpoint_inl_pct(inputs, outputs)}
+
+
+def settling(load_pf, current, g, step):
+    """A falling step slews at I/C until it is I/g from its end, then settles with tau = C/g."""
+    tau_ns = load_pf * 1e-12 / g * 1e9
+    linear = min(current / g, step)
+    slew_ns = load_pf * 1e-12 * (step - linear) / current * 1e9
+    return {"tau_ns": tau_ns, "slew_ns": slew_ns,
+            "settle_ns": slew_ns + tau_ns * math.log(linear / (SETTLE_ERROR * step)),
+            "error_500ns_pct": error_pct(slew_ns, tau_ns, linear / step, HALF_WINDOW_NS),
+            "error_1us_pct": error_pct(slew_ns, tau_ns, linear / step, 2 * HALF_WINDOW_NS)}
+
+
+def error_pct(slew_ns, tau_ns, linear_share, time_ns):
+    if time_ns <= slew_ns:
+        return 100.0
+    return 100.0 * linear_share * math.exp(-(time_ns - slew_ns) / tau_ns)
 
 
 def conductance_out(table, follower, select_w, current, vdd, swing):
@@ -206,13 +224,9 @@ def size(document, tables, sample_pf, log=print):
         # step 3: slewing then linear settling, at every corner
         settle = {}
         for name, table in sorted(tables.items()):
-            vdd = corners[name]["vdd"]
-            g = conductance_out(table, follower, select_w, current, vdd, swing)
-            tau_ns = load_pf * 1e-12 / g * 1e9
+            g = conductance_out(table, follower, select_w, current, corners[name]["vdd"], swing)
             step = curves[name]["reset_v"] - curves[name]["signal_v"]
-            slew_ns = load_pf * 1e-12 * step / current * 1e9
-            settle[name] = {"tau_ns": tau_ns, "slew_ns": slew_ns,
-                            "settle_ns": slew_ns + tau_ns * math.log(1 / SETTLE_ERROR)}
+            settle[name] = settling(load_pf, current, g, step)
         slowest, value = worst_of({n: s["settle_ns"] for n, s in settle.items()}, greatest=True)
         if value <= window_ns:
             break
@@ -268,6 +282,8 @@ def size(document, tables, sample_pf, log=print):
                      "gain": round(curves[n]["gain"], 4), "inl_pct": round(curves[n]["inl_pct"], 4),
                      "tau_ns": round(settle[n]["tau_ns"], 2), "slew_ns": round(settle[n]["slew_ns"], 1),
                      "settle_ns": round(settle[n]["settle_ns"], 1),
+                     "error_500ns_pct": float(f"{settle[n]['error_500ns_pct']:.3g}"),
+                     "error_1us_pct": float(f"{settle[n]['error_1us_pct']:.3g}"),
                      "icol_ua": round(current * (1 + 1 / MIRROR_RATIO) * 1e6, 3)} for n in sorted(curves)}
     return {
         "devices": devices,
@@ -280,6 +296,11 @@ def size(document, tables, sample_pf, log=print):
         "binding": {figure: corner for figure, (corner, _) in binding.items()},
         "predicted": predicted,
     }
+
+
+def meets_targets(curves):
+    """Every corner's gain at or above its target and INL at or under its own."""
+    return all(c["gain"] >= GAIN_TARGET and c["inl_pct"] <= INL_TARGET_PCT for c in curves.values())
 
 
 def choose_follower(tables, corners, current, swing, typ):
@@ -303,7 +324,7 @@ def choose_follower(tables, corners, current, swing, typ):
                               for n, t in sorted(tables.items())}
                 except (gmid.GmidError, PixelError):
                     continue
-                if all(c["gain"] >= GAIN_TARGET and c["inl_pct"] <= INL_TARGET_PCT for c in curves.values()):
+                if meets_targets(curves):
                     best = (area, follower, select_w, curves)
     return None if best is None else best[1:]
 

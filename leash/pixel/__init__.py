@@ -1,0 +1,1 @@
+"""The pixel column: topology, gm/ID sizing, netlist and layout."""
