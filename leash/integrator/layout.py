@@ -17,7 +17,7 @@ import pya
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "layout"))
 
-from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet  # noqa: E402
+from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet, via3, via4  # noqa: E402
 from rows import PIN_LENGTH, Part, Region, draw_regions, outer_margin, pack  # noqa: E402
 from schematic import read_netlist  # noqa: E402
 
@@ -136,16 +136,6 @@ class Array:
         x, y = self.mim(0, 0)
         right, top = self.mim(self.rows - 1, self.columns - 1)
         return pya.Box(x - PLATE, y - PLATE, right + self.side + PLATE, top + self.side + PLATE)
-
-
-def via3(sheet, x, y):
-    sheet.square("Via3", x, y, 190)
-
-
-def via4(sheet, x, y):
-    sheet.square("Via4", x, y, 190)
-    sheet.square("Metal4", x, y, TRACK)
-    sheet.square("Metal5", x, y, TRACK)
 
 
 def draw_array(sheet, array):

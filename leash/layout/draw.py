@@ -200,6 +200,16 @@ TAP_CONT_PITCH = 340
 TAP_SIDE_REMAINDER = 60
 
 
+def via3(sheet, x, y):
+    sheet.square("Via3", x, y, 190)
+
+
+def via4(sheet, x, y):
+    sheet.square("Via4", x, y, 190)
+    sheet.square("Metal4", x, y, TRACK)
+    sheet.square("Metal5", x, y, TRACK)
+
+
 def tap_side_length(length):
     """The shortest side, at least length long, whose tap contacts start 120 nm from its ends.
 

@@ -15,7 +15,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "layout"))
 sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
-from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet  # noqa: E402
+from draw import TRACK, TRACK_PITCH, WIRE_END, Sheet, via3, via4  # noqa: E402
 from leash.pixel.topology import PIXELS, PORTS  # noqa: E402
 from rows import EDGE, PIN_LENGTH, Part, Region, draw_regions, pack  # noqa: E402
 from schematic import read_netlist  # noqa: E402
@@ -65,16 +65,6 @@ def regions_of(sheet, devices, width):
     if left:
         raise ValueError(f"devices {left} have no place in the floorplan")
     return regions, follower_region
-
-
-def via3(sheet, x, y):
-    sheet.square("Via3", x, y, 190)
-
-
-def via4(sheet, x, y):
-    sheet.square("Via4", x, y, 190)
-    sheet.square("Metal4", x, y, TRACK)
-    sheet.square("Metal5", x, y, TRACK)
 
 
 def drop(sheet, trunk, y):
