@@ -88,7 +88,7 @@ def main(argv=None):
             from leash.ota import sizing
             from leash.pixel import sizing as pixel
             document = invariants.run(args.spec, out=lambda text: None)
-            floor = sizing.read_sizes(args.floor) if args.floor else None
+            floor = grid.read_sizes(args.floor) if args.floor else None
             try:
                 tables = gmid.load(args.tables)
                 sizes = sizing.size(document, args.config, tables, floor=floor)
@@ -112,7 +112,7 @@ def main(argv=None):
             except (gmid.GmidError, sizing.SizingError, integrator.IntegratorError, pixel.PixelError) as error:
                 print(f"leash: {error}", file=sys.stderr)
                 return 1
-            sizing.write_sizes(args.out or f"build/{args.config}/sizes.json", sizes)
+            grid.write_sizes(args.out or f"build/{args.config}/sizes.json", sizes)
         elif args.command == "figures":
             from leash import figures as generated
             try:
@@ -123,9 +123,8 @@ def main(argv=None):
         elif args.command == "netlist":
             from leash.integrator import netlist as integrator_netlist
             from leash.ota import netlist as ota_netlist
-            from leash.ota import sizing
             from leash.pixel import netlist as pixel_netlist
-            sizes = sizing.read_sizes(f"build/{args.config}/sizes.json")
+            sizes = grid.read_sizes(f"build/{args.config}/sizes.json")
             ota_netlist.write_netlist(f"build/{args.config}/netlist/ota.spice", sizes)
             pixel_netlist.write_pixel_column(f"build/{args.config}/netlist/pixel_column.spice", sizes)
             integrator_netlist.write_integrator(f"build/{args.config}/netlist/integrator.spice", sizes)

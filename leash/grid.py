@@ -1,6 +1,9 @@
-"""Kit grid and size ranges of the sg13_hv devices and cap_cmim."""
+"""Kit grid and size ranges of the sg13_hv devices and cap_cmim, and the sizes.json of a
+configuration that holds every block's sizes."""
 
+import json
 import math
+from pathlib import Path
 
 GRID_NM = 5
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -77,3 +80,25 @@ def square_mim_side(capacitance_ff):
     side = (-b + (b * b - 4 * a * c) ** 0.5) / (2 * a)
     steps = math.ceil(side * 1000.0 / GRID_NM - 1e-6)
     return steps * GRID_NM / 1000.0
+
+
+def write_sizes(path, sizes):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizes, indent=1) + "\n")
+
+
+def read_sizes(path):
+    """Read and grid-check a sizes.json; a missing or garbled file raises."""
+    path = Path(path)
+    try:
+        sizes = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise GridError(f"{path}: no such file") from None
+    except json.JSONDecodeError as bad:
+        raise GridError(f"{path}: not valid JSON ({bad})") from None
+    check_sizes(sizes)
+    for block in ("integrator", "pixel_column"):
+        if block in sizes:
+            check_sizes(sizes[block])
+    return sizes

@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from leash import spice
+from leash import grid, spice
 from leash.ota import operating
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -563,7 +563,7 @@ def run(config, spec_path="specs/readout.toml", build="build", corners=None, ben
 
     # signoff's worst value is over all its corners, so all are read
     extracted_figures = extracted(config, build, names, required)
-    sizes = sizing.read_sizes(build / config / "sizes.json")
+    sizes = grid.read_sizes(build / config / "sizes.json")
     tables = gmid.load(build / "gmid", corners)
     predicted = predictions(sizes, tables, document, config, corners)
     netlist = build / config / "netlist" / "ota.spice"

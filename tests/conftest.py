@@ -28,10 +28,10 @@ def edited_spec(tmp_path, old, new):
 def integrator_netlists(folder, config="survey"):
     """ota.spice and integrator.spice written from the built sizes.json into folder, in the order
     that a bench includes them."""
+    from leash import grid
     from leash.integrator import netlist as integrator_netlist
     from leash.ota import netlist as ota_netlist
-    from leash.ota import sizing
-    sizes = sizing.read_sizes(built_sizes(config))
+    sizes = grid.read_sizes(built_sizes(config))
     folder = Path(folder)
     ota, integrator = folder / "ota.spice", folder / "integrator.spice"
     ota_netlist.write_netlist(ota, sizes)

@@ -2,15 +2,14 @@ import re
 
 import pytest
 
-from leash import spice
+from leash import grid, spice
 from leash.ota import netlist as ota_netlist
-from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     path = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    ota_netlist.write_netlist(path, sizing.read_sizes(built_sizes()))
+    ota_netlist.write_netlist(path, grid.read_sizes(built_sizes()))
     return path
 
 
@@ -208,7 +207,7 @@ def test_cm_figures_against_the_sweeps_node_voltages(schematic, tmp_path):
 
 def test_sense_bench_against_the_sizing(schematic, tmp_path):
     # a second simulation of the predicted sense range, at typ
-    predicted = sizing.read_sizes(built_sizes())["predicted"]["typ"]["sense_range_v"]
+    predicted = grid.read_sizes(built_sizes())["predicted"]["typ"]["sense_range_v"]
     figures = spice.bench(ROOT / "benches/ota_sense.sp", "typ", schematic, tmp_path / "bench")
     assert figures["sense_range_v"] == pytest.approx(predicted, rel=0.03)
 
@@ -230,6 +229,6 @@ def test_sense_bench_without_a_cmfb_response_fails(tmp_path):
     "so the bench reads 2.98 Vppd; the sizing's model of the rise starts past its 60 dB floor and "
     "reads 1.94 Vppd (DR-23)"))
 def test_nominal_swing_against_the_bench(schematic, tmp_path):
-    predicted = sizing.read_sizes(built_sizes())["predicted"]["slow"]["nominal_swing_vppd"]
+    predicted = grid.read_sizes(built_sizes())["predicted"]["slow"]["nominal_swing_vppd"]
     figures = spice.bench(ROOT / "benches/ota_swing.sp", "slow", schematic, tmp_path / "bench")
     assert figures["linear_swing_vppd"] == pytest.approx(predicted, rel=0.15)

@@ -3,8 +3,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, built_sizes
-from leash import gmid, spice
-from leash.ota import sizing
+from leash import gmid, grid, spice
 
 CORNERS = ("typ", "slow", "fast")
 KINDS = ("nmos", "pmos")
@@ -394,7 +393,7 @@ SERVO_GAIN = 1e4                 # holds the drain within 0.1 mV of its VDS
 
 @pytest.fixture(scope="module")
 def sized():
-    return sizing.read_sizes(built_sizes())
+    return grid.read_sizes(built_sizes())
 
 
 def input_device_deck(corner, device, current_a, vds, vsb, title="sized input device against the gm/ID tables"):

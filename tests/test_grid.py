@@ -4,12 +4,11 @@ import json
 import pytest
 
 from leash import grid
-from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.read_sizes(built_sizes())
+    return grid.read_sizes(built_sizes())
 
 
 def with_size(sizes, name, **changes):
@@ -72,16 +71,16 @@ def test_missing_key_fails(sizes):
 
 def test_missing_sizes_file_fails(tmp_path):
     with pytest.raises(grid.GridError, match="no such file"):
-        sizing.read_sizes(tmp_path / "sizes.json")
+        grid.read_sizes(tmp_path / "sizes.json")
 
 
 def test_garbled_sizes_file_fails():
     with pytest.raises(grid.GridError, match="not valid JSON"):
-        sizing.read_sizes(ROOT / "tests/cases/sizes_garbled.json")
+        grid.read_sizes(ROOT / "tests/cases/sizes_garbled.json")
 
 
 def test_sizes_without_devices_fails(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps({"config": "survey"}))
     with pytest.raises(grid.GridError, match="no 'devices'"):
-        sizing.read_sizes(path)
+        grid.read_sizes(path)

@@ -13,7 +13,7 @@ from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.read_sizes(built_sizes())
+    return grid.read_sizes(built_sizes())
 
 
 @pytest.fixture(scope="module")

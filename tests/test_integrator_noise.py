@@ -5,8 +5,7 @@ import subprocess
 
 import pytest
 
-from leash import gmid, report, spice
-from leash.ota import sizing
+from leash import gmid, grid, report, spice
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_noise.sp"
@@ -50,7 +49,7 @@ def test_ota_term_against_the_otas_own_bench(typical, netlists, tmp_path):
     fband = re.search(r"^\.param fband=(\S+)$", BENCH.read_text(), re.M).group(1)
     deck = report.noise_deck(float(fband.replace("k", "e3")), tmp_path)
     ota = spice.bench(deck, "typ", netlists[:1], tmp_path / "ota")["ota_noise_uvrms"]
-    gain = sizing.read_sizes(built_sizes())["predicted"]["typ"]["noise_gain"]
+    gain = grid.read_sizes(built_sizes())["predicted"]["typ"]["noise_gain"]
     # (Cs + Cf + Cp)/Cs with Cp under Cs/2: 2.32 at typ with the survey sizes of today
     assert 2.0 < gain < 2.5
     # a factor of 2 in the referral either way falls outside

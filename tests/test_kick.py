@@ -6,10 +6,9 @@ import sys
 
 import pytest
 
-from leash import netlist, spice
+from leash import grid, netlist, spice
 from leash.integrator import netlist as integrator_netlist
 from leash.ota import netlist as ota_netlist
-from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 BENCH = ROOT / "benches" / "integrator_kick.sp"
@@ -24,10 +23,10 @@ LONGEST = float(re.search(r"^\.param periods=\d+ longest=(\d+)n$", BENCH.read_te
 # writes ota.spice and integrator.spice with the leash package of the working folder
 WRITER = """
 import sys
+from leash import grid
 from leash.integrator import netlist as integrator_netlist
 from leash.ota import netlist as ota_netlist
-from leash.ota import sizing
-sizes = sizing.read_sizes(sys.argv[1])
+sizes = grid.read_sizes(sys.argv[1])
 ota_netlist.write_netlist(sys.argv[2], sizes)
 integrator_netlist.write_integrator(sys.argv[3], sizes)
 """
@@ -38,7 +37,7 @@ def test_bench_reads_five_periods():
 
 
 def vcmo():
-    return sizing.read_sizes(built_sizes())["levels"]["vcmo"]
+    return grid.read_sizes(built_sizes())["levels"]["vcmo"]
 
 
 def hand_ratio(zeta):

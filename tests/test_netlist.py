@@ -6,12 +6,11 @@ from leash import grid
 from leash.integrator import netlist as integrator_netlist
 from leash.ota import netlist as ota_netlist
 from leash.ota import topology as ota
-from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.read_sizes(built_sizes())
+    return grid.read_sizes(built_sizes())
 
 
 def parse(text):
@@ -55,7 +54,7 @@ def test_built_netlist_is_the_sizes(config):
     path = ROOT / "build" / config / "netlist" / "ota.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run make netlist before the tests")
-    sizes = sizing.read_sizes(ROOT / "build" / config / "sizes.json")
+    sizes = grid.read_sizes(ROOT / "build" / config / "sizes.json")
     assert path.read_text() == ota_netlist.ota_subckt(sizes), f"{path} is older than its sizes.json"
 
 

@@ -3,9 +3,8 @@ import re
 
 import pytest
 
-from leash import check, gmid, spice
+from leash import check, gmid, grid, spice
 from leash.integrator import netlist as integrator_netlist
-from leash.ota import sizing
 from leash.pixel import netlist as pixel_netlist
 from leash.pixel import sizing as pixel
 from leash.pixel import topology
@@ -14,7 +13,7 @@ from conftest import ROOT, built_sizes
 
 @pytest.fixture(scope="module")
 def sizes():
-    return sizing.read_sizes(built_sizes())
+    return grid.read_sizes(built_sizes())
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from leash import spice
+from leash import grid, spice
 from leash.ota import sizing
 from conftest import ROOT, built_sizes
 
@@ -334,7 +334,7 @@ def test_output_distance_takes_the_larger_side(outp, outn, distance, tmp_path):
 
 def test_probe_takes_the_sizings_load():
     from leash import gmid, spec
-    sizes = sizing.read_sizes(built_sizes())
+    sizes = grid.read_sizes(built_sizes())
     caps = sizes["capacitors"]
     typ = gmid.load(ROOT / "build" / "gmid", corners=["typ"])["typ"]
     document = spec.read(ROOT / "specs" / "readout.toml")
@@ -359,7 +359,7 @@ def test_probe_takes_the_sizings_load():
 def test_predicted_crossings_against_the_probe(probe):
     # step 7's prediction of every state of both loops at typ within 20 % of the probe, which a
     # second stage's load counted twice (38 % low in PH1 hold with load) fails
-    predicted = sizing.read_sizes(built_sizes())["predicted"]["typ"]
+    predicted = grid.read_sizes(built_sizes())["predicted"]["typ"]
     for loop in ("cm", "diff"):
         for state in STATES:
             assert predicted[f"{loop}_fu_{state}_mhz"] * 1e6 == pytest.approx(probe[f"fu_{loop}_{state}_hz"], rel=0.2), \

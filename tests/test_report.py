@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from leash import report, spec
+from leash import grid, report, spec
 from conftest import ROOT, edited_spec
 
 SPEC = ROOT / "specs/readout.toml"
@@ -550,12 +550,11 @@ def build(tmp_path):
     """A build folder with the tables, the current sizes.json and its netlist, and no sign-off."""
     from leash.integrator import netlist as integrator_netlist
     from leash.ota import netlist as ota_netlist
-    from leash.ota import sizing
     folder = tmp_path / "build"
     (folder / "survey").mkdir(parents=True)
     (folder / "gmid").symlink_to(ROOT / "build" / "gmid")
-    sizes = sizing.read_sizes(ROOT / "build/survey/sizes.json")
-    sizing.write_sizes(folder / "survey/sizes.json", sizes)
+    sizes = grid.read_sizes(ROOT / "build/survey/sizes.json")
+    grid.write_sizes(folder / "survey/sizes.json", sizes)
     ota_netlist.write_netlist(folder / "survey/netlist/ota.spice", sizes)
     integrator_netlist.write_levels(folder / "survey/netlist/levels.spice", sizes)
     return folder
@@ -603,8 +602,7 @@ def test_command_refuses_unknown_choices(build, arguments, message):
 
 def test_exchanged_tables_fail_on_bias_voltages_and_gm(build, document, limits, tmp_path):
     from leash import gmid
-    from leash.ota import sizing
-    sizes = sizing.read_sizes(build / "survey/sizes.json")
+    sizes = grid.read_sizes(build / "survey/sizes.json")
     tables = gmid.load(build / "gmid", ["slow", "fast"])
     results = report.simulate(build / "survey/netlist/ota.spice", ["slow", "fast"], ["op"], tmp_path / "runs",
                               156250.0, 2, log=lambda text: None)
@@ -651,8 +649,7 @@ def test_doubled_noise_term_is_caught(build, tmp_path):
                    reason="the sizing's wiring allowance is under the extracted integrator's")
 def test_predictions_against_the_extraction(limits):
     from conftest import built_sizes
-    from leash.ota import sizing
-    predicted = sizing.read_sizes(built_sizes())["predicted"]["fast"]
+    predicted = grid.read_sizes(built_sizes())["predicted"]["fast"]
     extracted = report.probe_figures(ROOT / "tests/fixtures/extracted_probe_fast_run.txt")
     outside = [key for key in report.PROBE_FIGURES if not limits[key].holds(predicted[key], extracted[key])]
     assert not outside, outside

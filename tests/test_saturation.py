@@ -5,11 +5,10 @@ import tomllib
 
 import pytest
 
-from leash import spice
+from leash import grid, spice
 from leash.integrator import sizing as integrator
 from leash.ota import topology as ota
 from leash.ota import saturation
-from leash.ota import sizing
 from leash.__main__ import main as leash_main
 from conftest import ROOT, built_sizes
 
@@ -427,7 +426,7 @@ def test_settling_bench_prints_both_ends_in_either_order(offsets, tmp_path):
     deck = tmp_path / "settling.sp"
     deck.write_text(text.replace("foreach offset 0.25 -0.25", f"foreach offset {offsets}"))
     figures = spice.bench(deck, "typ", tmp_path / "standin.spice", tmp_path / "run")
-    vcmi = sizing.read_sizes(built_sizes())["levels"]["vcmi"]
+    vcmi = grid.read_sizes(built_sizes())["levels"]["vcmi"]
     assert figures["sum_low_v"] == pytest.approx(vcmi - 0.25, abs=1e-6)
     assert figures["sum_high_v"] == pytest.approx(vcmi + 0.25, abs=1e-6)
     assert saturation.settled_levels(tmp_path / "run" / "run.log") == pytest.approx((vcmi - 0.25, vcmi + 0.25),

@@ -16,7 +16,7 @@ CURRENT_LIMIT_UA = {"survey": 60.0, "slow_scan": 30.0}
 
 
 def built(config):
-    return sizing.read_sizes(built_sizes(config))
+    return grid.read_sizes(built_sizes(config))
 
 
 @pytest.fixture(scope="module")

@@ -805,25 +805,3 @@ def size_with_share(document, config, tables, share, log=print, floor=None, deta
     grid.check_sizes(sizes)
     grid.check_mim("unit capacitor", best["side"], best["side"])
     return sizes
-
-
-def write_sizes(path, sizes):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(sizes, indent=1) + "\n")
-
-
-def read_sizes(path):
-    """Read and grid-check a sizes.json; a missing or garbled file raises."""
-    path = Path(path)
-    try:
-        sizes = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise grid.GridError(f"{path}: no such file") from None
-    except json.JSONDecodeError as bad:
-        raise grid.GridError(f"{path}: not valid JSON ({bad})") from None
-    grid.check_sizes(sizes)
-    for block in ("integrator", "pixel_column"):
-        if block in sizes:
-            grid.check_sizes(sizes[block])
-    return sizes
