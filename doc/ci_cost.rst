@@ -10,31 +10,34 @@ their core time.
 Latest run
 ----------
 
-``bash .ci/run`` with an empty HOME on a clean clone of main at commit 9c99aa0, on this 8-core
-machine, the OTA and the integrator extracted with R and C (the integrator's rows on the
-project's netlist from Magic's, leash.extraction). Another of leash's simulations shared the
-machine for part of the run.
+``bash .ci/run`` with an empty HOME on a clean clone of main at commit e599375, on this 8-core
+machine, the OTA, the integrator and the pixel column extracted with R and C (the integrator's
+rows on the project's netlist from Magic's, leash.extraction). That run exited with code 2: the
+planted fault integrator_guard_ring_open did not build on the rebuilt OTA layout, whose parts
+carry no name; the patch was repaired in the next commit and not rerun within this figure. Every
+other step ran to its end, so the cost below stands for a whole run.
 
-.. list-table:: Steps of .ci/run at commit 9c99aa0
+.. list-table:: Steps of .ci/run at commit e599375
    :header-rows: 1
 
    * - Step
      - Wall time
      - Core-minutes
    * - make venv
-     - 28 s
-     - 0.5
-   * - make all (tables, sizing of both configurations, loop, netlists, four layouts, the
-       integrator's extraction, report with the integrator's schematic probe and noise)
-     - 293 s
-     - 9.6
-   * - make test (guard-ring rule, pytest 751 s, spec 474 s and faults 551 s of wall time, then
-       the report against the extracted figures)
-     - 1796 s
-     - 71.7
+     - 26 s
+     - 0.4
+   * - make all (tables, sizing of both blocks at both configurations, loop, netlists, six
+       layouts, the integrator's extraction, report with the integrator's schematic probe and
+       noise)
+     - 300 s
+     - 9.8
+   * - make test (guard-ring rule, pytest 708 s, both sign-offs, faults, report against the
+       extracted figures)
+     - 1952 s
+     - 84.6
    * - total
-     - 2117 s
-     - 81.8
+     - 2278 s
+     - 94.8
 
 .. list-table:: Spec rows by bench, the same run
    :header-rows: 1
@@ -44,35 +47,41 @@ machine for part of the run.
      - Core-minutes
    * - probe (extracted integrator, 20 mismatch samples at typ)
      - 23
-     - 16.9
+     - 17.5
+   * - joint (three schematic pixel columns driving the extracted integrator)
+     - 3
+     - 12.5
    * - settling, with its span script (extracted integrator)
      - 3
-     - 11.5
+     - 11.9
    * - noise (extracted integrator)
      - 3
-     - 6.6
+     - 7.5
    * - swing (extracted OTA)
      - 23
-     - 5.2
+     - 5.6
    * - saturation (the project's command, extracted integrator)
      - 23
-     - 1.8
+     - 1.7
    * - gain (extracted OTA)
      - 23
-     - 1.7
+     - 1.6
    * - supply (extracted integrator)
      - 23
-     - 1.3
+     - 1.4
    * - input_range, ota_supply
      - 6
-     - 0.5
+     - 0.6
+   * - pixel column: column, follower, supply (extracted column)
+     - 69
+     - 1.5
 
-pytest (715 tests and 37 expected failures) takes about 12 core-minutes in one process. The
-planted faults take about 9 minutes of wall time, most of it the halved pair's settling row on a
-rebuilt and extracted integrator at three corners. On Magic's own netlist of the integrator,
-before its resistors were merged, one probe run took over 20 minutes and the noise bench did
-not finish in 30 (doc/design.rst, Layout); the integrator's rows would not have fitted the
-budget.
+pytest (739 tests and 37 expected failures) takes about 12 core-minutes in one process. The
+integrator's planted faults take about 9.5 minutes of wall time, most of it the halved pair's
+settling row on a rebuilt and extracted integrator at three corners; the pixel column's fault
+takes 57 s. On Magic's own netlist of the integrator, before its resistors were merged, one
+probe run took over 20 minutes and the noise bench did not finish in 30 (doc/design.rst,
+Layout); the integrator's rows would not have fitted the budget.
 
 Tried and not adopted
 ---------------------

@@ -769,10 +769,9 @@ the same (a KLayout XOR of the two is empty).
 The sizes are those of the GDS as written. The survey checks come from ``signoff run
 signoff/pixel_column_survey.toml --only drc,lvs,pex -v``, the slow-scan ones from the same run of a
 copy of that configuration pointed at build/slow_scan, which is not kept in the repository, and
-the guard-ring rows from ``python -m leash guard`` on both GDS. The benches of the pixel column's
-configuration did not run on the extracted netlist, so its spec rows, the layout width row among
-them, are not judged here. The lock, lef and fault steps were not run either, and signoff runs
-neither the density nor the antenna rules on this cell.
+the guard-ring rows from ``python -m leash guard`` on both GDS. The pixel column's rows are judged
+on its extracted netlist in its sign-off (Results); signoff runs neither the density nor the
+antenna rules on this cell.
 
 Benches
 -------
@@ -888,13 +887,12 @@ that ngspice uses each value where it should).
 Results
 -------
 
-The figures below are from ``signoff run signoff/integrator_survey.toml -j 8``, run on this
-machine at commit db358fb (leash's own run). The clean-clone CI run at commit 9c99aa0
-(doc/ci_cost.rst) read the same rows within the last digit shown, 0.1398 % of settling error and
-60.56 µVrms at slow among them. The OTA's rows are
+The figures below are from the clean-clone CI run at commit e599375 (doc/ci_cost.rst), which
+ran ``signoff run`` on both configurations of the survey. The OTA's rows are
 judged on Magic's extracted netlist with R and C (parasitics = "rc"), the integrator's on the
 project's netlist from Magic's R and C extraction of the integrator's layout, with its short and
-supply resistors merged (Layout, above). A bench's netlist holds only the cells that it names, so
+supply resistors merged (Layout, above), and the pixel column's on Magic's extracted netlist of
+the column. A bench's netlist holds only the cells that it names, so
 the OTA benches run the extracted OTA and the integrator benches the extracted integrator, whose
 OTA is extracted with it. Every row holds at the typical, slow and fast corners, and the _mc rows
 over 20 mismatch samples at the typical corner.
@@ -929,7 +927,7 @@ over 20 mismatch samples at the typical corner.
      - met
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.140 % (slow; 0.077 % fast, 0.055 % typ)
+     - 0.141 % (slow; 0.081 % fast, 0.059 % typ)
      - no _mc row
      - missed
    * - Differential phase margin
@@ -944,7 +942,7 @@ over 20 mismatch samples at the typical corner.
      - met
    * - In-band noise
      - at most 60 µVrms
-     - 60.5 µVrms (slow)
+     - 60.7 µVrms (slow)
      - no _mc row
      - missed
    * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA)
@@ -967,6 +965,16 @@ over 20 mismatch samples at the typical corner.
      - 0.068 V (slow)
      - no _mc row
      - met
+   * - Joint bench: summing nodes inside the saturated span, dark and full signal (project row)
+     - at least 0 V
+     - 0.114 V (slow)
+     - no _mc row
+     - met
+   * - Joint bench: every node after the reset that follows a saturated pixel (project row)
+     - at most 10 mV
+     - 4.8 mV (fast)
+     - no _mc row
+     - met
    * - Integrator's width (stretch row)
      - at most 20 µm
      - 36.9 µm
@@ -981,17 +989,25 @@ over 20 mismatch samples at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.0013 % / 0.0545 %
-     - 0.1397 % / 0.0536 %
-     - 0.0384 % / 0.0765 %
+     - 0.0005 % / 0.0589 %
+     - 0.1411 % / 0.0494 %
+     - 0.0404 % / 0.0810 %
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
-     - 39.1; 33.3, 13.2; 51.4 µVrms
-     - 49.1; 35.4, 14.3; 60.5 µVrms
-     - 32.7; 30.0, 11.7; 44.4 µVrms
+     - 39.1; 33.4, 13.2; 51.5 µVrms
+     - 49.1; 35.7, 14.3; 60.7 µVrms
+     - 32.7; 30.2, 11.7; 44.5 µVrms
+   * - Joint bench: summing nodes' common mode, dark to full signal; saturated span
+     - 1.077 to 1.363 V; 0.918 to 1.518 V
+     - 1.060 to 1.338 V; 0.946 to 1.490 V
+     - 1.110 to 1.405 V; 0.885 to 1.542 V
+   * - Joint bench: summing nodes at the end of the overload; nodes after the next reset
+     - 1.534 V; 4.5 mV
+     - 1.517 V; 1.9 mV
+     - 1.560 V; 4.8 mV
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 84.7°, 76.2°, 80.5°, 70.1°
-     - 85.3°, 76.1°, 80.3°, 72.1°
-     - 84.2°, 76.3°, 80.6°, 69.2°
+     - 84.7°, 76.3°, 80.5°, 70.1°
+     - 85.3°, 76.1°, 80.4°, 72.1°
+     - 84.2°, 76.4°, 80.6°, 69.2°
    * - Differential crossing: PH2, PH1 hold, PH1 hold with load, reset
      - 32, 77, 53, 83 MHz
      - 27, 69, 48, 71 MHz
@@ -1032,3 +1048,42 @@ devices; Magic extracts 236 fF of wiring capacitance. The integrator's measures 
 624 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
 parallel units) and 36 ports, and Magic extracts 3.98 pF of wiring capacitance in it (the same
 run).
+
+.. list-table:: Pixel column on its extracted netlist (the same run; SIGNOFF PASS)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, corners
+     - Worst, 20 samples
+     - Verdict
+   * - Column settling 1 µs after a full-swing step
+     - at most 0.1 %
+     - 0 % (every corner, to the bench's print)
+     - 0.00012 %
+     - met
+   * - Follower gain at mid-swing
+     - at least 0.8
+     - 0.8212 (slow)
+     - 0.8366
+     - met
+   * - INL over the 1 V swing
+     - at most 0.5 % of the span
+     - 0.279 % (slow)
+     - 0.317 %
+     - met
+   * - Column current
+     - at most 10 µA
+     - 5.40 µA (fast)
+     - 5.65 µA
+     - met
+   * - Width (stretch row)
+     - at most 20 µm
+     - 14.6 µm
+     - no _mc row
+     - met
+   * - DRC, LVS, extraction (R and C), planted fault pixel_source_one_finger
+     -
+     - clean, 14 devices; fault caught
+     -
+     - met

@@ -145,7 +145,10 @@ signoff/pending.
        follower into its least linear range.
      - medium
      - A PMOS reset transistor resets the node fully to VDD.
-     - Not built yet (pixel column).
+     - Built (pixel column, MRST0 and MRST1). On the extracted pixel column the follower's gain
+       at mid-swing is 0.821 at worst (slow) and its endpoint INL over the 1 V swing 0.279 % at
+       worst (slow), 0.317 % over 20 samples, against rows of 0.8 and 0.5 % (the clean-clone CI run at
+       commit e599375).
    * - DR-11
      - The plan quoted NTF poles at 0.2 ± j0.748; the denominator z² - 0.4 z + 0.4 puts them at
        0.2 ± j0.6.
@@ -181,16 +184,22 @@ bench is not built yet stands as a ``miss:`` row in signoff/pending.
      - REFcm tracks the column's reset level less a quarter of the swing, and the integrator's
        gain and settling benches run at both ends of INcm - REFcm.
      - The gain bench takes the lower gain of VCMI ± 0.25 V at the OTA's inputs (66.7 dB at
-       worst on the extracted OTA). The settling bench runs both ends with the sizing's estimate
-       of the column level; the summing nodes settle inside the saturated span at every corner
-       (DR-20) and the row is met. The joint bench of column and integrator is not built yet
-       (leash:pixel_column_cell in signoff/pending).
+       worst on the extracted OTA). The settling bench runs both ends at the pixel column's
+       reset level from its sizing; the summing nodes settle inside the saturated span at every
+       corner (DR-20) and the row is met. The joint bench drives the extracted integrator from
+       three pixel columns, dark and at full signal, with REFcm from a dark reference column:
+       the summing nodes' common mode spans 1.060 to 1.338 V at slow, 1.077 to 1.363 V at typ
+       and 1.110 to 1.405 V at fast, 0.114 V inside the saturated span at worst (row
+       joint_summing_node_span, the clean-clone CI run at commit e599375).
    * - DR-13
      - Without a row-select device a column of more than one pixel cannot be read: a freshly
        reset pixel drives the line over any pixel being read.
      - A row-select transistor and its port are part of the pixel, and the follower is sized and
        benched through it with an unselected pixel at the reset level on the same line.
-     - not built yet (pixel column)
+     - Built. The pixel column holds two pixels on one line (RS0, RS1), the sizing solves the
+       follower and row select together, and every pixel bench and the joint bench read pixel 0
+       with pixel 1 reset to VDD and unselected; every row of pixel_column_survey is met on the
+       extracted column (the clean-clone CI run at commit e599375).
    * - DR-14
      - Phase margin probed only in PH2. In PH1 the feedback factor rises to about 0.75 and in
        reset to 1, so the loop's unity-gain frequency is 1.8 and 2.2 times higher, and a loop
@@ -312,6 +321,19 @@ in signoff/pending only for the integrator's missing layout.
        saturated: least margin 0.084 V (slow, reset, M1), 0.105 V (typ), 0.125 V (fast); 0.077 V
        at worst over 20 samples (the CI run at commit e56e173, where the command holds every
        device of the OTA since DR-23).
+   * - DR-22
+     - A saturated pixel swings past the 1 V signal and moves the summing nodes well beyond a
+       quarter of the swing, which overloads the modulator (about VCMI + 0.75 V for a 2 V
+       excursion, by hand).
+     - The joint bench's saturated run: the signal pixel 2 V under dark overloads the integrator
+       for six cycles, and a reset of two cycles follows. The row joint_reset_recovery holds
+       SUMP, SUMN, OUTP and OUTN at the end of the reset's last PH1 within 10 mV of the dark
+       run's levels at the same point.
+     - Built. On the extracted integrator the summing nodes' common mode reaches 1.517 V at
+       slow, 1.534 V at typ and 1.560 V at fast at the end of the overload (VCMI + 0.32 to
+       0.36 V, above the saturated span's top end; why it stays under the hand estimate was not
+       looked into), and the reset returns every node within 4.8 mV at worst (fast) and 1.9 mV
+       at slow (the clean-clone CI run at commit e599375).
 
 Trials on the first OTA for DR-16, each on a copy of its netlist with the named devices changed
 by a script: CMFB pairs 1/4, 1/2 and 1/8 µm instead of 4/1 µm: reset 2.6° to 5.9°, PH2 33° to
