@@ -10,34 +10,34 @@ their core time.
 Latest run
 ----------
 
-``bash .ci/run`` with an empty HOME on a clean clone of main at commit e599375, on this 8-core
+``bash .ci/run`` with an empty HOME on a clean clone of main at commit 3f6d430, on this 8-core
 machine, the OTA, the integrator and the pixel column extracted with R and C (the integrator's
-rows on the project's netlist from Magic's, leash.extraction). That run exited with code 2: the
-planted fault integrator_guard_ring_open did not build on the rebuilt OTA layout, whose parts
-carry no name; the patch was repaired in the next commit and not rerun within this figure. Every
-other step ran to its end, so the cost below stands for a whole run.
+rows on the project's netlist from Magic's, leash.extraction). It exited with code 0. The run
+before it, at commit e599375, went through the same steps in 94.8 core-minutes (venv 0.4, build
+9.8, test 84.6), twice this run in every step; the machine's load during that run was not
+recorded, so the cause is not known.
 
-.. list-table:: Steps of .ci/run at commit e599375
+.. list-table:: Steps of .ci/run at commit 3f6d430
    :header-rows: 1
 
    * - Step
      - Wall time
      - Core-minutes
    * - make venv
-     - 26 s
-     - 0.4
+     - 19 s
+     - 0.3
    * - make all (tables, sizing of both blocks at both configurations, loop, netlists, six
        layouts, the integrator's extraction, report with the integrator's schematic probe and
        noise)
-     - 300 s
-     - 9.8
-   * - make test (guard-ring rule, pytest 708 s, both sign-offs, faults, report against the
+     - 168 s
+     - 5.4
+   * - make test (guard-ring rule, pytest 398 s, both sign-offs, faults, report against the
        extracted figures)
-     - 1952 s
-     - 84.6
+     - 1004 s
+     - 41.8
    * - total
-     - 2278 s
-     - 94.8
+     - 1191 s
+     - 47.5
 
 .. list-table:: Spec rows by bench, the same run
    :header-rows: 1
@@ -45,41 +45,40 @@ other step ran to its end, so the cost below stands for a whole run.
    * - Bench
      - Runs
      - Core-minutes
-   * - probe (extracted integrator, 20 mismatch samples at typ)
-     - 23
-     - 17.5
    * - joint (three schematic pixel columns driving the extracted integrator)
      - 3
-     - 12.5
+     - 6.4
+   * - probe (extracted integrator, 20 mismatch samples at typ)
+     - 23
+     - 5.9
    * - settling, with its span script (extracted integrator)
      - 3
-     - 11.9
+     - 4.8
    * - noise (extracted integrator)
      - 3
-     - 7.5
+     - 3.9
    * - swing (extracted OTA)
      - 23
-     - 5.6
+     - 2.7
    * - saturation (the project's command, extracted integrator)
      - 23
-     - 1.7
+     - 0.8
    * - gain (extracted OTA)
      - 23
-     - 1.6
+     - 0.8
    * - supply (extracted integrator)
      - 23
-     - 1.4
+     - 0.6
    * - input_range, ota_supply
      - 6
-     - 0.6
+     - 0.3
    * - pixel column: column, follower, supply (extracted column)
      - 69
-     - 1.5
+     - 0.8
 
-pytest (739 tests and 37 expected failures) takes about 12 core-minutes in one process. The
-integrator's planted faults take about 9.5 minutes of wall time, most of it the halved pair's
-settling row on a rebuilt and extracted integrator at three corners; the pixel column's fault
-takes 57 s. On Magic's own netlist of the integrator, before its resistors were merged, one
+pytest (739 tests and 37 expected failures) takes about 7 core-minutes in one process. The
+integrator's planted faults take 288 s of wall time, most of it the halved pair's settling row
+on a rebuilt and extracted integrator at three corners; the pixel column's fault takes 30 s. On Magic's own netlist of the integrator, before its resistors were merged, one
 probe run took over 20 minutes and the noise bench did not finish in 30 (doc/design.rst,
 Layout); the integrator's rows would not have fitted the budget.
 

@@ -887,8 +887,10 @@ that ngspice uses each value where it should).
 Results
 -------
 
-The figures below are from the clean-clone CI run at commit e599375 (doc/ci_cost.rst), which
-ran ``signoff run`` on both configurations of the survey. The OTA's rows are
+The figures below are from the clean-clone CI run at commit e599375, which ran ``signoff run``
+on both blocks at survey. The next clean-clone run, at commit 3f6d430 (doc/ci_cost.rst), gave the
+same verdicts, the same settling error (0.1411 % at slow) and 60.72 µVrms of noise at slow; its
+other figures were not compared with these. The OTA's rows are
 judged on Magic's extracted netlist with R and C (parasitics = "rc"), the integrator's on the
 project's netlist from Magic's R and C extraction of the integrator's layout, with its short and
 supply resistors merged (Layout, above), and the pixel column's on Magic's extracted netlist of
