@@ -888,9 +888,10 @@ Results
 -------
 
 The figures below are from the clean-clone CI run at commit e599375, which ran ``signoff run``
-on both blocks at survey. The next clean-clone run, at commit 3f6d430 (doc/ci_cost.rst), gave the
-same verdicts, the same settling error (0.1411 % at slow) and 60.72 µVrms of noise at slow; its
-other figures were not compared with these. The OTA's rows are
+on both blocks at survey. The next clean-clone runs, at commits 3f6d430 (doc/ci_cost.rst) and
+6c99a7e, gave the same verdicts, 0.1411 % and 0.1410 % of settling error at slow, and 60.72 and
+60.82 µVrms of noise at slow, against 60.67 µVrms here; their other figures were not compared
+with these. The OTA's rows are
 judged on Magic's extracted netlist with R and C (parasitics = "rc"), the integrator's on the
 project's netlist from Magic's R and C extraction of the integrator's layout, with its short and
 supply resistors merged (Layout, above), and the pixel column's on Magic's extracted netlist of

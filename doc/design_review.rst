@@ -324,14 +324,14 @@ in signoff/pending only for the integrator's missing layout.
    * - DR-22
      - A saturated pixel swings past the 1 V signal and moves the summing nodes well beyond a
        quarter of the swing, which overloads the modulator (about VCMI + 0.75 V for a 2 V
-       excursion, by hand).
+       excursion, the design review's estimate, which no run here has made).
      - The joint bench's saturated run: the signal pixel 2 V under dark overloads the integrator
        for six cycles, and a reset of two cycles follows. The row joint_reset_recovery holds
        SUMP, SUMN, OUTP and OUTN at the end of the reset's last PH1 within 10 mV of the dark
        run's levels at the same point.
      - Built. On the extracted integrator the summing nodes' common mode reaches 1.517 V at
        slow, 1.534 V at typ and 1.560 V at fast at the end of the overload (VCMI + 0.32 to
-       0.36 V, above the saturated span's top end; why it stays under the hand estimate was not
+       0.36 V, above the saturated span's top end; why it stays under the review's estimate was not
        looked into), and the reset returns every node within 4.8 mV at worst (fast) and 1.9 mV
        at slow (the clean-clone CI run at commit e599375).
 
