@@ -1,5 +1,5 @@
 Joint bench of the pixel column and the first integrator
-* Three pixel columns (leash's schematic) drive the integrator. The reset column's pixel stays dark
+* Three pixel columns (extracted, as the integrator) drive the integrator. The reset column's pixel stays dark
 * and gives INP, the signal column's pixel gives INN, and a dark reference column less a quarter
 * of the signal swing gives REFcm, with REFP and REFN half the reference above and below it. Each
 * column's sample switch is closed onto its sample load, and each column has its second pixel
