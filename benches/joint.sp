@@ -80,7 +80,9 @@ VCODE dcode 0 {code > 0 ? vdd : 0}
 XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 + dhi dhi dhi dhi dhi dhi dhi dhi dcode dcode dcode dcode dcode dcode dcode dlo
 + outp outn outp outn sump sumn integrator
-.option reltol=1e-4 klu
+* a 1 T shunt at every node, as in the probe bench: without it the dark run's operating point
+* of one extraction failed at the fast corner (gmin and source stepping, then the transient op)
+.option reltol=1e-4 klu rshunt=1e12
 
 .control
 let sum_low_v = 0

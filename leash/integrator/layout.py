@@ -186,20 +186,43 @@ def draw_array(sheet, array):
 
 
 def line_slots(array):
-    """Metal4 slot of each Cs unit's bottom plate in its column, in row order, and of the Cf rows'
-    line in its outer column, three slots past the last Cs line."""
+    """Metal4 slot of each Cs unit's bottom plate in its column, and of the Cf rows' line in its
+    outer column.
+
+    A column's P units take the slots on one side and its N units those on the other, three slots
+    apart, with the Cf line of an outer column in the middle one, and neighbouring columns face
+    each other with the same side. In PH1 every plate of a side joins its input line, so a line's
+    coupling to its own side's lines costs the column nothing, while one to the other side's lines
+    kicks both inputs. A unit's P and N lines lie mirrored about the gap, so that one unit faces
+    itself across it, and the four units of each group of four in the code take the four places
+    of a side, one in each column, so that the wiring loads the code's first units as it loads its
+    last. The units that face themselves across the gap are 0, 7, 10 and 13: two in each half of
+    the code, and none of the last two, which a full-signal pixel (codes 14 and 15) would leave
+    at the other reference from the rest, where their P-to-N coupling kicks the inputs hardest.
+    """
     slots = {}
     for column in range(1, COLUMNS + 1):
         nets = [array.units[(row, column)][1] for row in range(1, array.rows - 1)]
         singles = [net for net in nets if net not in OUT_COLUMNS]
-        for index, net in enumerate(singles):
-            slots[(column, net)] = array.slot(column, index)
+        sides = {side: [net for net in singles if net.startswith("B" + side)] for side in "PN"}
+        count = len(sides["P"])
+        if len(sides["N"]) != count or 2 * count != len(singles):
+            raise ValueError(f"column {column}: bottom plates {singles} are not P and N pairs")
+        if 2 * count + 3 > array.line_slots:
+            raise ValueError(f"column {column}: {2 * count + 3} slots needed, {array.line_slots} under the plates")
+        first, second = ("P", "N") if column % 2 else ("N", "P")
+        for side, base, step in ((first, 0, 1), (second, 2 * count + 2, -1)):
+            for net in sides[side]:
+                place = (unit_number(net) // COLUMNS + column + 2) % count
+                slots[(column, net)] = array.slot(column, base + step * place)
         for net, outer in OUT_COLUMNS.items():
             if outer == column:
-                if len(singles) + 2 >= array.line_slots:
-                    raise ValueError(f"column {column}: no slot for {net}")
-                slots[(column, net)] = array.slot(column, len(singles) + 2)
+                slots[(column, net)] = array.slot(column, count + 1)
     return slots
+
+
+def unit_number(net):
+    return int(re.sub(r"\D", "", net))
 
 
 def read_ota(sheet, path):
@@ -300,12 +323,18 @@ def main(netlist_path, ota_path, out_path):
     for unit in sorted(units, reverse=True):
         slice_regions += regions_of(sheet, units[unit], UNIT_ORDER + ["IPH"], width)
     slice_ports = ["INP", "INN", "REFP", "REFN", "PH1", "PH2", "VDD", "VSS"] + [f"D{i}" for i in sorted(units)]
-    slice_trunks, slices_top = draw_regions(sheet, slice_regions, width, 0, slice_ports, fixed_slices)
+    # no other trunk runs under a bottom-plate line, so that every line has the same surroundings
+    lines_x = {x for net, x in fixed_slices.items() if net not in straight}
+    slice_trunks, slices_top = draw_regions(sheet, slice_regions, width, 0, slice_ports, fixed_slices, lines_x)
     for net in slice_ports:
         x, low, _ = slice_trunks[net]
         pin(sheet, net, "Metal3", x, low + PIN_LENGTH // 2)
 
-    # capacitor array over the slices, each Cs unit's line down to its slice's trunk
+    # capacitor array over the slices. Each Cs unit's line runs from the foot of the slices,
+    # whatever its slice, up to its plate: in PH1 a plate's wiring takes charge from the column
+    # line as the plate comes back from REFP or REFN, and lines of unequal length load the code's
+    # first units unlike its last, which the loop turns into an offset (DR-26). Above the plate
+    # a line would only load the Cf line beside it.
     array.bottom = slices_top + GAP + RING_EXTENSION + PLATE
     collectors = draw_array(sheet, array)
     wires = Wires(sheet)
@@ -317,7 +346,7 @@ def main(netlist_path, ota_path, out_path):
         _, _, high = slice_trunks[bottom]
         via4(sheet, x, y)
         via3(sheet, x, high - WIRE_END)
-        wires.line(bottom, x, high - WIRE_END, y)
+        wires.line(bottom, x, WIRE_END, y)
 
     # top-plate, summing and reset switches over the band, their trunks clear of the lines through it
     band_bottom = array.plates.top + RING_EXTENSION + GAP
