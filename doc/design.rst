@@ -524,8 +524,11 @@ capacitance (column_rows × column_cap_per_row, 1.024 pF) and the sample load ar
      - input
      - column bias current in, a quarter of the column current
 
-The sizing (``leash.pixel.sizing``) runs after the OTA's, since its sample load is one side's
-sampling capacitance. The column current is first set by the slew of the line and the sample
+The sizing (``leash.pixel.sizing``) runs after the OTA's and takes one side's sampling
+capacitance as its sample load (0.50 pF at survey). In PH1 the extracted integrator's input puts
+more than that on the column, 1.16 pF at typ and up to 1.21 pF over the corners against
+0.64 pF on its schematic (Bottom-plate lines), and the closed-loop readout bench judges the
+column with that load. The column current is first set by the slew of the line and the sample
 load through the whole swing in 40 % of the read window. The follower and the row-select device
 are then sized together. Every candidate (follower L from 0.45 to 1 µm, gm/ID from 6 to 14 at
 mid-swing, select width one to four times the follower's) is solved through the swing at every
@@ -567,7 +570,7 @@ pixel 1 reset and unselected on the line, the sample switch closed onto the samp
      - icol_ua, the current from VDD and from the bias reference while a dark pixel is read
 
 The joint bench (benches/joint.sp, a bench of signoff/integrator_survey.toml) drives the
-integrator from three pixel columns of leash's schematic. The reset column's pixel stays dark and
+integrator from three extracted pixel columns. The reset column's pixel stays dark and
 gives INP, the signal column's pixel gives INN, and a dark reference column less a quarter of the
 swing gives REFcm, from which an ideal buffer with 50 Ω and 10 pF of decoupling makes REFP and
 REFN. Three runs start from their operating points, each with one reset cycle. In the dark run
@@ -581,6 +584,21 @@ same two-cycle reset follows. The row joint_reset_recovery holds SUMP, SUMN, OUT
 end of that reset's last PH1 within 10 mV of their levels at the same point of the dark run
 (DR-22). The dead time after a PH2 in reset is no place to compare them, because the summing
 switch's charge, as PH2E falls, kicks the common mode there by about 0.35 V.
+
+The joint bench holds the code, so it never closes the loop that carries an error of the column
+lines back into the code. The closed-loop readout bench (benches/joint_readout.sp, readout) does.
+Two extracted pixel columns drive the extracted integrator with their sample switches closed
+throughout: a column held dark gives INP, and a second column, whose pixel is dark or a full swing
+under dark, gives INN. REFP and REFN lie half the reference either side of the reset level less a
+quarter of the swing, through 10 Ω, and the clock's edges take 0.5 ns through 100 Ω. A behavioural
+17-level quantizer reads OUTP - OUTN in each PH1, while the integrator holds, and a behavioural
+latch sets D0 to D15 for the next PH2, so that the integrator runs a first-order loop, x[k+1] =
+x[k] + u - v[k], with v in steps of an eighth of the reference. RST is high in the first cycle;
+the next 31 cycles read the input back as (Σv + x_N - x_0)/31. The row joint_readout holds both
+readings within one quantizer step (0.125 V) of the lines' difference in the operating point.
+The deck stops on a code that is not a whole number (an unsettled latch) and on a loop that
+overloads (x past the reference plus half a step). Its tests run it on stand-ins of known offset
+and gain error (tests/test_readout.py).
 
 Report
 ------
@@ -636,8 +654,9 @@ whole. Its floorplan is a column, with the signal flowing upwards:
      - 16 rows of 4 units in a ring of dummy units (18 by 6). Each row holds one net, from the
        bottom CP CN FN FP FP FN CN CP, then the same turned over with P and N exchanged (CN CP FP
        FN FN FP CP CN), so that every group's centroid is the array's centre and each side's
-       rows meet the dummy ring alike (CP for Cs and FP for Cf of the P side). Bottom plates face down (Metal5) and run on
-       Metal4 lines under their column to their slice; the Cf rows' plates are joined across
+       rows meet the dummy ring alike (CP for Cs and FP for Cf of the P side). Bottom plates face
+       down (Metal5) and reach their slices on Metal4 lines under their column (Bottom-plate
+       lines, below); the Cf rows' plates are joined across
        the row and reach the band on one line each, OUTP in the left column and OUTN in the
        right. Top plates are joined per row on TopMetal1 and per net on four TopMetal2
        collectors, the P pair left of centre and the N pair right. The dummies' plates are
@@ -662,6 +681,56 @@ column pitch). It is not reached: one active column of 64 units with a dummy col
 would be 19.4 µm wide, but it would stand 380 µm tall, put the farthest units 350 µm of Metal4
 from their slices, and need the OTA (30.7 µm) and the slices (13 devices in a row) drawn again
 in rows of at most 16 µm.
+
+Bottom-plate lines
+~~~~~~~~~~~~~~~~~~
+
+In PH1 each unit's bottom plate comes back from REFP or REFN to its column line, so within PH1 the
+line must take back the charge of the unit and of the plate's wiring. The column's follower pulls
+its line up quickly, but only its current source pulls it down. Two kinds of wiring turn this into
+a reading error that the loop then carries back into the code. Wiring from a plate to the other
+side's plates kicks the two lines apart by the code, and wiring that differs from unit to unit
+loads the code's first units unlike its last, so that even the balanced code kicks the two lines
+unequally. The first layout ran each line only from its slice up to its plate, unit 15's the
+longest, and its P and N lines side by side; through two columns in a closed loop it read a dark
+pixel 0.33 V low at typ (DR-26).
+
+Every bottom-plate line now runs on Metal4 from the foot of the slices, whatever its slice, up to
+its plate, and no other trunk runs under a line, so that the units' lines differ only by their
+rows in the array. In each column the four P lines and the four N lines lie apart, with
+three slots between them and the Cf line of an outer column in the middle one, and neighbouring
+columns face each other with the same side. Coupling between lines of one side takes nothing
+from the column, since in PH1 all of a side's plates join its line; in PH2 it loads the reference
+switches, which costs some settling (Results). Each group of four units in the code takes
+the four places of a side, one in each column, and the units whose P and N lines face each other
+across the gap are 0, 7, 10 and 13: two in each half of the code, and neither of the last two,
+which a full-signal pixel leaves at the other reference from the rest. The table gives the load
+that each input then puts on its column in PH1.
+
+.. list-table:: Load of each input on its column in PH1, input_load bench (leash's runs: ``signoff
+   sim`` on the schematic and on this layout at commit ec4a1ac, leash.spice on the extraction of
+   the first layout at commit 4e50ff5)
+   :header-rows: 1
+
+   * - Netlist
+     - typ
+     - slow
+     - fast
+   * - Schematic, INP and INN alike
+     - 0.64 pF
+     - 0.69 pF
+     - 0.59 pF
+   * - First layout, extracted, INP / INN
+     - 2.13 / 2.22 pF
+     - 2.18 / 2.27 pF
+     - 2.08 / 2.17 pF
+   * - This layout, extracted, INP / INN
+     - 1.16 / 1.10 pF
+     - 1.21 / 1.15 pF
+     - 1.11 / 1.05 pF
+
+The lines add about as much again as the units' own 0.50 pF, and INP's side carries about
+0.06 pF more than INN's.
 
 The guard rings are held by the project's own layout rule (leash/layout/guard.py, ``python -m
 leash guard GDS...``), which ``make test`` runs on every layout: every NMOS lies inside a
@@ -694,7 +763,7 @@ stepping back (10 to 16 s an operating point). Magic's extraction of one GDS als
 to run (12,454 and 12,592 coupling capacitors in two runs), so the extracted figures move by a
 little between runs.
 
-.. list-table:: Wiring capacitance of the integrator's main nets on Magic's netlist (fF; the layout at commit c917f7b, leash's run of signoff extract)
+.. list-table:: Wiring capacitance of the integrator's main nets on Magic's netlist (fF; the layout with DR-26's bottom-plate lines, leash's run of signoff extract through make)
    :header-rows: 1
 
    * - Net
@@ -702,16 +771,17 @@ little between runs.
      - Largest parts
      - Sizing's allowance
    * - SUMP, SUMN
-     - 79.5, 81.0
-     - to the other summing node 28.5, to VSS 15.7 and 14.4, to its top plates 13.4 and 13.0
+     - 79.6, 80.9
+     - to the other summing node 28.5, to VSS 15.7 and 14.5, to its top plates 13.4 and 13.0
      - 20 (WIRING_PF)
    * - TP, TN (top plates)
      - 49.4, 49.0
-     - to the summing node 13.4 and 13.0, to VSS 9.8 and 9.6, to each other 9.2
+     - to the summing node 13.4 and 13.0, to VSS 9.7 and 9.7, to each other 9.2
      - none
    * - OUTP, OUTN
-     - 83.8, 88.4
-     - to each other 21.1, to VSS 18.8 and 21.9, to the summing node 7.8 and 8.2
+     - 89.0, 92.8
+     - to each other 21.5, to VSS 18.5 and 18.2, to the summing node 7.8 and 8.1, to the nearest
+       bottom-plate lines up to 5.6
      - 80 with the CMFB's sense (CL_PF)
 
 The pixel column (leash/pixel/layout.py) is drawn from its netlist in the same way, with the
@@ -872,6 +942,17 @@ that ngspice uses each value where it should).
        level fewer than three times in 100 ns does not ring: the ratio is then the largest
        deviation in the last 50 ns of that time over the kick's largest move, and the period is
        printed as 0
+   * - readout
+     - benches/joint_readout.sp
+     - readout_error_v, the larger distance of the closed loop's readings of a dark and of a
+       full-signal pixel (dark_reading_v, signal_reading_v) from the lines' difference in the
+       operating point (dark_lines_v, signal_lines_v); see Pixel column, above
+   * - input_load
+     - benches/integrator_input_load.sp
+     - cin_p_pf and cin_n_pf, the capacitance that INP and INN each put on their column in PH1:
+       the integrator static in PH1 with RST low and a balanced code, one volt of AC at 1 MHz on
+       one input with the other held, the imaginary part of the source's current over 2πf (no
+       row)
    * - noise
      - benches/integrator_noise.sp
      - ota_term_uvrms, .noise of the static PH2 state from 20 Hz to 156.25 kHz, referred to the
@@ -887,18 +968,17 @@ that ngspice uses each value where it should).
 Results
 -------
 
-The figures below are from the clean-clone CI run at commit e599375, which ran ``signoff run``
-on both blocks at survey. The next clean-clone runs, at commits 3f6d430 (doc/ci_cost.rst) and
-6c99a7e, gave the same verdicts, 0.1411 % and 0.1410 % of settling error at slow, and 60.72 and
-60.82 µVrms of noise at slow, against 60.67 µVrms here; their other figures were not compared
-with these. The OTA's rows are
-judged on Magic's extracted netlist with R and C (parasitics = "rc"), the integrator's on the
-project's netlist from Magic's R and C extraction of the integrator's layout, with its short and
-supply resistors merged (Layout, above), and the pixel column's on Magic's extracted netlist of
-the column. A bench's netlist holds only the cells that it names, so
-the OTA benches run the extracted OTA and the integrator benches the extracted integrator, whose
-OTA is extracted with it. Every row holds at the typical, slow and fast corners, and the _mc rows
-over 20 mismatch samples at the typical corner.
+The integrator's figures below are from leash's run of ``signoff run
+signoff/integrator_survey.toml`` at commit ec4a1ac, whose layout has the bottom-plate lines of DR-26,
+and the pixel column's from the clean-clone CI run at commit e599375 of the same column. The
+OTA's rows are judged on Magic's extracted netlist with R and C (parasitics = "rc"), the
+integrator's on the project's netlist from Magic's R and C extraction of the integrator's layout,
+with its short and supply resistors merged (Layout, above), and the pixel column's, also where
+the joint benches drive the integrator from it, on Magic's extracted netlist of the column. A
+bench's netlist holds only the cells that it names, so the OTA benches run the extracted OTA and
+the integrator benches the extracted integrator, whose OTA is extracted with it. Every row holds
+at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples at the typical
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -926,26 +1006,26 @@ over 20 mismatch samples at the typical corner.
    * - Quiescent current, integrator static in PH2
      - at most 60 µA
      - 47.2 µA (fast)
-     - 48.1 µA
+     - 48.7 µA
      - met
    * - Settling error 40 ns into PH2
      - at most 0.05 %
-     - 0.141 % (slow; 0.081 % fast, 0.059 % typ)
+     - 0.160 % (slow; 0.075 % fast, 0.051 % typ)
      - no _mc row
      - missed
    * - Differential phase margin
      - at least 60°
-     - 69.2° (fast, reset)
-     - 70.0°
+     - 69.3° (fast, reset)
+     - 70.1°
      - met
    * - Common-mode phase margin
      - at least 60°
-     - 80.9° (fast, PH1 hold)
-     - 81.1°
+     - 81.1° (fast, PH1 hold)
+     - 81.3°
      - met
    * - In-band noise
      - at most 60 µVrms
-     - 60.7 µVrms (slow)
+     - 61.4 µVrms (slow)
      - no _mc row
      - missed
    * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA)
@@ -956,12 +1036,12 @@ over 20 mismatch samples at the typical corner.
    * - PH2 outputs from VCMO (project row)
      - at most 0.1 V
      - 12.1 mV (fast)
-     - 41.0 mV
+     - 41.3 mV
      - met
    * - Every device of the OTA beyond VDSsat in every probe state (project row)
      - at least 0.05 V
      - 0.099 V (slow)
-     - 0.091 V
+     - 0.095 V
      - met
    * - Settled summing nodes inside the saturated input span (project row)
      - at least 0 V
@@ -970,12 +1050,18 @@ over 20 mismatch samples at the typical corner.
      - met
    * - Joint bench: summing nodes inside the saturated span, dark and full signal (project row)
      - at least 0 V
-     - 0.114 V (slow)
+     - 0.115 V (slow)
      - no _mc row
      - met
    * - Joint bench: every node after the reset that follows a saturated pixel (project row)
      - at most 10 mV
-     - 4.8 mV (fast)
+     - 7.3 mV (fast)
+     - no _mc row
+     - met
+   * - Closed-loop readout of a dark and a full-signal pixel against the lines' difference
+       (project row)
+     - at most 0.125 V
+     - 0.055 V (slow)
      - no _mc row
      - met
    * - Integrator's width (stretch row)
@@ -992,50 +1078,53 @@ over 20 mismatch samples at the typical corner.
      - slow
      - fast
    * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
-     - 0.0005 % / 0.0589 %
-     - 0.1411 % / 0.0494 %
-     - 0.0404 % / 0.0810 %
+     - 0.0122 % / 0.0508 %
+     - 0.1598 % / 0.0616 %
+     - 0.0325 % / 0.0751 %
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
-     - 39.1; 33.4, 13.2; 51.5 µVrms
-     - 49.1; 35.7, 14.3; 60.7 µVrms
-     - 32.7; 30.2, 11.7; 44.5 µVrms
+     - 39.1; 34.5, 20.2; 52.2 µVrms
+     - 49.1; 36.8, 21.7; 61.4 µVrms
+     - 32.7; 31.2, 18.1; 45.2 µVrms
    * - Joint bench: summing nodes' common mode, dark to full signal; saturated span
-     - 1.077 to 1.363 V; 0.918 to 1.518 V
-     - 1.060 to 1.338 V; 0.946 to 1.490 V
-     - 1.110 to 1.405 V; 0.885 to 1.542 V
+     - 1.072 to 1.360 V; 0.918 to 1.518 V
+     - 1.061 to 1.335 V; 0.946 to 1.490 V
+     - 1.102 to 1.402 V; 0.885 to 1.542 V
    * - Joint bench: summing nodes at the end of the overload; nodes after the next reset
-     - 1.534 V; 4.5 mV
-     - 1.517 V; 1.9 mV
-     - 1.560 V; 4.8 mV
+     - 1.588 V; 7.0 mV
+     - 1.554 V; 4.1 mV
+     - 1.636 V; 7.3 mV
+   * - Readout bench: dark reading; full-signal reading against the lines' difference
+     - -0.033 V; 0.786 against 0.833 V
+     - -0.046 V; 0.761 against 0.816 V
+     - -0.022 V; 0.811 against 0.848 V
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 84.7°, 76.3°, 80.5°, 70.1°
-     - 85.3°, 76.1°, 80.4°, 72.1°
-     - 84.2°, 76.4°, 80.6°, 69.2°
+     - 84.8°, 76.5°, 80.6°, 70.1°
+     - 85.3°, 76.3°, 80.5°, 72.1°
+     - 84.3°, 76.6°, 80.7°, 69.3°
    * - Differential crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 32, 77, 53, 83 MHz
-     - 27, 69, 48, 71 MHz
-     - 37, 86, 59, 98 MHz
+     - 31, 76, 52, 82 MHz
+     - 27, 68, 47, 70 MHz
+     - 37, 84, 58, 97 MHz
    * - Common-mode margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 84.7°, 81.8°, 84.8°, 84.6°
-     - 85.3°, 82.7°, 85.3°, 85.9°
-     - 84.0°, 80.9°, 84.4°, 83.6°
+     - 84.7°, 81.9°, 84.9°, 84.6°
+     - 85.3°, 82.8°, 85.4°, 85.9°
+     - 84.1°, 81.1°, 84.4°, 83.7°
    * - Common-mode crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 6.3, 12.3, 7.0, 10.8 MHz
-     - 5.1, 10.6, 6.1, 9.5 MHz
-     - 7.7, 14.4, 8.1, 12.4 MHz
+     - 6.2, 12.1, 6.9, 10.6 MHz
+     - 5.1, 10.4, 6.0, 9.3 MHz
+     - 7.6, 14.0, 8.0, 12.1 MHz
 
 On its schematic the integrator met every row in the clean-clone CI run at commit e56e173: the
 settling error 0.0223 % at worst, the noise 57.7 µVrms, the differential crossings in PH2 40 to
 58 MHz and in PH1 hold 147 to 177 MHz (the earlier version of this section, in git). The extracted
-wiring, 80 fF on each summing node and 84 fF on each output against the sizing's allowance of 20
-and 80 fF, halves the PH1-hold crossings and lowers the PH2 ones by a third, so the settling
-time constant grows about 1.5 times (3.7 ns on the schematic and 5.5 ns on Magic's own netlist at
-slow, read off the bench's waveform at INcm - REFcm = +0.25 V in leash's runs) and the settling row
-is missed at every corner. The summing nodes' wiring also raises
-the OTA term's noise gain, by 6 %, which takes the noise row 0.5 µVrms over. The kT/C term by
-transient falls from 28.4 to 14.3 µVrms at slow, which was not investigated; the .noise term,
-which counts, moves from 34.3 to 35.4 µVrms. Both misses stand in signoff/pending with these
-figures (DR-25).
+wiring, 80 fF on each summing node and 89 to 93 fF on each output against the sizing's allowance
+of 20 and 80 fF, halves the PH1-hold crossings and lowers the PH2 ones by a third, so the settling
+time constant grows about 1.5 times and the settling row is missed at every corner. The summing
+nodes' wiring also raises the OTA term's noise gain, by 6 %, which takes the noise row over. The
+bottom-plate lines of DR-26 cost both rows a little more. Before them, in the clean-clone CI run
+at commit e599375, the settling error read 0.141 % at slow (0.081 % fast, 0.059 % typ) and the
+noise 60.7 µVrms, with the .noise kT/C term at 35.7 µVrms against 36.8 µVrms now; the outputs
+carried 84 and 88 fF. Both misses stand in signoff/pending with these figures (DR-25, DR-26).
 
 One trial resized the OTA with the extraction's wiring in the sizing (50 fF to fixed nets and
 75 fF to the other side on each summing node, 120 fF and 40 fF on each output): a pair of
@@ -1048,11 +1137,13 @@ project's netlist than on Magic's own (Layout), which leaves 0.047 % without a m
 
 The OTA's layout measures 30.7 µm by 97.9 µm and passes the kit's DRC deck and LVS with 29
 devices; Magic extracts 236 fF of wiring capacitance. The integrator's measures 36.9 µm by
-624 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
-parallel units) and 36 ports, and Magic extracts 3.98 pF of wiring capacitance in it (the same
-run).
+625 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
+parallel units) and 36 ports, and Magic extracts 5.06 pF of wiring capacitance in it (the same
+run; 3.98 pF before the bottom-plate lines of DR-26). Summed by pairs of nets on the two
+extracted netlists, the coupling between bottom-plate lines of one side grew from 0.38 to
+2.46 pF and that between P and N lines fell from 1.17 to 0.11 pF.
 
-.. list-table:: Pixel column on its extracted netlist (the same run; SIGNOFF PASS)
+.. list-table:: Pixel column on its extracted netlist (the clean-clone CI run at commit e599375; SIGNOFF PASS)
    :header-rows: 1
 
    * - Row

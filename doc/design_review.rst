@@ -507,3 +507,9 @@ caught. Each repair below names the command that now fails under its planted cha
        the saturation finder fails, naming it. The integrator's switch ring left open
        (tests/faults/integrator_guard_ring_open.patch): the guard-ring rule names each of its
        devices, and signoff's fault entry holds it.
+   * - DR-26
+     - In a closed loop through two columns the extracted integrator misread a dark pixel by 0.24
+       to 0.41 V: unequal, P-to-N coupled bottom-plate lines.
+     - high
+     - Lines from the slices' foot; P and N apart.
+     - Row joint_readout; fault bottom_plate_lines_unequal.
