@@ -10,34 +10,34 @@ their core time.
 Latest run
 ----------
 
-``bash .ci/run`` with an empty HOME on a clean clone of main at commit 3f6d430, on this 8-core
+``bash .ci/run`` with an empty HOME on a clean clone of main at commit 6a50403, on this 8-core
 machine, the OTA, the integrator and the pixel column extracted with R and C (the integrator's
-rows on the project's netlist from Magic's, leash.extraction). It exited with code 0. The run
-before it, at commit e599375, went through the same steps in 94.8 core-minutes (venv 0.4, build
-9.8, test 84.6), twice this run in every step; the machine's load during that run was not
-recorded, so the cause is not known.
+rows on the project's netlist from Magic's, leash.extraction). It exited with code 0. Other
+simulations of the session ran beside it, which lengthened its wall times; the core-minutes are
+its own processes'. The run at commit 3f6d430, before the closed-loop readout bench, took 47.5
+core-minutes.
 
-.. list-table:: Steps of .ci/run at commit 3f6d430
+.. list-table:: Steps of .ci/run at commit 6a50403
    :header-rows: 1
 
    * - Step
      - Wall time
      - Core-minutes
    * - make venv
-     - 19 s
+     - 20 s
      - 0.3
    * - make all (tables, sizing of both blocks at both configurations, loop, netlists, six
        layouts, the integrator's extraction, report with the integrator's schematic probe and
        noise)
-     - 168 s
-     - 5.4
-   * - make test (guard-ring rule, pytest 398 s, both sign-offs, faults, report against the
+     - 159 s
+     - 5.1
+   * - make test (guard-ring rule, pytest 473 s, both sign-offs, faults, report against the
        extracted figures)
-     - 1004 s
-     - 41.8
+     - 2417 s
+     - 93.1
    * - total
-     - 1191 s
-     - 47.5
+     - 2596 s
+     - 98.5
 
 .. list-table:: Spec rows by bench, the same run
    :header-rows: 1
@@ -45,42 +45,50 @@ recorded, so the cause is not known.
    * - Bench
      - Runs
      - Core-minutes
-   * - joint (three schematic pixel columns driving the extracted integrator)
+   * - readout (two extracted pixel columns driving the extracted integrator in a closed loop,
+       two runs of 32 cycles a corner)
      - 3
-     - 6.4
+     - 19.0
    * - probe (extracted integrator, 20 mismatch samples at typ)
      - 23
-     - 5.9
-   * - settling, with its span script (extracted integrator)
+     - 8.3
+   * - joint (three extracted pixel columns driving the extracted integrator)
      - 3
-     - 4.8
+     - 7.2
    * - noise (extracted integrator)
      - 3
-     - 3.9
+     - 5.7
+   * - settling, with its span script (extracted integrator)
+     - 3
+     - 5.4
    * - swing (extracted OTA)
      - 23
-     - 2.7
+     - 2.5
    * - saturation (the project's command, extracted integrator)
      - 23
-     - 0.8
+     - 0.9
    * - gain (extracted OTA)
      - 23
-     - 0.8
+     - 0.9
    * - supply (extracted integrator)
      - 23
-     - 0.6
+     - 0.7
    * - input_range, ota_supply
      - 6
-     - 0.3
+     - 0.2
    * - pixel column: column, follower, supply (extracted column)
      - 69
-     - 0.8
+     - 0.9
 
-pytest (739 tests and 37 expected failures) takes about 7 core-minutes in one process. The
-integrator's planted faults take 288 s of wall time, most of it the halved pair's settling row
-on a rebuilt and extracted integrator at three corners; the pixel column's fault takes 30 s. On Magic's own netlist of the integrator, before its resistors were merged, one
-probe run took over 20 minutes and the noise bench did not finish in 30 (doc/design.rst,
-Layout); the integrator's rows would not have fitted the budget.
+pytest (747 tests and 37 expected failures) takes about 8 core-minutes in one process. The
+integrator's planted faults take 1255 s of wall time, most of it the restored bottom-plate lines
+(bottom_plate_lines_unequal: a rebuilt and extracted integrator and the readout bench at three
+corners, 1247 s) and the halved pair's settling row on a rebuilt and extracted integrator at
+three corners (472 s); the pixel column's fault takes 42 s. The readout bench is the dearest,
+about 19 core-minutes in the sign-off and as much again in its fault. On Magic's own netlist of
+the integrator, before its resistors were merged, one probe run took over 20 minutes and the
+noise bench did not finish in 30 (doc/design.rst, Layout); the integrator's rows would not have
+fitted the budget.
 
 Tried and not adopted
 ---------------------
