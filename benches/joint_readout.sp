@@ -132,7 +132,8 @@ end
 foreach level 0 1
   alterparam level = $level
   reset
-  tran 0.5n $&tstop
+  * points every 1 ns: 0.5 ns read the same error within 0.02 mV at typ in 18 % more time
+  tran 1n $&tstop
   let vd = v(outp) - v(outn)
   let vi = v(inp) - v(inn)
   meas tran lines find vi at=0
