@@ -2,16 +2,21 @@ Integrator settling, 40 ns into PH2
 * Reset for one cycle; four cycles of a balanced code, which bring the summing nodes from VCMO,
 * where the reset leaves them, towards VCMI + REFcm - INcm (about 0.54 of the distance is left
 * after each cycle; eight cycles moved them by under 3 mV more at the fast corner); then a step of
-* 2 DAC LSBs (D0 to D9 high) whose PH2 is held to the end. The value at the end is the settled
-* one. Two runs: INcm - REFcm at plus and minus a quarter of the signal swing, REFcm a quarter of
-* the swing under the column's reset level. The summing nodes' settled common mode at the two ends
-* gives sum_low_v and sum_high_v, which the post script holds to the OTA's saturated input span.
+* 2 DAC LSBs whose PH2 is held to the end. The value at the end is the settled one. The step goes
+* either way: D8 and D9 rise (D0 to D9 high), which lowers OUTP - OUTN, or D6 and D7 fall (D0 to D5
+* high), which raises it. Four runs: each step at INcm - REFcm plus and minus a quarter of the
+* signal swing, REFcm a quarter of the swing under the column's reset level. error_40ns_pct is the
+* worst of the four, error_falling_pct and error_rising_pct the worse end of each step. The summing
+* nodes' settled common mode at the two ends gives sum_low_v and sum_high_v, which the post script
+* holds to the OTA's saturated input span.
 .param ibias=5u swing=1.0 vref=1.0
 * the column's reset level at the corner (levels.spice, leash.pixel.sizing)
 .param vrst={col_rst}
 .param refcm={vrst - swing/4}
 .param incm_offset=0.25
 .param incm={refcm + incm_offset}
+* 1 for the falling step, 0 for the rising one
+.param falling=1
 * clock: T 100 ns, PH1 43.12 ns, PH2 54.88 ns, Tdly2 1 ns, early phases fall 0.5 ns before
 .param period=100n ph1=43.12n ph2=54.88n tdly2=1n early=0.5n edge=0.1n
 .param tstep={5*period + ph1 + tdly2}
@@ -61,15 +66,17 @@ VPH2E ph2e 0 pwl(0 0
 + {4*period + ph1 + tdly2} 0 {4*period + ph1 + tdly2 + edge} {vdd} {4*period + ph1 + tdly2 + ph2 - early} {vdd} {4*period + ph1 + tdly2 + ph2 - early + edge} 0
 + {tstep} 0 {tstep + edge} {vdd})
 VRST rst 0 pwl(0 {vdd} {period - edge} {vdd} {period} 0)
-* D0 to D7 high throughout, D8 and D9 high from the step's PH1
+* D0 to D5 high throughout, D6 and D7 high until the step's PH1, and then D6 to D9 high for the
+* falling step and all four low for the rising one
 VHI dhi 0 {vdd}
 VLO dlo 0 0
-VSTEP dst 0 pwl(0 0 {tstep - ph1/2} 0 {tstep - ph1/2 + edge} {vdd})
+VSTEP dst 0 pwl(0 0 {tstep - ph1/2} 0 {tstep - ph1/2 + edge} {falling*vdd})
+VDOWN dsd 0 pwl(0 {vdd} {tstep - ph1/2} {vdd} {tstep - ph1/2 + edge} {falling*vdd})
 * time points exactly at the window's end and at the settled value, where the figure is read
 VMARK mark 0 pwl(0 0 {tstep + window} 0 {tend} 0 {tstop} 0)
 RMARK mark 0 1k
 XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
-+ dhi dhi dhi dhi dhi dhi dhi dhi dst dst dlo dlo dlo dlo dlo dlo
++ dhi dhi dhi dhi dhi dhi dsd dsd dst dst dlo dlo dlo dlo dlo dlo
 + outp outn outp outn sump sumn integrator
 
 * KLU took a fast-corner run from 292 s to 148 s of CPU, 5 % off at typ; the error figure moved by
@@ -77,48 +84,73 @@ XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 .option reltol=1e-5 klu
 .control
 let worst = 0
+let worst_falling = 0
+let worst_rising = 0
 let runs = 0
 let sum_low_v = 0
 let sum_high_v = 0
 foreach offset 0.25 -0.25
-  alterparam incm_offset = $offset
-  reset
-  * 1 ns between printed points, ngspice's own steps from its error control; 0.1 ns gave the same
-  * figure within 2 % at typ and fast in twice the time
-  tran 1n $&tstop
-  let vd = v(outp) - v(outn)
-  meas tran v_start find vd at=$&tstep
-  let t40 = tstep + window
-  meas tran v_40 find vd at=$&t40
-  meas tran v_end find vd at=$&tend
-  meas tran sum_cm find v(sump) at=$&tstep
-  * settled common mode of the summing nodes, for the saturated input span of the post script
-  let sum_mid = (v(sump) + v(sumn)) / 2
-  meas tran sum_settled find sum_mid at=$&tend
-  * a step far from 2 LSBs (0.25 V) means a broken run, never a figure
-  if abs(abs(v_end - v_start) - 0.25) > 0.05
-    echo "Error: the output stepped by $&v_end V from $&v_start V, not by 0.25 V"
-    quit 1
+  foreach falling 1 0
+    alterparam incm_offset = $offset
+    alterparam falling = $falling
+    reset
+    * 1 ns between printed points, ngspice's own steps from its error control; 0.1 ns gave the
+    * same figure within 2 % at typ and fast in twice the time
+    tran 1n $&const.tstop
+    let vd = v(outp) - v(outn)
+    meas tran v_start find vd at=$&const.tstep
+    let t40 = const.tstep + const.window
+    meas tran v_40 find vd at=$&t40
+    meas tran v_end find vd at=$&const.tend
+    meas tran sum_cm find v(sump) at=$&const.tstep
+    * settled common mode of the summing nodes, for the saturated input span of the post script
+    let sum_mid = (v(sump) + v(sumn)) / 2
+    meas tran sum_settled find sum_mid at=$&const.tend
+    * a step far from 2 LSBs (0.25 V) down for the falling step and up for the rising one means a
+    * broken run, never a figure
+    let expected = 0.25 - 0.5 * $falling
+    if abs(v_end - v_start - expected) > 0.05
+      echo "Error: the output stepped by $&v_end V from $&v_start V, not by $&expected V"
+      quit 1
+    end
+    let left = 100 * abs(v_40 - v_end) / abs(v_end - v_start)
+    if $falling = 1
+      echo "INcm - REFcm = $offset V, output falls: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
+      if left > const.worst_falling
+        let const.worst_falling = left
+      end
+    else
+      echo "INcm - REFcm = $offset V, output rises: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
+      if left > const.worst_rising
+        let const.worst_rising = left
+      end
+    end
+    if left > const.worst
+      let const.worst = left
+    end
+    if const.runs = 0
+      let const.sum_low_v = sum_settled
+      let const.sum_high_v = sum_settled
+    end
+    if sum_settled < const.sum_low_v
+      let const.sum_low_v = sum_settled
+    end
+    if sum_settled > const.sum_high_v
+      let const.sum_high_v = sum_settled
+    end
+    let const.runs = const.runs + 1
   end
-  let left = 100 * abs(v_40 - v_end) / abs(v_end - v_start)
-  echo "INcm - REFcm = $offset V: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
-  if left > worst
-    let worst = left
-  end
-  if runs = 0
-    let sum_low_v = sum_settled
-    let sum_high_v = sum_settled
-  end
-  if sum_settled < sum_low_v
-    let sum_low_v = sum_settled
-  end
-  if sum_settled > sum_high_v
-    let sum_high_v = sum_settled
-  end
-  let runs = runs + 1
+end
+setplot const
+* four runs, two steps at two ends, or no figure
+if runs <> 4
+  echo "Error: $&runs runs, not four"
+  quit 1
 end
 let error_40ns_pct = worst
-print error_40ns_pct
+let error_falling_pct = worst_falling
+let error_rising_pct = worst_rising
+print error_40ns_pct error_falling_pct error_rising_pct
 print sum_low_v
 print sum_high_v
 .endc

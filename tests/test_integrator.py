@@ -223,17 +223,27 @@ def test_on_resistance_against_a_direct_operating_point(tmp_path, sizes, tables)
 
 # settling bench
 
+RUN_LINE = re.compile(r"^INcm - REFcm = (\S+) V, output (falls|rises): (\S+) % left at 40 ns", re.M)
+
+
+def settling_runs(log):
+    """Each run's error at 40 ns, in %, by (INcm - REFcm, sense of the step); a log without both
+    senses at both ends fails."""
+    runs = {(offset, sense): float(left) for offset, sense, left in RUN_LINE.findall(log)}
+    if sorted(runs) != [("-0.25", "falls"), ("-0.25", "rises"), ("0.25", "falls"), ("0.25", "rises")]:
+        raise AssertionError(f"the settling bench ran {sorted(runs)}, not both steps at both ends")
+    return runs
+
+
 @pytest.fixture(scope="module")
 def settling_slow(netlists, tmp_path_factory):
-    """Each end's error at 40 ns, in %, from one run of the settling bench at the slow corner,
-    which binds the sizing's settling prediction."""
+    """Each run's error at 40 ns, in %, from the settling bench at the slow corner, which binds the
+    sizing's settling prediction."""
     folder = tmp_path_factory.mktemp("settling_slow")
     figures = spice.bench(ROOT / "benches" / "integrator_settling.sp", "slow", netlists, folder)
-    ends = {offset: float(left) for offset, left in
-            re.findall(r"^INcm - REFcm = (\S+) V: (\S+) % left at 40 ns", (folder / "run.log").read_text(), re.M)}
-    assert sorted(ends) == ["-0.25", "0.25"]
-    assert figures["error_40ns_pct"] == pytest.approx(max(ends.values()), rel=1e-5)
-    return ends
+    runs = settling_runs((folder / "run.log").read_text())
+    assert figures["error_40ns_pct"] == pytest.approx(max(runs.values()), rel=1e-5)
+    return runs
 
 
 def test_predicted_error_against_its_single_pole_part(sizes):
@@ -253,8 +263,9 @@ def test_predicted_error_against_its_single_pole_part(sizes):
         "prediction; the common-mode kick of PH2's start, which the prediction leaves out, settles "
         "in 1.6 of its loop's time constants")))])
 def test_settling_end_against_the_prediction(offset, settling_slow, sizes):
+    # the falling step, on which the prediction was first held
     predicted = sizes["integrator"]["predicted"]["slow"]["error_pct"]
-    assert predicted / 1.5 < settling_slow[offset] < predicted * 1.5
+    assert predicted / 1.5 < settling_slow[(offset, "falls")] < predicted * 1.5
 
 
 # the same at typ and fast, where the common-mode kick's floor lies ten to a hundred times above
@@ -267,16 +278,17 @@ def test_settling_end_against_the_prediction(offset, settling_slow, sizes):
 def test_settling_end_against_the_prediction_at_typ_and_fast(corner, netlists, sizes, tmp_path):
     predicted = sizes["integrator"]["predicted"][corner]["error_pct"]
     figures = spice.bench(ROOT / "benches" / "integrator_settling.sp", corner, netlists, tmp_path / "run")
-    assert predicted / 1.5 < figures["error_40ns_pct"] < predicted * 1.5
+    assert predicted / 1.5 < figures["error_falling_pct"] < predicted * 1.5
 
 
-def standin_settling(tmp_path, offsets="0.25 -0.25", **params):
+def standin_settling(tmp_path, offsets="0.25 -0.25", senses="1 0", **params):
     """The settling bench run on the stand-in integrator of tests/cases, with its parameters set."""
     text = (ROOT / "benches" / "integrator_settling.sp").read_text()
-    assert text.count("foreach offset 0.25 -0.25") == 1
+    assert text.count("foreach offset 0.25 -0.25") == 1 and text.count("foreach falling 1 0") == 1
     tmp_path.mkdir(parents=True, exist_ok=True)
     deck = tmp_path / "settling.sp"
-    deck.write_text(text.replace("foreach offset 0.25 -0.25", f"foreach offset {offsets}"))
+    deck.write_text(text.replace("foreach offset 0.25 -0.25", f"foreach offset {offsets}")
+                    .replace("foreach falling 1 0", f"foreach falling {senses}"))
     standin = (ROOT / "tests" / "cases" / "settling_standin.spice").read_text()
     for key, value in params.items():
         standin, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", standin)
@@ -291,16 +303,41 @@ def single_pole_pct(k, tau_ns, at_ns=40.0, end_ns=89.9):
     return 100 * abs(at - end) / abs(end)
 
 
-@pytest.mark.parametrize("offsets", ["0.25 -0.25", "-0.25 0.25"])
-def test_settling_bench_prints_the_worse_end_in_either_order(tmp_path, offsets):
-    figure = standin_settling(tmp_path, offsets)["error_40ns_pct"]
-    assert figure == pytest.approx(single_pole_pct(1.7, 5.0), rel=1e-3)
+@pytest.mark.parametrize("offsets, senses", [("0.25 -0.25", "1 0"), ("-0.25 0.25", "0 1")])
+def test_settling_bench_prints_the_worse_end_in_either_order(tmp_path, offsets, senses):
+    # the falling step below zero is the slowest of the stand-in's four
+    figures = standin_settling(tmp_path, offsets, senses)
+    assert figures["error_40ns_pct"] == pytest.approx(single_pole_pct(1.7, 5.0), rel=1e-3)
+    assert figures["error_falling_pct"] == figures["error_40ns_pct"]
+    assert figures["error_rising_pct"] == pytest.approx(single_pole_pct(1.7, 4.9), rel=1e-3)
+
+
+@pytest.mark.parametrize("offsets, senses", [("0.25 -0.25", "1 0"), ("-0.25 0.25", "0 1")])
+def test_settling_bench_prints_the_worse_step_in_either_order(tmp_path, offsets, senses):
+    # here the rising step below zero is the slowest
+    figures = standin_settling(tmp_path, offsets, senses, rise_low="5.2n")
+    assert figures["error_40ns_pct"] == pytest.approx(single_pole_pct(1.7, 5.2), rel=1e-3)
+    assert figures["error_rising_pct"] == figures["error_40ns_pct"]
+    assert figures["error_falling_pct"] == pytest.approx(single_pole_pct(1.7, 5.0), rel=1e-3)
+    runs = settling_runs((tmp_path / "run" / "run.log").read_text())
+    assert runs[("-0.25", "rises")] == pytest.approx(single_pole_pct(1.7, 5.2), rel=1e-3)
+    assert runs[("0.25", "falls")] == pytest.approx(single_pole_pct(1.7, 4.85), rel=1e-3)
+
+
+def test_settling_bench_with_one_step_only_fails(tmp_path):
+    # a deck that steps one way only gives no figure
+    with pytest.raises(spice.SimulationError, match="ngspice failed"):
+        standin_settling(tmp_path, senses="1")
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "2 runs, not four" in log and not re.search(r"^\s*error_40ns_pct", log, re.M)
+    with pytest.raises(AssertionError, match="not both steps at both ends"):
+        settling_runs(log)
 
 
 def test_settling_bench_just_past_and_just_inside_the_limit(tmp_path):
     limit = sizing.limits("survey")["settling_error"]["max"]
-    inside = standin_settling(tmp_path / "inside", tau_low="4.85n")["error_40ns_pct"]
-    past = standin_settling(tmp_path / "past", tau_high="5n")["error_40ns_pct"]
+    inside = standin_settling(tmp_path / "inside", tau_low="4.85n", rise_low="4.8n")["error_40ns_pct"]
+    past = standin_settling(tmp_path / "past", rise_high="5n")["error_40ns_pct"]
     assert inside < limit < past
     assert past == pytest.approx(single_pole_pct(1.7, 5.0), rel=1e-3)
 
