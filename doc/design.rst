@@ -907,10 +907,13 @@ that ngspice uses each value where it should).
    * - settling
      - benches/integrator_settling.sp
      - error_40ns_pct: one reset cycle, four cycles of a balanced code, then a step of 2 LSBs
-       (D0 to D9 high) whose PH2 is held 90 ns; the error 40 ns into that PH2 against the value
-       at its end, in % of the step, the worse of INcm - REFcm = ±0.25 V; reltol 1e-5, points
-       printed every 1 ns. A step that is not 0.25 V ± 0.05 V voids the run. sum_low_v and
-       sum_high_v, the settled common mode of SUMP and SUMN at the two ends; its post script
+       whose PH2 is held 90 ns, either D8 and D9 rising (D0 to D9 high, the output falls) or D6
+       and D7 falling (D0 to D5 high, the output rises); the error 40 ns into that PH2 against
+       the value at its end, in % of the step, the worst of both steps at INcm - REFcm = ±0.25 V,
+       and error_falling_pct and error_rising_pct the worse end of each; reltol 1e-5, points
+       printed every 1 ns. A step that is not 0.25 V ± 0.05 V in its own sense, or a deck that
+       does not make all four runs, voids the run. sum_low_v and sum_high_v, the settled common
+       mode of SUMP and SUMN over the four runs; its post script
        (``leash saturation span``) adds span_low_v and span_high_v, the span of summing-node level
        over which the OTA's pair, cascodes and tail keep |VDS| - VDSsat ≥ 0.05 V (VCMI swept in
        the probe's static PH2 state), and sum_span_margin_v, the lesser distance of the settled
@@ -978,7 +981,8 @@ the joint benches drive the integrator from it, on Magic's extracted netlist of 
 bench's netlist holds only the cells that it names, so the OTA benches run the extracted OTA and
 the integrator benches the extracted integrator, whose OTA is extracted with it. Every row holds
 at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples at the typical
-corner.
+corner. The settling figures, of both steps, are from leash's run of ``signoff sim
+signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is the same.
 
 .. list-table::
    :header-rows: 1
@@ -1008,9 +1012,10 @@ corner.
      - 47.2 µA (fast)
      - 48.7 µA
      - met
-   * - Settling error 40 ns into PH2
+   * - Settling error 40 ns into PH2, the worst of both steps at both ends (settling run below)
      - at most 0.05 %
-     - 0.160 % (slow; 0.075 % fast, 0.051 % typ)
+     - 0.263 % (slow; 0.171 % typ, 0.151 % fast), each the rising output at INcm - REFcm =
+       -0.25 V
      - no _mc row
      - missed
    * - Differential phase margin
@@ -1077,10 +1082,14 @@ corner.
      - typ
      - slow
      - fast
-   * - Settling error, INcm - REFcm = +0.25 V / -0.25 V
+   * - Settling error, output falling, INcm - REFcm = +0.25 V / -0.25 V (settling run below)
      - 0.0122 % / 0.0508 %
-     - 0.1598 % / 0.0616 %
+     - 0.1597 % / 0.0616 %
      - 0.0325 % / 0.0751 %
+   * - Settling error, output rising, INcm - REFcm = +0.25 V / -0.25 V (settling run below)
+     - 0.0904 % / 0.1714 %
+     - 0.1937 % / 0.2631 %
+     - 0.0746 % / 0.1509 %
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
      - 39.1; 34.5, 20.2; 52.2 µVrms
      - 49.1; 36.8, 21.7; 61.4 µVrms
@@ -1124,7 +1133,10 @@ nodes' wiring also raises the OTA term's noise gain, by 6 %, which takes the noi
 bottom-plate lines of DR-26 cost both rows a little more. Before them, in the clean-clone CI run
 at commit e599375, the settling error read 0.141 % at slow (0.081 % fast, 0.059 % typ) and the
 noise 60.7 µVrms, with the .noise kT/C term at 35.7 µVrms against 36.8 µVrms now; the outputs
-carried 84 and 88 fF. Both misses stand in signoff/pending with these figures (DR-25, DR-26).
+carried 84 and 88 fF, and the settling bench stepped the output one way only (falling). The rising
+step settles worse at every corner: its worse end reads 1.6 times the falling step's at slow, 3.4
+times at typ and 2.0 times at fast, each at INcm - REFcm = -0.25 V. Its cause was not looked
+into. Both misses stand in signoff/pending with these figures (DR-25, DR-26, DR-27).
 
 One trial resized the OTA with the extraction's wiring in the sizing (50 fF to fixed nets and
 75 fF to the other side on each summing node, 120 fF and 40 fF on each output): a pair of

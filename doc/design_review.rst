@@ -488,7 +488,8 @@ caught. Each repair below names the command that now fails under its planted cha
        (20 to 60 s with KLU, 4 minutes without), a probe run took over 20 minutes and the noise
        bench did not finish in signoff's 30 minutes; with 100 GΩ and 10 GΩ DC paths the summing
        nodes' level sat on ngspice's current tolerance (1.54 V against 1.22 V). Once judged, the
-       extracted integrator misses the settling row (0.140 % at slow) and the noise row
+       extracted integrator misses the settling row (0.263 % at slow, the worst of both steps,
+       leash's run at commit 7b14e4f) and the noise row
        (60.5 µVrms) that its schematic met, since the extraction's wiring (80 fF on each summing
        node, 84 fF on each output) is above the sizing's allowance (20 and 80 fF); its predicted
        crossings lie up to twice the extracted probe's.
@@ -513,3 +514,9 @@ caught. Each repair below names the command that now fails under its planted cha
      - high
      - Lines from the slices' foot; P and N apart.
      - Row joint_readout; fault bottom_plate_lines_unequal.
+   * - DR-27
+     - The settling bench stepped the output down only; stepping it up reads 0.263 % at slow
+       against 0.160 %.
+     - medium
+     - Both steps at both ends; the worst counts.
+     - tests/test_integrator.py, one-step test.
