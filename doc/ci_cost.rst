@@ -10,14 +10,13 @@ their core time.
 Latest run
 ----------
 
-``bash .ci/run`` with an empty HOME on a clean clone of main at commit 6a50403, on this 8-core
+``bash .ci/run`` with an empty HOME on a clean clone of main at commit 2a1636e, on this 8-core
 machine, the OTA, the integrator and the pixel column extracted with R and C (the integrator's
-rows on the project's netlist from Magic's, leash.extraction). It exited with code 0. Other
-simulations of the session ran beside it, which lengthened its wall times; the core-minutes are
-its own processes'. The run at commit 3f6d430, before the closed-loop readout bench, took 47.5
-core-minutes.
+rows on the project's netlist from Magic's, leash.extraction). It exited with code 0, with
+105.3 core-minutes of the 120. The run at commit 6a50403, whose settling bench stepped one way
+only, took 98.5 core-minutes, and the one at 3f6d430, before the closed-loop readout bench, 47.5.
 
-.. list-table:: Steps of .ci/run at commit 6a50403
+.. list-table:: Steps of .ci/run at commit 2a1636e
    :header-rows: 1
 
    * - Step
@@ -29,15 +28,15 @@ core-minutes.
    * - make all (tables, sizing of both blocks at both configurations, loop, netlists, six
        layouts, the integrator's extraction, report with the integrator's schematic probe and
        noise)
-     - 159 s
-     - 5.1
-   * - make test (guard-ring rule, pytest 473 s, both sign-offs, faults, report against the
+     - 181 s
+     - 6.0
+   * - make test (guard-ring rule, pytest 692 s, both sign-offs, faults, report against the
        extracted figures)
-     - 2417 s
-     - 93.1
+     - 2208 s
+     - 99.0
    * - total
-     - 2596 s
-     - 98.5
+     - 2409 s
+     - 105.3
 
 .. list-table:: Spec rows by bench, the same run
    :header-rows: 1
@@ -48,47 +47,48 @@ core-minutes.
    * - readout (two extracted pixel columns driving the extracted integrator in a closed loop,
        two runs of 32 cycles a corner)
      - 3
-     - 19.0
+     - 15.1
+   * - settling, four runs a corner, with its span script (extracted integrator)
+     - 3
+     - 12.5
    * - probe (extracted integrator, 20 mismatch samples at typ)
      - 23
-     - 8.3
+     - 9.5
    * - joint (three extracted pixel columns driving the extracted integrator)
      - 3
-     - 7.2
+     - 7.3
    * - noise (extracted integrator)
      - 3
      - 5.7
-   * - settling, with its span script (extracted integrator)
-     - 3
-     - 5.4
    * - swing (extracted OTA)
      - 23
-     - 2.5
+     - 3.4
    * - saturation (the project's command, extracted integrator)
      - 23
-     - 0.9
+     - 1.2
    * - gain (extracted OTA)
      - 23
-     - 0.9
+     - 1.1
    * - supply (extracted integrator)
      - 23
-     - 0.7
+     - 0.9
    * - input_range, ota_supply
      - 6
-     - 0.2
+     - 0.3
    * - pixel column: column, follower, supply (extracted column)
      - 69
-     - 0.9
+     - 1.0
 
-pytest (747 tests and 37 expected failures) takes about 8 core-minutes in one process. The
-integrator's planted faults take 1255 s of wall time, most of it the restored bottom-plate lines
+pytest (750 tests and 37 expected failures) takes about 12 core-minutes in one process, most of
+it the settling bench's four runs on the schematic at three corners. The integrator's planted
+faults take 872 s of wall time, most of it the restored bottom-plate lines
 (bottom_plate_lines_unequal: a rebuilt and extracted integrator and the readout bench at three
-corners, 1247 s) and the halved pair's settling row on a rebuilt and extracted integrator at
-three corners (472 s); the pixel column's fault takes 42 s. The readout bench is the dearest,
-about 19 core-minutes in the sign-off and as much again in its fault. On Magic's own netlist of
-the integrator, before its resistors were merged, one probe run took over 20 minutes and the
-noise bench did not finish in 30 (doc/design.rst, Layout); the integrator's rows would not have
-fitted the budget.
+corners, 866 s) and the halved pair's settling row on a rebuilt and extracted integrator at three
+corners (652 s); the pixel column's fault takes 34 s. The readout and settling benches cost
+about as much again in their faults as in the sign-off, so the two together take about half of
+the run. On Magic's own netlist of the integrator, before its resistors were merged, one probe
+run took over 20 minutes and the noise bench did not finish in 30 (doc/design.rst, Layout); the
+integrator's rows would not have fitted the budget.
 
 Tried and not adopted
 ---------------------

@@ -1130,10 +1130,13 @@ wiring, 80 fF on each summing node and 89 to 93 fF on each output against the si
 of 20 and 80 fF, halves the PH1-hold crossings and lowers the PH2 ones by a third, so the settling
 time constant grows about 1.5 times and the settling row is missed at every corner. The summing
 nodes' wiring also raises the OTA term's noise gain, by 6 %, which takes the noise row over. The
-bottom-plate lines of DR-26 cost both rows a little more. Before them, in the clean-clone CI run
-at commit e599375, the settling error read 0.141 % at slow (0.081 % fast, 0.059 % typ) and the
-noise 60.7 µVrms, with the .noise kT/C term at 35.7 µVrms against 36.8 µVrms now; the outputs
-carried 84 and 88 fF, and the settling bench stepped the output one way only (falling). The rising
+bottom-plate lines of DR-26 cost the settling row a little more. Before them, in the clean-clone
+CI run at commit e599375, the settling error read 0.141 % at slow (0.081 % fast, 0.059 % typ),
+the outputs carried 84 and 88 fF, and the settling bench stepped the output one way only
+(falling). The noise read 60.7 µVrms at slow then and 60.8 to 61.5 µVrms since, in this run and
+the clean-clone CI runs at commits 6a50403 and 2a1636e of one layout; the OTA term stays at
+49.09 µVrms while the kT/C term by .noise moves between 35.9 and 37.0 µVrms with Magic's
+extraction of the layout, so what the lines cost the noise row is within that spread. The rising
 step settles worse at every corner: its worse end reads 1.6 times the falling step's at slow, 3.4
 times at typ and 2.0 times at fast, each at INcm - REFcm = -0.25 V. Its cause was not looked
 into. Both misses stand in signoff/pending with these figures (DR-25, DR-26, DR-27).
