@@ -997,7 +997,7 @@ signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is
      - 67.5 dB (slow)
      - 68.3 dB
      - met
-   * - Linear output swing
+   * - Linear output swing (inputs at VCMI; smaller at VCMI + 0.25 V)
      - at least 1.2 Vppd
      - 2.97 Vppd (slow)
      - 1.65 Vppd
