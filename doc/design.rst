@@ -691,11 +691,9 @@ its line up quickly, but only its current source pulls it down. Two kinds of wir
 a reading error that the loop then carries back into the code. Wiring from a plate to the other
 side's plates kicks the two lines apart by the code, and wiring that differs from unit to unit
 loads the code's first units unlike its last, so that even the balanced code kicks the two lines
-unequally. The first layout ran each line only from its slice up to its plate, unit 15's the
-longest, and its P and N lines side by side; through two columns in a closed loop it read a dark
-pixel 0.33 V low at typ (DR-26).
+unequally (DR-26).
 
-Every bottom-plate line now runs on Metal4 from the foot of the slices, whatever its slice, up to
+Every bottom-plate line runs on Metal4 from the foot of the slices, whatever its slice, up to
 its plate, and no other trunk runs under a line, so that the units' lines differ only by their
 rows in the array. In each column the four P lines and the four N lines lie apart, with
 three slots between them and the Cf line of an outer column in the middle one, and neighbouring
@@ -707,9 +705,8 @@ across the gap are 0, 7, 10 and 13: two in each half of the code, and neither of
 which a full-signal pixel leaves at the other reference from the rest. The table gives the load
 that each input then puts on its column in PH1.
 
-.. list-table:: Load of each input on its column in PH1, input_load bench (leash's runs: ``signoff
-   sim`` on the schematic and on this layout at commit ec4a1ac, leash.spice on the extraction of
-   the first layout at commit 4e50ff5)
+.. list-table:: Load of each input on its column in PH1, input_load bench (leash's runs of
+   ``signoff sim`` on the schematic and on the layout at commit ec4a1ac)
    :header-rows: 1
 
    * - Netlist
@@ -720,11 +717,7 @@ that each input then puts on its column in PH1.
      - 0.64 pF
      - 0.69 pF
      - 0.59 pF
-   * - First layout, extracted, INP / INN
-     - 2.13 / 2.22 pF
-     - 2.18 / 2.27 pF
-     - 2.08 / 2.17 pF
-   * - This layout, extracted, INP / INN
+   * - Extracted, INP / INN
      - 1.16 / 1.10 pF
      - 1.21 / 1.15 pF
      - 1.11 / 1.05 pF
@@ -1128,18 +1121,15 @@ settling error 0.0223 % at worst, the noise 57.7 µVrms, the differential crossi
 58 MHz and in PH1 hold 147 to 177 MHz (the earlier version of this section, in git). The extracted
 wiring, 80 fF on each summing node and 89 to 93 fF on each output against the sizing's allowance
 of 20 and 80 fF, halves the PH1-hold crossings and lowers the PH2 ones by a third, so the settling
-time constant grows about 1.5 times and the settling row is missed at every corner. The summing
-nodes' wiring also raises the OTA term's noise gain, by 6 %, which takes the noise row over. The
-bottom-plate lines of DR-26 cost the settling row a little more. Before them, in the clean-clone
-CI run at commit e599375, the settling error read 0.141 % at slow (0.081 % fast, 0.059 % typ),
-the outputs carried 84 and 88 fF, and the settling bench stepped the output one way only
-(falling). The noise read 60.7 µVrms at slow then and 60.8 to 61.5 µVrms since, in this run and
-the clean-clone CI runs at commits 6a50403 and 2a1636e of one layout; the OTA term stays at
-49.09 µVrms while the kT/C term by .noise moves between 35.9 and 37.0 µVrms with Magic's
-extraction of the layout, so what the lines cost the noise row is within that spread. The rising
-step settles worse at every corner: its worse end reads 1.6 times the falling step's at slow, 3.4
-times at typ and 2.0 times at fast, each at INcm - REFcm = -0.25 V. Its cause was not looked
-into. Both misses stand in signoff/pending with these figures (DR-25, DR-26, DR-27).
+time constant grows about 1.5 times and the settling row is missed at every corner. The rising
+step settles worse than the falling one at every corner: its worse end reads 1.6 times the
+falling step's at slow, 3.4 times at typ and 2.0 times at fast, each at INcm - REFcm = -0.25 V,
+and its cause was not looked into (DR-27). The summing nodes' wiring also raises the OTA term's
+noise gain, by 6 %, which takes the noise row over. The noise reads 60.8 to 61.5 µVrms at slow
+in this run and the clean-clone CI runs at commits 6a50403 and 2a1636e of one layout: the OTA
+term stays at 49.09 µVrms while the kT/C term by .noise moves between 35.9 and 37.0 µVrms with
+Magic's extraction of the layout. Both misses stand in signoff/pending with these figures
+(DR-25).
 
 One trial resized the OTA with the extraction's wiring in the sizing (50 fF to fixed nets and
 75 fF to the other side on each summing node, 120 fF and 40 fF on each output): a pair of
@@ -1154,9 +1144,8 @@ The OTA's layout measures 30.7 µm by 97.9 µm and passes the kit's DRC deck and
 devices; Magic extracts 236 fF of wiring capacitance. The integrator's measures 36.9 µm by
 625 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
 parallel units) and 36 ports, and Magic extracts 5.06 pF of wiring capacitance in it (the same
-run; 3.98 pF before the bottom-plate lines of DR-26). Summed by pairs of nets on the two
-extracted netlists, the coupling between bottom-plate lines of one side grew from 0.38 to
-2.46 pF and that between P and N lines fell from 1.17 to 0.11 pF.
+run). Summed by pairs of nets on Magic's netlist, 2.46 pF of it is coupling between bottom-plate lines of one side
+and 0.11 pF coupling between P and N lines.
 
 .. list-table:: Pixel column on its extracted netlist (the clean-clone CI run at commit e599375; SIGNOFF PASS)
    :header-rows: 1
