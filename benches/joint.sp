@@ -1,9 +1,9 @@
 Joint bench of the pixel column and the first integrator
-* Three pixel columns (extracted, as the integrator) drive the integrator. The reset column's pixel stays dark
-* and gives INP, the signal column's pixel gives INN, and a dark reference column less a quarter
-* of the signal swing gives REFcm, with REFP and REFN half the reference above and below it. Each
-* column's sample switch is closed onto its sample load, and each column has its second pixel
-* reset and unselected on the line. Three runs start from their operating point:
+* Three pixel columns, extracted as the integrator is, drive the integrator. The reset column's
+* pixel stays dark and gives INP, the signal column's pixel gives INN, and a dark reference column
+* less a quarter of the signal swing gives REFcm, with REFP and REFN half the reference above and
+* below it. Each column's sample switch is closed onto its sample load, and each column has its
+* second pixel reset and unselected on the line. Three runs start from their operating point:
 *   dark: the signal pixel dark, one reset cycle, six cycles of a balanced code (D0 to D7 high) and
 *     two more reset cycles
 *   signal: the signal pixel a full swing under dark, D0 to D14 high, which balances 0.8125 to

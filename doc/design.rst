@@ -1144,8 +1144,8 @@ The OTA's layout measures 30.7 µm by 97.9 µm and passes the kit's DRC deck and
 devices; Magic extracts 236 fF of wiring capacitance. The integrator's measures 36.9 µm by
 625 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
 parallel units) and 36 ports, and Magic extracts 5.06 pF of wiring capacitance in it (the same
-run). Summed by pairs of nets on Magic's netlist, 2.46 pF of it is coupling between bottom-plate lines of one side
-and 0.11 pF coupling between P and N lines.
+run). Summed by pairs of nets on Magic's netlist, 2.46 pF of it is coupling between bottom-plate
+lines of one side and 0.11 pF coupling between P and N lines.
 
 .. list-table:: Pixel column on its extracted netlist (the clean-clone CI run at commit e599375; SIGNOFF PASS)
    :header-rows: 1

@@ -16,6 +16,13 @@ def built_sizes(config="survey"):
     return path
 
 
+def row_max(name):
+    """The max of one project row of signoff/integrator_survey.toml."""
+    import tomllib
+    rows = tomllib.loads((ROOT / "signoff" / "integrator_survey.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
 def edited_spec(tmp_path, old, new):
     """The committed spec file with one piece of text replaced, written to tmp_path."""
     text = (ROOT / "specs" / "readout.toml").read_text()

@@ -4,7 +4,7 @@ import pytest
 
 from leash import grid, spice
 from leash.ota import netlist as ota_netlist
-from conftest import ROOT, built_sizes
+from conftest import ROOT, built_sizes, row_max
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
@@ -146,12 +146,6 @@ def test_swing_bench_fails_when_the_gain_holds_to_the_sweeps_end(tmp_path):
 
 SWING_STANDIN = ROOT / "tests/cases/ota_swing_standin.spice"
 POINT = re.compile(r"^point: vod (\S+) gain (\S+) outp (\S+) outn (\S+) cm (\S+) cmfb (\S+)$", re.M)
-
-
-def row_max(name):
-    import tomllib
-    rows = tomllib.loads((ROOT / "signoff/integrator_survey.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["name"] == name)
 
 
 def swing_standin(tmp_path, k):

@@ -1,19 +1,13 @@
 import re
-import tomllib
 
 import pytest
 
 from leash import spice
-from conftest import ROOT
+from conftest import ROOT, row_max
 
 READOUT = ROOT / "benches/joint_readout.sp"
 INPUT_LOAD = ROOT / "benches/integrator_input_load.sp"
 STANDIN = ROOT / "tests/cases/readout_standin.spice"
-
-
-def row_max(name):
-    rows = tomllib.loads((ROOT / "signoff/integrator_survey.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["name"] == name)
 
 
 def standin(tmp_path, offset=0.0, gain_error=0.0, text=None):
