@@ -1125,10 +1125,10 @@ time constant grows about 1.5 times and the settling row is missed at every corn
 step settles worse than the falling one at every corner: its worse end reads 1.6 times the
 falling step's at slow, 3.4 times at typ and 2.0 times at fast, each at INcm - REFcm = -0.25 V,
 and its cause was not looked into (DR-27). The summing nodes' wiring also raises the OTA term's
-noise gain, by 6 %, which takes the noise row over. The noise reads 60.8 to 61.5 µVrms at slow
-in this run and the clean-clone CI runs at commits 6a50403 and 2a1636e of one layout: the OTA
-term stays at 49.09 µVrms while the kT/C term by .noise moves between 35.9 and 37.0 µVrms with
-Magic's extraction of the layout. Both misses stand in signoff/pending with these figures
+noise gain, by 6 %, which takes the noise row over. The noise reads 60.8 to 61.8 µVrms at slow
+in this run and the clean-clone CI runs at commits 6a50403, 2a1636e, a5d2567 and 17bc1e2 of one
+layout: the OTA term stays at 49.09 µVrms while the kT/C term by .noise moves between 35.9 and
+37.5 µVrms with Magic's extraction of the layout. Both misses stand in signoff/pending with these figures
 (DR-25).
 
 One trial resized the OTA with the extraction's wiring in the sizing (50 fF to fixed nets and
