@@ -5,8 +5,11 @@ Integrator settling, 40 ns into PH2
 * 2 DAC LSBs whose PH2 is held to the end. The value at the end is the settled one. The step goes
 * either way: D8 and D9 rise (D0 to D9 high), which lowers OUTP - OUTN, or D6 and D7 fall (D0 to D5
 * high), which raises it. Four runs: each step at INcm - REFcm plus and minus a quarter of the
-* signal swing, REFcm a quarter of the swing under the column's reset level. error_40ns_pct is the
-* worst of the four, error_falling_pct and error_rising_pct the worse end of each step. The summing
+* signal swing, REFcm a quarter of the swing under the column's reset level: INcm at the reset level
+* (dark end, +0.25 V) and half the swing under it (full-signal end, -0.25 V). Each run gives its own
+* figure, error_falling_dark_pct, error_falling_full_pct, error_rising_dark_pct and
+* error_rising_full_pct; error_40ns_pct is the worst of the four, error_falling_pct and
+* error_rising_pct the worse end of each step. The summing
 * nodes' settled common mode at the two ends gives sum_low_v and sum_high_v, which the post script
 * holds to the OTA's saturated input span.
 .param ibias=5u swing=1.0 vref=1.0
@@ -87,6 +90,10 @@ let worst = 0
 let worst_falling = 0
 let worst_rising = 0
 let runs = 0
+let falling_dark = -1
+let falling_full = -1
+let rising_dark = -1
+let rising_full = -1
 let sum_low_v = 0
 let sum_high_v = 0
 foreach offset 0.25 -0.25
@@ -125,6 +132,20 @@ foreach offset 0.25 -0.25
         let const.worst_rising = left
       end
     end
+    * each run's own figure, by its step and end
+    if $falling = 1
+      if $offset > 0
+        let const.falling_dark = left
+      else
+        let const.falling_full = left
+      end
+    else
+      if $offset > 0
+        let const.rising_dark = left
+      else
+        let const.rising_full = left
+      end
+    end
     if left > const.worst
       let const.worst = left
     end
@@ -147,10 +168,19 @@ if runs <> 4
   echo "Error: $&runs runs, not four"
   quit 1
 end
+if falling_dark < 0 or falling_full < 0 or rising_dark < 0 or rising_full < 0
+  echo "Error: a step at one end has no figure"
+  quit 1
+end
 let error_40ns_pct = worst
 let error_falling_pct = worst_falling
 let error_rising_pct = worst_rising
+let error_falling_dark_pct = falling_dark
+let error_falling_full_pct = falling_full
+let error_rising_dark_pct = rising_dark
+let error_rising_full_pct = rising_full
 print error_40ns_pct error_falling_pct error_rising_pct
+print error_falling_dark_pct error_falling_full_pct error_rising_dark_pct error_rising_full_pct
 print sum_low_v
 print sum_high_v
 .endc

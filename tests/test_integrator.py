@@ -324,6 +324,34 @@ def test_settling_bench_prints_the_worse_step_in_either_order(tmp_path, offsets,
     assert runs[("0.25", "falls")] == pytest.approx(single_pole_pct(1.7, 4.85), rel=1e-3)
 
 
+@pytest.mark.parametrize("offsets, senses", [("0.25 -0.25", "1 0"), ("-0.25 0.25", "0 1")])
+def test_settling_bench_prints_each_run_in_either_order(tmp_path, offsets, senses):
+    # the stand-in's four time constants differ, so a figure from the wrong run or end shows
+    figures = standin_settling(tmp_path, offsets, senses)
+    for name, tau_ns in (("falling_dark", 4.85), ("falling_full", 5.0), ("rising_dark", 4.8), ("rising_full", 4.9)):
+        assert figures[f"error_{name}_pct"] == pytest.approx(single_pole_pct(1.7, tau_ns), rel=1e-3), name
+
+
+def test_settling_falling_full_row_just_past_and_just_inside(tmp_path):
+    # the project's row on the falling step at the full-signal end; its limit is the binding row's
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "integrator_survey.toml").read_text())["spec"]}
+    row = rows["settling_falling_full"]
+    assert row["figure"] == "settling.error_falling_full_pct"
+    limit = row["max"]
+    assert limit == sizing.limits("survey")["settling_error"]["max"]
+    inside = standin_settling(tmp_path / "inside", tau_low="4.9n")["error_falling_full_pct"]
+    past = standin_settling(tmp_path / "past", tau_low="5n")["error_falling_full_pct"]
+    assert inside < limit < past
+
+
+def test_settling_bench_without_the_full_signal_end_fails(tmp_path):
+    # four runs, but both at the dark end: the full-signal figures are missing
+    with pytest.raises(spice.SimulationError, match="ngspice failed"):
+        standin_settling(tmp_path, offsets="0.25 0.25")
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "a step at one end has no figure" in log and not re.search(r"^\s*error_falling_full_pct", log, re.M)
+
+
 def test_settling_bench_with_one_step_only_fails(tmp_path):
     # a deck that steps one way only gives no figure
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
