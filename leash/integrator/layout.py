@@ -50,6 +50,7 @@ OTA_NETS = {"INP": "SUMN", "INN": "SUMP", "SENP": "OUTP", "SENN": "OUTN", "VSS":
 UNIT_ORDER = ["IDB", "NG", "IG", "NH", "IH", "SINP", "SRHP", "SRLP", "SINN", "SRHN", "SRLN"]
 TOP_ORDER = ["STOPP", "SSUMP", "SRSTP", "SRSTN", "SSUMN", "STOPN"]
 GAP = 1000
+PAD = 600                           # Metal3 and Metal4 of a via stack, Mn.d's area and the endcaps
 
 
 def unit_of(name):
@@ -78,7 +79,7 @@ def regions_of(sheet, devices, order, width):
 
 
 class Array:
-    """The unit capacitor array: where each unit sits, and its Metal4 line."""
+    """The unit capacitor array: where each unit sits, and its bottom-plate line."""
 
     def __init__(self, capacitors, left, bottom):
         self.left = left            # MIM lower left of column 0, row 0 (dummies)
@@ -119,7 +120,7 @@ class Array:
         self.rows = rows + 2
         self.columns = COLUMNS + 2
 
-        # column pitch on the slot grid; the Metal4 lines that fit under one plate
+        # column pitch on the slot grid; the lines that fit under one plate
         plate = self.side + 2 * PLATE
         self.pitch = TRACK_PITCH * -(-(plate + PLATE_SPACE) // TRACK_PITCH)
         self.line_slots = (self.side + PLATE + TRACK_PITCH // 2 - 100) // TRACK_PITCH + 1
@@ -186,8 +187,8 @@ def draw_array(sheet, array):
 
 
 def line_slots(array):
-    """Metal4 slot of each Cs unit's bottom plate in its column, and of the Cf rows' line in its
-    outer column.
+    """Slot of each Cs unit's bottom-plate line in its column, and of the Cf rows' Metal4 line in
+    its outer column.
 
     A column's P units take the slots on one side and its N units those on the other, three slots
     apart, with the Cf line of an outer column in the middle one, and neighbouring columns face
@@ -334,10 +335,13 @@ def main(netlist_path, ota_path, out_path):
     # whatever its slice, up to its plate: in PH1 a plate's wiring takes charge from the column
     # line as the plate comes back from REFP or REFN, and lines of unequal length load the code's
     # first units unlike its last, which the loop turns into an offset (DR-26). Above the plate
-    # a line would only load the Cf line beside it.
+    # a line would only load the Cf line beside it. Under the array it runs on Metal2, not Metal4,
+    # since it passes under the Cf rows, whose Metal5 is an output, and every femtofarad on the
+    # outputs slows PH2 (DR-28).
     array.bottom = slices_top + GAP + RING_EXTENSION + PLATE
     collectors = draw_array(sheet, array)
     wires = Wires(sheet)
+    step = slices_top + GAP // 2
     for (row, column), (top, bottom) in array.units.items():
         if bottom in OUT_COLUMNS:
             continue
@@ -346,7 +350,13 @@ def main(netlist_path, ota_path, out_path):
         _, _, high = slice_trunks[bottom]
         via4(sheet, x, y)
         via3(sheet, x, high - WIRE_END)
-        wires.line(bottom, x, WIRE_END, y)
+        wires.line(bottom, x, WIRE_END, step)
+        for level, metals in ((y, ("Metal3", "Metal4")), (step, ("Metal3",))):
+            for metal in metals:
+                sheet.box(metal, x - TRACK // 2, level - PAD // 2, x + TRACK // 2, level + PAD // 2)
+            via3(sheet, x, level)
+            sheet.via2(x, level)
+        sheet.box("Metal2", x - TRACK // 2, step - WIRE_END, x + TRACK // 2, y + WIRE_END)
 
     # top-plate, summing and reset switches over the band, their trunks clear of the lines through it
     band_bottom = array.plates.top + RING_EXTENSION + GAP
