@@ -526,7 +526,7 @@ capacitance (column_rows × column_cap_per_row, 1.024 pF) and the sample load ar
 
 The sizing (``leash.pixel.sizing``) runs after the OTA's and takes one side's sampling
 capacitance as its sample load (0.50 pF at survey). In PH1 the extracted integrator's input puts
-more than that on the column, 1.16 pF at typ and up to 1.21 pF over the corners against
+more than that on the column, 1.13 pF at typ and up to 1.18 pF over the corners against
 0.64 pF on its schematic (Bottom-plate lines), and the closed-loop readout bench judges the
 column with that load. The column current is first set by the slew of the line and the sample
 load through the whole swing in 40 % of the read window. The follower and the row-select device
@@ -655,12 +655,12 @@ whole. Its floorplan is a column, with the signal flowing upwards:
        bottom CP CN FN FP FP FN CN CP, then the same turned over with P and N exchanged (CN CP FP
        FN FN FP CP CN), so that every group's centroid is the array's centre and each side's
        rows meet the dummy ring alike (CP for Cs and FP for Cf of the P side). Bottom plates face
-       down (Metal5) and reach their slices on Metal4 lines under their column (Bottom-plate
-       lines, below); the Cf rows' plates are joined across
-       the row and reach the band on one line each, OUTP in the left column and OUTN in the
-       right. Top plates are joined per row on TopMetal1 and per net on four TopMetal2
-       collectors, the P pair left of centre and the N pair right. The dummies' plates are
-       shorted and tied to VSS.
+       down (Metal5) and reach their slices on lines under their column, Metal2 under the
+       array and Metal4 over the slices (Bottom-plate lines, below); the Cf rows' plates are
+       joined across the row and reach the band on one Metal4 line each, OUTP in the left
+       column and OUTN in the right. Top plates are joined per row on TopMetal1 and per net on
+       four TopMetal2 collectors, the P pair left of centre and the N pair right. The dummies'
+       plates are shorted and tied to VSS.
    * - Band
      - A Metal5 bar per net joins the collectors and the Cf lines to the switches above.
    * - Switches
@@ -693,20 +693,22 @@ side's plates kicks the two lines apart by the code, and wiring that differs fro
 loads the code's first units unlike its last, so that even the balanced code kicks the two lines
 unequally (DR-26).
 
-Every bottom-plate line runs on Metal4 from the foot of the slices, whatever its slice, up to
-its plate, and no other trunk runs under a line, so that the units' lines differ only by their
-rows in the array. In each column the four P lines and the four N lines lie apart, with
-three slots between them and the Cf line of an outer column in the middle one, and neighbouring
-columns face each other with the same side. Coupling between lines of one side takes nothing
-from the column, since in PH1 all of a side's plates join its line; in PH2 it loads the reference
-switches, which costs some settling (Results). Each group of four units in the code takes
-the four places of a side, one in each column, and the units whose P and N lines face each other
-across the gap are 0, 7, 10 and 13: two in each half of the code, and neither of the last two,
-which a full-signal pixel leaves at the other reference from the rest. The table gives the load
-that each input then puts on its column in PH1.
+Every bottom-plate line runs from the foot of the slices, whatever its slice, up to its plate,
+on Metal4 over the slices, where no other trunk runs under a line, and on Metal2 under the array,
+so that the units' lines differ only by their rows in the array. In each column the four P lines
+and the four N lines lie apart, with three slots between them and the Cf line of an outer column
+in the middle one, and neighbouring columns face each other with the same side. Coupling between
+lines of one side takes nothing from the column, since in PH1 all of a side's plates join its
+line, and in PH2 it only loads the reference switches: with it taken out of the extraction the
+settling bench read the same (DR-28). A line passes under the Cf rows, whose Metal5 plates are the outputs, and every femtofarad on the
+outputs slows PH2: on Metal4 the lines put 75 fF on the outputs, on Metal2 32 fF (DR-28). Each
+group of four units in the code takes the four places of a side, one in each column, and the
+units whose P and N lines face each other across the gap are 0, 7, 10 and 13: two in each half of
+the code, and neither of the last two, which a full-signal pixel leaves at the other reference
+from the rest. The table gives the load that each input then puts on its column in PH1.
 
 .. list-table:: Load of each input on its column in PH1, input_load bench (leash's runs of
-   ``signoff sim`` on the schematic and on the layout at commit ec4a1ac)
+   ``signoff sim`` on the schematic and on the layout of commit 49240ae)
    :header-rows: 1
 
    * - Netlist
@@ -718,9 +720,9 @@ that each input then puts on its column in PH1.
      - 0.69 pF
      - 0.59 pF
    * - Extracted, INP / INN
-     - 1.16 / 1.10 pF
-     - 1.21 / 1.15 pF
-     - 1.11 / 1.05 pF
+     - 1.13 / 1.07 pF
+     - 1.18 / 1.12 pF
+     - 1.08 / 1.02 pF
 
 The lines add about as much again as the units' own 0.50 pF, and INP's side carries about
 0.06 pF more than INN's.
@@ -756,7 +758,7 @@ stepping back (10 to 16 s an operating point). Magic's extraction of one GDS als
 to run (12,454 and 12,592 coupling capacitors in two runs), so the extracted figures move by a
 little between runs.
 
-.. list-table:: Wiring capacitance of the integrator's main nets on Magic's netlist (fF; the layout with DR-26's bottom-plate lines, leash's run of signoff extract through make)
+.. list-table:: Wiring capacitance of the integrator's main nets on Magic's netlist (fF; the layout of commit 49240ae, leash's run of signoff extract through make)
    :header-rows: 1
 
    * - Net
@@ -764,17 +766,17 @@ little between runs.
      - Largest parts
      - Sizing's allowance
    * - SUMP, SUMN
-     - 79.6, 80.9
+     - 79.5, 80.9
      - to the other summing node 28.5, to VSS 15.7 and 14.5, to its top plates 13.4 and 13.0
      - 20 (WIRING_PF)
    * - TP, TN (top plates)
-     - 49.4, 49.0
+     - 49.3, 48.9
      - to the summing node 13.4 and 13.0, to VSS 9.7 and 9.7, to each other 9.2
      - none
    * - OUTP, OUTN
-     - 89.0, 92.8
-     - to each other 21.5, to VSS 18.5 and 18.2, to the summing node 7.8 and 8.1, to the nearest
-       bottom-plate lines up to 5.6
+     - 71.9, 75.4
+     - to each other 22.4, to VSS 20.8 and 21.6, to the bottom plates of their own side 12.3 and
+       12.4 (chiefly the plates of the rows beside the Cf rows), to the summing node 7.8 and 8.1
      - 80 with the CMFB's sense (CL_PF)
 
 The pixel column (leash/pixel/layout.py) is drawn from its netlist in the same way, with the
@@ -903,9 +905,12 @@ that ngspice uses each value where it should).
        whose PH2 is held 90 ns, either D8 and D9 rising (D0 to D9 high, the output falls) or D6
        and D7 falling (D0 to D5 high, the output rises); the error 40 ns into that PH2 against
        the value at its end, in % of the step, the worst of both steps at INcm - REFcm = ±0.25 V,
-       and error_falling_pct and error_rising_pct the worse end of each; reltol 1e-5, points
-       printed every 1 ns. A step that is not 0.25 V ± 0.05 V in its own sense, or a deck that
-       does not make all four runs, voids the run. sum_low_v and sum_high_v, the settled common
+       error_falling_pct and error_rising_pct the worse end of each, and each run's own figure,
+       error_falling_dark_pct, error_falling_full_pct, error_rising_dark_pct and
+       error_rising_full_pct (dark at +0.25 V, full signal at -0.25 V; the project's row
+       settling_falling_full holds the second to 0.05 %); reltol 1e-5, points printed every 1 ns.
+       A step that is not 0.25 V ± 0.05 V in its own sense, or a deck that does not make all four
+       runs, voids the run. sum_low_v and sum_high_v, the settled common
        mode of SUMP and SUMN over the four runs; its post script
        (``leash saturation span``) adds span_low_v and span_high_v, the span of summing-node level
        over which the OTA's pair, cascodes and tail keep |VDS| - VDSsat ≥ 0.05 V (VCMI swept in
@@ -965,17 +970,17 @@ Results
 -------
 
 The integrator's figures below are from leash's run of ``signoff run
-signoff/integrator_survey.toml`` at commit ec4a1ac, whose layout has the bottom-plate lines of DR-26,
-and the pixel column's from the clean-clone CI run at commit e599375 of the same column. The
-OTA's rows are judged on Magic's extracted netlist with R and C (parasitics = "rc"), the
-integrator's on the project's netlist from Magic's R and C extraction of the integrator's layout,
-with its short and supply resistors merged (Layout, above), and the pixel column's, also where
-the joint benches drive the integrator from it, on Magic's extracted netlist of the column. A
+signoff/integrator_survey.toml`` on the layout of commit 49240ae, whose bottom-plate lines run on
+Metal2 under the array (DR-28), and the pixel column's from the clean-clone CI run at commit
+e599375 of the same column. The OTA's rows are judged on Magic's extracted netlist with R and C
+(parasitics = "rc"), the integrator's on the project's netlist from Magic's R and C extraction of
+the integrator's layout, with its short and supply resistors merged (Layout, above), and the pixel
+column's, also where the joint benches drive the integrator from it, on Magic's extracted netlist
+of the column. A
 bench's netlist holds only the cells that it names, so the OTA benches run the extracted OTA and
 the integrator benches the extracted integrator, whose OTA is extracted with it. Every row holds
 at the typical, slow and fast corners, and the _mc rows over 20 mismatch samples at the typical
-corner. The settling figures, of both steps, are from leash's run of ``signoff sim
-signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is the same.
+corner, except where the verdict says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -1005,25 +1010,31 @@ signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is
      - 47.2 µA (fast)
      - 48.7 µA
      - met
-   * - Settling error 40 ns into PH2, the worst of both steps at both ends (settling run below)
+   * - Settling error 40 ns into PH2, the worst of both steps at both ends
      - at most 0.05 %
-     - 0.263 % (slow; 0.171 % typ, 0.151 % fast), each the rising output at INcm - REFcm =
+     - 0.214 % (slow; 0.144 % typ, 0.129 % fast), each the rising output at INcm - REFcm =
        -0.25 V
      - no _mc row
      - missed
+   * - Settling error 40 ns into PH2, the output's falling step at INcm - REFcm = -0.25 V
+       (project row)
+     - at most 0.05 %
+     - 0.0629 % (fast; 0.0473 % typ, 0.0408 % slow)
+     - no _mc row
+     - met at typ and slow, missed at fast
    * - Differential phase margin
      - at least 60°
-     - 69.3° (fast, reset)
-     - 70.1°
+     - 69.0° (fast, reset)
+     - 69.9°
      - met
    * - Common-mode phase margin
      - at least 60°
-     - 81.1° (fast, PH1 hold)
-     - 81.3°
+     - 80.3° (fast, PH1 hold)
+     - 80.5°
      - met
    * - In-band noise
      - at most 60 µVrms
-     - 61.4 µVrms (slow)
+     - 63.7 µVrms (slow)
      - no _mc row
      - missed
    * - OTA's 60 dB input common-mode range, low and high end (project rows, extracted OTA)
@@ -1043,7 +1054,7 @@ signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is
      - met
    * - Settled summing nodes inside the saturated input span (project row)
      - at least 0 V
-     - 0.068 V (slow)
+     - 0.067 V (slow)
      - no _mc row
      - met
    * - Joint bench: summing nodes inside the saturated span, dark and full signal (project row)
@@ -1053,13 +1064,13 @@ signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is
      - met
    * - Joint bench: every node after the reset that follows a saturated pixel (project row)
      - at most 10 mV
-     - 7.3 mV (fast)
+     - 3.2 mV (fast)
      - no _mc row
      - met
    * - Closed-loop readout of a dark and a full-signal pixel against the lines' difference
        (project row)
      - at most 0.125 V
-     - 0.055 V (slow)
+     - 0.052 V (slow)
      - no _mc row
      - met
    * - Integrator's width (stretch row)
@@ -1075,61 +1086,63 @@ signoff/integrator_survey.toml settling`` at commit 7b14e4f, whose integrator is
      - typ
      - slow
      - fast
-   * - Settling error, output falling, INcm - REFcm = +0.25 V / -0.25 V (settling run below)
-     - 0.0122 % / 0.0508 %
-     - 0.1597 % / 0.0616 %
-     - 0.0325 % / 0.0751 %
-   * - Settling error, output rising, INcm - REFcm = +0.25 V / -0.25 V (settling run below)
-     - 0.0904 % / 0.1714 %
-     - 0.1937 % / 0.2631 %
-     - 0.0746 % / 0.1509 %
+   * - Settling error, output falling, INcm - REFcm = +0.25 V / -0.25 V
+     - 0.0083 % / 0.0473 %
+     - 0.1073 % / 0.0408 %
+     - 0.0389 % / 0.0629 %
+   * - Settling error, output rising, INcm - REFcm = +0.25 V / -0.25 V
+     - 0.0921 % / 0.1436 %
+     - 0.1695 % / 0.2136 %
+     - 0.0820 % / 0.1286 %
    * - In-band noise: OTA term; kT/C by .noise, by transient (the larger counts); sum
-     - 39.1; 34.5, 20.2; 52.2 µVrms
-     - 49.1; 36.8, 21.7; 61.4 µVrms
-     - 32.7; 31.2, 18.1; 45.2 µVrms
+     - 39.1; 37.7, 20.5; 54.4 µVrms
+     - 49.1; 40.5, 22.0; 63.7 µVrms
+     - 32.7; 33.8, 18.4; 47.0 µVrms
    * - Joint bench: summing nodes' common mode, dark to full signal; saturated span
-     - 1.072 to 1.360 V; 0.918 to 1.518 V
-     - 1.061 to 1.335 V; 0.946 to 1.490 V
-     - 1.102 to 1.402 V; 0.885 to 1.542 V
+     - 1.073 to 1.362 V; 0.918 to 1.518 V
+     - 1.062 to 1.336 V; 0.947 to 1.490 V
+     - 1.104 to 1.405 V; 0.885 to 1.542 V
    * - Joint bench: summing nodes at the end of the overload; nodes after the next reset
-     - 1.588 V; 7.0 mV
-     - 1.554 V; 4.1 mV
-     - 1.636 V; 7.3 mV
+     - 1.593 V; 2.4 mV
+     - 1.556 V; 1.2 mV
+     - 1.641 V; 3.2 mV
    * - Readout bench: dark reading; full-signal reading against the lines' difference
-     - -0.033 V; 0.786 against 0.833 V
-     - -0.046 V; 0.761 against 0.816 V
-     - -0.022 V; 0.811 against 0.848 V
+     - -0.030 V; 0.788 against 0.833 V
+     - -0.040 V; 0.764 against 0.816 V
+     - -0.020 V; 0.812 against 0.848 V
    * - Differential margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 84.8°, 76.5°, 80.6°, 70.1°
-     - 85.3°, 76.3°, 80.5°, 72.1°
-     - 84.3°, 76.6°, 80.7°, 69.3°
+     - 84.6°, 75.7°, 80.3°, 69.9°
+     - 85.2°, 75.6°, 80.1°, 71.8°
+     - 84.1°, 75.8°, 80.4°, 69.0°
    * - Differential crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 31, 76, 52, 82 MHz
-     - 27, 68, 47, 70 MHz
-     - 37, 84, 58, 97 MHz
+     - 32, 80, 54, 85 MHz
+     - 28, 72, 49, 73 MHz
+     - 38, 89, 60, 101 MHz
    * - Common-mode margin: PH2, PH1 hold, PH1 hold with load, reset
-     - 84.7°, 81.9°, 84.9°, 84.6°
-     - 85.3°, 82.8°, 85.4°, 85.9°
-     - 84.1°, 81.1°, 84.4°, 83.7°
+     - 84.5°, 81.2°, 84.6°, 84.4°
+     - 85.1°, 82.2°, 85.2°, 85.8°
+     - 83.8°, 80.3°, 84.1°, 83.3°
    * - Common-mode crossing: PH2, PH1 hold, PH1 hold with load, reset
-     - 6.2, 12.1, 6.9, 10.6 MHz
-     - 5.1, 10.4, 6.0, 9.3 MHz
-     - 7.6, 14.0, 8.0, 12.1 MHz
+     - 6.5, 13.3, 7.3, 11.5 MHz
+     - 5.3, 11.5, 6.4, 10.1 MHz
+     - 8.0, 15.6, 8.5, 13.3 MHz
 
 On its schematic the integrator met every row in the clean-clone CI run at commit e56e173: the
 settling error 0.0223 % at worst, the noise 57.7 µVrms, the differential crossings in PH2 40 to
 58 MHz and in PH1 hold 147 to 177 MHz (the earlier version of this section, in git). The extracted
-wiring, 80 fF on each summing node and 89 to 93 fF on each output against the sizing's allowance
+wiring, 80 fF on each summing node and 72 to 75 fF on each output against the sizing's allowance
 of 20 and 80 fF, halves the PH1-hold crossings and lowers the PH2 ones by a third, so the settling
 time constant grows about 1.5 times and the settling row is missed at every corner. The rising
-step settles worse than the falling one at every corner: its worse end reads 1.6 times the
-falling step's at slow, 3.4 times at typ and 2.0 times at fast, each at INcm - REFcm = -0.25 V,
-and its cause was not looked into (DR-27). The summing nodes' wiring also raises the OTA term's
-noise gain, by 6 %, which takes the noise row over. The noise reads 60.8 to 61.8 µVrms at slow
-in this run and the clean-clone CI runs at commits 6a50403, 2a1636e, a5d2567 and 17bc1e2 of one
-layout: the OTA term stays at 49.09 µVrms while the kT/C term by .noise moves between 35.9 and
-37.5 µVrms with Magic's extraction of the layout. Both misses stand in signoff/pending with these figures
-(DR-25).
+step settles worse than the falling one at every corner: its worse end reads 2.0 times the
+falling step's at slow, 3.0 times at typ and 2.0 times at fast, and its cause was not looked into
+(DR-27). The falling step at INcm - REFcm = -0.25 V, which the project's row holds, meets 0.05 %
+at typ and slow and misses it at fast; on Magic's own netlist, every resistor kept, it reads
+0.0540 % at slow (leash's single run of the settling deck). The summing nodes' wiring also raises
+the OTA term's noise gain, by 6 %, which takes the noise row over. The kT/C term by .noise reads
+40.5 µVrms at slow, against 36.5 µVrms on the layout with the lines on Metal4 in the same
+session's run of the deck (61.2 µVrms in all); the OTA term stays at 49.09 µVrms, and Magic's
+extraction of one layout moved the kT/C term by up to 1.6 µVrms between runs. The misses stand in
+signoff/pending with these figures (DR-25, DR-28).
 
 One trial resized the OTA with the extraction's wiring in the sizing (50 fF to fixed nets and
 75 fF to the other side on each summing node, 120 fF and 40 fF on each output): a pair of
@@ -1143,9 +1156,9 @@ project's netlist than on Magic's own (Layout), which leaves 0.047 % without a m
 The OTA's layout measures 30.7 µm by 97.9 µm and passes the kit's DRC deck and LVS with 29
 devices; Magic extracts 236 fF of wiring capacitance. The integrator's measures 36.9 µm by
 625 µm, passes DRC and LVS with 487 devices (453 transistors and 34 capacitors after merging
-parallel units) and 36 ports, and Magic extracts 5.06 pF of wiring capacitance in it (the same
-run). Summed by pairs of nets on Magic's netlist, 2.46 pF of it is coupling between bottom-plate
-lines of one side and 0.11 pF coupling between P and N lines.
+parallel units) and 36 ports, and Magic extracts 5.01 pF of wiring capacitance in it (the same
+run). Summed by pairs of nets on Magic's netlist, 2.44 pF of it is coupling between bottom-plate
+lines of one side and 0.09 pF coupling between P and N lines.
 
 .. list-table:: Pixel column on its extracted netlist (the clean-clone CI run at commit e599375; SIGNOFF PASS)
    :header-rows: 1

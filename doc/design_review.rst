@@ -520,3 +520,9 @@ caught. Each repair below names the command that now fails under its planted cha
      - medium
      - Both steps at both ends; the worst counts.
      - tests/test_integrator.py, one-step test.
+   * - DR-28
+     - DR-26's lines, under the Cf rows, put 75 fF on the outputs; the falling step at -0.25 V
+       read 0.062 % at slow.
+     - low
+     - Lines on Metal2 under the array: 32 fF, 0.041 %.
+     - Row settling_falling_full.
