@@ -86,9 +86,6 @@ XDUT vdd 0 inp inn refp refn cmi cmo ib ph1 ph1e ph2 ph2e rst
 * 0.2 % (fast) to 1.9 % (typ) of itself, the spread that the print step also gives
 .option reltol=1e-5 klu
 .control
-let worst = 0
-let worst_falling = 0
-let worst_rising = 0
 let runs = 0
 let falling_dark = -1
 let falling_full = -1
@@ -121,33 +118,21 @@ foreach offset 0.25 -0.25
       quit 1
     end
     let left = 100 * abs(v_40 - v_end) / abs(v_end - v_start)
-    if $falling = 1
-      echo "INcm - REFcm = $offset V, output falls: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
-      if left > const.worst_falling
-        let const.worst_falling = left
-      end
-    else
-      echo "INcm - REFcm = $offset V, output rises: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
-      if left > const.worst_rising
-        let const.worst_rising = left
-      end
-    end
     * each run's own figure, by its step and end
     if $falling = 1
+      echo "INcm - REFcm = $offset V, output falls: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
       if $offset > 0
         let const.falling_dark = left
       else
         let const.falling_full = left
       end
     else
+      echo "INcm - REFcm = $offset V, output rises: $&left % left at 40 ns, step to $&v_end V from $&v_start V, summing node $&sum_cm V, settled common mode $&sum_settled V"
       if $offset > 0
         let const.rising_dark = left
       else
         let const.rising_full = left
       end
-    end
-    if left > const.worst
-      let const.worst = left
     end
     if const.runs = 0
       let const.sum_low_v = sum_settled
@@ -172,9 +157,19 @@ if falling_dark < 0 or falling_full < 0 or rising_dark < 0 or rising_full < 0
   echo "Error: a step at one end has no figure"
   quit 1
 end
-let error_40ns_pct = worst
-let error_falling_pct = worst_falling
-let error_rising_pct = worst_rising
+* the worse end of each step, and the worst of the four
+let error_falling_pct = falling_dark
+if falling_full > falling_dark
+  let error_falling_pct = falling_full
+end
+let error_rising_pct = rising_dark
+if rising_full > rising_dark
+  let error_rising_pct = rising_full
+end
+let error_40ns_pct = error_falling_pct
+if error_rising_pct > error_falling_pct
+  let error_40ns_pct = error_rising_pct
+end
 let error_falling_dark_pct = falling_dark
 let error_falling_full_pct = falling_full
 let error_rising_dark_pct = rising_dark
